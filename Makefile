@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= tones
+SPICEINIT := build/spice/.spiceinit
+OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
+
+.PHONY: tables bench test signoff spiceinit clean
+
+# gm/ID tables at the corners that the sizing comments quote
+tables:
+	$(PYTHON) sizing/gmid.py sweep --corner tt --temp 27
+	$(PYTHON) sizing/gmid.py sweep --corner ss --temp -20
+	$(PYTHON) sizing/gmid.py sweep --corner ss --temp 85
+	$(PYTHON) sizing/gmid.py sweep --corner ff --temp -20
+
+# start-up file for running a deck by hand: SPICE_USERINIT_DIR=build/spice ngspice -b DECK
+spiceinit: $(SPICEINIT)
+$(SPICEINIT):
+	mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
+	for file in $(OSDI); do echo "osdi $$file" >> $@; done
+
+# one bench at one corner, through signoff
+bench:
+	signoff sim signoff/duoband.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+clean:
+	rm -rf build
