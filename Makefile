@@ -18,6 +18,7 @@ spiceinit: $(SPICEINIT)
 $(SPICEINIT):
 	mkdir -p $(dir $@)
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
+	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
 # one bench at one corner, through signoff

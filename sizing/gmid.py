@@ -2,6 +2,7 @@
 
 python3 sizing/gmid.py sweep --corner tt --temp 27 --out build/gmid
 python3 sizing/gmid.py lookup nmos --l 0.13 --vds 0.3 --gmid 12
+python3 sizing/gmid.py junction --w 48 --ng 8
 """
 
 import argparse
@@ -100,6 +101,20 @@ def lookup(args):
         print(" ".join(f"{float(rows[k][name]):13.4g}" for name in COLUMNS[3:]))
 
 
+def junction(width_um, fingers):
+    """Source and drain areas (pm2) and perimeters (um) as the kit's model computes them for ng fingers."""
+    z1, z2, finger = 0.34, 0.38, width_um / fingers
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    source = finger * (2 * z1 + max(0, (fingers - 2) / 2) * z2)
+    drain = finger * z2 / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2)
+    drain_perimeter = (finger + z2) * fingers
+    return source, drain, source_perimeter, drain_perimeter
+
+
 def main():
     parser = argparse.ArgumentParser()
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -113,8 +128,14 @@ def main():
     ask.add_argument("--vds", type=float, default=0.3)
     ask.add_argument("--gmid", type=float, nargs="+", default=[6, 8, 10, 12, 15, 18])
     ask.add_argument("--table", default="build/gmid/gmid_tt_27C.csv")
+    sizes = verbs.add_parser("junction")
+    sizes.add_argument("--w", type=float, required=True)
+    sizes.add_argument("--ng", type=int, default=1)
     args = parser.parse_args()
-    if args.verb == "sweep":
+    if args.verb == "junction":
+        source, drain, source_perimeter, drain_perimeter = junction(args.w, args.ng)
+        print(f"as={source:.3g}p ad={drain:.3g}p ps={source_perimeter:.3g}u pd={drain_perimeter:.3g}u")
+    elif args.verb == "sweep":
         sweep(args.corner, args.temp, args.out)
     else:
         lookup(args)

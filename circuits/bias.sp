@@ -1,0 +1,60 @@
+* Constant-gm bias: beta multiplier with rppd resistor, start-up and output mirrors.
+
+.subckt bias vdd vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
+
+* BETA MULTIPLIER
+* Sized at slow_cold (ss -20 C table, 33 uA a branch), where the PMOS and NMOS gate drives must
+* fit 1.08 V. The core runs in weak to moderate inversion, so the current is roughly PTAT over R.
+* gm/ID 16, 1.1 uA/um at V_GS 0.36 V
+xmn_diode gate_n gate_n vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* four units of the diode device, gm/ID 25 at 0.29 V
+xmn_unit1 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmn_unit2 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmn_unit3 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmn_unit4 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* 1.8 kohm sets 50 uA at tt
+xr_ref degen vss vss rppd w=2u l=13.8u
+* gm/ID 25, 0.12 uA/um at V_GS 0.44 V, gm/gds 240
+xmp_diode gate_p gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+
+* START-UP
+* The sense node is pulled up by a sub-microamp PMOS and pulled down by a copy of the diode current.
+* With the loop running the pull-down is four times stronger than the pull-up at every corner, so
+* sense sits within 20 mV of vss and xmstart is off by hundreds of millivolts. At zero current
+* sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
+* 0.3 to 1 uA from tt to fast_cold
+xmpullup sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* one eighth of the diode, 4 uA when saturated
+xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 10 to 30 uA when on, enough to move 12 pF on gate_p within 1 us
+xmstart gate_p sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* PMOS OUTPUTS
+* copies of xmp_diode, saturated down to 0.38 V of V_DS at slow_cold
+xmp_lna ib_lna gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xmp_mix ib_mix gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xmp_lo_i ib_lo_i gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xmp_lo_q ib_lo_q gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+
+* NMOS BLEED OUTPUT
+* The NMOS gm/gds is only 30 to 40 even at L = 2 um, so the bleed sink is cascoded. A replica
+* branch with a resistor between the cascode gate and the mirror gate holds both mirror devices
+* at the same V_DS (about 0.15 V). The drop is PTAT like the weak-inversion V_DSsat it covers.
+xmp_replica cascode_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+* 4.2 kohm, 0.12 to 0.19 V from slow_cold to slow_hot
+xr_cascode cascode_n mirror_n vss rppd w=1u l=16u
+* gm/ID 24, 0.57 uA/um at V_GS 0.32 V
+xmn_replica_cascode mirror_n cascode_n replica_mid vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmn_bleed_cascode ib_bleed cascode_n bleed_mid vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+* gm/ID 23, 0.35 uA/um at V_GS 0.31 V, V_DSsat 0.11 V
+xmn_replica replica_mid mirror_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+xmn_bleed bleed_mid mirror_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+
+* WIRE LOADS
+xw_lna ib_lna vss cparasitic c=20f
+xw_mix ib_mix vss cparasitic c=20f
+xw_bleed ib_bleed vss cparasitic c=20f
+xw_lo_i ib_lo_i vss cparasitic c=20f
+xw_lo_q ib_lo_q vss cparasitic c=20f
+.ends bias

@@ -1,0 +1,27 @@
+* Drawn core: the quadrature mixer and the two polyphase filters that split L1 from L2.
+
+.include mixer.sp
+.include polyphase.sp
+.include if_load.sp
+
+.subckt core vdd vss rf ib_mix ib_bleed lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n
+
+* MIXER
+xmix vdd vss rf ib_mix ib_bleed lo_ip lo_in lo_qp lo_qn i_p i_n q_p q_n mixer
+
+* POLYPHASE FILTERS
+* The L2 filter takes the quadrature outputs in swapped order, so it passes the opposite sequence.
+xppf_l1 i_p q_p i_n q_n if1_p l1_q if1_n l1_qb vss polyphase
+xppf_l2 i_p q_n i_n q_p if2_p l2_q if2_n l2_qb vss polyphase
+
+* DUMMY LOADS
+* The 90 and 270 degree outputs see the same load as the ports, to keep each filter balanced.
+xdummy_l1 l1_q l1_qb vss if_load
+xdummy_l2 l2_q l2_qb vss if_load
+
+* WIRE LOADS
+xw_ip i_p vss cparasitic c=20f
+xw_in i_n vss cparasitic c=20f
+xw_qp q_p vss cparasitic c=20f
+xw_qn q_n vss cparasitic c=20f
+.ends core

@@ -1,0 +1,52 @@
+* Quadrature mixer: I and Q switching quads share one pseudo-differential transconductor.
+* Sizes quote the tt 27 C gm/ID table (L 0.13 um, V_DS 0.3 V) unless a line says otherwise.
+
+.subckt mixer vdd vss rf ib ibleed lo_ip lo_in lo_qp lo_qn i_p i_n q_p q_n
+
+* TRANSCONDUCTOR BIAS
+* 24:1 mirror from ib at the same current density as the pair, 25 uA/um
+xmref ib ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbias_p ib gate_p vss rppd w=1u l=77.6u  ; 20 kohm, far above the LNA's output impedance
+xrbias_n ib gate_n vss rppd w=1u l=77.6u
+xcin rf gate_p cap_cmim w=36.5u l=36.5u    ; 2 pF, 0.4 dB divider against the gate's 100 fF
+xcac gate_n vss cap_cmim w=36.5u l=36.5u   ; 2 pF AC ground of the idle gate
+
+* TRANSCONDUCTOR
+* gm/ID 10 at 1.2 mA: 23 uA/um, 12 mS, fT 23 GHz; sources grounded, no tail
+xmgm_p drain_a gate_p vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+xmgm_n drain_b gate_n vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+
+* BLEED
+* 16:1 from ibleed gives 0.8 mA, two thirds of the pair current, so the quads and loads carry 0.4 mA a side
+xmbref ibleed ibleed vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  ; gm/ID 5.5 at 12.5 uA/um keeps its noise low, V_DSsat 0.3 V
+xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xcvbp ibleed vdd cap_cmim w=20u l=20u         ; 0.6 pF, keeps LO ripple off the bleed gates
+
+* SWITCHING QUADS
+* 0.4 mA in the conducting switch: 25 uA/um, gm/ID 10, V_GS 0.59 V, so the drains sit one V_GS under the LO high level
+xsa_ip i_p lo_ip drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsa_in i_n lo_in drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsa_qp q_p lo_qp drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsa_qn q_n lo_qn drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsb_ip i_n lo_ip drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsb_in i_p lo_in drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsb_qp q_n lo_qp drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsb_qn q_p lo_qn drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+
+* LOADS
+* 1.8 kohm at 0.2 mA average drops 0.36 V, so the switches stay saturated at 1.08 V
+xrl_ip vdd i_p vss rppd w=2u l=13.7u
+xrl_in vdd i_n vss rppd w=2u l=13.7u
+xrl_qp vdd q_p vss rppd w=2u l=13.7u
+xrl_qn vdd q_n vss rppd w=2u l=13.7u
+* 150 fF puts the output pole at 590 MHz, under 2 f_LO
+xcl_ip i_p vss cap_cmim w=10u l=10u
+xcl_in i_n vss cap_cmim w=10u l=10u
+xcl_qp q_p vss cap_cmim w=10u l=10u
+xcl_qn q_n vss cap_cmim w=10u l=10u
+
+* WIRE LOADS
+xw_da drain_a vss cparasitic c=15f
+xw_db drain_b vss cparasitic c=15f
+.ends mixer

@@ -1,0 +1,167 @@
+"""Gain and image rejection of both IF ports from one transient of the tones bench.
+
+The deck writes its waveforms with wrdata under wr_singlescale and wr_vecnames. They are resampled onto a
+uniform grid over exactly one period of f0, where every tone, the LO and all their products fall on bins.
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+F0_HZ = 10.23e6
+SAMPLES = 16384
+
+
+class WaveformError(Exception):
+    pass
+
+
+@dataclass
+class Tones:
+    l1_if_bin: int = 18  # 1585.65 MHz against the 137 f0 LO
+    l2_if_bin: int = 16  # 1237.83 MHz
+    l1_rf_bin: int = 155
+    l2_rf_bin: int = 121
+    available_dbm: float = -50.0
+    source_ohms: float = 50.0
+    pass_db: float = 26.0
+
+    @property
+    def reference_volts(self):
+        """Peak of V_emf/2, the voltage that the source gives a matched load."""
+        return math.sqrt(2 * self.source_ohms * 1e-3 * 10 ** (self.available_dbm / 10))
+
+
+def read_waveform(path):
+    """{name: column} from a wrdata file with one time column and a header of vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: empty waveform")
+    names = lines[0].split()
+    if not names or names[0].lower() != "time":
+        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise WaveformError(f"{path}:{number}: expected {len(names)} finite values, found '{line.strip()[:60]}'")
+        rows.append(values)
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return {name.lower(): table[:, k] for k, name in enumerate(names)}
+
+
+def window(waveform, start, period=1 / F0_HZ, samples=SAMPLES):
+    """Every vector resampled onto samples points over [start, start + period)."""
+    time = waveform["time"]
+    end = start + period
+    if time[0] > start:
+        raise WaveformError(f"the waveform starts at {time[0] * 1e9:.3f} ns, after the window's start at {start * 1e9:.3f} ns")
+    if time[-1] < end * (1 - 1e-9):
+        raise WaveformError(f"the waveform ends at {time[-1] * 1e9:.3f} ns, before the window's end at {end * 1e9:.3f} ns")
+    grid = start + period * np.arange(samples) / samples
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: np.interp(grid, time[keep], column[keep]) for name, column in waveform.items() if name != "time"}
+
+
+def amplitudes(signal):
+    """Peak amplitude of every bin of a whole-window DFT."""
+    return 2 * np.abs(np.fft.rfft(signal)) / len(signal)
+
+
+def column(uniform, name):
+    if name not in uniform:
+        raise WaveformError(f"the waveform has no vector {name}; it has {', '.join(sorted(uniform))}")
+    return uniform[name]
+
+
+def figures(uniform, tones=Tones()):
+    """Gain and image rejection of both ports, in dB, from the resampled window."""
+    if1 = amplitudes(column(uniform, "v(if1_p)") - column(uniform, "v(if1_n)"))
+    if2 = amplitudes(column(uniform, "v(if2_p)") - column(uniform, "v(if2_n)"))
+    reference = tones.reference_volts
+
+    for name, spectrum in (("if1", if1), ("if2", if2)):
+        if spectrum[tones.l1_if_bin] == 0 or spectrum[tones.l2_if_bin] == 0:
+            raise WaveformError(f"the port {name} carries no tone at all")
+
+    def db(ratio):
+        return 20 * math.log10(ratio)
+
+    result = {
+        "gain_l1_db": db(if1[tones.l1_if_bin] / reference),
+        "gain_l2_db": db(if2[tones.l2_if_bin] / reference),
+        "irr_l1_db": db(if1[tones.l1_if_bin] / if1[tones.l2_if_bin]),
+        "irr_l2_db": db(if2[tones.l2_if_bin] / if2[tones.l1_if_bin]),
+    }
+    result["irr_min_db"] = min(result["irr_l1_db"], result["irr_l2_db"])
+    result["irr_pass"] = float(result["irr_min_db"] >= tones.pass_db)
+    return result
+
+
+def supply_ma(uniform, names):
+    """Mean current drawn from the named supply sources over the window, in mA."""
+    return -1e3 * sum(np.mean(column(uniform, name)) for name in names)
+
+
+def front_end(uniform, node, tones=Tones()):
+    """Gain from V_emf/2 to one node at each RF tone, in dB."""
+    spectrum = amplitudes(column(uniform, node))
+    gains = [20 * math.log10(spectrum[k] / tones.reference_volts) for k in (tones.l1_rf_bin, tones.l2_rf_bin)]
+    return {"fe_gain_l1_db": gains[0], "fe_gain_l2_db": gains[1], "fe_tilt_db": gains[0] - gains[1]}
+
+
+def run_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise WaveformError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m duoband.spectrum")
+    parser.add_argument("waveform", type=Path)
+    parser.add_argument("--start", type=float, default=100e-9, help="start of the window in s")
+    parser.add_argument("--supplies", nargs="*", default=[], help="vectors of the supply sources' currents")
+    parser.add_argument("--lna", help="vector of the LNA supply source's current")
+    parser.add_argument("--front-end", help="vector of the node whose gain at each RF tone is printed")
+    parser.add_argument("--vds", nargs="*", default=[], help="vectors whose smallest value over the window is printed")
+    parser.add_argument("--log", type=Path, help="ngspice log whose analysis time is printed")
+    args = parser.parse_args(argv)
+    try:
+        uniform = window(read_waveform(args.waveform), args.start)
+        values = figures(uniform)
+        if args.supplies:
+            values["idd_ma"] = supply_ma(uniform, [name.lower() for name in args.supplies])
+        if args.lna:
+            values["idd_lna_ma"] = supply_ma(uniform, [args.lna.lower()])
+        if args.front_end:
+            values |= front_end(uniform, args.front_end.lower())
+        if args.vds:
+            values["gm_vds_min_v"] = min(float(np.min(column(uniform, name.lower()))) for name in args.vds)
+        if args.log:
+            values["tran_seconds"] = run_seconds(args.log)
+    except WaveformError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

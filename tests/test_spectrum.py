@@ -1,0 +1,166 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from duoband import spectrum
+
+CASES = Path(__file__).parent / "cases"
+F0 = spectrum.F0_HZ
+START = 100e-9
+STOP = START + 1 / F0
+
+
+def tone(time, amplitude, harmonic, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * harmonic * F0 * time + phase)
+
+
+def write(path, columns, stop=STOP, seed=1):
+    """A wrdata file on an uneven time grid, as a transient writes it."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(1e-12, 5e-12, size=int(stop / 2e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    time = np.append(time, stop)
+    names = list(columns)
+    table = np.column_stack([time] + [columns[name](time) for name in names])
+    np.savetxt(path, table, header=" ".join(["time"] + names), comments="", fmt="%.12e")
+    return path
+
+
+def port(wanted, image, wanted_bin, image_bin, common=0.8):
+    """Port pair whose differential voltage holds a wanted tone and an image, plus LO feedthrough in common mode."""
+    def difference(time):
+        return tone(time, wanted, wanted_bin) + tone(time, image, image_bin, 1.1)
+
+    def positive(time):
+        return common + difference(time) / 2 + tone(time, 0.05, 137)
+
+    def negative(time):
+        return common - difference(time) / 2 + tone(time, 0.05, 137)
+
+    return positive, negative
+
+
+def channels(l1_gain_db, l1_irr_db, l2_gain_db, l2_irr_db):
+    reference = spectrum.Tones().reference_volts
+    l1_wanted = reference * 10 ** (l1_gain_db / 20)
+    l2_wanted = reference * 10 ** (l2_gain_db / 20)
+    if1_p, if1_n = port(l1_wanted, l1_wanted * 10 ** (-l1_irr_db / 20), 18, 16)
+    if2_p, if2_n = port(l2_wanted, l2_wanted * 10 ** (-l2_irr_db / 20), 16, 18)
+    return {"v(if1_p)": if1_p, "v(if1_n)": if1_n, "v(if2_p)": if2_p, "v(if2_n)": if2_n}
+
+
+def measure(path):
+    return spectrum.figures(spectrum.window(spectrum.read_waveform(path), START))
+
+
+# KNOWN ANSWERS
+
+def test_reference_is_half_the_emf_of_minus_50_dbm():
+    assert spectrum.Tones().reference_volts == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_known_gain_and_rejection(tmp_path):
+    values = measure(write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0)))
+    assert values["gain_l1_db"] == pytest.approx(24.0, abs=0.05)
+    assert values["gain_l2_db"] == pytest.approx(22.5, abs=0.05)
+    assert values["irr_l1_db"] == pytest.approx(37.0, abs=0.1)
+    assert values["irr_l2_db"] == pytest.approx(31.0, abs=0.1)
+
+
+def test_port_read_as_a_sum_of_its_wires_fails(tmp_path):
+    columns = channels(24.0, 37.0, 22.5, 31.0)
+    columns["v(if1_n)"] = columns["v(if1_p)"]
+    with pytest.raises(spectrum.WaveformError, match="no tone"):
+        measure(write(tmp_path / "tones.txt", columns))
+
+
+def test_half_the_differential_signal_reads_6_db_low(tmp_path):
+    columns = channels(24.0, 37.0, 22.5, 31.0)
+    columns["v(if1_n)"] = lambda time: 0.8 + tone(time, 0.05, 137)
+    values = measure(write(tmp_path / "tones.txt", columns))
+    assert values["gain_l1_db"] == pytest.approx(24.0 - 6.02, abs=0.05)
+
+
+def test_tones_swapped_between_bands_give_negative_rejection(tmp_path):
+    columns = channels(24.0, 37.0, 22.5, 31.0)
+    columns["v(if1_p)"], columns["v(if1_n)"] = port(0.01, 0.3, 18, 16)
+    values = measure(write(tmp_path / "tones.txt", columns))
+    assert values["irr_l1_db"] == pytest.approx(-29.54, abs=0.1)
+    assert values["irr_pass"] == 0
+
+
+# THE WORSE CHANNEL
+
+@pytest.mark.parametrize("l1_irr, l2_irr", [(35.0, 28.0), (28.0, 35.0)])
+def test_worse_channel_is_picked_in_either_order(tmp_path, l1_irr, l2_irr):
+    values = measure(write(tmp_path / "tones.txt", channels(20.0, l1_irr, 20.0, l2_irr)))
+    assert values["irr_min_db"] == pytest.approx(28.0, abs=0.1)
+    assert values["irr_pass"] == 1
+
+
+@pytest.mark.parametrize("l1_irr, l2_irr", [(35.0, 24.0), (24.0, 35.0)])
+def test_one_channel_under_26_db_fails_in_either_order(tmp_path, l1_irr, l2_irr):
+    values = measure(write(tmp_path / "tones.txt", channels(20.0, l1_irr, 20.0, l2_irr)))
+    assert values["irr_min_db"] == pytest.approx(24.0, abs=0.1)
+    assert values["irr_pass"] == 0
+
+
+# SUPPLY AND FRONT END
+
+def test_supply_current_is_the_mean_drawn_over_the_window(tmp_path):
+    columns = channels(20.0, 35.0, 20.0, 35.0)
+    columns["i(vlna)"] = lambda time: -4e-3 + tone(time, 1e-3, 137)
+    columns["i(vmix)"] = lambda time: -3e-3 + 0 * time
+    uniform = spectrum.window(spectrum.read_waveform(write(tmp_path / "tones.txt", columns)), START)
+    assert spectrum.supply_ma(uniform, ["i(vlna)", "i(vmix)"]) == pytest.approx(7.0, abs=1e-3)
+
+
+def test_front_end_gain_and_tilt(tmp_path):
+    columns = channels(20.0, 35.0, 20.0, 35.0)
+    columns["v(gate)"] = lambda time: 0.6 + tone(time, 10e-3, 155) + tone(time, 12e-3, 121)
+    uniform = spectrum.window(spectrum.read_waveform(write(tmp_path / "tones.txt", columns)), START)
+    values = spectrum.front_end(uniform, "v(gate)")
+    assert values["fe_gain_l1_db"] == pytest.approx(20.0, abs=0.05)
+    assert values["fe_tilt_db"] == pytest.approx(20 * math.log10(10 / 12), abs=0.05)
+
+
+# BAD INPUT MUST FAIL
+
+def test_truncated_waveform_fails(tmp_path):
+    path = write(tmp_path / "tones.txt", channels(20.0, 35.0, 20.0, 35.0), stop=STOP - 5e-9)
+    with pytest.raises(spectrum.WaveformError, match="before the window's end"):
+        measure(path)
+    assert spectrum.main([str(path)]) == 1
+
+
+def test_window_that_starts_before_the_waveform_fails(tmp_path):
+    path = write(tmp_path / "tones.txt", channels(20.0, 35.0, 20.0, 35.0))
+    with pytest.raises(spectrum.WaveformError, match="starts at"):
+        spectrum.window(spectrum.read_waveform(path), -1e-9)
+
+
+@pytest.mark.parametrize("name, message", [("missing.txt", "no such waveform"), ("empty.txt", "empty"),
+                                           ("garbled.txt", "not a number"), ("no_header.txt", "name the vectors")])
+def test_bad_files_fail(name, message, capsys):
+    with pytest.raises(spectrum.WaveformError, match=message):
+        spectrum.read_waveform(CASES / name)
+    assert spectrum.main([str(CASES / name)]) == 1
+    assert "spectrum:" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path):
+    columns = channels(20.0, 35.0, 20.0, 35.0)
+    del columns["v(if2_n)"]
+    with pytest.raises(spectrum.WaveformError, match="no vector v\\(if2_n\\)"):
+        measure(write(tmp_path / "tones.txt", columns))
+
+
+def test_main_prints_every_figure(tmp_path, capsys):
+    path = write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0))
+    assert spectrum.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"gain_l1_db", "gain_l2_db", "irr_l1_db", "irr_l2_db", "irr_min_db", "irr_pass"}
+    assert float(printed["irr_l2_db"]) == pytest.approx(31.0, abs=0.1)
