@@ -1,4 +1,4 @@
-* Constant-gm bias: beta multiplier with rppd resistor, start-up and output mirrors.
+* Constant-gm bias with a beta multiplier, its start-up and the output mirrors.
 
 .subckt bias vdd vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
 
@@ -19,19 +19,19 @@ xmp_diode gate_p gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p
 xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * START-UP
-* The sense node is pulled up by a sub-microamp PMOS and pulled down by a copy of the diode current.
-* With the loop running the pull-down is four times stronger than the pull-up at every corner, so
-* sense sits within 20 mV of vss and xmstart is off by hundreds of millivolts. At zero current
-* sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
-* 0.3 to 1 uA from tt to fast_cold
+* The sense node is pulled up by a sub-microamp PMOS and pulled down by a copy of the diode
+* current. With the loop running the pull-down is at least six times stronger than the pull-up
+* at every corner, so sense sits within 15 mV of vss and xmstart carries under a nanoamp. At
+* zero current sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
+* 0.3 to 1 uA from slow_hot to fast_cold
 xmpullup sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* one eighth of the diode, 4 uA when saturated
+* one eighth of the diode, 4 to 6.5 uA when saturated
 xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 10 to 30 uA when on, enough to move 12 pF on gate_p within 1 us
+* 12 to 36 uA when on, enough to move the 12 pF of gate_p in under a microsecond
 xmstart gate_p sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PMOS OUTPUTS
-* copies of xmp_diode, saturated down to 0.38 V of V_DS at slow_cold
+* copies of xmp_diode, within 3% from 0.4 to 0.7 V at the load and saturated down to 0.38 V of V_DS
 xmp_lna ib_lna gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_mix ib_mix gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_lo_i ib_lo_i gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
@@ -40,9 +40,10 @@ xmp_lo_q ib_lo_q gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p
 * NMOS BLEED OUTPUT
 * The NMOS gm/gds is only 30 to 40 even at L = 2 um, so the bleed sink is cascoded. A replica
 * branch with a resistor between the cascode gate and the mirror gate holds both mirror devices
-* at the same V_DS (about 0.15 V). The drop is PTAT like the weak-inversion V_DSsat it covers.
+* at nearly the same V_DS (0.13 to 0.21 V). The resistor drop is PTAT, like the weak-inversion
+* V_DSsat that it has to cover.
 xmp_replica cascode_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-* 4.2 kohm, 0.12 to 0.19 V from slow_cold to slow_hot
+* 4.2 kohm, 0.15 to 0.24 V from slow_cold to slow_hot
 xr_cascode cascode_n mirror_n vss rppd w=1u l=16u
 * gm/ID 24, 0.57 uA/um at V_GS 0.32 V
 xmn_replica_cascode mirror_n cascode_n replica_mid vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u

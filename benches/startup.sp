@@ -1,0 +1,113 @@
+* startup: bias start-up and block currents after a 1 us ramp of every supply
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
+.include ../circuits/duoband.sp
+.include ../circuits/if_load.sp
+
+.param vdd=1.2
+
+* SUPPLIES
+vlna vdd_lna 0 pwl(0 0 1u {vdd})
+vmix vdd_mix 0 pwl(0 0 1u {vdd})
+vlo vdd_lo 0 pwl(0 0 1u {vdd})
+vbias vdd_bias 0 pwl(0 0 1u {vdd})
+
+* RF AND LO SOURCES AT REST
+vrf rf_emf 0 0
+rsrc rf_emf rf_in 50
+vlo_ip lo_ip_emf 0 0
+vlo_in lo_in_emf 0 0
+vlo_qp lo_qp_emf 0 0
+vlo_qn lo_qn_emf 0 0
+rlo_ip lo_ip_emf lo_ip 50
+rlo_in lo_in_emf lo_in 50
+rlo_qp lo_qp_emf lo_qp 50
+rlo_qn lo_qn_emf lo_qn 50
+
+* CIRCUIT AND IF LOADS
+xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
+xload1 if1_p if1_n 0 if_load
+xload2 if2_p if2_n 0 if_load
+
+.options method=gear
+
+.control
+save i(vlna) i(vmix) i(vlo) i(vbias) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
+tran 10n 30u 0 20n
+
+* BLOCK CURRENTS AT 6 US
+meas tran idd_lna_6us find i(vlna) at=6u
+meas tran idd_mix_6us find i(vmix) at=6u
+meas tran idd_lo_6us find i(vlo) at=6u
+meas tran idd_bias_6us find i(vbias) at=6u
+
+* BLOCK CURRENTS AT 30 US
+* meas finds nothing at the very end of the run, so the last point (30 us) is read directly.
+let last = length(time) - 1
+let idd_lna_30us = i(vlna)[last]
+let idd_mix_30us = i(vmix)[last]
+let idd_lo_30us = i(vlo)[last]
+let idd_bias_30us = i(vbias)[last]
+let start_30us = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids][last]
+let branch_30us = @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids][last]
+
+* SUPPLY CURRENTS IN MA
+* The sources report current into their positive node, so a load reads negative.
+let idd_lna_6us_ma = -1000 * idd_lna_6us
+let idd_mix_6us_ma = -1000 * idd_mix_6us
+let idd_lo_6us_ma = -1000 * idd_lo_6us
+let idd_bias_6us_ma = -1000 * idd_bias_6us
+let idd_lna_30us_ma = -1000 * idd_lna_30us
+let idd_mix_30us_ma = -1000 * idd_mix_30us
+let idd_lo_30us_ma = -1000 * idd_lo_30us
+let idd_bias_30us_ma = -1000 * idd_bias_30us
+let start_30us_ua = 1e6 * abs(start_30us)
+let branch_30us_ua = 1e6 * abs(branch_30us)
+
+* ERROR OF EACH BLOCK
+* A block below a tenth of its typical current (4, 3, 6 and 0.6 mA) never started and counts as 100%.
+let error_lna_pct = 100
+let error_mix_pct = 100
+let error_lo_pct = 100
+let error_bias_pct = 100
+if idd_lna_30us_ma >= 0.4
+  let error_lna_pct = 100 * abs(idd_lna_6us_ma - idd_lna_30us_ma) / idd_lna_30us_ma
+end
+if idd_mix_30us_ma >= 0.3
+  let error_mix_pct = 100 * abs(idd_mix_6us_ma - idd_mix_30us_ma) / idd_mix_30us_ma
+end
+if idd_lo_30us_ma >= 0.6
+  let error_lo_pct = 100 * abs(idd_lo_6us_ma - idd_lo_30us_ma) / idd_lo_30us_ma
+end
+if idd_bias_30us_ma >= 0.06
+  let error_bias_pct = 100 * abs(idd_bias_6us_ma - idd_bias_30us_ma) / idd_bias_30us_ma
+end
+
+* START-UP SHARE
+* The start-up device pulls its current out of the PMOS diode branch. A branch that carries
+* under 1 uA has not started, and counts as 100% too.
+let start_share_pct = 100
+if branch_30us_ua >= 1
+  let start_share_pct = 100 * start_30us_ua / branch_30us_ua
+end
+
+* WORST OF ALL
+let errors = vector(5)
+let errors[0] = error_lna_pct
+let errors[1] = error_mix_pct
+let errors[2] = error_lo_pct
+let errors[3] = error_bias_pct
+let errors[4] = start_share_pct
+let settle_error_pct = vecmax(errors)
+
+print idd_lna_6us_ma idd_lna_30us_ma idd_mix_6us_ma idd_mix_30us_ma idd_lo_6us_ma idd_lo_30us_ma idd_bias_6us_ma idd_bias_30us_ma
+print error_lna_pct error_mix_pct error_lo_pct error_bias_pct
+print start_30us_ua branch_30us_ua start_share_pct
+print settle_error_pct
+rusage totaltime
+.endc
+.end
