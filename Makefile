@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= tones
+SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
@@ -21,9 +22,9 @@ $(SPICEINIT):
 	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
-# one bench at one corner, through signoff
+# one bench at one corner, through signoff, without the mismatch samples unless asked
 bench:
-	signoff sim signoff/duoband.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/duoband.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 test:
 	$(PYTHON) -m pytest -q tests

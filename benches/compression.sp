@@ -10,9 +10,9 @@
 
 .param vdd=1.2
 .param f0=10.23meg tlo={1/(137*f0)} tramp=90p
-* EMF of one tone at the available power level, in dBm
+* peak EMF of one tone: V_emf/2 is sqrt(2 R P) at the available power level, in dBm
 .param level=-50
-.param emf={2*sqrt(50*1e-3*pwr(10,level/10))}
+.param emf={2*sqrt(2*50*1e-3*pwr(10,level/10))}
 
 * SUPPLIES
 vlna vdd_lna 0 {vdd}

@@ -108,6 +108,6 @@ print idd_lna_6us_ma idd_lna_30us_ma idd_mix_6us_ma idd_mix_30us_ma idd_lo_6us_m
 print error_lna_pct error_mix_pct error_lo_pct error_bias_pct
 print start_30us_ua branch_30us_ua start_share_pct
 print settle_error_pct
-rusage totaltime
+rusage time
 .endc
 .end

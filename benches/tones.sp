@@ -50,6 +50,6 @@ save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.
 * 100 ns of settling, then one period of f0
 tran 5p 197.76n 0 5p
 wrdata tones.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix.gate_p) v(xdut.xcore.xmix.drain_a) v(xdut.xcore.xmix.drain_b)
-rusage totaltime
+rusage time
 .endc
 .end

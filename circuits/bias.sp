@@ -1,5 +1,3 @@
-* Constant-gm bias with a beta multiplier, its start-up and the output mirrors.
-
 .subckt bias vdd vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
 
 * BETA MULTIPLIER

@@ -1,5 +1,3 @@
-* Drawn core: the quadrature mixer and the two polyphase filters that split L1 from L2.
-
 .include mixer.sp
 .include polyphase.sp
 .include if_load.sp

@@ -1,5 +1,3 @@
-* Dual-band L1/L2 receive front end, top level.
-
 .include inductor.sp
 .include bias.sp
 .include lna.sp
@@ -40,6 +38,11 @@ xlo_i vdd_lo vss lo_ip lo_in lo_i_p lo_i_n ib_lo_i lo_buffer
 xlo_q vdd_lo vss lo_qp lo_qn lo_q_p lo_q_n ib_lo_q lo_buffer
 
 * CORE
+* LO lines from the buffers to the switch quads
+xw_lo_ip lo_i_p vss cparasitic c=40f
+xw_lo_in lo_i_n vss cparasitic c=40f
+xw_lo_qp lo_q_p vss cparasitic c=40f
+xw_lo_qn lo_q_n vss cparasitic c=40f
 xcore vdd_mix vss lna_out ib_mix ib_bleed lo_i_p lo_i_n lo_q_p lo_q_n if1_p if1_n if2_p if2_n core
 
 * BIAS

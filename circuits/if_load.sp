@@ -1,5 +1,3 @@
-* Input of the next mixer, as one IF port sees it.
-
 .subckt if_load p n vss
 * switch gates of the next mixer
 xmp vss p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u

@@ -1,5 +1,3 @@
-* LO buffer: a limiting CML stage and a band-limited CML stage.
-
 .subckt lo_buffer vdd vss in_p in_n out_p out_n ib
 
 * TERMINATION AND AC COUPLING

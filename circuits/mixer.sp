@@ -1,7 +1,5 @@
-* Quadrature mixer: I and Q switching quads share one pseudo-differential transconductor.
-* Sizes quote the tt 27 C gm/ID table (L 0.13 um, V_DS 0.3 V) unless a line says otherwise.
-
 .subckt mixer vdd vss rf ib ibleed lo_ip lo_in lo_qp lo_qn i_p i_n q_p q_n
+* Sizes quote the tt 27 C gm/ID table (L 0.13 um, V_DS 0.3 V) unless a line says otherwise.
 
 * TRANSCONDUCTOR BIAS
 * 24:1 mirror from ib at the same current density as the pair, 25 uA/um

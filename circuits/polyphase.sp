@@ -1,8 +1,6 @@
-* Three-stage RC polyphase filter. It passes the sequence a, b, c, d (each input leading the next by 90 degrees).
-* Poles at 1.5, 1 and 0.66 times the 173.91 MHz IF, with one 460 fF capacitor unit for every stage.
-* rsil at w=0.5u measured 13.46 ohm/um plus 18 ohm of heads at tt.
-
 .subckt polyphase a b c d oa ob oc od vss
+* Poles at 1.5, 1 and 0.66 times the 173.91 MHz IF, with one 460 fF capacitor unit in every stage.
+* rsil at w=0.5u measured 13.46 ohm/um plus 18 ohm of heads at tt.
 
 * STAGE 1, 1333 ohm, 260 MHz
 xr1a a s1a vss rsil w=0.5u l=97.7u

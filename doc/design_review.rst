@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+specification and the plan. They worked concrete cases by hand. Every finding was fixed in the plan
+and built into the first circuits. The table gives each failing case, its severity, the fix, and the
+test or run that now covers it. A pending key names a part that is not built yet; it stands in
+``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With no DC block, the 0 V source and Lg's resistance pull the LNA gate through its bias
+       resistor to about 5 mV, so the LNA carries no current.
+     - blocks gain, S11 and NF
+     - A cmim DC block from the pad to the gate inside ``lna``, gate bias through a large rppd.
+       Its reactance is taken out of Lg.
+     - ``lna_ac``, ``lna_noise`` and ``tones`` at every corner. ``tones`` prints ``idd_lna_ma``.
+   * - DR2
+     - With the pad and ESD on the antenna side of Lg, R_in falls to 36 to 38 ohm and S11 at
+       1575.42 MHz reaches -5 to -7 dB on silicon.
+     - blocks S11 on silicon
+     - ``duoband.sp`` orders the path rf_in, Lg, pad with ESD, DC block, gate. The match is sized
+       there.
+     - ``lna_ac`` (row ``s11``) at every corner
+   * - DR3
+     - The input loop gives the L1 tone 2.15 dB less gate voltage than the L2 tone, which moves
+       both image rejections by as much and which a model without it misses.
+     - blocks model agreement, costs irr_l1 2 dB
+     - The LNA load tank is centred above the band, so the two front-end gains stay within
+       0.5 dB. The model takes the front-end gain of each tone from an .ac at the same corner.
+     - ``tones`` prints ``fe_gain_l1_db``, ``fe_gain_l2_db`` and ``fe_tilt_db`` at every corner.
+       The model part is pending (``model_bench``).
+   * - DR4
+     - A limiting CML LO lets two adjacent phases share the current for most of each quarter,
+       so 1.0 to 1.6 degrees of the 2 degree LO error remain.
+     - degrades margin, can block irr_l1
+     - The last CML stage has an output pole near f_LO, so the switch gates see near-sinusoids.
+     - ``tones`` rows ``irr_l1`` and ``irr_l2`` at tt with the bench's 92 degree LO. The 90 and
+       92 degree runs of the model bench and the datasheet's switch-gate waveform are pending
+       (``model_bench``, ``datasheet``).
+   * - DR5
+     - With the transconductor drains 0.8 V under the CML high level, a conducting switch needs
+       0.5 V where 0.1 V was allotted.
+     - blocks the mixer bias
+     - Saturated switches, drains one switch V_GS under vdd_lo, load drop at most 0.4 V.
+     - rows ``gain_l1`` and ``gain_l2`` at slow_cold; ``tones`` prints ``gm_vds_min_v``, the
+       transconductor's smallest V_DS over the window.
+   * - DR6
+     - Comparing each current at 6 us with itself at 30 us scores 0% for a start-up that never
+       lets go.
+     - blocks the meaning of bias_settle
+     - ``settle_error_pct`` also counts the start-up device current at 30 us as a share of its
+       branch, and a block under a tenth of its typical current as 100%. F1 plants a start-up
+       held on.
+     - ``startup`` (row ``bias_settle``) at every corner; fault F1
+   * - DR7
+     - One capacitor unit at 0.66 of its size leaks 1.1% and irr_l1 still passes, and the model
+       read only unit values.
+     - a planted fault that moves the model is missing
+     - F2 sizes every unit of one first-stage capacitor on the path to if1_p for the third stage.
+       The model reads each polyphase element from the netlist.
+     - pending (``fault_f2``, ``model_bench``)
+   * - DR8
+     - Sizing the input at the S11 bound (Q_in 3.04) gives -8.1 dB at the process corners.
+     - blocks S11 at slow and fast corners
+     - Input Q at most 2.4, aiming at -10 dB at every corner.
+     - ``lna_ac`` (row ``s11``) at all four corners
+   * - DR9
+     - Lg's series resistance at 85 C costs 0.40 dB of NF, not 0.25 dB.
+     - degrades NF margin
+     - 0.45 dB budgeted for Lg.
+     - ``lna_noise`` (rows ``nf_l1`` and ``nf_l2``) at slow_hot
+   * - DR10
+     - At 5 minutes a tones run, CI takes about 68 minutes on 2 cores.
+     - CI can exceed its 30 minute aim
+     - One tones run takes at most 3 minutes, F2 aims at irr_l1 at tt alone, compression uses
+       few levels at tt.
+     - ``tones`` prints ``tran_seconds`` with every run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - An LO-side phase error changes sign between a tone above the LO and one below it, and an
+       IF-side delay does not. With a 1 degree LO residual and a 0.5 degree lag from 8 fF of
+       extracted wiring on each Q output, the L2 tone sees 1.5 degrees (35.7 dB at the L1 port)
+       and the L1 tone 0.5 degrees (39.2 dB at the L2 port). A model fed one tone's phase error
+       misses one channel by 3.5 dB once the core is drawn.
+     - blocks model agreement after layout
+     - The model bench runs the mixer block transient once with each band's tone, and uses the L2
+       tone's I/Q errors for the L1 port's rejection and the L1 tone's for the L2 port's.
+     - pending (``model_bench``, whose entry states this rule)
