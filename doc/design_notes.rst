@@ -60,6 +60,14 @@ LO buffer
 - The rppd heads add about 35 ohm um / W at each end, so the first 50 ohm termination measured
   57 ohm. It was shortened to l = 1.65 um.
 
+Integration
+-----------
+
+- The first whole-circuit runs left out the 40 fF line loads on the four LO nets, which the LO
+  buffer's second pole was designed with. The top level now carries them. In the sign-off runs on
+  2026-12-19 this moved image rejection at tt from 39.9 and 40.2 dB to 40.4 and 41.1 dB, and
+  conversion gain by up to -0.46 dB (slow_cold).
+
 Measurement
 -----------
 
@@ -67,3 +75,7 @@ Measurement
   failed in the post script with "no analysis time". The deck now uses ``rusage time``.
 - A port that carries neither tone gave 0/0 in the image rejection. The spectrum code now stops
   with an error on such a port, so a miswired deck cannot pass as a number.
+- The compression deck first set the tone EMF from sqrt(R P) instead of sqrt(2 R P), so every
+  level ran 3 dB under its label and the first sign-off run reported -32.6 dBm. The gain at its
+  lowest level (18.4 dB) disagreed with the tones bench (21.4 dB) at the same input, which showed
+  the slip. With the EMF fixed the two agree to 0.001 dB.
