@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: tables bench test signoff spiceinit clean
+.PHONY: tables bench test signoff spiceinit layout clean
 
 # gm/ID tables at the corners that the sizing comments quote
 tables:
@@ -21,6 +21,10 @@ $(SPICEINIT):
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
 	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
+
+# the drawn core, build/gds/core.gds
+layout:
+	$(PYTHON) layout/core.py
 
 # one bench at one corner, through signoff, without the mismatch samples unless asked
 bench:
