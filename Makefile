@@ -5,7 +5,15 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: tables bench test signoff spiceinit layout clean
+.PHONY: main install tables bench test signoff spiceinit layout two-tone clean
+
+# set-up on a fresh machine, then the main job: the tones bench at tt
+main: install spiceinit tables layout
+	signoff sim signoff/duoband.toml tones --corner tt --samples 0
+
+# what the project imports, from one requirements file
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # gm/ID tables at the corners that the sizing comments quote
 tables:
@@ -32,6 +40,13 @@ bench:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# both tones together at rising levels; two equal tones compress each other about 4.8 dB earlier
+# than one, so this sweep is recorded beside the single-tone figure and is not the p1db row
+two-tone: spiceinit
+	rm -rf build/two_tone && mkdir -p build/two_tone
+	cd build/two_tone && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/compression_two_tone.sp) > run.log
+	$(PYTHON) -m duoband.compression sweep build/two_tone
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done

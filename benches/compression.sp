@@ -1,60 +1,46 @@
-* compression: the tones transient at rising input levels, for the input 1 dB compression point
+* compression: one tone at a time at rising levels in one transient, for the input 1 dB compression point
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.include sg13g2_bondpad.lib
-.include ../circuits/duoband.sp
-.include ../circuits/if_load.sp
+* The compression command wraps this body with the corner's models and cells, and puts the lines
+* that save and sum the switch currents at SWITCH PROBES and QUAD CURRENTS, because the extracted
+* core names its devices by number.
 
-.param vdd=1.2
-* peak EMF of one tone: V_emf/2 is sqrt(2 R P) at the available power level, in dBm
-.param level=-50
-.param emf={2*sqrt(2*50*1e-3*pwr(10,level/10))}
-
-* SOURCES, CIRCUIT AND IF LOADS
+* SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp
+
+* LEVEL STAIRCASE
+* Window 0 holds both tones at -50 dBm as the small-signal reference. Windows 1 to 3 hold the
+* L1 tone alone and windows 4 to 6 the L2 tone alone, at -34, -30 and -26 dBm. Every window is one
+* period of f0, and each level change ramps over 2 ns inside a 10 ns guard before its window.
+.param settle=100n window={1/f0} guard=10n ramp=2n
+.param e50={2*sqrt(2*50*1e-3*pwr(10,-5))}
+.param e34={2*sqrt(2*50*1e-3*pwr(10,-3.4))}
+.param e30={2*sqrt(2*50*1e-3*pwr(10,-3.0))}
+.param e26={2*sqrt(2*50*1e-3*pwr(10,-2.6))}
+.param t1={settle+window} t2={t1+guard+window} t3={t2+guard+window}
+.param t4={t3+guard+window} t5={t4+guard+window} t6={t5+guard+window} tstop={t6+guard+window}
+
+vamp_l1 amp_l1 0 pwl(0 {e50} {t1} {e50} {t1+ramp} {e34} {t2} {e34} {t2+ramp} {e30} {t3} {e30}
++ {t3+ramp} {e26} {t4} {e26} {t4+ramp} 0)
+vamp_l2 amp_l2 0 pwl(0 {e50} {t1} {e50} {t1+ramp} 0 {t4} 0 {t4+ramp} {e34} {t5} {e34}
++ {t5+ramp} {e30} {t6} {e30} {t6+ramp} {e26})
+
+* TONES
+* 155 f0 for L1 and 121 f0 for L2, as in the tones bench, scaled by the staircase
+vcarrier_l1 carrier_l1 0 sin(0 1 {155*f0})
+vcarrier_l2 carrier_l2 0 sin(0 1 {121*f0})
+brf rf_emf 0 v = v(amp_l1)*v(carrier_l1) + v(amp_l2)*v(carrier_l2)
 
 .options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -50 dBm per tone
-tran 5p 197.76n 0 5p
-wrdata tones_-50dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -40 dBm per tone
-alterparam level=-40
-reset
-tran 5p 197.76n 0 5p
-wrdata tones_-40dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -35 dBm per tone
-alterparam level=-35
-reset
-tran 5p 197.76n 0 5p
-wrdata tones_-35dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -32 dBm per tone
-alterparam level=-32
-reset
-tran 5p 197.76n 0 5p
-wrdata tones_-32dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -29 dBm per tone
-alterparam level=-29
-reset
-tran 5p 197.76n 0 5p
-wrdata tones_-29dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
-
-* -26 dBm per tone
-alterparam level=-26
-reset
-tran 5p 197.76n 0 5p
-wrdata tones_-26dbm.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n)
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(amp_l1) v(amp_l2)
+* SWITCH PROBES
+* 844.3 ns is tstop above
+tran 10p 844.3n 0 10p
+* QUAD CURRENTS
+wrdata compression.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(amp_l1) v(amp_l2) quad_a quad_b
+rusage time
 .endc
 .end

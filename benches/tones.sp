@@ -12,7 +12,12 @@
 * -50 dBm available per tone: 2 mV peak EMF behind 50 ohm
 .param emf=2m
 
-* SOURCES, CIRCUIT AND IF LOADS
+* TONES
+* L1 tone at 155 f0 and L2 tone at 121 f0, one f0 above each band centre
+vl1 rf_emf1 0 sin(0 {emf} {155*f0})
+vl2 rf_emf rf_emf1 sin(0 {emf} {121*f0})
+
+* SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp
 
 .options method=gear reltol=1e-4

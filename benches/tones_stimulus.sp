@@ -7,10 +7,8 @@ vmix vdd_mix 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbias vdd_bias 0 {vdd}
 
-* RF SOURCE
-* L1 tone at 155 f0 and L2 tone at 121 f0, one f0 above each band centre
-vl1 rf_emf1 0 sin(0 {emf} {155*f0})
-vl2 rf_emf rf_emf1 sin(0 {emf} {121*f0})
+* RF SOURCE IMPEDANCE
+* The deck drives rf_emf with the tones.
 rsrc rf_emf rf_in 50
 
 * LO SOURCES

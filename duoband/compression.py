@@ -1,37 +1,91 @@
-"""Input 1 dB compression point from tones transients at rising input levels.
+"""Input 1 dB compression point, one tone at a time, from one level staircase.
 
-Each level's waveform is a wrdata file named tones_<level>dbm.txt, where level is the available power of each
-tone. Gain is read from both ports as in the tones bench, and the compression of each port is taken against
-its gain at the lowest level.
+The compression bench holds both tones at the reference level in its first window, then the L1 tone
+alone and the L2 tone alone at each knee level. Each port's gain at a level is taken against its own
+gain at the reference level, and the lower band sets the point. The two-tone sweep, both tones at
+once in one file a level, is read by the sweep command.
 """
 
 import argparse
+import math
+import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from duoband import spectrum
+from duoband import bench, spectrum
 
 NAME = re.compile(r"tones_(-?\d+(?:\.\d+)?)dbm\.txt$")
+BODY = bench.ROOT / "benches" / "compression.sp"
+LO_NETS = {"lo_ip", "lo_in", "lo_qp", "lo_qn"}
+DRAINS = {"a": {"drain_a", "xmix_drain_a"}, "b": {"drain_b", "xmix_drain_b"}}
 
 
-def levels(folder):
-    """{available power per tone in dBm: path}, lowest first."""
-    found = {float(match[1]): path for path in Path(folder).glob("tones_*dbm.txt") if (match := NAME.search(path.name))}
-    if len(found) < 3:
-        raise spectrum.WaveformError(f"{folder}: compression needs at least three levels, found {len(found)}")
-    return dict(sorted(found.items()))
+@dataclass
+class Staircase:
+    settle: float = 100e-9
+    guard: float = 10e-9
+    reference_dbm: float = -50.0
+    levels_dbm: tuple = (-34.0, -30.0, -26.0)
+
+    def windows(self):
+        """(start in s, band or 'both', level in dBm) of every window, in the deck's order."""
+        period = 1 / spectrum.F0_HZ
+        found = [(self.settle, "both", self.reference_dbm)]
+        start = self.settle + period
+        for band in ("l1", "l2"):
+            for level in self.levels_dbm:
+                found.append((start + self.guard, band, level))
+                start += self.guard + period
+        return found
 
 
-def gains(folder, start):
-    """{level: (gain_l1_db, gain_l2_db)}, each from its own window."""
-    table = {}
-    for level, path in levels(folder).items():
-        values = spectrum.figures(spectrum.window(spectrum.read_waveform(path), start), spectrum.Tones(available_dbm=level))
-        table[level] = (values["gain_l1_db"], values["gain_l2_db"])
-    return table
+def emf(level_dbm):
+    return 2 * spectrum.Tones(available_dbm=level_dbm).reference_volts
+
+
+def port_gain(uniform, band, level_dbm):
+    """Gain from V_emf/2 to the band's own port at its own IF bin, in dB."""
+    tones = spectrum.Tones(available_dbm=level_dbm)
+    port, bin_ = ("if1", tones.l1_if_bin) if band == "l1" else ("if2", tones.l2_if_bin)
+    difference = spectrum.column(uniform, f"v({port}_p)") - spectrum.column(uniform, f"v({port}_n)")
+    amplitude = spectrum.amplitudes(difference)[bin_]
+    if amplitude == 0:
+        raise spectrum.WaveformError(f"the port {port} carries no tone at {level_dbm:g} dBm")
+    return 20 * math.log10(amplitude / tones.reference_volts)
+
+
+def check_drive(uniform, band, level_dbm):
+    """The staircase amplitudes that the deck recorded must be the ones this schedule expects."""
+    expected = {"l1": 0.0, "l2": 0.0}
+    for name in expected:
+        if band in (name, "both"):
+            expected[name] = emf(level_dbm)
+    for name, value in expected.items():
+        found = float(np.mean(spectrum.column(uniform, f"v(amp_{name})")))
+        if abs(found - value) > 0.01 * emf(level_dbm):
+            raise spectrum.WaveformError(
+                f"the {name} drive is {found * 1e3:.4g} mV in the {band} window at {level_dbm:g} dBm, "
+                f"where the schedule expects {value * 1e3:.4g} mV")
+
+
+def staircase_table(waveform, schedule=Staircase()):
+    """{band: [(level, gain_db), ...]} with the reference first, and the least quad current of each window."""
+    table = {"l1": [], "l2": []}
+    quads = []
+    for start, band, level in schedule.windows():
+        uniform = spectrum.window(waveform, start)
+        check_drive(uniform, band, level)
+        for name in ("l1", "l2"):
+            if band in (name, "both"):
+                table[name].append((level, port_gain(uniform, name, level)))
+        if "quad_a" in uniform:
+            least = min(float(np.min(uniform["quad_a"])), float(np.min(uniform["quad_b"])))
+            quads.append((band, level, least))
+    return table, quads
 
 
 def crossing(inputs, drops, limit=1.0):
@@ -42,35 +96,147 @@ def crossing(inputs, drops, limit=1.0):
     return None
 
 
+def band_point(levels_and_gains):
+    """(input 1 dB compression point, True where the drop reached 1 dB within the levels)."""
+    inputs = [level for level, _ in levels_and_gains]
+    gains = np.array([gain for _, gain in levels_and_gains])
+    point = crossing(inputs, gains[0] - gains)
+    return (point, True) if point is not None else (inputs[-1], False)
+
+
 def compression_point(table):
-    """(input 1 dB compression point in dBm, True where a port reached 1 dB within the levels run)."""
-    inputs = list(table)
-    points = []
-    for port in (0, 1):
-        gain = np.array([table[level][port] for level in inputs])
-        drops = gain[0] - gain
-        point = crossing(inputs, drops)
-        points.append((point, True) if point is not None else (inputs[-1], False))
-    return min(points)
+    """The lower band's point: (dBm, reached), from {band: [(level, gain), ...]}."""
+    return min(band_point(rows) for rows in table.values())
+
+
+def sweep_table(folder, start):
+    """{level: (gain_l1_db, gain_l2_db)} from the two-tone sweep's files, one a level."""
+    found = {float(match[1]): path for path in Path(folder).glob("tones_*dbm.txt") if (match := NAME.search(path.name))}
+    if len(found) < 3:
+        raise spectrum.WaveformError(f"{folder}: compression needs at least three levels, found {len(found)}")
+    table = {}
+    for level, path in sorted(found.items()):
+        values = spectrum.figures(spectrum.window(spectrum.read_waveform(path), start), spectrum.Tones(available_dbm=level))
+        table[level] = (values["gain_l1_db"], values["gain_l2_db"])
+    return table
+
+
+# SWITCH CURRENTS
+def devices(netlist_text):
+    """{subcircuit: [(instance, nodes, model)]} of a SPICE netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    found, current = {}, None
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            found[current].append((keyword, [node.lower() for node in plain[:-1]], plain[-1].lower()))
+    return found
+
+
+def switch_probes(netlist_text, core_path="xdut.xcore"):
+    """{side: [(sign, device current vector)]} of every switch finger on each transconductor drain.
+
+    A switch has its gate on an LO net and its source or drain on the drain net. The sign makes the
+    current positive into the drain net whichever way the extraction ordered the terminals.
+    """
+    cells = devices(netlist_text)
+    if "core" not in cells:
+        raise spectrum.WaveformError("the netlist has no core")
+    probes = {"a": [], "b": []}
+
+    def visit(cell, path):
+        for name, nodes, model in cells[cell]:
+            if model in cells:
+                visit(model, f"{path}.{name}")
+            elif model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] in LO_NETS:
+                for side, nets in DRAINS.items():
+                    if nodes[2] in nets or nodes[0] in nets:
+                        sign = 1 if nodes[2] in nets else -1
+                        probes[side].append((sign, f"@n.{path}.{name}.nsg13_lv_nmos[ids]"))
+
+    visit("core", core_path)
+    if not probes["a"] or not probes["b"]:
+        raise spectrum.WaveformError("no switch of the core sits on drain_a and drain_b")
+    return probes
+
+
+def probe_lines(probes):
+    vectors = [vector for side in probes.values() for _, vector in side]
+    sums = {side: " ".join(f"{'+' if sign > 0 else '-'} {vector}" for sign, vector in rows) for side, rows in probes.items()}
+    return {"* SWITCH PROBES": "save " + " ".join(vectors),
+            "* QUAD CURRENTS": "\n".join(f"let quad_{side} = 0 {terms}" for side, terms in sums.items())}
+
+
+# COMMANDS
+def tag(level):
+    """-30.5 dBm as m30p5, for figure names."""
+    return "m" + f"{-level:g}".replace(".", "p")
+
+
+def report(table, quads):
+    for band, rows in table.items():
+        for level, gain in rows:
+            print(f"gain_{band}_at_{tag(level)}dbm_db = {gain:.6g}")
+    for band, level, least in quads:
+        print(f"quad_min_{band}_at_{tag(level)}dbm_ma = {least * 1e3:.6g}")
+    if quads:
+        print(f"quad_current_min_ma = {min(least for _, _, least in quads) * 1e3:.6g}")
+    for band, rows in table.items():
+        point, reached = band_point(rows)
+        print(f"ip1db_{band}_dbm = {point:.6g}")
+    point, reached = compression_point(table)
+    print(f"ip1db_dbm = {point:.6g}")
+    print(f"ip1db_reached = {int(reached)}")
+
+
+def run_bench():
+    """The compression command bench: deck from the corner's cells, one transient, figures."""
+    folder = bench.environment("SIGNOFF_DIR")
+    netlist_text = bench.environment("SIGNOFF_NETLIST").read_text()
+    lines = probe_lines(switch_probes(netlist_text))
+    deck = bench.deck(bench.body(BODY, lines), netlist_text, "compression at " + os.environ.get("SIGNOFF_CORNER", "?"))
+    log = bench.run(deck, folder, "compression")
+    table, quads = staircase_table(spectrum.read_waveform(folder / "compression.txt"))
+    report(table, quads)
+    print(f"tran_seconds = {spectrum.run_seconds(log):.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duoband.compression")
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--start", type=float, default=100e-9, help="start of each window in s")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("run", help="the compression bench, under signoff")
+    staircase = commands.add_parser("staircase", help="figures of a staircase waveform")
+    staircase.add_argument("waveform", type=Path)
+    sweep = commands.add_parser("sweep", help="figures of the two-tone sweep's files")
+    sweep.add_argument("folder", type=Path)
+    sweep.add_argument("--start", type=float, default=100e-9, help="start of each window in s")
     args = parser.parse_args(argv)
     try:
-        table = gains(args.folder, args.start)
-    except spectrum.WaveformError as error:
+        if args.command == "run":
+            run_bench()
+        elif args.command == "staircase":
+            report(*staircase_table(spectrum.read_waveform(args.waveform)))
+        else:
+            table = sweep_table(args.folder, args.start)
+            for level, (l1, l2) in table.items():
+                print(f"two_tone_gain_l1_at_{tag(level)}dbm_db = {l1:.6g}")
+                print(f"two_tone_gain_l2_at_{tag(level)}dbm_db = {l2:.6g}")
+            rows = {band: [(level, gains[k]) for level, gains in table.items()] for k, band in enumerate(("l1", "l2"))}
+            point, reached = compression_point(rows)
+            print(f"two_tone_ip1db_dbm = {point:.6g}")
+            print(f"two_tone_ip1db_reached = {int(reached)}")
+    except (spectrum.WaveformError, bench.BenchError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
-    for level, (l1, l2) in table.items():
-        tag = f"{-level:g}".replace(".", "p")
-        print(f"gain_l1_at_m{tag}dbm_db = {l1:.6g}")
-        print(f"gain_l2_at_m{tag}dbm_db = {l2:.6g}")
-    point, reached = compression_point(table)
-    print(f"ip1db_dbm = {point:.6g}")
-    print(f"ip1db_reached = {int(reached)}")
     return 0
 
 

@@ -16,10 +16,10 @@ def tone(time, amplitude, harmonic, phase=0.0):
     return amplitude * np.cos(2 * np.pi * harmonic * F0 * time + phase)
 
 
-def write(path, columns, stop=STOP, seed=1):
+def write(path, columns, stop=STOP, seed=1, largest_step=5e-12):
     """A wrdata file on an uneven time grid, as a transient writes it."""
     generator = np.random.default_rng(seed)
-    steps = generator.uniform(1e-12, 5e-12, size=int(stop / 2e-12))
+    steps = generator.uniform(largest_step / 5, largest_step, size=int(2.5 * stop / largest_step) + 1)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= stop]
     time = np.append(time, stop)

@@ -1,0 +1,81 @@
+"""Decks of the command benches, built from the corner's header and cells that signoff hands over.
+
+A command bench gets $SIGNOFF_HEADER (models, temperature, seed, supply) and $SIGNOFF_NETLIST (the
+listed cells, extracted where they are drawn). The top level and the lumped inductors are not listed
+cells, so they are taken from circuits/duoband.sp and the files that it includes.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "duoband.sp"
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; a command bench runs under signoff")
+    return Path(value)
+
+
+def subcircuits(text):
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def top_level(listed):
+    """circuits/duoband.sp with every include that defines a listed cell left out and the rest made absolute."""
+    lines = []
+    for line in TOP.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = (TOP.parent / match[1]).resolve()
+            if subcircuits(path.read_text()) & listed:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def body(path, replacements=None):
+    """A bench body with its relative includes made absolute and each marker line replaced."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match[1]).is_absolute():
+            line = f".include {(Path(path).parent / match[1]).resolve()}"
+        stripped = line.strip()
+        if replacements and stripped in replacements:
+            line = replacements[stripped]
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def deck(bench_body, netlist_text, title):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+                      top_level(subcircuits(netlist_text)), bench_body, ""])
+
+
+def run(deck_text, folder, name):
+    """Runs ngspice on the deck in folder; the log is NAME.log. Raises on any ngspice error."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if done.returncode or errors:
+        raise BenchError(f"{path}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}")
+    return log
