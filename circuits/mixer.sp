@@ -16,9 +16,9 @@ xmgm_n drain_b gate_n vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p 
 
 * BLEED
 * 16:1 from ibleed gives 0.8 mA, two thirds of the pair current, so the quads and loads carry 0.4 mA a side
-xmbref ibleed ibleed vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  ; gm/ID 5.5 at 12.5 uA/um keeps its noise low, V_DSsat 0.3 V
-xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xmbref ibleed ibleed vdd vdd sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; V_SG 0.64 V at ss 85 C, so ibleed stays above 0.38 V at 1.08 V
+xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=128u l=0.35u ng=16 as=26.7p ad=24.3p ps=151u pd=134u  ; gm/ID 7.8 at 6.25 uA/um, V_DSsat 0.23 V
+xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=128u l=0.35u ng=16 as=26.7p ad=24.3p ps=151u pd=134u
 xcvbp ibleed vdd cap_cmim w=20u l=20u         ; 0.6 pF, keeps LO ripple off the bleed gates
 
 * SWITCHING QUADS
