@@ -37,6 +37,8 @@ xload2 if2_p if2_n 0 if_load
 
 .control
 save i(vlna) i(vmix) i(vlo) i(vbias) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vdss]
 tran 10n 30u 0 20n
 
 * BLOCK CURRENTS AT 6 US
@@ -54,6 +56,8 @@ let idd_lo_30us = i(vlo)[last]
 let idd_bias_30us = i(vbias)[last]
 let start_30us = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids][last]
 let branch_30us = @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids][last]
+let bleed_cascode_margin_v = @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vds][last] - @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vdss][last]
+let bleed_mirror_margin_v = @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vds][last] - @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vdss][last]
 
 * SUPPLY CURRENTS IN MA
 * The sources report current into their positive node, so a load reads negative.
@@ -108,6 +112,13 @@ print idd_lna_6us_ma idd_lna_30us_ma idd_mix_6us_ma idd_mix_30us_ma idd_lo_6us_m
 print error_lna_pct error_mix_pct error_lo_pct error_bias_pct
 print start_30us_ua branch_30us_ua start_share_pct
 print settle_error_pct
+
+* BLEED SINK SATURATION
+let bleed_sat_margin_v = bleed_cascode_margin_v
+if bleed_mirror_margin_v < bleed_cascode_margin_v
+  let bleed_sat_margin_v = bleed_mirror_margin_v
+end
+print bleed_cascode_margin_v bleed_mirror_margin_v bleed_sat_margin_v
 rusage time
 .endc
 .end
