@@ -1,18 +1,21 @@
 .subckt bias vdd vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
 
 * BETA MULTIPLIER
-* Sized at slow_cold (ss -20 C table, 33 uA a branch), where the PMOS and NMOS gate drives must
+* Sized at slow_cold (ss -20 C table, 42 uA a branch), where the PMOS and NMOS gate drives must
 * fit 1.08 V. The core runs in weak to moderate inversion, so the current is roughly PTAT over R.
-* gm/ID 16, 1.1 uA/um at V_GS 0.36 V
+* gm/ID 15, 1.3 uA/um at V_GS 0.37 V
 xmn_diode gate_n gate_n vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* four units of the diode device, gm/ID 25 at 0.29 V
+* four units of the diode device, gm/ID 24 at 0.30 V
 xmn_unit1 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xmn_unit2 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xmn_unit3 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xmn_unit4 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 1.8 kohm sets 50 uA at tt
-xr_ref degen vss vss rppd w=2u l=13.8u
-* gm/ID 25, 0.12 uA/um at V_GS 0.44 V, gm/gds 240
+* 1.69 kohm sets 55 uA at tt. Three quarters of it is rsil, whose +3100 ppm/K takes out most of
+* the PTAT rise, so every block gets 42 uA at slow_cold and 47 uA at slow_hot (33 and 51 uA with
+* rppd alone). The cold corners set the gain and S11 margins, the hot ones had current to spare.
+xr_ref degen ref_mid vss rppd w=2u l=2.99u
+xr_ref_sil ref_mid vss vss rsil w=0.5u l=91u
+* gm/ID 23, 0.18 uA/um at V_GS 0.46 V
 xmp_diode gate_p gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
@@ -41,14 +44,16 @@ xmp_lo_q ib_lo_q gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p
 * at nearly the same V_DS (0.13 to 0.21 V). The resistor drop is PTAT, like the weak-inversion
 * V_DSsat that it has to cover.
 xmp_replica cascode_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-* 4.2 kohm, 0.15 to 0.24 V from slow_cold to slow_hot
+* 4.2 kohm, 0.19 to 0.26 V from slow_cold to fast_cold
 xr_cascode cascode_n mirror_n vss rppd w=1u l=16u
-* gm/ID 24, 0.57 uA/um at V_GS 0.32 V
-xmn_replica_cascode mirror_n cascode_n replica_mid vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-xmn_bleed_cascode ib_bleed cascode_n bleed_mid vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-* gm/ID 23, 0.35 uA/um at V_GS 0.31 V, V_DSsat 0.11 V
-xmn_replica replica_mid mirror_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
-xmn_bleed bleed_mid mirror_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+* The sink devices sit deep in weak inversion, where a wider device still lowers V_DSsat by 10 to
+* 15 mV. That keeps both devices saturated at ss 85 C, 1.08 V with res and cap bcs (ib_bleed 0.40 V).
+* gm/ID 28, 0.33 uA/um at V_GS 0.30 V
+xmn_replica_cascode mirror_n cascode_n replica_mid vss sg13_lv_nmos w=128u l=1u ng=16 as=26.7p ad=24.3p ps=151u pd=134u
+xmn_bleed_cascode ib_bleed cascode_n bleed_mid vss sg13_lv_nmos w=128u l=1u ng=16 as=26.7p ad=24.3p ps=151u pd=134u
+* gm/ID 26, 0.22 uA/um at V_GS 0.29 V, V_DSsat 0.10 V
+xmn_replica replica_mid mirror_n vss vss sg13_lv_nmos w=192u l=2u ng=24 as=38.9p ad=36.5p ps=218u pd=201u
+xmn_bleed bleed_mid mirror_n vss vss sg13_lv_nmos w=192u l=2u ng=24 as=38.9p ad=36.5p ps=218u pd=201u
 
 * WIRE LOADS
 xw_lna ib_lna vss cparasitic c=20f
