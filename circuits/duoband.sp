@@ -8,7 +8,7 @@
 
 * RF INPUT
 * Lg is the off-chip wire-wound part, so the pad and ESD sit on its chip side and join the match.
-xlg rf_in rf_pad lumped_inductor l=11.4n q=30
+xlg rf_in rf_pad lumped_inductor l=10.5n q=30
 xpad_rf rf_pad vss cparasitic c=80f
 xesd_rf_p vdd_lna rf_pad vss diodevdd_2kv
 xesd_rf_n vdd_lna rf_pad vss diodevss_2kv
@@ -16,7 +16,7 @@ xesd_rf_n vdd_lna rf_pad vss diodevss_2kv
 * LNA
 xlna vdd_lna vss rf_pad lna_src lna_tank lna_out ib_lna lna
 xls lna_src vss lumped_inductor l=1.65n q=10
-xlload vdd_lna lna_tank lumped_inductor l=7.2n q=10
+xlload vdd_lna lna_tank lumped_inductor l=6.8n q=10
 xw_lna lna_out vss cparasitic c=30f
 
 * LO INPUTS
