@@ -41,8 +41,8 @@ xmp_lo_q ib_lo_q gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p
 * NMOS BLEED OUTPUT
 * The NMOS gm/gds is only 30 to 40 even at L = 2 um, so the bleed sink is cascoded. A replica
 * branch with a resistor between the cascode gate and the mirror gate holds both mirror devices
-* at nearly the same V_DS (0.13 to 0.21 V). The resistor drop is PTAT, like the weak-inversion
-* V_DSsat that it has to cover.
+* at nearly the same V_DS (0.16 to 0.24 V). The resistor drop follows the bias current, which
+* still rises from cold to hot, like the weak-inversion V_DSsat that it has to cover.
 xmp_replica cascode_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 * 4.2 kohm, 0.19 to 0.26 V from slow_cold to fast_cold
 xr_cascode cascode_n mirror_n vss rppd w=1u l=16u
