@@ -39,6 +39,10 @@ op
 let idd_lna = -i(vlna)*1e3
 echo "idd_lna_ma = $&idd_lna"
 
+* cascode headroom: its V_DS is its V_GS less the load's DC drop, whatever the supply
+let cascode_margin = @n.xdut.xlna.xmcas.nsg13_lv_nmos[vds] - @n.xdut.xlna.xmcas.nsg13_lv_nmos[vdss]
+echo "lna_cascode_margin_v = $&cascode_margin"
+
 * S11 = 2 V(rf_in)/V_emf - 1 over both bands
 ac lin 141 1227.6e6 1575.42e6
 let s11_db = db(2*v(rf_in) - 1)

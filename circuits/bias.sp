@@ -26,7 +26,7 @@ xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6
 * zero current sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
 * 0.3 to 1 uA from slow_hot to fast_cold
 xmpullup sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* one eighth of the diode, 4 to 6.5 uA when saturated
+* one eighth of the diode, 5 to 8.5 uA when saturated
 xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 12 to 36 uA when on, enough to move the 12 pF of gate_p in under a microsecond
 xmstart gate_p sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -110,3 +110,53 @@ Second review
      - The model bench runs the mixer block transient once with each band's tone, and uses the L2
        tone's I/Q errors for the L1 port's rejection and the L1 tone's for the L2 port's.
      - pending (``model_bench``, whose entry states this rule)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists, the sign-off figures at every corner and mismatch
+sample, and the waveforms of a probe run at tt (-30 dBm at L1, 2 degree LO error). Every finding is
+fixed in the circuits or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - Compression was measured with both tones at once. Two equal tones compress each other about
+       4.8 dB earlier than one, so -35.3 dBm was not the input 1 dB compression point. At -30 dBm
+       the transconductor drain swung from 0.25 to 0.68 V, because the signal current exceeded the
+       quad's DC current.
+     - misstates the stretch row
+     - The compression bench drives one tone at a time in a level staircase (both tones at -50 dBm
+       as the reference, then L1 alone and L2 alone at -34, -30 and -26 dBm) and reports the lower
+       band. It prints the least switch-quad current of every window. The two-tone sweep is
+       ``make two-tone``.
+     - ``compression`` (row ``p1db``) at tt; ``tests/test_compression.py``
+   * - FC2
+     - The bleed reference sat at 0.33 V at slow_hot, under the 0.38 V that the cascoded bleed sink
+       was sized for.
+     - degrades margin at slow_hot and the crossings
+     - FC2_FIX
+     - ``startup`` prints ``bleed_sat_margin_v`` at every corner; the crossing runs
+   * - FC3
+     - S11 had 0.49 dB of margin at slow_cold, where the LNA carried 2.24 mA.
+     - degrades margin
+     - FC3_FIX
+     - ``lna_ac`` (row ``s11``) at every corner; the crossing runs
+   * - FC4
+     - Conversion gain had 3.05 dB of margin at slow_cold before extraction.
+     - degrades margin on the extracted core
+     - FC4_FIX
+     - ``tones`` (rows ``gain_l1`` and ``gain_l2``) at every corner on the extracted core
+   * - FC5
+     - On a fresh Python the README's commands stopped at ``import numpy`` and found no pytest.
+     - blocks a new user
+     - ``make`` installs ``requirements.txt`` (numpy, scipy, pytest, gdstk) and runs the tones bench
+       at tt; ``python3 -m pytest -q tests`` then passes. ``.ci/run`` calls the same ``make install``.
+     - ``.ci/run`` with an empty HOME
