@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, with its cause and the fix.
-Figures come from hand-run ngspice decks on the schematic unless a note names a sign-off run.
+Each note records a design failure met while building and checking the design, with its cause and
+the fix. Figures come from hand-run ngspice decks or ``signoff sim`` runs on the schematic unless a
+note names an extracted layout.
 
 Bias
 ----
@@ -20,6 +21,19 @@ Bias
   The start-up was checked with the gate line clamped at vss through a 1 ms ramp and released.
 - ``meas ... at=30u`` finds nothing at the very end of a 30 us run. The startup bench reads the
   last point with ``let`` instead.
+
+- The bleed sink left saturation at slow_hot (by 25 mV) and at two crossings (ff 85 C 1.08 V by
+  32 mV, ss with bcs passives at 85 C by 92 mV). The bleed reference diode ran at 12.5 uA/um and
+  dropped up to 0.82 V once the reference current was high, which pulled ib_bleed under the sink's
+  headroom. The diode and the bleed pair were widened twofold at the same 16:1 ratio, which gave back
+  0.12 to 0.13 V, and the sink devices were widened twofold, which lowered their V_DSsat by 10 to
+  15 mV. The startup bench now prints ``bleed_sat_margin_v``; its least value is 37 mV, at the
+  ss/bcs/85 C crossing.
+- With an all-rppd beta-multiplier resistor the reference fell to 33 uA at slow_cold against 50 uA at
+  tt, so the LNA carried 2.24 mA there and S11 kept only 0.49 dB of margin. Three quarters of the
+  resistor is now rsil (+3100 ppm/K), which holds the reference at 42 uA at slow_cold and 47 uA at
+  slow_hot (55 uA at tt). An all-rsil resistor would have starved slow_hot by 21%. Supply current at
+  fast_cold rose to 18.9 mA as a result; the specification bounds it at tt only (14.65 mA).
 
 LNA
 ---
@@ -41,6 +55,22 @@ LNA
   the same 1.277 dB as the ratio of total to source noise with the source held at 290 K by
   ``dtemp``.
 
+- At the crossing of fast transistors with slow passives at 85 C the LNA cascode fell into triode
+  (V_DS 0.158 V against V_DSsat 0.179 V), S11 reached -9.86 dB and the tone difference -0.79 dB. The
+  cascode's V_DS is its V_GS less the load's DC drop whatever the supply, and DIBL of the input device
+  at L = 0.13 um moved the bias mirror ratio from 1:64 (ss, 1.08 V) to 1:101 (ff, 1.32 V). The
+  flatter reference and a 46 ohm de-Q resistor mend it with 9 mV to spare, which is kept as a row of
+  ``signoff/crossings.toml``.
+- A cascode gate set below vdd and decoupled by 5 pF was tried for more headroom. The cascode's 1 pF
+  of Cgs against 5 pF is no AC ground, the match reactance moved by about +7 ohm and S11 at tt fell to
+  -8.97 dB; about 48 pF would have been needed. Dropped.
+- Narrower cascodes (500 to 650 um) gained only 7 to 10 mV of headroom and cost 0.2 to 0.5 dB of LNA
+  gain. A larger Ls (2.0 to 2.3 nH) brought the real part closer to 50 ohm but cost 1.1 dB of LNA gain
+  at slow_cold and up to 0.2 dB of NF. Both were dropped.
+- With the 5 pF DC block, its 23 ohm of reactance moved by 2.3 ohm with the cap corner and the match
+  centre spread over 12 ohm, so no Lg reached -9.87 dB at every corner. The block is now 10 pF, Lg
+  10.5 nH and Lload 6.8 nH, and the least S11 margin is 1.88 dB (slow_cold).
+
 LO buffer
 ---------
 
@@ -59,6 +89,40 @@ LO buffer
   second pair widened and the mirror lengthened to 1 um.
 - The rppd heads add about 35 ohm um / W at each end, so the first 50 ohm termination measured
   57 ohm. It was shortened to l = 1.65 um.
+
+Mixer
+-----
+
+- A wider transconductor (72 um) gave only 0.4 dB more conversion gain at slow_cold, because its
+  gate capacitance cost front-end gain. The mixer kept its sizes apart from the bleed change above,
+  and the gain at slow_cold came from the flatter reference instead (+2.1 dB there from 17% more
+  current in every block).
+
+Layout of the mixer
+-------------------
+
+- The Metal5 tab of the bleed capacitor stopped partway through its Via4 cuts (M5.c1). The tab now
+  covers the whole cut box.
+- The ntap's Metal1 ends 0.06 um inside its strip, so the tie vias had no end cap (V1.c1). Each tie
+  via has its own Metal1 pad.
+- The transconductor drain risers and the switch tail drops met between the two drain lines (M2.b,
+  V2.b). The transconductor drains land on their own collector lines and join over Metal4.
+- The first LVS run shorted drain_a to drain_b, because both nets' Metal4 jumpers stood at the same x.
+  Each net has its own x.
+- The first extraction showed 14 fF between i_p and q_p (6.5 fF differential), which alone would have
+  held image rejection near 38 dB. Every output and LO line now runs between two vss shields, with I
+  and Q at the same mean height, and the differential I-to-Q coupling is 0.45 fF.
+- Each transconductor drain first carried 75 to 95 fF of wiring, because the tails crossed the output
+  lines and every strip was strapped over its full height. The bleed row moved beside the switch row
+  over the drain lines, the LO and output lines moved above the switches, only the end of each strip
+  is strapped and the drain lines are spaced wider. Each drain now carries about 30 fF, twice the
+  15 fF estimate that the schematic had.
+- Once the switch row moved up, its active lay more than 20 um from a substrate tie (LU.b). A ptap
+  strip runs under the row.
+- With two-finger switches the gate-tap column fell outside the poly bar and left the gates floating.
+  The bar's Metal1 is widened over the tap column. The first version of that widening picked the
+  nearest bar by centre distance, which for a long row was the end dummy's, and shorted vdd to
+  ibleed. It now picks the bar that contains the column.
 
 Integration
 -----------
@@ -79,3 +143,12 @@ Measurement
   level ran 3 dB under its label and the first sign-off run reported -32.6 dBm. The gain at its
   lowest level (18.4 dB) disagreed with the tones bench (21.4 dB) at the same input, which showed
   the slip. With the EMF fixed the two agree to 0.001 dB.
+- The single-tone compression staircase (a shared -50 dBm reference window, then each tone alone at
+  -34, -30 and -26 dBm, each window one period of f0 after a 10 ns guard) first ran with a 5 ps step
+  limit and took 557 s at tt on the schematic, too long once the core is extracted. With a 10 ps
+  limit every gain agreed within 0.015 dB and the compression point within 0.02 dB, and the run took
+  354 s.
+- The extracted core names its devices by number, so a deck cannot name the switches whose current
+  shows the compressing stage. The compression bench is a command: it reads the corner's netlist,
+  finds every switch finger by its gate on an LO net and its source or drain on a transconductor
+  drain, and adds their currents with the sign that the extraction's terminal order gives.
