@@ -230,32 +230,46 @@ def draw_if_load(library):
 
 
 # POLYPHASE
-BUS_PITCH = 1.2        # four Metal3 lines of one node
-BUS_WIDTH = 0.5
+# Every wire of a phase node runs between vss shields: on the Metal3 buses, in the Metal4 channels
+# beside the capacitor rows and on the Metal2 tracks beside the resistor rows. Unshielded, the
+# neighbouring phases coupled by up to 27 fF in a pattern with no fourfold symmetry, which
+# limited the filter alone to 44 dB of sequence rejection.
+BUS = ("vss", "a", "vss", "b", "vss", "c", "vss", "d", "vss")   # Metal3 lines of one node
+BUS_SLOT = 1.0
+BUS_WIDTH = 0.3
 SEGMENT_PITCH = 0.86   # rsil EXTBlocks abut
-TRACK_PITCH = 0.6      # Metal2 tracks above and below the resistor row
-TRACK_WIDTH = 0.3
-LINE_PITCH = 0.8       # Metal4 lines beside the capacitor rows
-LINE_WIDTH = 0.4
+TRACK_SLOT = 0.55      # Metal2 tracks and shields beside the resistor row
+TRACK_WIDTH = 0.2
+SHIELD_WIDTH = 0.2
+LINE_SLOT = 0.8        # Metal4 lines and shields beside the capacitor rows
+LINE_WIDTH = 0.2
 UNIT_PITCH = 14.0      # cmim units, Metal5 plates 0.43 apart
 STRAP = 1.64           # TopMetal1 minimum width
 BOTTOM_TRACKS = "badc" # from the row outward; with the top order every phase crosses as many tracks
 TOP_TRACKS = "abcd"
 
 
-def bus_x(x0, phase):
-    return x0 + BUS_PITCH / 2 + BUS_PITCH * PHASES.index(phase)
+def bus_x(x0, net):
+    """Centre of the bus line of a phase, or of every vss line."""
+    slots = [i for i, name in enumerate(BUS) if name == net]
+    centres = [x0 + BUS_SLOT / 2 + BUS_SLOT * i for i in slots]
+    return centres if net == "vss" else centres[0]
 
 
-def bus_tap(cell, layer, x0, phase, y, width):
-    """A horizontal wire on layer crossing the whole bus at x0, joined to the line of its phase."""
+def bus_tap(cell, layer, x0, net, y, width):
+    """A horizontal wire on layer crossing the whole bus at x0, joined to the line or lines of its net."""
     level = METALS.index(layer)
-    hline(cell, layer, x0, x0 + 4 * BUS_PITCH, y, width)
-    x = bus_x(x0, phase)
-    if level < 2:
-        via(cell, level, 2, x - BUS_WIDTH / 2, y - width / 2, x + BUS_WIDTH / 2, y + width / 2)
-    else:
-        via(cell, 2, level, x - BUS_WIDTH / 2, y - width / 2, x + BUS_WIDTH / 2, y + width / 2)
+    hline(cell, layer, x0, x0 + len(BUS) * BUS_SLOT, y, width)
+    for x in bus_x(x0, net) if net == "vss" else [bus_x(x0, net)]:
+        box = (x - BUS_WIDTH / 2, y - width / 2, x + BUS_WIDTH / 2, y + width / 2)
+        via(cell, min(level, 2), max(level, 2), *box)
+
+
+def shield(cell, layer, x0, x1, y):
+    """A vss wire from the bus at x0 to the far side of the bus at x1."""
+    bus_tap(cell, layer, x0, "vss", y, SHIELD_WIDTH)
+    bus_tap(cell, layer, x1, "vss", y, SHIELD_WIDTH)
+    hline(cell, layer, x0, x1, y, SHIELD_WIDTH)
 
 
 def resistor_row(units, stage):
@@ -268,8 +282,8 @@ def resistor_row(units, stage):
     return [None] + order + [None]
 
 
-def draw_resistors(library, cell, units, stage, x_left, x_right, y0, left_bus, right_bus, rail_y):
-    """One stage's four rsil chains, bodies from y0 up; returns the y of the top tracks' far edge."""
+def draw_resistors(library, cell, units, stage, x_left, x_right, y0, y1, left_bus, right_bus):
+    """One stage's four rsil chains, bodies from y0 up to at most y1; returns the top edge of its tracks."""
     row = resistor_row(units, stage)
     sizes = {phase: iter(units["r", stage, phase]) for phase in PHASES}
     dummy = units["r", stage, "a"][0]
@@ -282,13 +296,18 @@ def draw_resistors(library, cell, units, stage, x_left, x_right, y0, left_bus, r
         cell.add(gdstk.Reference(segment, (x, y0)))
         centres.append(x + microns(w) / 2)
         lengths.append(microns(l))
-    y1 = y0 + max(lengths)
-    track_y = {("bottom", phase): y0 - 0.8 - TRACK_PITCH * BOTTOM_TRACKS.index(phase) for phase in PHASES}
-    track_y |= {("top", phase): y1 + 0.8 + TRACK_PITCH * TOP_TRACKS.index(phase) for phase in PHASES}
 
-    def stub(i, end, phase):
+    # slot 0 of each side is a shield, then track, shield, track ...
+    def slot(end, i):
+        return y0 - 0.75 - TRACK_SLOT * i if end == "bottom" else y1 + 0.75 + TRACK_SLOT * i
+    track_y = {("bottom", phase): slot("bottom", 2 * BOTTOM_TRACKS.index(phase) + 1) for phase in PHASES}
+    track_y |= {("top", phase): slot("top", 2 * TOP_TRACKS.index(phase) + 1) for phase in PHASES}
+    for end in ("bottom", "top"):
+        for i in range(0, 9, 2):
+            shield(cell, METAL2, left_bus, right_bus, slot(end, i))
+
+    def stub(i, end, y):
         x = centres[i]
-        y = track_y[end, phase]
         if end == "bottom":
             rect(cell, METAL1, x - 0.15, y - 0.15, x + 0.15, y0 - 0.2)
         else:
@@ -305,8 +324,8 @@ def draw_resistors(library, cell, units, stage, x_left, x_right, y0, left_bus, r
     for phase, chain in chains.items():
         pieces = {"bottom": [], "top": []}
         for k, i in enumerate(chain):
-            stub(i, "bottom", phase)
-            stub(i, "top", phase)
+            stub(i, "bottom", track_y["bottom", phase])
+            stub(i, "top", track_y["top", phase])
             if k + 1 < len(chain):
                 end = "top" if k % 2 == 0 else "bottom"
                 pieces[end].append((centres[i], centres[chain[k + 1]]))
@@ -319,43 +338,45 @@ def draw_resistors(library, cell, units, stage, x_left, x_right, y0, left_bus, r
         bus_tap(cell, METAL2, left_bus, phase, track_y["bottom", phase], TRACK_WIDTH)
         inner = [b for a, b in pieces[exit_end]]
         reach = lasts if not inner or max(inner) < lasts - SEGMENT_PITCH else centres[chain[-1]]
-        piece(exit_end, phase, reach, right_bus + 4 * BUS_PITCH)
+        piece(exit_end, phase, reach, right_bus + len(BUS) * BUS_SLOT)
         bus_tap(cell, METAL2, right_bus, phase, track_y[exit_end, phase], TRACK_WIDTH)
         for end, spans in pieces.items():
             for xa, xb in spans:
                 piece(end, phase, xa, xb)
 
-    # dummies: upper head straight up to the rail, lower head round the outside
-    for i, side in ((0, -1), (len(row) - 1, 1)):
-        x = centres[i]
-        rect(cell, METAL1, x - 0.15, y0 + lengths[i] + 0.2, x + 0.15, rail_y + 0.3)
-        outer = x + side * 0.75
-        rect(cell, METAL1, x - side * 0.2, y0 - 0.33, outer + side * 0.15, y0 - 0.07)
-        rect(cell, METAL1, outer - 0.15, y0 - 0.33, outer + 0.15, rail_y + 0.3)
-    return track_y["top", TOP_TRACKS[-1]] + TRACK_WIDTH / 2
+    # dummies: both heads onto the nearest shields
+    for i in (0, len(row) - 1):
+        stub(i, "bottom", slot("bottom", 0))
+        stub(i, "top", slot("top", 0))
+    return slot("top", 8) + SHIELD_WIDTH / 2
 
 
 def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus):
-    """One stage's cmim units, rows A B C D over D C B A in pairs; returns the top edge."""
-    count = max(len(units["c", stage, phase]) for phase in PHASES)
+    """One stage's cmim units, rows A B C D over D C B A in pairs; returns the top edge.
+
+    Rows and channels sit at the same heights in every stage, so that the wires of neighbouring
+    stages meet on the buses at their own heights.
+    """
+    capacitors = [sizes for (kind, _, _), sizes in units.items() if kind == "c"]
+    count = max(len(sizes) for sizes in capacitors)
+    plate = max(microns(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
     sizes = {phase: iter(units["c", stage, phase]) for phase in PHASES}
     y = y0
     for pair in range(0, count, 2):
-        rows = [r for r in (pair + 1, pair) if r < count]   # lower row first
-        lower_lines = y + 0.6
-        y += 0.6 + 3 * LINE_PITCH + 0.6
-        rows_y = {}
-        for n, r in enumerate(rows):
-            if n:
-                y += 6.0
-            rows_y[r] = y
-            y += 13.57
-        upper_lines = y + 0.6
-        y += 0.6 + 3 * LINE_PITCH + 0.6
-        middle = min(rows_y.values()) + 13.57 + 1.43
+        # channel slots from the row outward: shield, line, shield, line ...
+        lower_slots = [y + 0.5 + LINE_SLOT * (8 - i) for i in range(9)]
+        lower_y = lower_slots[0] + 0.5
+        # TopMetal1 straps land on the middle lines 1.64 um clear of the other row's top plates
+        middle_slots = [lower_y + plate + 1.4 + LINE_SLOT * (i - 1) for i in range(9)]
+        upper_y = lower_y + plate + 2.8 + 6 * LINE_SLOT
+        upper_slots = [upper_y + plate + 0.5 + LINE_SLOT * i for i in range(9)]
+        y = upper_slots[-1] + 0.5
+        for slots in (lower_slots, middle_slots, upper_slots):
+            for i in range(0, 9, 2):
+                shield(cell, METAL4, left_bus, right_bus, slots[i])
 
         middle_reach = {}
-        for r, row_y in rows_y.items():
+        for r, row_y in ((pair, upper_y), (pair + 1, lower_y)):
             sequence = PHASES if r % 2 == 0 else PHASES[::-1]
             upper = r == pair
             for column, phase in enumerate(sequence):
@@ -371,17 +392,18 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
                 # bottom plate out to its own line beside the pair, then right to the next node
                 centre = ux + side / 2
                 if upper:
-                    line = upper_lines + LINE_PITCH * column
+                    line = upper_slots[2 * column + 1]
                     rect(cell, METAL5, centre - 0.3, uy + side + 0.5, centre + 0.3, line + LINE_WIDTH / 2)
                 else:
-                    line = lower_lines + LINE_PITCH * (3 - column)
+                    line = lower_slots[2 * column + 1]
                     rect(cell, METAL5, centre - 0.3, line - LINE_WIDTH / 2, centre + 0.3, uy - 0.5)
                 via(cell, 3, 4, centre - 0.3, line - LINE_WIDTH / 2, centre + 0.3, line + LINE_WIDTH / 2)
                 hline(cell, METAL4, centre - 0.3, right_bus, line, LINE_WIDTH)
                 bus_tap(cell, METAL4, right_bus, out, line, LINE_WIDTH)
 
                 # top plate into the channel between the rows, then left to the previous node
-                line = middle + 1.0 * (3 - PHASES.index(phase))
+                source = phase
+                line = middle_slots[2 * (3 - PHASES.index(source)) + 1]
                 strap_x = ux + 0.8 if upper else ux + side - 0.8 - STRAP
                 if upper:
                     rect(cell, TOPMETAL1, strap_x, line - STRAP / 2, strap_x + STRAP, uy + 1.0)
@@ -389,11 +411,11 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
                     rect(cell, TOPMETAL1, strap_x, uy + side - 1.0, strap_x + STRAP, line + STRAP / 2)
                 via(cell, 4, 5, strap_x, line - STRAP / 2, strap_x + STRAP, line + STRAP / 2)
                 via(cell, 3, 4, strap_x, line - LINE_WIDTH / 2, strap_x + STRAP, line + LINE_WIDTH / 2)
-                middle_reach[phase] = max(middle_reach.get(phase, 0), strap_x + STRAP)
-        for phase, reach in middle_reach.items():
-            line = middle + 1.0 * (3 - PHASES.index(phase))
-            hline(cell, METAL4, left_bus + 4 * BUS_PITCH, reach, line, LINE_WIDTH)
-            bus_tap(cell, METAL4, left_bus, phase, line, LINE_WIDTH)
+                middle_reach[source] = max(middle_reach.get(source, 0), strap_x + STRAP)
+        for source, reach in middle_reach.items():
+            line = middle_slots[2 * (3 - PHASES.index(source)) + 1]
+            hline(cell, METAL4, left_bus + len(BUS) * BUS_SLOT, reach, line, LINE_WIDTH)
+            bus_tap(cell, METAL4, left_bus, source, line, LINE_WIDTH)
     return y
 
 
@@ -403,45 +425,167 @@ def draw_polyphase(library):
     units = polyphase_units()
 
     # stage blocks between the four node buses, capacitors below the resistors
+    bus_width = len(BUS) * BUS_SLOT
     block = 4 * UNIT_PITCH
     buses = [0.0]
     for stage in (1, 2, 3):
-        buses.append(buses[-1] + 4 * BUS_PITCH + 1.0 + block + 1.0)
-    capacitor_top = max(draw_capacitors(library, cell, units, stage, buses[stage - 1] + 4 * BUS_PITCH + 1.0, 0.0,
+        buses.append(buses[-1] + bus_width + 1.0 + block + 1.0)
+    capacitor_top = max(draw_capacitors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0, 0.0,
                                         buses[stage - 1], buses[stage]) for stage in (1, 2, 3))
-    resistor_y = capacitor_top + 0.5 + 0.8 + 3 * TRACK_PITCH + TRACK_WIDTH / 2
-    longest = max(microns(l) for key, sizes in units.items() if key[0] == "r" for w, l in sizes)
-    rail_y = resistor_y + longest + 0.8 + 3 * TRACK_PITCH + TRACK_WIDTH / 2 + 0.6
-    for stage in (1, 2, 3):
-        x_left = buses[stage - 1] + 4 * BUS_PITCH + 1.0
-        draw_resistors(library, cell, units, stage, x_left, x_left + block, resistor_y,
-                       buses[stage - 1], buses[stage], rail_y)
+    resistor_y = capacitor_top + 0.75 + 8 * TRACK_SLOT + 0.5
+    longest = max(microns(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
+    track_top = max(draw_resistors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0,
+                                   buses[stage - 1] + bus_width + 1.0 + block, resistor_y, resistor_y + longest,
+                                   buses[stage - 1], buses[stage])
+                    for stage in (1, 2, 3))
 
     # vss rail with substrate taps along the top
-    width = buses[3] + 4 * BUS_PITCH
+    rail_y = track_top + 0.6
+    width = buses[3] + bus_width
     vss = (METAL2, 0.0, rail_y, width, rail_y + 1.2)
     via(cell, 0, 1, *vss[1:])
     tap = device(library, "ptap1", w="1u", l="1u")
     for x in range(2, int(width) - 2, 10):
         cell.add(gdstk.Reference(tap, (x, rail_y + 0.1)))
 
+    # node buses, the vss lines up into the rail
     pins = {"vss": vss}
-    for node, names in ((0, PHASES), (3, ["o" + phase for phase in PHASES])):
-        for phase, name in zip(PHASES, names):
-            x = bus_x(buses[node], phase)
-            pins[name] = (METAL3, x - BUS_WIDTH / 2, 0.0, x + BUS_WIDTH / 2, rail_y - 0.4)
-    for node in (1, 2):
+    for node, bus in enumerate(buses):
+        for x in bus_x(bus, "vss"):
+            via(cell, 1, 2, x - BUS_WIDTH / 2, rail_y + 0.1, x + BUS_WIDTH / 2, rail_y + 1.1)
+            rect(cell, METAL3, x - BUS_WIDTH / 2, 0.2, x + BUS_WIDTH / 2, rail_y + 1.1)
         for phase in PHASES:
-            x = bus_x(buses[node], phase)
-            rect(cell, METAL3, x - BUS_WIDTH / 2, 0.0, x + BUS_WIDTH / 2, rail_y - 0.4)
-    for name, (layer, *box) in pins.items():
-        rect(cell, layer, *box)
+            x = bus_x(bus, phase)
+            box = (METAL3, x - BUS_WIDTH / 2, 0.0, x + BUS_WIDTH / 2, rail_y - 0.4)
+            rect(cell, *box)
+            if node in (0, 3):
+                pins[phase if node == 0 else "o" + phase] = box
     return cell, pins
 
 
 # CORE
+FILTER_INPUTS = {"l1": ("i_p", "q_p", "i_n", "q_n"), "l2": ("i_p", "q_n", "i_n", "q_p")}   # onto a, b, c, d
+FILTER_PORTS = {"l1": ("if1_p", "if1_n"), "l2": ("if2_p", "if2_n")}                        # oa, oc
+CORE_NAMES = {"ib": "ib_mix", "ibleed": "ib_bleed"}
+JOG = 0.5         # each filter's feed sits this far to its own side of the bus line, so L1 and L2 feeds pass
+PORT_REACH = 9.0  # port line past the vss spine
+
+
+def place(cell, child, x, y, mirror=False):
+    """child at (x, y), mirrored about its own x axis when asked; returns a map of child points to cell points."""
+    cell.add(gdstk.Reference(child, (x, y), x_reflection=mirror))
+    sign = -1 if mirror else 1
+    return lambda px, py: (x + px, y + sign * py)
+
+
+def moved(to, box):
+    (x0, y0), (x1, y1) = to(box[0], box[1]), to(box[2], box[3])
+    return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+
 def draw_core(library):
-    raise NotImplementedError("core")
+    cell = gdstk.Cell("core")
+    library.add(cell)
+    mixer, mixer_pins = draw_mixer(library)
+    polyphase, filter_pins = draw_polyphase(library)
+    if_load, load_pins = draw_if_load(library)
+
+    # mixer with its right edge at x = 0 and the axis of its four outputs at y = 0
+    outputs = ("i_p", "i_n", "q_p", "q_n")
+    axis = sum(mixer_pins[net][2] + mixer_pins[net][4] for net in outputs) / 8
+    to_core = place(cell, mixer, -mixer.bounding_box()[1][0], -axis)
+    pins = {CORE_NAMES.get(net, net): (layer, *moved(to_core, box))
+            for net, (layer, *box) in mixer_pins.items() if net not in outputs}
+    lines = {net: moved(to_core, mixer_pins[net][1:]) for net in outputs}
+
+    # filters above and below the axis, L2 the mirror image of L1
+    reach = max(abs(box[1]) for box in lines.values()) + max(abs(box[3]) for box in lines.values())
+    filter_x, filter_y = 3.0, reach + 2.0
+    (left, bottom), (right, top) = polyphase.bounding_box()
+    filters = {"l1": place(cell, polyphase, filter_x, filter_y),
+               "l2": place(cell, polyphase, filter_x, -filter_y, mirror=True)}
+
+    # CROSSING BLOCK
+    # Every output runs to the far side of the block, and each filter's feed drops from its bus line to the
+    # output's line, so every phase crosses each other phase twice and all wires have the same length.
+    far = filter_x + max(filter_pins[phase][3] for phase in PHASES) + JOG + 0.5
+    for net, (x0, y0, x1, y1) in lines.items():
+        layer = METALS.index(mixer_pins[net][0])
+        y = (y0 + y1) / 2
+        via(cell, min(layer, 1), max(layer, 1), x1 - 0.4, y - 0.2, x1, y + 0.2)
+        hline(cell, METAL2, x1 - 0.4, far, y, 0.4)
+    for name, side in (("l1", -1), ("l2", 1)):
+        to_filter = filters[name]
+        for phase, net in zip(PHASES, FILTER_INPUTS[name]):
+            _, x0, y0, x1, y1 = filter_pins[phase]
+            bus_end = to_filter((x0 + x1) / 2, y0)
+            x = bus_end[0] + side * JOG
+            y = (lines[net][1] + lines[net][3]) / 2
+            sign = 1 if bus_end[1] > 0 else -1
+            knee = bus_end[1] - sign * 1.0
+            rect(cell, METAL3, x0 + bus_end[0] - (x0 + x1) / 2, knee, x1 + bus_end[0] - (x0 + x1) / 2, bus_end[1])
+            hline(cell, METAL3, min(x, bus_end[0]) - 0.15, max(x, bus_end[0]) + 0.15, knee, 0.3)
+            vline(cell, METAL3, x, y, knee, 0.3)
+            via(cell, 1, 2, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+
+    # OUTPUTS AND DUMMY LOADS
+    # Drawn once in the filter's own coordinates and copied to both filters. The filter's own wires
+    # cross the output bus at every height inside it, so the outputs leave from the bus ends: a and b
+    # below the filter, c and d above it, between shields. b and d rise to the if_load's pins. The
+    # ports a and c run on past the vss spine to the core's edge, a length that gives them the
+    # wiring capacitance that the if_load's own wiring adds to b and d.
+    outputs_cell = gdstk.Cell("outputs")
+    load_x = right + 3.0
+    spine = load_x + if_load.bounding_box()[1][0] + 1.5
+    edge = spine + 1.2 + PORT_REACH
+    load_y = (bottom + top) / 2 - sum(if_load.bounding_box()[i][1] for i in (0, 1)) / 2
+    lines = {"b": bottom - 2 * LINE_SLOT, "a": bottom - 4 * LINE_SLOT, "d": top + 2 * LINE_SLOT, "c": top + 4 * LINE_SLOT}
+    shields = [bottom - LINE_SLOT, bottom - 3 * LINE_SLOT, bottom - 5 * LINE_SLOT,
+               top + LINE_SLOT, top + 3 * LINE_SLOT, top + 5 * LINE_SLOT]
+    end = load_x + 1.5
+    bus = filter_pins["oa"][1] + BUS_WIDTH / 2 - BUS_SLOT / 2 - BUS_SLOT * BUS.index("a")
+    for x in [bus_x(bus, phase) for phase in PHASES] + bus_x(bus, "vss"):
+        rect(outputs_cell, METAL3, x - BUS_WIDTH / 2, min(shields) - 0.3, x + BUS_WIDTH / 2, max(shields) + 0.3)
+    for phase, y in lines.items():
+        bus_tap(outputs_cell, METAL4, bus, phase, y, LINE_WIDTH)
+        hline(outputs_cell, METAL4, bus, end if phase in "bd" else edge, y, LINE_WIDTH)
+    for y in shields:
+        bus_tap(outputs_cell, METAL4, bus, "vss", y, SHIELD_WIDTH)
+        hline(outputs_cell, METAL4, bus, edge, y, SHIELD_WIDTH)
+    for phase, pin in (("b", "p"), ("d", "n")):
+        _, x0, y0, x1, y1 = load_pins[pin]
+        x = load_x + (x0 + x1) / 2
+        y = load_y + (y0 + y1) / 2
+        vline(outputs_cell, METAL3, x, min(y, lines[phase]) - 0.15, max(y, lines[phase]) + 0.15, 0.3)
+        via(outputs_cell, 2, 3, x - 0.15, lines[phase] - 0.15, x + 0.15, lines[phase] + 0.15)
+        via(outputs_cell, 1, 2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    # vss: the filter rail and the load's vss line out to a spine that joins both filters
+    _, x0, y0, x1, y1 = filter_pins["vss"]
+    rect(outputs_cell, METAL2, x1 - 0.5, y0, spine + 1.2, y1)
+    _, vss_x0, vss_y0, vss_x1, vss_y1 = load_pins["vss"]
+    middle = load_y + (vss_y0 + vss_y1) / 2
+    rect(outputs_cell, METAL2, load_x + vss_x0, middle - 0.6, spine + 1.2, middle + 0.6)
+
+    for name, to_filter in filters.items():
+        mirror = name == "l2"
+        place(cell, if_load, *to_filter(load_x, load_y), mirror=mirror)
+        for polygon in outputs_cell.polygons:
+            polygon = polygon.copy()
+            if mirror:
+                polygon.mirror((0, 0), (1, 0))
+            polygon.translate(filter_x, to_filter(0, 0)[1])
+            cell.add(polygon)
+        for phase, port in zip("ac", FILTER_PORTS[name]):
+            y = lines[phase]
+            pins[port] = (METAL4, *moved(to_filter, (edge - 2.0, y - LINE_WIDTH / 2, edge, y + LINE_WIDTH / 2)))
+    pins["vss"] = (METAL2, *moved(filters["l1"], filter_pins["vss"][1:]))
+    rect(cell, METAL2, *moved(filters["l1"], (spine, y0, spine + 1.2, 0)))
+    rect(cell, METAL2, *moved(filters["l2"], (spine, y0, spine + 1.2, 0)))
+    rect(cell, METAL2, filter_x + spine, -filter_y, filter_x + spine + 1.2, filter_y)
+    for net, (layer, *box) in pins.items():
+        rect(cell, layer, *box)
+    return cell, pins
 
 
 CELLS = {"core": draw_core, "mixer": draw_mixer, "polyphase": draw_polyphase, "if_load": draw_if_load}
