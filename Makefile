@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: tables bench test signoff spiceinit layout clean
+.PHONY: tables bench test signoff spiceinit layout phase-caps clean
 
 # gm/ID tables at the corners that the sizing comments quote
 tables:
@@ -22,9 +22,16 @@ $(SPICEINIT):
 	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
-# the drawn core, build/gds/core.gds
+# the drawn core and the IF load that the benches put on its ports, under build/gds
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/core.py --cell if_load
+
+# wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node
+phase-caps: layout
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/phase_caps.py build/extracted/core.spice
 
 # one bench at one corner, through signoff, without the mismatch samples unless asked
 bench:
