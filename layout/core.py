@@ -129,7 +129,7 @@ def draw_mixer(library):
     raise NotImplementedError("mixer")
 
 
-# NETLIST UNITS
+# POLYPHASE UNITS
 PHASES = "abcd"
 
 
@@ -164,7 +164,8 @@ def polyphase_units():
     return units
 
 
-def microns(value):
+def microns_of(value):
+    """A netlist length such as '23.42u' in um."""
     return float(value.rstrip("u"))
 
 
@@ -294,8 +295,8 @@ def draw_resistors(library, cell, units, stage, x_left, x_right, y0, y1, left_bu
         segment = device(library, "rsil", w=w, l=l)
         x = start + i * SEGMENT_PITCH
         cell.add(gdstk.Reference(segment, (x, y0)))
-        centres.append(x + microns(w) / 2)
-        lengths.append(microns(l))
+        centres.append(x + microns_of(w) / 2)
+        lengths.append(microns_of(l))
 
     # slot 0 of each side is a shield, then track, shield, track ...
     def slot(end, i):
@@ -359,7 +360,7 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
     """
     capacitors = [sizes for (kind, _, _), sizes in units.items() if kind == "c"]
     count = max(len(sizes) for sizes in capacitors)
-    plate = max(microns(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
+    plate = max(microns_of(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
     sizes = {phase: iter(units["c", stage, phase]) for phase in PHASES}
     y = y0
     for pair in range(0, count, 2):
@@ -386,7 +387,7 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
                 unit = device(library, "cmim", w=w, l=l)
                 ux, uy = x_left + 0.815 + UNIT_PITCH * column, row_y + 0.6
                 cell.add(gdstk.Reference(unit, (ux, uy)))
-                side = microns(w)
+                side = microns_of(w)
                 out = PHASES[(PHASES.index(phase) + 1) % 4]
 
                 # bottom plate out to its own line beside the pair, then right to the next node
@@ -433,7 +434,7 @@ def draw_polyphase(library):
     capacitor_top = max(draw_capacitors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0, 0.0,
                                         buses[stage - 1], buses[stage]) for stage in (1, 2, 3))
     resistor_y = capacitor_top + 0.75 + 8 * TRACK_SLOT + 0.5
-    longest = max(microns(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
+    longest = max(microns_of(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
     track_top = max(draw_resistors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0,
                                    buses[stage - 1] + bus_width + 1.0 + block, resistor_y, resistor_y + longest,
                                    buses[stage - 1], buses[stage])
