@@ -4,6 +4,7 @@ python3 layout/core.py [--cell core|mixer|polyphase|if_load] [--out build/gds/CE
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -124,9 +125,570 @@ def label_pins(cell, pins):
 
 
 # MIXER
+MIXER_NETLIST = ROOT / "circuits" / "mixer.sp"
+SWITCH_ORDER = ["xsa_ip", "xsb_qn", "xsa_in", "xsb_qp", "xsa_qp", "xsb_in", "xsa_qn", "xsb_ip"]
+LOAD_ORDER = ["xrl_ip", "xrl_qp", "xrl_qn", "xrl_in"]
+QUAD_ORDER = [["xcl_ip", "xcl_qp"], ["xcl_qn", "xcl_in"]]  # rows bottom to top, columns left to right
+
+HALF = 0.145     # half a Metal1/Metal2 strap that holds one column of Via1 or Via2
+LINE = 0.5       # Metal3 line
+PITCH = 0.8      # Metal3 line pitch
+WIRE = 0.5       # Metal4 riser
+RAIL = 2.0
+ISLAND = 0.82    # half a TopMetal1 to Metal5 landing
+UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def microns(text):
+    match = re.fullmatch(r"([-+.\deE]+?)(meg|[tgkmunpf])?", text.lower())
+    return round(float(match[1]) * UNITS.get(match[2], 1.0) * 1e6, 4)
+
+
+def size(value):
+    return f"{round(value, 4):g}u"
+
+
+def read_subckt(path, name):
+    """{instance: (nodes, model, params)} of one subcircuit of a SPICE file."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split(";", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    instances, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances[words[0].lower()] = (plain[:-1], plain[-1], params)
+    if not instances:
+        sys.exit(f"layout: no subcircuit {name} in {path}")
+    return instances
+
+
+def mos(instance):
+    """(drain, gate, source, finger width, length, fingers) of a MOS instance."""
+    (drain, gate, source, _), _, params = instance
+    fingers = int(params.get("ng", "1"))
+    return drain, gate, source, microns(params["w"]) / fingers, microns(params["l"]), fingers
+
+
+def boxes(cell, layer):
+    found = set()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(found)
+
+
+def biggest(cell, layer):
+    return max(boxes(cell, layer), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+
+
+class Island:
+    """One multi-finger PCell, its fingers each with a gate net and its diffusion strips each with a net."""
+
+    def __init__(self, library, kind, finger, length, gates, strips):
+        assert len(strips) == len(gates) + 1
+        self.kind, self.finger, self.length, self.gates, self.strips = kind, finger, length, gates, strips
+        self.part = device(library, kind, w=size(finger * len(gates)), l=size(length), ng=str(len(gates)))
+        self.active = biggest(self.part, ACTIV)
+        self.width = self.active[2] - self.active[0]
+        self.height = self.active[3] - self.active[1]
+
+    def place(self, cell, x, y):
+        """Puts the active's lower left corner at (x, y)."""
+        dx, dy = x - self.active[0], y - self.active[1]
+        cell.add(gdstk.Reference(self.part, (dx, dy)))
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + self.width, y + self.height
+        self.fingers = sorted({(dx + box[0], dx + box[2]) for box in boxes(self.part, GATPOLY)})
+        self.columns = sorted({round(dx + (box[0] + box[2]) / 2, 4) for box in boxes(self.part, METAL1)})
+        assert len(self.fingers) == len(self.gates) and len(self.columns) == len(self.strips)
+        return self
+
+    def leave(self, cell, column, side):
+        """Via1 at the upper (+1) or lower (-1) end of a strip; returns the y where its Metal2 leaves.
+
+        Only the end is strapped: Metal2 over the whole strip would double the sidewall coupling
+        between neighbouring strips, which loads the transconductor drains."""
+        reach = min(0.9, self.height)
+        if side > 0:
+            via(cell, 0, 1, column - HALF, self.y1 - reach, column + HALF, self.y1)
+            return self.y1
+        via(cell, 0, 1, column - HALF, self.y0, column + HALF, self.y0 + reach)
+        return self.y0
+
+    def bars(self, cell, side):
+        """Poly bar, contacts and Metal1 over each run of fingers on one gate net, above (+1) or below (-1)."""
+        edge = self.y1 if side > 0 else self.y0
+        self.side, self.runs = side, []
+        first = 0
+        for last in range(len(self.gates)):
+            if last + 1 < len(self.gates) and self.gates[last + 1] == self.gates[first]:
+                continue
+            x0, x1 = self.fingers[first][0] - 0.085, self.fingers[last][1] + 0.085
+            rect(cell, GATPOLY, x0, edge + side * 0.14, x1, edge + side * 0.53)
+            for left, right in self.fingers[first:last + 1]:
+                middle = (left + right) / 2
+                rect(cell, CONT, middle - 0.08, edge + side * 0.295, middle + 0.08, edge + side * 0.455)
+            rect(cell, METAL1, x0, edge + side * 0.22, x1, edge + side * 0.53)
+            self.runs.append([self.gates[first], x0, x1])
+            first = last + 1
+        self.bar = sorted((edge + side * 0.22, edge + side * 0.53))
+        return self
+
+    def tie(self, cell, strip):
+        """Joins a strip to the bar of the finger beside it (diodes and dummies)."""
+        column = self.columns[strip]
+        run = min(self.runs, key=lambda run: abs((run[1] + run[2]) / 2 - column))
+        run[1], run[2] = min(run[1], column - HALF), max(run[2], column + HALF)
+        edge = self.y1 if self.side > 0 else self.y0
+        rect(cell, METAL1, run[1], self.bar[0], run[2], self.bar[1])
+        rect(cell, METAL1, column - HALF, edge, column + HALF, self.bar[1] if self.side > 0 else self.bar[0])
+
+    def gate_tap(self, cell, column):
+        """Via1 from a bar up to Metal2 over a column, returning the y at which the Metal2 starts."""
+        rect(cell, METAL2, column - HALF, self.bar[0], column + HALF, self.bar[1])
+        cuts(cell, VIA1, column - HALF, self.bar[0], column + HALF, self.bar[1])
+        return self.bar[1] if self.side > 0 else self.bar[0]
+
+
+class Lines:
+    """Horizontal Metal3 lines, each drawn at the end over the span of what lands on it."""
+
+    def __init__(self):
+        self.lines = {}
+
+    def add(self, key, y, *span):
+        self.lines[key] = [y, min(span, default=math.inf), max(span, default=-math.inf)]
+        return y
+
+    def y(self, key):
+        return self.lines[key][0]
+
+    def top(self, key):
+        return self.lines[key][0] + LINE / 2
+
+    def bottom(self, key):
+        return self.lines[key][0] - LINE / 2
+
+    def reach(self, key, *xs):
+        line = self.lines[key]
+        line[1], line[2] = min(line[1], *xs), max(line[2], *xs)
+
+    def land(self, cell, key, x, start, riser=METAL2):
+        """A Metal2 (or Metal4) riser from y = start to the line, with its cut."""
+        y = self.lines[key][0]
+        half = HALF if riser == METAL2 else WIRE / 2
+        far = y + LINE / 2 if y > start else y - LINE / 2
+        rect(cell, riser, x - half, start, x + half, far)
+        cuts(cell, VIA2 if riser == METAL2 else VIA3, x - half, y - LINE / 2, x + half, y + LINE / 2)
+        self.reach(key, x - half, x + half)
+
+    def tap(self, cell, key, x):
+        """A Via2 where a Metal2 column of the line's net crosses it."""
+        y = self.lines[key][0]
+        cuts(cell, VIA2, x - HALF, y - LINE / 2, x + HALF, y + LINE / 2)
+        self.reach(key, x - HALF, x + HALF)
+
+    def jumper(self, cell, low, high, x):
+        """Metal4 from one line to another at x."""
+        ys = [self.lines[key][0] for key in (low, high)]
+        rect(cell, METAL4, x - WIRE / 2, min(ys) - LINE / 2, x + WIRE / 2, max(ys) + LINE / 2)
+        for key, y in zip((low, high), ys):
+            cuts(cell, VIA3, x - WIRE / 2, y - LINE / 2, x + WIRE / 2, y + LINE / 2)
+            self.reach(key, x - WIRE / 2, x + WIRE / 2)
+
+    def box(self, key):
+        y, x0, x1 = self.lines[key]
+        return x0, y - LINE / 2, x1, y + LINE / 2
+
+    def draw(self, cell):
+        for key in self.lines:
+            rect(cell, METAL3, *self.box(key))
+
+
+def rail(cell, x0, y0, x1, y1):
+    for layer in (METAL1, METAL2, METAL3):
+        rect(cell, layer, x0, y0, x1, y1)
+    middle = (y0 + y1) / 2
+    for layer in (VIA1, VIA2):
+        cuts(cell, layer, x0, middle - 0.45, x1, middle + 0.45)  # two rows keep clear of the wide-array spacing
+
+
+def landing(cell, x, y):
+    """TopMetal1 down to Metal4 on a square centred at (x, y)."""
+    via(cell, 4, 5, x - ISLAND, y - ISLAND, x + ISLAND, y + ISLAND)
+    rect(cell, METAL4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    cuts(cell, VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def mim(cell, library, instance, x, y):
+    """A cmim with its MIM's lower left corner at (x, y); returns the MIM box."""
+    _, _, params = instance
+    width, length = microns(params["w"]), microns(params["l"])
+    part = device(library, "cmim", w=size(width), l=size(length))
+    mim_box = biggest(part, (36, 0))
+    cell.add(gdstk.Reference(part, (x - mim_box[0], y - mim_box[1])))
+    return x, y, x + mim_box[2] - mim_box[0], y + mim_box[3] - mim_box[1]
+
+
+def resistor(library, instance):
+    """The rppd PCell of an instance, with its body and head boxes in its own frame."""
+    _, _, params = instance
+    part = device(library, "rppd", w=size(microns(params["w"])), l=size(microns(params["l"])))
+    heads = boxes(part, METAL1)
+    return part, biggest(part, (128, 0)), heads[0], heads[-1]
+
+
+def matched_row(library, kind, devices, dummy):
+    """Two devices in finger pairs that share a drain, A B B A, with a shorted dummy finger at each end."""
+    finger, length, count = devices[0][3:]
+    gates, strips = [dummy], [dummy, dummy]
+    for letter in ("ABBA" * count)[:count]:
+        drain, gate, source = devices["AB".index(letter)][:3]
+        gates += [gate, gate]
+        strips += [drain, source]
+    gates.append(dummy)
+    strips.append(dummy)
+    return Island(library, kind, finger, length, gates, strips)
+
+
+def diode(library, kind, device):
+    drain, gate, source, finger, length, count = device
+    return Island(library, kind, finger, length, [gate] * count,
+                  [source if i % 2 == 0 else drain for i in range(count + 1)])
+
+
+def shielded(nets, name):
+    """Line keys with a shield below, between and above the nets."""
+    keys = [key for i, net in enumerate(nets) for key in (f"{name}_shield_{i}", net)]
+    return keys + [f"{name}_shield_{len(nets)}"]
+
+
 def draw_mixer(library):
     """(cell, pins): the mixer, pins as {port: (metal layer, x0, y0, x1, y1)}."""
-    raise NotImplementedError("mixer")
+    parts = read_subckt(MIXER_NETLIST, "mixer")
+    cell = library.new_cell("mixer")
+    lines = Lines()
+    pins = {}
+
+    # NETS AND SIZES
+    pair = [mos(parts[name]) for name in ("xmgm_p", "xmgm_n")]
+    bleed = [mos(parts[name]) for name in ("xmbleed_a", "xmbleed_b")]
+    for devices in (pair, bleed):
+        if devices[0][3:] != devices[1][3:] or devices[0][5] % 2:
+            sys.exit("layout: a matched pair needs equal sizes and an even finger count")
+    vss, vdd = parts["xmgm_p"][0][3], parts["xmbleed_a"][0][3]
+    drains = [pair[0][0], pair[1][0]]
+    ib, ibleed = parts["xmref"][0][0], parts["xmbref"][0][0]
+    rf = parts["xcin"][0][0]
+    outputs = [parts[name][0][1] for name in ("xrl_ip", "xrl_qp", "xrl_qn", "xrl_in")]
+    phases = [parts[name][0][1] for name in ("xsa_ip", "xsa_qp", "xsa_qn", "xsa_in")]
+
+    # ISLANDS
+    gm_row = matched_row(library, "nmos", pair, vss)
+    gm_diode = diode(library, "nmos", mos(parts["xmref"]))
+    bleed_row = matched_row(library, "pmos", bleed, vdd)
+    bleed_diode = diode(library, "pmos", mos(parts["xmbref"]))
+    switches = []
+    for name in SWITCH_ORDER:
+        drain, gate, source, finger, length, count = mos(parts[name])
+        strips = [source if i % 2 == 0 else drain for i in range(count + 1)]  # tails outside
+        switches.append(Island(library, "nmos", finger, length, [gate] * count, strips))
+    end = switches[0]
+    dummies = [Island(library, "nmos", end.finger, end.length, [vss] * len(end.gates), [vss] * len(end.strips))
+               for _ in range(2)]
+    switches = [dummies[0], *switches, dummies[1]]
+
+    # LEVELS
+    # Every output and LO line runs between two grounded shields, and the I and Q lines sit at the
+    # same mean height, so that the four phases see the same wiring and do not couple into each other.
+    lines.add(ib, RAIL + 0.55)
+    lines.add(pair[1][1], RAIL + 0.55 + PITCH)
+    lines.add(pair[0][1], RAIL + 0.55 + 2 * PITCH)
+    gm_y = lines.top(pair[0][1]) + 0.75
+    collector_y = gm_y + gm_row.height + 0.7
+    # The two drains keep a wide space between their lines, because coupling between them shunts the
+    # differential RF current.
+    for i, net in enumerate(drains):
+        lines.add("gm_" + net, collector_y + i * 2 * PITCH)
+        lines.add(net, collector_y + (i + 2) * 2 * PITCH)
+    row_y = lines.top(drains[1]) + 0.6
+    phase_keys, output_keys = shielded(phases, "lo"), shielded(outputs, "output")
+    lo_y = row_y + end.height + 0.53 + 0.35 + LINE / 2
+    for i, key in enumerate(phase_keys):
+        lines.add(key, lo_y + i * PITCH)
+    output_y = lines.top(phase_keys[-1]) + 0.3 + LINE / 2
+    for i, key in enumerate(output_keys):
+        lines.add(key, output_y + i * PITCH)
+    tap_y = row_y + bleed_row.height + 0.53 + 0.6
+    lines.add(ibleed, tap_y + 1.0 + 0.6 + LINE / 2)
+
+    # BIAS RESISTORS
+    # Both run along the bottom, turned a quarter clockwise, with ib at their left ends.
+    band_x, band_ys = 1.0, (lines.y(ib) + 0.4, lines.y(pair[0][1]) + 0.8)
+    ends = {}
+    for name, y in zip(("xrbias_n", "xrbias_p"), band_ys):
+        part, body, low, high = resistor(library, parts[name])
+        origin = (band_x - body[1], y + (body[0] + body[2]) / 2)
+        cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
+        ends[name] = [(origin[0] + box[1], origin[1] - box[2], origin[0] + box[3], origin[1] - box[0])
+                      for box in (low, high)]
+    band_right = max(far[2] for _, far in ends.values())
+
+    near = [ends[name][0] for name in ("xrbias_n", "xrbias_p")]
+    for box in near:
+        via(cell, 0, 1, *box)
+    rect(cell, METAL2, near[0][0], lines.bottom(ib), near[0][2], near[1][3])
+    lines.tap(cell, ib, (near[0][0] + near[0][2]) / 2)
+    lines.reach(ib, 0.0)
+    for name in ("xrbias_n", "xrbias_p"):
+        (_, gate, _), _, _ = parts[name]
+        box = ends[name][1]
+        via(cell, 0, 1, *box)
+        lines.land(cell, gate, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # INPUT AND IDLE-GATE CAPACITORS
+    cap_y = band_ys[1] + 0.8 + 2.6
+    idle = mim(cell, library, parts["xcac"], band_x + 0.2, cap_y)
+    entry = mim(cell, library, parts["xcin"], idle[2] + 2.6, cap_y)
+
+    # idle gate: bottom plate to the rail, top plate down to its line
+    (top, _), _, _ = parts["xcac"]
+    tab = (idle[0] + 2.0, idle[0] + 4.0)
+    rect(cell, METAL5, tab[0], 0.3, tab[1], idle[1])
+    via(cell, 2, 3, tab[0], 0.3, tab[1], RAIL - 0.3)
+    cuts(cell, VIA4, tab[0], 0.3, tab[1], RAIL - 0.3)
+    x, y = idle[2] - 4.0, idle[1] - 0.6 - 0.7 - ISLAND
+    rect(cell, TOPMETAL1, x - ISLAND, idle[1] + 2.0, x + ISLAND, y)
+    landing(cell, x, y)
+    lines.land(cell, top, x, y, METAL4)
+
+    # input: bottom plate down onto gate_p, top plate up to the rf pin
+    (_, bottom), _, _ = parts["xcin"]
+    tab = (entry[2] - 4.0, entry[2] - 2.0)
+    rect(cell, METAL5, tab[0], lines.bottom(bottom), tab[1], entry[1])
+    rect(cell, METAL4, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
+    lines.reach(bottom, tab[0], tab[1])
+    x = (entry[0] + entry[2]) / 2
+    rf_stub = (x - 1.5, entry[3] - 2.0, x + 1.5)
+
+    # COLUMNS
+    # The bleed decoupling capacitor sits over the bleed row, its top plate landing on its left.
+    hold_x = max(band_right, entry[2] + 0.6) + 2.0 + 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
+    hold = mim(cell, library, parts["xcvbp"], hold_x, lines.top(ibleed) + 1.2)
+    width = bleed_diode.width + 1.2 + bleed_row.width
+    bleed_diode.place(cell, hold[2] + 0.6 - 0.31 - width, row_y).bars(cell, +1)
+    bleed_row.place(cell, bleed_diode.x1 + 1.2, row_y).bars(cell, +1)
+    x = (bleed_row.x0 + bleed_row.x1 - gm_row.width) / 2
+    gm_diode.place(cell, x - 1.0 - gm_diode.width, gm_y).bars(cell, -1)
+    gm_row.place(cell, x, gm_y).bars(cell, -1)
+    x = bleed_row.x1 + 0.31 + 2.0
+    for island in switches:
+        island.place(cell, x, row_y).bars(cell, +1)
+        x = island.x1 + 0.6
+    switch_left, switch_right = switches[0].x0, switches[-1].x1
+
+    # TRANSCONDUCTOR
+    # Drains reach the switch lines through collectors and Metal4, so that no Metal2 of the
+    # transconductor meets the bleed's and the switches' between the two drain lines.
+    for island in (gm_diode, gm_row):
+        for column, net in zip(island.columns, island.strips):
+            if net == vss:
+                rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
+            elif island is gm_row:
+                lines.land(cell, "gm_" + net, column, island.leave(cell, column, +1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+    gm_diode.tie(cell, gm_diode.strips.index(ib))
+    gm_row.tie(cell, 0)
+    gm_row.tie(cell, len(gm_row.strips) - 1)
+    for gate, x0, x1 in gm_row.runs:
+        for column, net in zip(gm_row.columns, gm_row.strips):
+            if gate != vss and x0 < column < x1 and net != vss:
+                lines.land(cell, gate, column, gm_row.gate_tap(cell, column))
+    for net in drains:
+        _, x0, x1 = lines.lines["gm_" + net]
+        for x in (x0 + WIRE / 2 + 0.2, x1 - WIRE / 2 - 0.2):
+            lines.jumper(cell, "gm_" + net, net, x)
+
+    # BLEED
+    # Sources rise straight to the rail, under the decoupling capacitor, picking up the n-well tie.
+    risers = []
+    for island in (bleed_diode, bleed_row):
+        for column, net in zip(island.columns, island.strips):
+            if net == vdd:
+                risers.append((column, island.leave(cell, column, +1)))
+            elif island is bleed_row:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, +1))
+    bleed_diode.tie(cell, bleed_diode.strips.index(ibleed))
+    bleed_row.tie(cell, 0)
+    bleed_row.tie(cell, len(bleed_row.strips) - 1)
+    for gate, x0, x1 in bleed_row.runs:
+        for column, net in zip(bleed_row.columns, bleed_row.strips):
+            if gate != vdd and x0 < column < x1 and net != vdd:
+                lines.land(cell, gate, column, bleed_row.gate_tap(cell, column))
+
+    well = (bleed_diode.x0 - 0.31, row_y - 0.31, bleed_row.x1 + 0.31, tap_y + 1.0 + 0.24)
+    part = device(library, "ntap1", w=size(round(well[2] - well[0] - 0.6, 2)), l="1u")
+    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
+    cell.add(gdstk.Reference(part, (well[0] + 0.3 - active[0], tap_y - active[1])))
+    for column, _ in risers:
+        box = (column - HALF, tap_y + metal[1] - active[1], column + HALF, tap_y + metal[3] - active[1])
+        rect(cell, METAL1, *box)
+        cuts(cell, VIA1, *box)
+    rect(cell, NWELL, *well)
+
+    # SWITCHES
+    # Tails drop onto the drain lines, outputs and gates rise. The dummies' gate columns carry vss
+    # up to every shield.
+    for island in switches:
+        for column, net in zip(island.columns, island.strips):
+            if net == vss:
+                rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
+            elif net in drains:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, +1))
+        if island in dummies:
+            island.tie(cell, 0 if island is dummies[0] else len(island.strips) - 1)
+            for column in island.columns[1:-1]:
+                top = island.gate_tap(cell, column)
+                rect(cell, METAL2, column - HALF, top, column + HALF, lines.top(output_keys[-1]))
+                for key in (*phase_keys[::2], *output_keys[::2]):
+                    lines.tap(cell, key, column)
+        else:
+            tails = [column for column, net in zip(island.columns, island.strips) if net in drains]
+            column = min(tails, key=lambda column: abs(column - (island.x0 + island.x1) / 2))
+            lines.land(cell, island.gates[0], column, island.gate_tap(cell, column))
+
+    # LO CHANNEL
+    # Each LO riser runs between two grounded risers up to its pin on the top edge.
+    channel_x = switch_right + 1.0
+    channel = [(f"riser_shield_{i}", phase) for i, phase in enumerate(phases)]
+    channel = [key for pair_ in channel for key in pair_] + ["riser_shield_4"]
+    xs = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
+    for key in phase_keys:
+        lines.reach(key, switch_left, max(xs.values()) + WIRE / 2)
+
+    # LOADS
+    # The resistors stand over the switch row, the quad straddles the output lines beyond the channel.
+    part, body, low, high = resistor(library, parts["xrl_ip"])
+    pitch = body[2] - body[0] + 1.2
+    names = [None, *LOAD_ORDER, None]
+    load_x = (switch_left + switch_right) / 2 - len(names) * pitch / 2 + 0.6
+    load_y = lines.top(output_keys[-1]) + 1.0 - low[1]
+    straps = []
+    for i, name in enumerate(names):
+        x = load_x + i * pitch - body[0]
+        cell.add(gdstk.Reference(part, (x, load_y)))
+        bottom = (x + low[0], load_y + low[1], x + low[2], load_y + low[3])
+        top = (x + high[0], load_y + high[1], x + high[2], load_y + high[3])
+        middle = (bottom[0] + bottom[2]) / 2
+        via(cell, 0, 3, *bottom)
+        if name is None:
+            via(cell, 0, 1, *top)
+            rect(cell, METAL2, middle - HALF, bottom[1], middle + HALF, top[3])
+            lines.land(cell, output_keys[-1], middle, bottom[1], METAL4)
+        else:
+            (a, b, _), _, _ = parts[name]
+            lines.land(cell, b if a == vdd else a, middle, bottom[1], METAL4)
+            straps.append(top)
+
+    unit = [microns(parts["xcl_ip"][2][key]) for key in ("w", "l")]
+    quad_x = channel_x + len(channel) * 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
+    quad_y = (lines.bottom(output_keys[0]) + lines.top(output_keys[-1])) / 2 - unit[1] - 1.0
+    quad = []
+    for row, names in enumerate(QUAD_ORDER):
+        for column, name in enumerate(names):
+            box = mim(cell, library, parts[name], quad_x + column * (unit[0] + 2.0), quad_y + row * (unit[1] + 2.0))
+            quad.append((name, row, column, box))
+    plate = (quad_x - 0.6, quad_y - 0.6, quad_x + 2 * unit[0] + 2.0 + 0.6, quad_y + 2 * unit[1] + 2.0 + 0.6)
+    rect(cell, METAL5, *plate)
+    middle = (plate[0] + plate[2]) / 2
+    rect(cell, METAL5, middle - 1.0, 0.3, middle + 1.0, plate[1])
+    via(cell, 2, 3, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
+    cuts(cell, VIA4, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
+
+    # Each top plate lands beside the quad and drops to its line on Metal4, the lower row's from
+    # below and the upper row's from above.
+    right_edge = plate[2] + 0.7 + 2 * ISLAND + 0.6
+    for name, row, column, box in quad:
+        (net, _), _, _ = parts[name]
+        y = (box[1] + box[3]) / 2
+        x = plate[0] - 0.7 - ISLAND if column == 0 else plate[2] + 0.7 + ISLAND
+        rect(cell, TOPMETAL1, x, y - ISLAND, (box[0] + box[2]) / 2, y + ISLAND)
+        landing(cell, x, y)
+        lines.land(cell, net, x, y, METAL4)
+    for key in output_keys:
+        lines.reach(key, switch_left, right_edge)
+    for net in outputs:
+        x0, y0, x1, y1 = lines.box(net)
+        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
+
+    # BLEED DECOUPLING
+    (_, bottom), _, _ = parts["xcvbp"]
+    top_y = max(entry[3], hold[3], straps[0][3], quad[-1][3][3]) + 0.6 + 0.6
+    rect(cell, METAL5, hold[0] + 2.0, hold[3], hold[0] + 4.0, top_y + RAIL - 0.3)
+    rect(cell, METAL4, hold[0] + 2.0, top_y + 0.3, hold[0] + 4.0, top_y + RAIL - 0.3)
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, hold[0] + 2.0, top_y + 0.3, hold[0] + 4.0, top_y + RAIL - 0.3)
+    x, y = hold[0] - 0.6 - 0.7 - ISLAND, hold[1] + 1.0 + ISLAND
+    rect(cell, TOPMETAL1, x, y - ISLAND, (hold[0] + hold[2]) / 2, y + ISLAND)
+    landing(cell, x, y)
+    lines.land(cell, ibleed, x, y, METAL4)
+
+    # RAILS
+    rail(cell, 0.0, 0.0, right_edge, RAIL)
+    rail(cell, 0.0, top_y, right_edge, top_y + RAIL)
+    pins[vss] = (METAL3, 0.0, 0.0, right_edge, RAIL)
+    pins[vdd] = (METAL3, 0.0, top_y, right_edge, top_y + RAIL)
+    start = bleed_diode.x0 - 1.0
+    part = device(library, "ptap1", w=size(round(right_edge - start - 1.0, 2)), l="1u")
+    active = biggest(part, ACTIV)
+    cell.add(gdstk.Reference(part, (start - active[0], RAIL / 2 - 0.5 - active[1])))
+    for column, y in risers:
+        rect(cell, METAL2, column - HALF, y, column + HALF, top_y + 0.1)
+    for box in straps:
+        rect(cell, METAL1, box[0], box[1], box[2], top_y + 0.1)
+
+    # PINS ON THE TOP AND LEFT EDGES
+    for key, x in xs.items():
+        if key in phases:
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, top_y + RAIL)
+            cuts(cell, VIA3, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, lines.top(key))
+            pins[key] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
+        else:
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(phase_keys[0]), x + WIRE / 2, top_y + RAIL)
+            for shield in (*phase_keys[::2], *output_keys[::2]):
+                cuts(cell, VIA3, x - WIRE / 2, lines.bottom(shield), x + WIRE / 2, lines.top(shield))
+    x = hold[0] - 0.6 - 0.7 - 2 * ISLAND - 0.6 - WIRE / 2
+    rect(cell, METAL4, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, top_y + RAIL)
+    cuts(cell, VIA3, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, lines.top(ibleed))
+    lines.reach(ibleed, x - WIRE / 2)
+    pins[ibleed] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
+    rect(cell, TOPMETAL1, rf_stub[0], rf_stub[1], rf_stub[2], top_y + RAIL)
+    pins[rf] = (TOPMETAL1, rf_stub[0], top_y + RAIL - 1.64, rf_stub[2], top_y + RAIL)
+    x0, y0, x1, y1 = lines.box(ib)
+    pins[ib] = (METAL3, x0, y0, x0 + 1.0, y1)
+
+    lines.draw(cell)
+    return cell, pins
 
 
 # IF LOAD
