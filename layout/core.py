@@ -247,17 +247,22 @@ class Island:
         self.bar = sorted((edge + side * 0.22, edge + side * 0.53))
         return self
 
+    def stretch(self, cell, column):
+        """Widens the Metal1 of the nearest bar over a column."""
+        run = min(self.runs, key=lambda run: max(run[1] - column, column - run[2], 0.0))
+        run[1], run[2] = min(run[1], column - HALF), max(run[2], column + HALF)
+        rect(cell, METAL1, run[1], self.bar[0], run[2], self.bar[1])
+
     def tie(self, cell, strip):
         """Joins a strip to the bar of the finger beside it (diodes and dummies)."""
         column = self.columns[strip]
-        run = min(self.runs, key=lambda run: abs((run[1] + run[2]) / 2 - column))
-        run[1], run[2] = min(run[1], column - HALF), max(run[2], column + HALF)
+        self.stretch(cell, column)
         edge = self.y1 if self.side > 0 else self.y0
-        rect(cell, METAL1, run[1], self.bar[0], run[2], self.bar[1])
         rect(cell, METAL1, column - HALF, edge, column + HALF, self.bar[1] if self.side > 0 else self.bar[0])
 
     def gate_tap(self, cell, column):
         """Via1 from a bar up to Metal2 over a column, returning the y at which the Metal2 starts."""
+        self.stretch(cell, column)
         rect(cell, METAL2, column - HALF, self.bar[0], column + HALF, self.bar[1])
         cuts(cell, VIA1, column - HALF, self.bar[0], column + HALF, self.bar[1])
         return self.bar[1] if self.side > 0 else self.bar[0]
@@ -487,16 +492,18 @@ def draw_mixer(library):
     rf_stub = (x - 1.5, entry[3] - 2.0, x + 1.5)
 
     # COLUMNS
-    # The bleed decoupling capacitor sits over the bleed row, its top plate landing on its left.
-    hold_x = max(band_right, entry[2] + 0.6) + 2.0 + 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
-    hold = mim(cell, library, parts["xcvbp"], hold_x, lines.top(ibleed) + 1.2)
-    width = bleed_diode.width + 1.2 + bleed_row.width
-    bleed_diode.place(cell, hold[2] + 0.6 - 0.31 - width, row_y).bars(cell, +1)
-    bleed_row.place(cell, bleed_diode.x1 + 1.2, row_y).bars(cell, +1)
-    x = (bleed_row.x0 + bleed_row.x1 - gm_row.width) / 2
-    gm_diode.place(cell, x - 1.0 - gm_diode.width, gm_y).bars(cell, -1)
-    gm_row.place(cell, x, gm_y).bars(cell, -1)
-    x = bleed_row.x1 + 0.31 + 2.0
+    # The bleed decoupling capacitor sits over the bleed row with its top plate landing on its left,
+    # and the transconductor is centred under the bleed pair.
+    left = max(band_right, entry[2] + 0.6) + 2.0
+    hold = mim(cell, library, parts["xcvbp"], left + WIRE + 0.6 + 2 * ISLAND + 0.7 + 0.6, lines.top(ibleed) + 1.2)
+    centre = max(hold[2] + 0.6 - 0.31 - bleed_row.width / 2,
+                 left + 0.81 + bleed_diode.width + 1.2 + bleed_row.width / 2,
+                 left + 0.5 + gm_diode.width + 1.0 + gm_row.width / 2)
+    bleed_row.place(cell, centre - bleed_row.width / 2, row_y).bars(cell, +1)
+    bleed_diode.place(cell, bleed_row.x0 - 1.2 - bleed_diode.width, row_y).bars(cell, +1)
+    gm_row.place(cell, centre - gm_row.width / 2, gm_y).bars(cell, -1)
+    gm_diode.place(cell, gm_row.x0 - 1.0 - gm_diode.width, gm_y).bars(cell, -1)
+    x = max(bleed_row.x1 + 0.31, hold[2] + 0.6, gm_row.x1) + 2.0
     for island in switches:
         island.place(cell, x, row_y).bars(cell, +1)
         x = island.x1 + 0.6
@@ -555,12 +562,19 @@ def draw_mixer(library):
     rect(cell, NWELL, *well)
 
     # SWITCHES
-    # Tails drop onto the drain lines, outputs and gates rise. The dummies' gate columns carry vss
-    # up to every shield.
+    # Tails drop onto the drain lines, outputs and gates rise. The dummies' columns carry vss down to
+    # a substrate tie under the row and up to every shield.
+    part = device(library, "ptap1", w=size(round(switch_right - switch_left, 2)), l="1u")
+    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
+    tie_y = lines.bottom(drains[0]) - 0.6 - (active[3] - active[1])
+    cell.add(gdstk.Reference(part, (switch_left - active[0], tie_y - active[1])))
     for island in switches:
         for column, net in zip(island.columns, island.strips):
             if net == vss:
                 rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
+                box = (column - HALF, tie_y + metal[1] - active[1], column + HALF, tie_y + metal[3] - active[1])
+                rect(cell, METAL1, *box)
+                cuts(cell, VIA1, *box)
             elif net in drains:
                 lines.land(cell, net, column, island.leave(cell, column, -1))
             else:
@@ -577,21 +591,12 @@ def draw_mixer(library):
             column = min(tails, key=lambda column: abs(column - (island.x0 + island.x1) / 2))
             lines.land(cell, island.gates[0], column, island.gate_tap(cell, column))
 
-    # LO CHANNEL
-    # Each LO riser runs between two grounded risers up to its pin on the top edge.
-    channel_x = switch_right + 1.0
-    channel = [(f"riser_shield_{i}", phase) for i, phase in enumerate(phases)]
-    channel = [key for pair_ in channel for key in pair_] + ["riser_shield_4"]
-    xs = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
-    for key in phase_keys:
-        lines.reach(key, switch_left, max(xs.values()) + WIRE / 2)
-
     # LOADS
     # The resistors stand over the switch row, the quad straddles the output lines beyond the channel.
-    part, body, low, high = resistor(library, parts["xrl_ip"])
+    part, body, low, high = resistor(library, parts[LOAD_ORDER[0]])
     pitch = body[2] - body[0] + 1.2
     names = [None, *LOAD_ORDER, None]
-    load_x = (switch_left + switch_right) / 2 - len(names) * pitch / 2 + 0.6
+    load_x = max(switch_left, (switch_left + switch_right - len(names) * pitch) / 2) + 0.6
     load_y = lines.top(output_keys[-1]) + 1.0 - low[1]
     straps = []
     for i, name in enumerate(names):
@@ -610,7 +615,16 @@ def draw_mixer(library):
             lines.land(cell, b if a == vdd else a, middle, bottom[1], METAL4)
             straps.append(top)
 
-    unit = [microns(parts["xcl_ip"][2][key]) for key in ("w", "l")]
+    # LO CHANNEL
+    # Each LO riser runs between two grounded risers up to its pin on the top edge.
+    channel_x = max(switch_right, load_x + len(names) * pitch) + 1.0
+    channel = [(f"riser_shield_{i}", phase) for i, phase in enumerate(phases)]
+    channel = [key for pair_ in channel for key in pair_] + ["riser_shield_4"]
+    xs = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
+    for key in phase_keys:
+        lines.reach(key, switch_left, max(xs.values()) + WIRE / 2)
+
+    unit = [microns(parts[QUAD_ORDER[0][0]][2][key]) for key in ("w", "l")]
     quad_x = channel_x + len(channel) * 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
     quad_y = (lines.bottom(output_keys[0]) + lines.top(output_keys[-1])) / 2 - unit[1] - 1.0
     quad = []
