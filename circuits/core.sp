@@ -17,9 +17,4 @@ xppf_l2 i_p q_n i_n q_p if2_p l2_q if2_n l2_qb vss polyphase
 xdummy_l1 l1_q l1_qb vss if_load
 xdummy_l2 l2_q l2_qb vss if_load
 
-* WIRE LOADS
-xw_ip i_p vss cparasitic c=20f
-xw_in i_n vss cparasitic c=20f
-xw_qp q_p vss cparasitic c=20f
-xw_qn q_n vss cparasitic c=20f
 .ends core

@@ -1076,8 +1076,8 @@ def draw_core(library):
     lines = {net: moved(to_core, mixer_pins[net][1:]) for net in outputs}
 
     # filters above and below the axis, L2 the mirror image of L1
-    reach = max(abs(box[1]) for box in lines.values()) + max(abs(box[3]) for box in lines.values())
-    filter_x, filter_y = 3.0, reach + 2.0
+    reach = max(max(abs(box[1]), abs(box[3])) for box in lines.values())
+    filter_x, filter_y = 3.0, reach + 2.5
     (left, bottom), (right, top) = polyphase.bounding_box()
     filters = {"l1": place(cell, polyphase, filter_x, filter_y),
                "l2": place(cell, polyphase, filter_x, -filter_y, mirror=True)}
@@ -1089,8 +1089,9 @@ def draw_core(library):
     for net, (x0, y0, x1, y1) in lines.items():
         layer = METALS.index(mixer_pins[net][0])
         y = (y0 + y1) / 2
-        via(cell, min(layer, 1), max(layer, 1), x1 - 0.4, y - 0.2, x1, y + 0.2)
-        hline(cell, METAL2, x1 - 0.4, far, y, 0.4)
+        rect(cell, METALS[layer], x1 - 0.2, y - 0.2, x1 + 0.6, y + 0.2)
+        via(cell, min(layer, 1), max(layer, 1), x1 + 0.2, y - 0.2, x1 + 0.6, y + 0.2)
+        hline(cell, METAL2, x1 + 0.2, far, y, 0.4)
     for name, side in (("l1", -1), ("l2", 1)):
         to_filter = filters[name]
         for phase, net in zip(PHASES, FILTER_INPUTS[name]):
@@ -1157,6 +1158,15 @@ def draw_core(library):
             y = lines[phase]
             pins[port] = (METAL4, *moved(to_filter, (edge - 2.0, y - LINE_WIDTH / 2, edge, y + LINE_WIDTH / 2)))
     pins["vss"] = (METAL2, *moved(filters["l1"], filter_pins["vss"][1:]))
+
+    # the mixer's vss rail down the gap beside the L2 filter to that filter's rail
+    layer = METALS.index(mixer_pins["vss"][0])
+    _, mixer_y0, mixer_x1, mixer_y1 = moved(to_core, mixer_pins["vss"][1:])
+    rail_x0, rail_y0, _, rail_y1 = moved(filters["l2"], filter_pins["vss"][1:])
+    rect(cell, METALS[layer], mixer_x1 - 0.5, mixer_y0, 1.6, mixer_y1)
+    vline(cell, METALS[layer], 1.1, rail_y0, mixer_y1, 1.0)
+    via(cell, min(layer, 1), max(layer, 1), 0.6, rail_y0, 1.6, rail_y1)
+    rect(cell, METAL2, 0.6, rail_y0, rail_x0 + 0.5, rail_y1)
     rect(cell, METAL2, *moved(filters["l1"], (spine, y0, spine + 1.2, 0)))
     rect(cell, METAL2, *moved(filters["l2"], (spine, y0, spine + 1.2, 0)))
     rect(cell, METAL2, filter_x + spine, -filter_y, filter_x + spine + 1.2, filter_y)
