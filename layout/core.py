@@ -4,6 +4,7 @@ python3 layout/core.py [--cell core|mixer|polyphase|if_load] [--out build/gds/CE
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -124,24 +125,1054 @@ def label_pins(cell, pins):
 
 
 # MIXER
+MIXER_NETLIST = ROOT / "circuits" / "mixer.sp"
+SWITCH_ORDER = ["xsa_ip", "xsb_qn", "xsa_in", "xsb_qp", "xsa_qp", "xsb_in", "xsa_qn", "xsb_ip"]
+LOAD_ORDER = ["xrl_ip", "xrl_qp", "xrl_qn", "xrl_in"]
+QUAD_ORDER = [["xcl_ip", "xcl_qp"], ["xcl_qn", "xcl_in"]]  # rows bottom to top, columns left to right
+
+HALF = 0.145     # half a Metal1/Metal2 strap that holds one column of Via1 or Via2
+LINE = 0.5       # Metal3 line
+PITCH = 0.8      # Metal3 line pitch
+WIRE = 0.5       # Metal4 riser
+RAIL = 2.0
+ISLAND = 0.82    # half a TopMetal1 to Metal5 landing
+UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def microns(text):
+    match = re.fullmatch(r"([-+.\deE]+?)(meg|[tgkmunpf])?", text.lower())
+    return round(float(match[1]) * UNITS.get(match[2], 1.0) * 1e6, 4)
+
+
+def size(value):
+    return f"{round(value, 4):g}u"
+
+
+def read_subckt(path, name):
+    """{instance: (nodes, model, params)} of one subcircuit of a SPICE file."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split(";", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    instances, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances[words[0].lower()] = (plain[:-1], plain[-1], params)
+    if not instances:
+        sys.exit(f"layout: no subcircuit {name} in {path}")
+    return instances
+
+
+def mos(instance):
+    """(drain, gate, source, finger width, length, fingers) of a MOS instance."""
+    (drain, gate, source, _), _, params = instance
+    fingers = int(params.get("ng", "1"))
+    return drain, gate, source, microns(params["w"]) / fingers, microns(params["l"]), fingers
+
+
+def boxes(cell, layer):
+    found = set()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(found)
+
+
+def biggest(cell, layer):
+    return max(boxes(cell, layer), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+
+
+class Island:
+    """One multi-finger PCell, its fingers each with a gate net and its diffusion strips each with a net."""
+
+    def __init__(self, library, kind, finger, length, gates, strips):
+        assert len(strips) == len(gates) + 1
+        self.kind, self.finger, self.length, self.gates, self.strips = kind, finger, length, gates, strips
+        self.part = device(library, kind, w=size(finger * len(gates)), l=size(length), ng=str(len(gates)))
+        self.active = biggest(self.part, ACTIV)
+        self.width = self.active[2] - self.active[0]
+        self.height = self.active[3] - self.active[1]
+
+    def place(self, cell, x, y):
+        """Puts the active's lower left corner at (x, y)."""
+        dx, dy = x - self.active[0], y - self.active[1]
+        cell.add(gdstk.Reference(self.part, (dx, dy)))
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + self.width, y + self.height
+        self.fingers = sorted({(dx + box[0], dx + box[2]) for box in boxes(self.part, GATPOLY)})
+        self.columns = sorted({round(dx + (box[0] + box[2]) / 2, 4) for box in boxes(self.part, METAL1)})
+        assert len(self.fingers) == len(self.gates) and len(self.columns) == len(self.strips)
+        return self
+
+    def leave(self, cell, column, side):
+        """Via1 at the upper (+1) or lower (-1) end of a strip; returns the y where its Metal2 leaves.
+
+        Only the end is strapped: Metal2 over the whole strip would double the sidewall coupling
+        between neighbouring strips, which loads the transconductor drains."""
+        reach = min(0.9, self.height)
+        if side > 0:
+            via(cell, 0, 1, column - HALF, self.y1 - reach, column + HALF, self.y1)
+            return self.y1
+        via(cell, 0, 1, column - HALF, self.y0, column + HALF, self.y0 + reach)
+        return self.y0
+
+    def bars(self, cell, side):
+        """Poly bar, contacts and Metal1 over each run of fingers on one gate net, above (+1) or below (-1)."""
+        edge = self.y1 if side > 0 else self.y0
+        self.side, self.runs = side, []
+        first = 0
+        for last in range(len(self.gates)):
+            if last + 1 < len(self.gates) and self.gates[last + 1] == self.gates[first]:
+                continue
+            x0, x1 = self.fingers[first][0] - 0.085, self.fingers[last][1] + 0.085
+            rect(cell, GATPOLY, x0, edge + side * 0.14, x1, edge + side * 0.53)
+            for left, right in self.fingers[first:last + 1]:
+                middle = (left + right) / 2
+                rect(cell, CONT, middle - 0.08, edge + side * 0.295, middle + 0.08, edge + side * 0.455)
+            rect(cell, METAL1, x0, edge + side * 0.22, x1, edge + side * 0.53)
+            self.runs.append([self.gates[first], x0, x1])
+            first = last + 1
+        self.bar = sorted((edge + side * 0.22, edge + side * 0.53))
+        return self
+
+    def stretch(self, cell, column):
+        """Widens the Metal1 of the nearest bar over a column."""
+        run = min(self.runs, key=lambda run: max(run[1] - column, column - run[2], 0.0))
+        run[1], run[2] = min(run[1], column - HALF), max(run[2], column + HALF)
+        rect(cell, METAL1, run[1], self.bar[0], run[2], self.bar[1])
+
+    def tie(self, cell, strip):
+        """Joins a strip to the bar of the finger beside it (diodes and dummies)."""
+        column = self.columns[strip]
+        self.stretch(cell, column)
+        edge = self.y1 if self.side > 0 else self.y0
+        rect(cell, METAL1, column - HALF, edge, column + HALF, self.bar[1] if self.side > 0 else self.bar[0])
+
+    def gate_tap(self, cell, column):
+        """Via1 from a bar up to Metal2 over a column, returning the y at which the Metal2 starts."""
+        self.stretch(cell, column)
+        rect(cell, METAL2, column - HALF, self.bar[0], column + HALF, self.bar[1])
+        cuts(cell, VIA1, column - HALF, self.bar[0], column + HALF, self.bar[1])
+        return self.bar[1] if self.side > 0 else self.bar[0]
+
+
+class Lines:
+    """Horizontal Metal3 lines, each drawn at the end over the span of what lands on it."""
+
+    def __init__(self):
+        self.lines = {}
+
+    def add(self, key, y, *span):
+        self.lines[key] = [y, min(span, default=math.inf), max(span, default=-math.inf)]
+        return y
+
+    def y(self, key):
+        return self.lines[key][0]
+
+    def top(self, key):
+        return self.lines[key][0] + LINE / 2
+
+    def bottom(self, key):
+        return self.lines[key][0] - LINE / 2
+
+    def reach(self, key, *xs):
+        line = self.lines[key]
+        line[1], line[2] = min(line[1], *xs), max(line[2], *xs)
+
+    def land(self, cell, key, x, start, riser=METAL2):
+        """A Metal2 (or Metal4) riser from y = start to the line, with its cut."""
+        y = self.lines[key][0]
+        half = HALF if riser == METAL2 else WIRE / 2
+        far = y + LINE / 2 if y > start else y - LINE / 2
+        rect(cell, riser, x - half, start, x + half, far)
+        cuts(cell, VIA2 if riser == METAL2 else VIA3, x - half, y - LINE / 2, x + half, y + LINE / 2)
+        self.reach(key, x - half, x + half)
+
+    def tap(self, cell, key, x):
+        """A Via2 where a Metal2 column of the line's net crosses it."""
+        y = self.lines[key][0]
+        cuts(cell, VIA2, x - HALF, y - LINE / 2, x + HALF, y + LINE / 2)
+        self.reach(key, x - HALF, x + HALF)
+
+    def jumper(self, cell, low, high, x):
+        """Metal4 from one line to another at x."""
+        ys = [self.lines[key][0] for key in (low, high)]
+        rect(cell, METAL4, x - WIRE / 2, min(ys) - LINE / 2, x + WIRE / 2, max(ys) + LINE / 2)
+        for key, y in zip((low, high), ys):
+            cuts(cell, VIA3, x - WIRE / 2, y - LINE / 2, x + WIRE / 2, y + LINE / 2)
+            self.reach(key, x - WIRE / 2, x + WIRE / 2)
+
+    def box(self, key):
+        y, x0, x1 = self.lines[key]
+        return x0, y - LINE / 2, x1, y + LINE / 2
+
+    def draw(self, cell):
+        for key in self.lines:
+            rect(cell, METAL3, *self.box(key))
+
+
+def rail(cell, x0, y0, x1, y1):
+    for layer in (METAL1, METAL2, METAL3):
+        rect(cell, layer, x0, y0, x1, y1)
+    middle = (y0 + y1) / 2
+    for layer in (VIA1, VIA2):
+        cuts(cell, layer, x0, middle - 0.45, x1, middle + 0.45)  # two rows keep clear of the wide-array spacing
+
+
+def landing(cell, x, y):
+    """TopMetal1 down to Metal4 on a square centred at (x, y)."""
+    via(cell, 4, 5, x - ISLAND, y - ISLAND, x + ISLAND, y + ISLAND)
+    rect(cell, METAL4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    cuts(cell, VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def mim(cell, library, instance, x, y):
+    """A cmim with its MIM's lower left corner at (x, y); returns the MIM box."""
+    _, _, params = instance
+    width, length = microns(params["w"]), microns(params["l"])
+    part = device(library, "cmim", w=size(width), l=size(length))
+    mim_box = biggest(part, (36, 0))
+    cell.add(gdstk.Reference(part, (x - mim_box[0], y - mim_box[1])))
+    return x, y, x + mim_box[2] - mim_box[0], y + mim_box[3] - mim_box[1]
+
+
+def resistor(library, instance):
+    """The rppd PCell of an instance, with its body and head boxes in its own frame."""
+    _, _, params = instance
+    part = device(library, "rppd", w=size(microns(params["w"])), l=size(microns(params["l"])))
+    heads = boxes(part, METAL1)
+    return part, biggest(part, (128, 0)), heads[0], heads[-1]
+
+
+def matched_row(library, kind, devices, dummy):
+    """Two devices in finger pairs that share a drain, A B B A, with a shorted dummy finger at each end."""
+    finger, length, count = devices[0][3:]
+    gates, strips = [dummy], [dummy, dummy]
+    for letter in ("ABBA" * count)[:count]:
+        drain, gate, source = devices["AB".index(letter)][:3]
+        gates += [gate, gate]
+        strips += [drain, source]
+    gates.append(dummy)
+    strips.append(dummy)
+    return Island(library, kind, finger, length, gates, strips)
+
+
+def diode(library, kind, device):
+    drain, gate, source, finger, length, count = device
+    return Island(library, kind, finger, length, [gate] * count,
+                  [source if i % 2 == 0 else drain for i in range(count + 1)])
+
+
+def shielded(nets, name):
+    """Line keys with a shield below, between and above the nets."""
+    keys = [key for i, net in enumerate(nets) for key in (f"{name}_shield_{i}", net)]
+    return keys + [f"{name}_shield_{len(nets)}"]
+
+
 def draw_mixer(library):
     """(cell, pins): the mixer, pins as {port: (metal layer, x0, y0, x1, y1)}."""
-    raise NotImplementedError("mixer")
+    parts = read_subckt(MIXER_NETLIST, "mixer")
+    cell = library.new_cell("mixer")
+    lines = Lines()
+    pins = {}
+
+    # NETS AND SIZES
+    pair = [mos(parts[name]) for name in ("xmgm_p", "xmgm_n")]
+    bleed = [mos(parts[name]) for name in ("xmbleed_a", "xmbleed_b")]
+    for devices in (pair, bleed):
+        if devices[0][3:] != devices[1][3:] or devices[0][5] % 2:
+            sys.exit("layout: a matched pair needs equal sizes and an even finger count")
+    vss, vdd = parts["xmgm_p"][0][3], parts["xmbleed_a"][0][3]
+    drains = [pair[0][0], pair[1][0]]
+    ib, ibleed = parts["xmref"][0][0], parts["xmbref"][0][0]
+    rf = parts["xcin"][0][0]
+    outputs = [parts[name][0][1] for name in ("xrl_ip", "xrl_qp", "xrl_qn", "xrl_in")]
+    phases = [parts[name][0][1] for name in ("xsa_ip", "xsa_qp", "xsa_qn", "xsa_in")]
+
+    # ISLANDS
+    gm_row = matched_row(library, "nmos", pair, vss)
+    gm_diode = diode(library, "nmos", mos(parts["xmref"]))
+    bleed_row = matched_row(library, "pmos", bleed, vdd)
+    bleed_diode = diode(library, "pmos", mos(parts["xmbref"]))
+    switches = []
+    for name in SWITCH_ORDER:
+        drain, gate, source, finger, length, count = mos(parts[name])
+        strips = [source if i % 2 == 0 else drain for i in range(count + 1)]  # tails outside
+        switches.append(Island(library, "nmos", finger, length, [gate] * count, strips))
+    end = switches[0]
+    dummies = [Island(library, "nmos", end.finger, end.length, [vss] * len(end.gates), [vss] * len(end.strips))
+               for _ in range(2)]
+    switches = [dummies[0], *switches, dummies[1]]
+
+    # LEVELS
+    # Every output and LO line runs between two grounded shields, and the I and Q lines sit at the
+    # same mean height, so that the four phases see the same wiring and do not couple into each other.
+    lines.add(ib, RAIL + 0.55)
+    lines.add(pair[1][1], RAIL + 0.55 + PITCH)
+    lines.add(pair[0][1], RAIL + 0.55 + 2 * PITCH)
+    gm_y = lines.top(pair[0][1]) + 0.75
+    collector_y = gm_y + gm_row.height + 0.7
+    # The two drains keep a wide space between their lines, because coupling between them shunts the
+    # differential RF current.
+    for i, net in enumerate(drains):
+        lines.add("gm_" + net, collector_y + i * 2 * PITCH)
+        lines.add(net, collector_y + (i + 2) * 2 * PITCH)
+    row_y = lines.top(drains[1]) + 0.6
+    phase_keys, output_keys = shielded(phases, "lo"), shielded(outputs, "output")
+    lo_y = row_y + end.height + 0.53 + 0.35 + LINE / 2
+    for i, key in enumerate(phase_keys):
+        lines.add(key, lo_y + i * PITCH)
+    output_y = lines.top(phase_keys[-1]) + 0.3 + LINE / 2
+    for i, key in enumerate(output_keys):
+        lines.add(key, output_y + i * PITCH)
+    tap_y = row_y + bleed_row.height + 0.53 + 0.6
+    lines.add(ibleed, tap_y + 1.0 + 0.6 + LINE / 2)
+
+    # BIAS RESISTORS
+    # Both run along the bottom, turned a quarter clockwise, with ib at their left ends.
+    band_x, band_ys = 1.0, (lines.y(ib) + 0.4, lines.y(pair[0][1]) + 0.8)
+    ends = {}
+    for name, y in zip(("xrbias_n", "xrbias_p"), band_ys):
+        part, body, low, high = resistor(library, parts[name])
+        origin = (band_x - body[1], y + (body[0] + body[2]) / 2)
+        cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
+        ends[name] = [(origin[0] + box[1], origin[1] - box[2], origin[0] + box[3], origin[1] - box[0])
+                      for box in (low, high)]
+    band_right = max(far[2] for _, far in ends.values())
+
+    near = [ends[name][0] for name in ("xrbias_n", "xrbias_p")]
+    for box in near:
+        via(cell, 0, 1, *box)
+    rect(cell, METAL2, near[0][0], lines.bottom(ib), near[0][2], near[1][3])
+    lines.tap(cell, ib, (near[0][0] + near[0][2]) / 2)
+    lines.reach(ib, 0.0)
+    for name in ("xrbias_n", "xrbias_p"):
+        (_, gate, _), _, _ = parts[name]
+        box = ends[name][1]
+        via(cell, 0, 1, *box)
+        lines.land(cell, gate, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # INPUT AND IDLE-GATE CAPACITORS
+    cap_y = band_ys[1] + 0.8 + 2.6
+    idle = mim(cell, library, parts["xcac"], band_x + 0.2, cap_y)
+    entry = mim(cell, library, parts["xcin"], idle[2] + 2.6, cap_y)
+
+    # idle gate: bottom plate to the rail, top plate down to its line
+    (top, _), _, _ = parts["xcac"]
+    tab = (idle[0] + 2.0, idle[0] + 4.0)
+    rect(cell, METAL5, tab[0], 0.3, tab[1], idle[1])
+    via(cell, 2, 3, tab[0], 0.3, tab[1], RAIL - 0.3)
+    cuts(cell, VIA4, tab[0], 0.3, tab[1], RAIL - 0.3)
+    x, y = idle[2] - 4.0, idle[1] - 0.6 - 0.7 - ISLAND
+    rect(cell, TOPMETAL1, x - ISLAND, idle[1] + 2.0, x + ISLAND, y)
+    landing(cell, x, y)
+    lines.land(cell, top, x, y, METAL4)
+
+    # input: bottom plate down onto gate_p, top plate up to the rf pin
+    (_, bottom), _, _ = parts["xcin"]
+    tab = (entry[2] - 4.0, entry[2] - 2.0)
+    rect(cell, METAL5, tab[0], lines.bottom(bottom), tab[1], entry[1])
+    rect(cell, METAL4, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
+    lines.reach(bottom, tab[0], tab[1])
+    x = (entry[0] + entry[2]) / 2
+    rf_stub = (x - 1.5, entry[3] - 2.0, x + 1.5)
+
+    # COLUMNS
+    # The bleed decoupling capacitor sits over the bleed row with its top plate landing on its left,
+    # and the transconductor is centred under the bleed pair.
+    left = max(band_right, entry[2] + 0.6) + 2.0
+    hold = mim(cell, library, parts["xcvbp"], left + WIRE + 0.6 + 2 * ISLAND + 0.7 + 0.6, lines.top(ibleed) + 1.2)
+    centre = max(hold[2] + 0.6 - 0.31 - bleed_row.width / 2,
+                 left + 0.81 + bleed_diode.width + 1.2 + bleed_row.width / 2,
+                 left + 0.5 + gm_diode.width + 1.0 + gm_row.width / 2)
+    bleed_row.place(cell, centre - bleed_row.width / 2, row_y).bars(cell, +1)
+    bleed_diode.place(cell, bleed_row.x0 - 1.2 - bleed_diode.width, row_y).bars(cell, +1)
+    gm_row.place(cell, centre - gm_row.width / 2, gm_y).bars(cell, -1)
+    gm_diode.place(cell, gm_row.x0 - 1.0 - gm_diode.width, gm_y).bars(cell, -1)
+    x = max(bleed_row.x1 + 0.31, hold[2] + 0.6, gm_row.x1) + 2.0
+    for island in switches:
+        island.place(cell, x, row_y).bars(cell, +1)
+        x = island.x1 + 0.6
+    switch_left, switch_right = switches[0].x0, switches[-1].x1
+
+    # TRANSCONDUCTOR
+    # Drains reach the switch lines through collectors and Metal4, so that no Metal2 of the
+    # transconductor meets the bleed's and the switches' between the two drain lines.
+    for island in (gm_diode, gm_row):
+        for column, net in zip(island.columns, island.strips):
+            if net == vss:
+                rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
+            elif island is gm_row:
+                lines.land(cell, "gm_" + net, column, island.leave(cell, column, +1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+    gm_diode.tie(cell, gm_diode.strips.index(ib))
+    gm_row.tie(cell, 0)
+    gm_row.tie(cell, len(gm_row.strips) - 1)
+    for gate, x0, x1 in gm_row.runs:
+        for column, net in zip(gm_row.columns, gm_row.strips):
+            if gate != vss and x0 < column < x1 and net != vss:
+                lines.land(cell, gate, column, gm_row.gate_tap(cell, column))
+    for net in drains:
+        _, x0, x1 = lines.lines["gm_" + net]
+        for x in (x0 + WIRE / 2 + 0.2, x1 - WIRE / 2 - 0.2):
+            lines.jumper(cell, "gm_" + net, net, x)
+
+    # BLEED
+    # Sources rise straight to the rail, under the decoupling capacitor, picking up the n-well tie.
+    risers = []
+    for island in (bleed_diode, bleed_row):
+        for column, net in zip(island.columns, island.strips):
+            if net == vdd:
+                risers.append((column, island.leave(cell, column, +1)))
+            elif island is bleed_row:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, +1))
+    bleed_diode.tie(cell, bleed_diode.strips.index(ibleed))
+    bleed_row.tie(cell, 0)
+    bleed_row.tie(cell, len(bleed_row.strips) - 1)
+    for gate, x0, x1 in bleed_row.runs:
+        for column, net in zip(bleed_row.columns, bleed_row.strips):
+            if gate != vdd and x0 < column < x1 and net != vdd:
+                lines.land(cell, gate, column, bleed_row.gate_tap(cell, column))
+
+    well = (bleed_diode.x0 - 0.31, row_y - 0.31, bleed_row.x1 + 0.31, tap_y + 1.0 + 0.24)
+    part = device(library, "ntap1", w=size(round(well[2] - well[0] - 0.6, 2)), l="1u")
+    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
+    cell.add(gdstk.Reference(part, (well[0] + 0.3 - active[0], tap_y - active[1])))
+    for column, _ in risers:
+        box = (column - HALF, tap_y + metal[1] - active[1], column + HALF, tap_y + metal[3] - active[1])
+        rect(cell, METAL1, *box)
+        cuts(cell, VIA1, *box)
+    rect(cell, NWELL, *well)
+
+    # SWITCHES
+    # Tails drop onto the drain lines, outputs and gates rise. The dummies' columns carry vss down to
+    # a substrate tie under the row and up to every shield.
+    part = device(library, "ptap1", w=size(round(switch_right - switch_left, 2)), l="1u")
+    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
+    tie_y = lines.bottom(drains[0]) - 0.6 - (active[3] - active[1])
+    cell.add(gdstk.Reference(part, (switch_left - active[0], tie_y - active[1])))
+    for island in switches:
+        for column, net in zip(island.columns, island.strips):
+            if net == vss:
+                rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
+                box = (column - HALF, tie_y + metal[1] - active[1], column + HALF, tie_y + metal[3] - active[1])
+                rect(cell, METAL1, *box)
+                cuts(cell, VIA1, *box)
+            elif net in drains:
+                lines.land(cell, net, column, island.leave(cell, column, -1))
+            else:
+                lines.land(cell, net, column, island.leave(cell, column, +1))
+        if island in dummies:
+            island.tie(cell, 0 if island is dummies[0] else len(island.strips) - 1)
+            for column in island.columns[1:-1]:
+                top = island.gate_tap(cell, column)
+                rect(cell, METAL2, column - HALF, top, column + HALF, lines.top(output_keys[-1]))
+                for key in (*phase_keys[::2], *output_keys[::2]):
+                    lines.tap(cell, key, column)
+        else:
+            tails = [column for column, net in zip(island.columns, island.strips) if net in drains]
+            column = min(tails, key=lambda column: abs(column - (island.x0 + island.x1) / 2))
+            lines.land(cell, island.gates[0], column, island.gate_tap(cell, column))
+
+    # LOADS
+    # The resistors stand over the switch row, the quad straddles the output lines beyond the channel.
+    part, body, low, high = resistor(library, parts[LOAD_ORDER[0]])
+    pitch = body[2] - body[0] + 1.2
+    names = [None, *LOAD_ORDER, None]
+    load_x = max(switch_left, (switch_left + switch_right - len(names) * pitch) / 2) + 0.6
+    load_y = lines.top(output_keys[-1]) + 1.0 - low[1]
+    straps = []
+    for i, name in enumerate(names):
+        x = load_x + i * pitch - body[0]
+        cell.add(gdstk.Reference(part, (x, load_y)))
+        bottom = (x + low[0], load_y + low[1], x + low[2], load_y + low[3])
+        top = (x + high[0], load_y + high[1], x + high[2], load_y + high[3])
+        middle = (bottom[0] + bottom[2]) / 2
+        via(cell, 0, 3, *bottom)
+        if name is None:
+            via(cell, 0, 1, *top)
+            rect(cell, METAL2, middle - HALF, bottom[1], middle + HALF, top[3])
+            lines.land(cell, output_keys[-1], middle, bottom[1], METAL4)
+        else:
+            (a, b, _), _, _ = parts[name]
+            lines.land(cell, b if a == vdd else a, middle, bottom[1], METAL4)
+            straps.append(top)
+
+    # LO CHANNEL
+    # Each LO riser runs between two grounded risers up to its pin on the top edge.
+    channel_x = max(switch_right, load_x + len(names) * pitch) + 1.0
+    channel = [(f"riser_shield_{i}", phase) for i, phase in enumerate(phases)]
+    channel = [key for pair_ in channel for key in pair_] + ["riser_shield_4"]
+    xs = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
+    for key in phase_keys:
+        lines.reach(key, switch_left, max(xs.values()) + WIRE / 2)
+
+    unit = [microns(parts[QUAD_ORDER[0][0]][2][key]) for key in ("w", "l")]
+    quad_x = channel_x + len(channel) * 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
+    quad_y = (lines.bottom(output_keys[0]) + lines.top(output_keys[-1])) / 2 - unit[1] - 1.0
+    quad = []
+    for row, names in enumerate(QUAD_ORDER):
+        for column, name in enumerate(names):
+            box = mim(cell, library, parts[name], quad_x + column * (unit[0] + 2.0), quad_y + row * (unit[1] + 2.0))
+            quad.append((name, row, column, box))
+    plate = (quad_x - 0.6, quad_y - 0.6, quad_x + 2 * unit[0] + 2.0 + 0.6, quad_y + 2 * unit[1] + 2.0 + 0.6)
+    rect(cell, METAL5, *plate)
+    middle = (plate[0] + plate[2]) / 2
+    rect(cell, METAL5, middle - 1.0, 0.3, middle + 1.0, plate[1])
+    via(cell, 2, 3, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
+    cuts(cell, VIA4, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
+
+    # Each top plate lands beside the quad and drops to its line on Metal4, the lower row's from
+    # below and the upper row's from above.
+    right_edge = plate[2] + 0.7 + 2 * ISLAND + 0.6
+    for name, row, column, box in quad:
+        (net, _), _, _ = parts[name]
+        y = (box[1] + box[3]) / 2
+        x = plate[0] - 0.7 - ISLAND if column == 0 else plate[2] + 0.7 + ISLAND
+        rect(cell, TOPMETAL1, x, y - ISLAND, (box[0] + box[2]) / 2, y + ISLAND)
+        landing(cell, x, y)
+        lines.land(cell, net, x, y, METAL4)
+    for key in output_keys:
+        lines.reach(key, switch_left, right_edge)
+    for net in outputs:
+        x0, y0, x1, y1 = lines.box(net)
+        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
+
+    # BLEED DECOUPLING
+    (_, bottom), _, _ = parts["xcvbp"]
+    top_y = max(entry[3], hold[3], straps[0][3], quad[-1][3][3]) + 0.6 + 0.6
+    rect(cell, METAL5, hold[0] + 2.0, hold[3], hold[0] + 4.0, top_y + RAIL - 0.3)
+    rect(cell, METAL4, hold[0] + 2.0, top_y + 0.3, hold[0] + 4.0, top_y + RAIL - 0.3)
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, hold[0] + 2.0, top_y + 0.3, hold[0] + 4.0, top_y + RAIL - 0.3)
+    x, y = hold[0] - 0.6 - 0.7 - ISLAND, hold[1] + 1.0 + ISLAND
+    rect(cell, TOPMETAL1, x, y - ISLAND, (hold[0] + hold[2]) / 2, y + ISLAND)
+    landing(cell, x, y)
+    lines.land(cell, ibleed, x, y, METAL4)
+
+    # RAILS
+    rail(cell, 0.0, 0.0, right_edge, RAIL)
+    rail(cell, 0.0, top_y, right_edge, top_y + RAIL)
+    pins[vss] = (METAL3, 0.0, 0.0, right_edge, RAIL)
+    pins[vdd] = (METAL3, 0.0, top_y, right_edge, top_y + RAIL)
+    start = bleed_diode.x0 - 1.0
+    part = device(library, "ptap1", w=size(round(right_edge - start - 1.0, 2)), l="1u")
+    active = biggest(part, ACTIV)
+    cell.add(gdstk.Reference(part, (start - active[0], RAIL / 2 - 0.5 - active[1])))
+    for column, y in risers:
+        rect(cell, METAL2, column - HALF, y, column + HALF, top_y + 0.1)
+    for box in straps:
+        rect(cell, METAL1, box[0], box[1], box[2], top_y + 0.1)
+
+    # PINS ON THE TOP AND LEFT EDGES
+    for key, x in xs.items():
+        if key in phases:
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, top_y + RAIL)
+            cuts(cell, VIA3, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, lines.top(key))
+            pins[key] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
+        else:
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(phase_keys[0]), x + WIRE / 2, top_y + RAIL)
+            for shield in (*phase_keys[::2], *output_keys[::2]):
+                cuts(cell, VIA3, x - WIRE / 2, lines.bottom(shield), x + WIRE / 2, lines.top(shield))
+    x = hold[0] - 0.6 - 0.7 - 2 * ISLAND - 0.6 - WIRE / 2
+    rect(cell, METAL4, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, top_y + RAIL)
+    cuts(cell, VIA3, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, lines.top(ibleed))
+    lines.reach(ibleed, x - WIRE / 2)
+    pins[ibleed] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
+    rect(cell, TOPMETAL1, rf_stub[0], rf_stub[1], rf_stub[2], top_y + RAIL)
+    pins[rf] = (TOPMETAL1, rf_stub[0], top_y + RAIL - 1.64, rf_stub[2], top_y + RAIL)
+    x0, y0, x1, y1 = lines.box(ib)
+    pins[ib] = (METAL3, x0, y0, x0 + 1.0, y1)
+
+    lines.draw(cell)
+    return cell, pins
+
+
+# POLYPHASE UNITS
+PHASES = "abcd"
+
+
+def polyphase_units():
+    """{(kind, stage, phase): [(w, l), ...]} for every rsil segment and cmim unit of circuits/polyphase.sp."""
+    lines = (ROOT / "circuits" / "polyphase.sp").read_text().splitlines()
+    units = {}
+    inside = False
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "polyphase"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        model = next((word for word in words if word in ("rsil", "cap_cmim")), None)
+        match = re.fullmatch(r"x([rc])([123])([abcd])\d+", words[0].lower())
+        if model is None or match is None or (match[1] == "r") != (model == "rsil"):
+            sys.exit(f"layout: polyphase.sp line not drawn: {line.strip()}")
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        units.setdefault((match[1], int(match[2]), match[3]), []).append((params["w"], params["l"]))
+    for kind in "rc":
+        for stage in (1, 2, 3):
+            for phase in PHASES:
+                if (kind, stage, phase) not in units:
+                    sys.exit(f"layout: polyphase.sp has no element {kind}{stage}{phase}")
+    return units
+
+
+def microns_of(value):
+    """A netlist length such as '23.42u' in um."""
+    return float(value.rstrip("u"))
+
+
+def hline(cell, layer, x0, x1, y, width):
+    rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
 
 
 # IF LOAD
 def draw_if_load(library):
-    raise NotImplementedError("if_load")
+    cell = gdstk.Cell("if_load")
+    library.add(cell)
+
+    # rppd body along y, p on its lower head and n on its upper head
+    rppd = device(library, "rppd", w="1u", l="77.6u")
+    cell.add(gdstk.Reference(rppd))
+    top = rppd.bounding_box()[1][1]
+    pins = {"p": (METAL2, 0.02, -0.43, 0.98, -0.13), "n": (METAL2, 0.02, top - 0.48, 0.98, top - 0.18)}
+    for name in "pn":
+        via(cell, 0, 1, *pins[name][1:])
+
+    nmos = device(library, "nmos", w="20u", l="0.13u", ng="4")
+    tap = device(library, "ptap1", w="1u", l="1u")
+    fingers = sorted({round(poly.bounding_box()[0][0], 3) for poly in nmos.polygons if (poly.layer, poly.datatype) == GATPOLY})
+    strips = sorted({round(poly.bounding_box()[0][0], 3) for poly in nmos.polygons if (poly.layer, poly.datatype) == METAL1})
+    x0 = 2.2
+    gate_left, gate_right = x0 + fingers[0], x0 + fingers[-1] + 0.13
+    rail = x0 + nmos.bounding_box()[1][0] + 0.8
+    pins["vss"] = (METAL2, rail, 0.0, rail + 0.6, top - 0.6)
+
+    # xmp beside the lower head, xmn its mirror image beside the upper head
+    for name, y0, sign in (("p", 1.0, 1), ("n", top - 1.0, -1)):
+        def y(offset):
+            return y0 + sign * offset
+
+        cell.add(gdstk.Reference(nmos, (x0, y0), x_reflection=sign < 0))
+
+        # gate bar beyond the far end of the 5 um fingers
+        rect(cell, GATPOLY, gate_left, y(5.18), gate_right, y(5.48))
+        for x in (0.55, 0.95, 1.35, 1.75):
+            rect(cell, CONT, x0 + x, y(5.25), x0 + x + 0.16, y(5.41))
+        rect(cell, METAL1, gate_left, y(5.2), gate_right, y(5.46))
+
+        # gate round the left of the device to its resistor head
+        head = (pins[name][2] + pins[name][4]) / 2
+        rect(cell, METAL1, 0.02, head - 0.13, x0 - 0.6, head + 0.13)
+        rect(cell, METAL1, x0 - 0.9, head - 0.13 * sign, x0 - 0.6, y(5.46))
+        rect(cell, METAL1, x0 - 0.9, y(5.2), gate_left + 0.1, y(5.46))
+
+        # sources and drains strapped on the head side, to the vss line and a substrate tap
+        for x in strips:
+            rect(cell, METAL1, x0 + x, y(0), x0 + x + 0.16, y(-0.6))
+        rect(cell, METAL1, x0 + strips[0], y(-0.3), rail + 0.6, y(-0.6))
+        via(cell, 0, 1, rail, y(-0.3), rail + 0.6, y(-0.6))
+        cell.add(gdstk.Reference(tap, (rail - 0.2, min(y(1.6), y(2.6)))))
+        rect(cell, METAL1, rail - 0.12, y(-0.6), rail + 0.72, y(2.52))
+
+    rect(cell, *pins["vss"])
+    return cell, pins
 
 
 # POLYPHASE
+# Every wire of a phase node runs between vss shields: on the Metal3 buses, in the Metal4 channels
+# beside the capacitor rows and on the Metal2 tracks beside the resistor rows. Unshielded, the
+# neighbouring phases coupled by up to 27 fF in a pattern with no fourfold symmetry, which
+# limited the filter alone to 44 dB of sequence rejection.
+BUS = ("vss", "a", "vss", "b", "vss", "c", "vss", "d", "vss")   # Metal3 lines of one node
+BUS_SLOT = 1.0
+BUS_WIDTH = 0.3
+SEGMENT_PITCH = 0.86   # rsil EXTBlocks abut
+TRACK_SLOT = 0.55      # Metal2 tracks and shields beside the resistor row
+TRACK_WIDTH = 0.2
+SHIELD_WIDTH = 0.2
+LINE_SLOT = 0.8        # Metal4 lines and shields beside the capacitor rows
+LINE_WIDTH = 0.2
+UNIT_PITCH = 14.0      # cmim units, Metal5 plates 0.43 apart
+STRAP = 1.64           # TopMetal1 minimum width
+BOTTOM_TRACKS = "badc" # from the row outward; with the top order every phase crosses as many tracks
+TOP_TRACKS = "abcd"
+
+
+def bus_x(x0, net):
+    """Centre of the bus line of a phase, or of every vss line."""
+    slots = [i for i, name in enumerate(BUS) if name == net]
+    centres = [x0 + BUS_SLOT / 2 + BUS_SLOT * i for i in slots]
+    return centres if net == "vss" else centres[0]
+
+
+def bus_tap(cell, layer, x0, net, y, width):
+    """A horizontal wire on layer crossing the whole bus at x0, joined to the line or lines of its net."""
+    level = METALS.index(layer)
+    hline(cell, layer, x0, x0 + len(BUS) * BUS_SLOT, y, width)
+    for x in bus_x(x0, net) if net == "vss" else [bus_x(x0, net)]:
+        box = (x - BUS_WIDTH / 2, y - width / 2, x + BUS_WIDTH / 2, y + width / 2)
+        via(cell, min(level, 2), max(level, 2), *box)
+
+
+def shield(cell, layer, x0, x1, y):
+    """A vss wire from the bus at x0 to the far side of the bus at x1."""
+    bus_tap(cell, layer, x0, "vss", y, SHIELD_WIDTH)
+    bus_tap(cell, layer, x1, "vss", y, SHIELD_WIDTH)
+    hline(cell, layer, x0, x1, y, SHIELD_WIDTH)
+
+
+def resistor_row(units, stage):
+    """Segment order along the row: the phases interleaved A B C D, D C B A, ..., a dummy at each end."""
+    counts = {phase: len(units["r", stage, phase]) for phase in PHASES}
+    order = []
+    for round_ in range(max(counts.values())):
+        sequence = PHASES if round_ % 2 == 0 else PHASES[::-1]
+        order += [phase for phase in sequence if counts[phase] > round_]
+    return [None] + order + [None]
+
+
+def draw_resistors(library, cell, units, stage, x_left, x_right, y0, y1, left_bus, right_bus):
+    """One stage's four rsil chains, bodies from y0 up to at most y1; returns the top edge of its tracks."""
+    row = resistor_row(units, stage)
+    sizes = {phase: iter(units["r", stage, phase]) for phase in PHASES}
+    dummy = units["r", stage, "a"][0]
+    start = (x_left + x_right - len(row) * SEGMENT_PITCH) / 2
+    centres, lengths = [], []
+    for i, phase in enumerate(row):
+        w, l = next(sizes[phase]) if phase else dummy
+        segment = device(library, "rsil", w=w, l=l)
+        x = start + i * SEGMENT_PITCH
+        cell.add(gdstk.Reference(segment, (x, y0)))
+        centres.append(x + microns_of(w) / 2)
+        lengths.append(microns_of(l))
+
+    # slot 0 of each side is a shield, then track, shield, track ...
+    def slot(end, i):
+        return y0 - 0.75 - TRACK_SLOT * i if end == "bottom" else y1 + 0.75 + TRACK_SLOT * i
+    track_y = {("bottom", phase): slot("bottom", 2 * BOTTOM_TRACKS.index(phase) + 1) for phase in PHASES}
+    track_y |= {("top", phase): slot("top", 2 * TOP_TRACKS.index(phase) + 1) for phase in PHASES}
+    for end in ("bottom", "top"):
+        for i in range(0, 9, 2):
+            shield(cell, METAL2, left_bus, right_bus, slot(end, i))
+
+    def stub(i, end, y):
+        x = centres[i]
+        if end == "bottom":
+            rect(cell, METAL1, x - 0.15, y - 0.15, x + 0.15, y0 - 0.2)
+        else:
+            rect(cell, METAL1, x - 0.15, y0 + lengths[i] + 0.2, x + 0.15, y + 0.15)
+        via(cell, 0, 1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def piece(end, phase, xa, xb):
+        hline(cell, METAL2, min(xa, xb) - 0.15, max(xa, xb) + 0.15, track_y[end, phase], TRACK_WIDTH)
+
+    # series chains, entered at the bottom of each phase's leftmost segment
+    chains = {phase: [i for i, p in enumerate(row) if p == phase] for phase in PHASES}
+    firsts = max(centres[chain[0]] for chain in chains.values())
+    lasts = min(centres[chain[-1]] for chain in chains.values())
+    for phase, chain in chains.items():
+        pieces = {"bottom": [], "top": []}
+        for k, i in enumerate(chain):
+            stub(i, "bottom", track_y["bottom", phase])
+            stub(i, "top", track_y["top", phase])
+            if k + 1 < len(chain):
+                end = "top" if k % 2 == 0 else "bottom"
+                pieces[end].append((centres[i], centres[chain[k + 1]]))
+        exit_end = "top" if len(chain) % 2 else "bottom"
+
+        # feeds reach as far into the row as the longest one, to keep the four phases' wiring alike
+        inner = [a for a, b in pieces["bottom"]]
+        reach = firsts if not inner or min(inner) > firsts + SEGMENT_PITCH else centres[chain[0]]
+        piece("bottom", phase, left_bus, reach)
+        bus_tap(cell, METAL2, left_bus, phase, track_y["bottom", phase], TRACK_WIDTH)
+        inner = [b for a, b in pieces[exit_end]]
+        reach = lasts if not inner or max(inner) < lasts - SEGMENT_PITCH else centres[chain[-1]]
+        piece(exit_end, phase, reach, right_bus + len(BUS) * BUS_SLOT)
+        bus_tap(cell, METAL2, right_bus, phase, track_y[exit_end, phase], TRACK_WIDTH)
+        for end, spans in pieces.items():
+            for xa, xb in spans:
+                piece(end, phase, xa, xb)
+
+    # dummies: both heads onto the nearest shields
+    for i in (0, len(row) - 1):
+        stub(i, "bottom", slot("bottom", 0))
+        stub(i, "top", slot("top", 0))
+    return slot("top", 8) + SHIELD_WIDTH / 2
+
+
+def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus):
+    """One stage's cmim units, rows A B C D over D C B A in pairs; returns the top edge.
+
+    Rows and channels sit at the same heights in every stage, so that the wires of neighbouring
+    stages meet on the buses at their own heights.
+    """
+    capacitors = [sizes for (kind, _, _), sizes in units.items() if kind == "c"]
+    count = max(len(sizes) for sizes in capacitors)
+    plate = max(microns_of(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
+    sizes = {phase: iter(units["c", stage, phase]) for phase in PHASES}
+    y = y0
+    for pair in range(0, count, 2):
+        # channel slots from the row outward: shield, line, shield, line ...
+        lower_slots = [y + 0.5 + LINE_SLOT * (8 - i) for i in range(9)]
+        lower_y = lower_slots[0] + 0.5
+        # TopMetal1 straps land on the middle lines 1.64 um clear of the other row's top plates
+        middle_slots = [lower_y + plate + 1.4 + LINE_SLOT * (i - 1) for i in range(9)]
+        upper_y = lower_y + plate + 2.8 + 6 * LINE_SLOT
+        upper_slots = [upper_y + plate + 0.5 + LINE_SLOT * i for i in range(9)]
+        y = upper_slots[-1] + 0.5
+        for slots in (lower_slots, middle_slots, upper_slots):
+            for i in range(0, 9, 2):
+                shield(cell, METAL4, left_bus, right_bus, slots[i])
+
+        middle_reach = {}
+        for r, row_y in ((pair, upper_y), (pair + 1, lower_y)):
+            sequence = PHASES if r % 2 == 0 else PHASES[::-1]
+            upper = r == pair
+            for column, phase in enumerate(sequence):
+                if len(units["c", stage, phase]) <= r:
+                    continue
+                w, l = next(sizes[phase])
+                unit = device(library, "cmim", w=w, l=l)
+                ux, uy = x_left + 0.815 + UNIT_PITCH * column, row_y + 0.6
+                cell.add(gdstk.Reference(unit, (ux, uy)))
+                side = microns_of(w)
+                out = PHASES[(PHASES.index(phase) + 1) % 4]
+
+                # bottom plate out to its own line beside the pair, then right to the next node
+                centre = ux + side / 2
+                if upper:
+                    line = upper_slots[2 * column + 1]
+                    rect(cell, METAL5, centre - 0.3, uy + side + 0.5, centre + 0.3, line + LINE_WIDTH / 2)
+                else:
+                    line = lower_slots[2 * column + 1]
+                    rect(cell, METAL5, centre - 0.3, line - LINE_WIDTH / 2, centre + 0.3, uy - 0.5)
+                via(cell, 3, 4, centre - 0.3, line - LINE_WIDTH / 2, centre + 0.3, line + LINE_WIDTH / 2)
+                hline(cell, METAL4, centre - 0.3, right_bus, line, LINE_WIDTH)
+                bus_tap(cell, METAL4, right_bus, out, line, LINE_WIDTH)
+
+                # top plate into the channel between the rows, then left to the previous node
+                source = phase
+                line = middle_slots[2 * (3 - PHASES.index(source)) + 1]
+                strap_x = ux + 0.8 if upper else ux + side - 0.8 - STRAP
+                if upper:
+                    rect(cell, TOPMETAL1, strap_x, line - STRAP / 2, strap_x + STRAP, uy + 1.0)
+                else:
+                    rect(cell, TOPMETAL1, strap_x, uy + side - 1.0, strap_x + STRAP, line + STRAP / 2)
+                via(cell, 4, 5, strap_x, line - STRAP / 2, strap_x + STRAP, line + STRAP / 2)
+                via(cell, 3, 4, strap_x, line - LINE_WIDTH / 2, strap_x + STRAP, line + LINE_WIDTH / 2)
+                middle_reach[source] = max(middle_reach.get(source, 0), strap_x + STRAP)
+        for source, reach in middle_reach.items():
+            line = middle_slots[2 * (3 - PHASES.index(source)) + 1]
+            hline(cell, METAL4, left_bus + len(BUS) * BUS_SLOT, reach, line, LINE_WIDTH)
+            bus_tap(cell, METAL4, left_bus, source, line, LINE_WIDTH)
+    return y
+
+
 def draw_polyphase(library):
-    raise NotImplementedError("polyphase")
+    cell = gdstk.Cell("polyphase")
+    library.add(cell)
+    units = polyphase_units()
+
+    # stage blocks between the four node buses, capacitors below the resistors
+    bus_width = len(BUS) * BUS_SLOT
+    block = 4 * UNIT_PITCH
+    buses = [0.0]
+    for stage in (1, 2, 3):
+        buses.append(buses[-1] + bus_width + 1.0 + block + 1.0)
+    capacitor_top = max(draw_capacitors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0, 0.0,
+                                        buses[stage - 1], buses[stage]) for stage in (1, 2, 3))
+    resistor_y = capacitor_top + 0.75 + 8 * TRACK_SLOT + 0.5
+    longest = max(microns_of(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
+    track_top = max(draw_resistors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0,
+                                   buses[stage - 1] + bus_width + 1.0 + block, resistor_y, resistor_y + longest,
+                                   buses[stage - 1], buses[stage])
+                    for stage in (1, 2, 3))
+
+    # vss rail with substrate taps along the top
+    rail_y = track_top + 0.6
+    width = buses[3] + bus_width
+    vss = (METAL2, 0.0, rail_y, width, rail_y + 1.2)
+    via(cell, 0, 1, *vss[1:])
+    tap = device(library, "ptap1", w="1u", l="1u")
+    for x in range(2, int(width) - 2, 10):
+        cell.add(gdstk.Reference(tap, (x, rail_y + 0.1)))
+
+    # node buses, the vss lines up into the rail
+    pins = {"vss": vss}
+    for node, bus in enumerate(buses):
+        for x in bus_x(bus, "vss"):
+            via(cell, 1, 2, x - BUS_WIDTH / 2, rail_y + 0.1, x + BUS_WIDTH / 2, rail_y + 1.1)
+            rect(cell, METAL3, x - BUS_WIDTH / 2, 0.2, x + BUS_WIDTH / 2, rail_y + 1.1)
+        for phase in PHASES:
+            x = bus_x(bus, phase)
+            box = (METAL3, x - BUS_WIDTH / 2, 0.0, x + BUS_WIDTH / 2, rail_y - 0.4)
+            rect(cell, *box)
+            if node in (0, 3):
+                pins[phase if node == 0 else "o" + phase] = box
+    return cell, pins
 
 
 # CORE
+FILTER_INPUTS = {"l1": ("i_p", "q_p", "i_n", "q_n"), "l2": ("i_p", "q_n", "i_n", "q_p")}   # onto a, b, c, d
+FILTER_PORTS = {"l1": ("if1_p", "if1_n"), "l2": ("if2_p", "if2_n")}                        # oa, oc
+CORE_NAMES = {"ib": "ib_mix", "ibleed": "ib_bleed"}
+JOG = 0.5         # each filter's feed sits this far to its own side of the bus line, so L1 and L2 feeds pass
+PORT_REACH = 9.0  # port line past the vss spine
+
+
+def place(cell, child, x, y, mirror=False):
+    """child at (x, y), mirrored about its own x axis when asked; returns a map of child points to cell points."""
+    cell.add(gdstk.Reference(child, (x, y), x_reflection=mirror))
+    sign = -1 if mirror else 1
+    return lambda px, py: (x + px, y + sign * py)
+
+
+def moved(to, box):
+    (x0, y0), (x1, y1) = to(box[0], box[1]), to(box[2], box[3])
+    return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+
 def draw_core(library):
-    raise NotImplementedError("core")
+    cell = gdstk.Cell("core")
+    library.add(cell)
+    mixer, mixer_pins = draw_mixer(library)
+    polyphase, filter_pins = draw_polyphase(library)
+    if_load, load_pins = draw_if_load(library)
+
+    # mixer with its right edge at x = 0 and the axis of its four outputs at y = 0
+    outputs = ("i_p", "i_n", "q_p", "q_n")
+    axis = sum(mixer_pins[net][2] + mixer_pins[net][4] for net in outputs) / 8
+    to_core = place(cell, mixer, -mixer.bounding_box()[1][0], -axis)
+    pins = {CORE_NAMES.get(net, net): (layer, *moved(to_core, box))
+            for net, (layer, *box) in mixer_pins.items() if net not in outputs}
+    lines = {net: moved(to_core, mixer_pins[net][1:]) for net in outputs}
+
+    # filters above and below the axis, L2 the mirror image of L1
+    reach = max(max(abs(box[1]), abs(box[3])) for box in lines.values())
+    filter_x, filter_y = 3.0, reach + 2.5
+    (left, bottom), (right, top) = polyphase.bounding_box()
+    filters = {"l1": place(cell, polyphase, filter_x, filter_y),
+               "l2": place(cell, polyphase, filter_x, -filter_y, mirror=True)}
+
+    # CROSSING BLOCK
+    # Every output runs to the far side of the block, and each filter's feed drops from its bus line to the
+    # output's line, so every phase crosses each other phase twice and all wires have the same length.
+    far = filter_x + max(filter_pins[phase][3] for phase in PHASES) + JOG + 0.5
+    for net, (x0, y0, x1, y1) in lines.items():
+        layer = METALS.index(mixer_pins[net][0])
+        y = (y0 + y1) / 2
+        rect(cell, METALS[layer], x1 - 0.2, y - 0.2, x1 + 0.6, y + 0.2)
+        via(cell, min(layer, 1), max(layer, 1), x1 + 0.2, y - 0.2, x1 + 0.6, y + 0.2)
+        hline(cell, METAL2, x1 + 0.2, far, y, 0.4)
+    for name, side in (("l1", -1), ("l2", 1)):
+        to_filter = filters[name]
+        for phase, net in zip(PHASES, FILTER_INPUTS[name]):
+            _, x0, y0, x1, y1 = filter_pins[phase]
+            bus_end = to_filter((x0 + x1) / 2, y0)
+            x = bus_end[0] + side * JOG
+            y = (lines[net][1] + lines[net][3]) / 2
+            sign = 1 if bus_end[1] > 0 else -1
+            knee = bus_end[1] - sign * 1.0
+            rect(cell, METAL3, x0 + bus_end[0] - (x0 + x1) / 2, knee, x1 + bus_end[0] - (x0 + x1) / 2, bus_end[1])
+            hline(cell, METAL3, min(x, bus_end[0]) - 0.15, max(x, bus_end[0]) + 0.15, knee, 0.3)
+            vline(cell, METAL3, x, y, knee, 0.3)
+            via(cell, 1, 2, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+
+    # OUTPUTS AND DUMMY LOADS
+    # Drawn once in the filter's own coordinates and copied to both filters. The filter's own wires
+    # cross the output bus at every height inside it, so the outputs leave from the bus ends: a and b
+    # below the filter, c and d above it, between shields. b and d rise to the if_load's pins. The
+    # ports a and c run on past the vss spine to the core's edge, a length that gives them the
+    # wiring capacitance that the if_load's own wiring adds to b and d.
+    outputs_cell = gdstk.Cell("outputs")
+    load_x = right + 3.0
+    spine = load_x + if_load.bounding_box()[1][0] + 1.5
+    edge = spine + 1.2 + PORT_REACH
+    load_y = (bottom + top) / 2 - sum(if_load.bounding_box()[i][1] for i in (0, 1)) / 2
+    lines = {"b": bottom - 2 * LINE_SLOT, "a": bottom - 4 * LINE_SLOT, "d": top + 2 * LINE_SLOT, "c": top + 4 * LINE_SLOT}
+    shields = [bottom - LINE_SLOT, bottom - 3 * LINE_SLOT, bottom - 5 * LINE_SLOT,
+               top + LINE_SLOT, top + 3 * LINE_SLOT, top + 5 * LINE_SLOT]
+    end = load_x + 1.5
+    bus = filter_pins["oa"][1] + BUS_WIDTH / 2 - BUS_SLOT / 2 - BUS_SLOT * BUS.index("a")
+    for x in [bus_x(bus, phase) for phase in PHASES] + bus_x(bus, "vss"):
+        rect(outputs_cell, METAL3, x - BUS_WIDTH / 2, min(shields) - 0.3, x + BUS_WIDTH / 2, max(shields) + 0.3)
+    for phase, y in lines.items():
+        bus_tap(outputs_cell, METAL4, bus, phase, y, LINE_WIDTH)
+        hline(outputs_cell, METAL4, bus, end if phase in "bd" else edge, y, LINE_WIDTH)
+    for y in shields:
+        bus_tap(outputs_cell, METAL4, bus, "vss", y, SHIELD_WIDTH)
+        hline(outputs_cell, METAL4, bus, edge, y, SHIELD_WIDTH)
+    for phase, pin in (("b", "p"), ("d", "n")):
+        _, x0, y0, x1, y1 = load_pins[pin]
+        x = load_x + (x0 + x1) / 2
+        y = load_y + (y0 + y1) / 2
+        vline(outputs_cell, METAL3, x, min(y, lines[phase]) - 0.15, max(y, lines[phase]) + 0.15, 0.3)
+        via(outputs_cell, 2, 3, x - 0.15, lines[phase] - 0.15, x + 0.15, lines[phase] + 0.15)
+        via(outputs_cell, 1, 2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    # vss: the filter rail and the load's vss line out to a spine that joins both filters
+    _, x0, y0, x1, y1 = filter_pins["vss"]
+    rect(outputs_cell, METAL2, x1 - 0.5, y0, spine + 1.2, y1)
+    _, vss_x0, vss_y0, vss_x1, vss_y1 = load_pins["vss"]
+    middle = load_y + (vss_y0 + vss_y1) / 2
+    rect(outputs_cell, METAL2, load_x + vss_x0, middle - 0.6, spine + 1.2, middle + 0.6)
+
+    for name, to_filter in filters.items():
+        mirror = name == "l2"
+        place(cell, if_load, *to_filter(load_x, load_y), mirror=mirror)
+        for polygon in outputs_cell.polygons:
+            polygon = polygon.copy()
+            if mirror:
+                polygon.mirror((0, 0), (1, 0))
+            polygon.translate(filter_x, to_filter(0, 0)[1])
+            cell.add(polygon)
+        for phase, port in zip("ac", FILTER_PORTS[name]):
+            y = lines[phase]
+            pins[port] = (METAL4, *moved(to_filter, (edge - 2.0, y - LINE_WIDTH / 2, edge, y + LINE_WIDTH / 2)))
+    pins["vss"] = (METAL2, *moved(filters["l1"], filter_pins["vss"][1:]))
+
+    # the mixer's vss rail down the gap beside the L2 filter to that filter's rail
+    layer = METALS.index(mixer_pins["vss"][0])
+    _, mixer_y0, mixer_x1, mixer_y1 = moved(to_core, mixer_pins["vss"][1:])
+    rail_x0, rail_y0, _, rail_y1 = moved(filters["l2"], filter_pins["vss"][1:])
+    rect(cell, METALS[layer], mixer_x1 - 0.5, mixer_y0, 1.6, mixer_y1)
+    vline(cell, METALS[layer], 1.1, rail_y0, mixer_y1, 1.0)
+    via(cell, min(layer, 1), max(layer, 1), 0.6, rail_y0, 1.6, rail_y1)
+    rect(cell, METAL2, 0.6, rail_y0, rail_x0 + 0.5, rail_y1)
+    rect(cell, METAL2, *moved(filters["l1"], (spine, y0, spine + 1.2, 0)))
+    rect(cell, METAL2, *moved(filters["l2"], (spine, y0, spine + 1.2, 0)))
+    rect(cell, METAL2, filter_x + spine, -filter_y, filter_x + spine + 1.2, filter_y)
+    for net, (layer, *box) in pins.items():
+        rect(cell, layer, *box)
+    return cell, pins
 
 
 CELLS = {"core": draw_core, "mixer": draw_mixer, "polyphase": draw_polyphase, "if_load": draw_if_load}
