@@ -20,15 +20,18 @@ vl2 rf_emf rf_emf1 sin(0 {emf} {121*f0})
 * SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp
 
-.options method=gear reltol=1e-4
+* KLU, because the extracted resistor bodies are nets held by capacitors alone, on which the
+* default solver's pivoting slows the transient about sevenfold
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix.gate_p) v(xdut.xcore.xmix.drain_a) v(xdut.xcore.xmix.drain_b)
+* The core is extracted, so its inner nets carry flat names (xmix_gate_p).
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b)
 * 100 ns of settling, then one period of f0
-tran 5p 197.76n 0 5p
-wrdata tones.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix.gate_p) v(xdut.xcore.xmix.drain_a) v(xdut.xcore.xmix.drain_b)
+tran 10p 197.76n 0 10p
+wrdata tones.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b)
 rusage time
 .endc
 .end

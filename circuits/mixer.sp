@@ -44,7 +44,4 @@ xcl_in i_n vss cap_cmim w=10u l=10u
 xcl_qp q_p vss cap_cmim w=10u l=10u
 xcl_qn q_n vss cap_cmim w=10u l=10u
 
-* WIRE LOADS
-xw_da drain_a vss cparasitic c=15f
-xw_db drain_b vss cparasitic c=15f
 .ends mixer

@@ -26,10 +26,10 @@ DRAINS = {"a": {"drain_a", "xmix_drain_a"}, "b": {"drain_b", "xmix_drain_b"}}
 
 @dataclass
 class Staircase:
-    settle: float = 100e-9
+    settle: float = 30e-9
     guard: float = 10e-9
     reference_dbm: float = -50.0
-    levels_dbm: tuple = (-34.0, -30.0, -26.0)
+    levels_dbm: tuple = (-32.0, -28.0)
 
     def windows(self):
         """(start in s, band or 'both', level in dBm) of every window, in the deck's order."""

@@ -69,13 +69,13 @@ def test_lower_band_sets_the_point_in_either_order(tmp_path, l1, l2):
 def test_each_level_is_read_against_its_own_drive(tmp_path):
     table, _ = measure(tmp_path, staircase(-10.0, -10.0))
     assert table["l1"][0] == (-50.0, pytest.approx(24.0, abs=0.05))
-    assert table["l2"][-1][1] == pytest.approx(soft_limit(22.0, -10.0)(-26.0), abs=0.05)
-    assert [level for level, _ in table["l2"]] == [-50.0, -34.0, -30.0, -26.0]
+    assert table["l2"][-1][1] == pytest.approx(soft_limit(22.0, -10.0)(-28.0), abs=0.05)
+    assert [level for level, _ in table["l2"]] == [-50.0, -32.0, -28.0]
 
 
 def test_least_quad_current_of_each_window(tmp_path):
     _, quads = measure(tmp_path, staircase(-30.0, -30.0, quad_floor=-0.05e-3))
-    assert len(quads) == 7
+    assert len(quads) == 5
     assert min(least for _, _, least in quads) == pytest.approx(-0.05e-3, abs=5e-6)
 
 
@@ -83,7 +83,7 @@ def test_no_compression_within_the_levels_is_reported_as_a_bound(tmp_path, capsy
     path = write(tmp_path / "compression.txt", staircase(-5.0, -5.0), stop=stop(), largest_step=STEP)
     assert compression.main(["staircase", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["ip1db_dbm"]) == -26.0
+    assert float(printed["ip1db_dbm"]) == -28.0
     assert printed["ip1db_reached"] == "0"
     assert float(printed["gain_l1_at_m50dbm_db"]) == pytest.approx(24.0, abs=0.05)
     assert float(printed["quad_current_min_ma"]) == pytest.approx(0.1, abs=0.005)
