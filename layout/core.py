@@ -1096,13 +1096,12 @@ def draw_core(library):
         to_filter = filters[name]
         for phase, net in zip(PHASES, FILTER_INPUTS[name]):
             _, x0, y0, x1, y1 = filter_pins[phase]
-            bus_end = to_filter((x0 + x1) / 2, y0)
-            x = bus_end[0] + side * JOG
+            bus_x0, bus_end = to_filter((x0 + x1) / 2, y0)
+            x = bus_x0 + side * JOG
             y = (lines[net][1] + lines[net][3]) / 2
-            sign = 1 if bus_end[1] > 0 else -1
-            knee = bus_end[1] - sign * 1.0
-            rect(cell, METAL3, x0 + bus_end[0] - (x0 + x1) / 2, knee, x1 + bus_end[0] - (x0 + x1) / 2, bus_end[1])
-            hline(cell, METAL3, min(x, bus_end[0]) - 0.15, max(x, bus_end[0]) + 0.15, knee, 0.3)
+            knee = bus_end - 1.0 if bus_end > 0 else bus_end + 1.0
+            vline(cell, METAL3, bus_x0, knee, bus_end, x1 - x0)
+            hline(cell, METAL3, min(x, bus_x0) - 0.15, max(x, bus_x0) + 0.15, knee, 0.3)
             vline(cell, METAL3, x, y, knee, 0.3)
             via(cell, 1, 2, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
 
@@ -1117,14 +1116,15 @@ def draw_core(library):
     spine = load_x + if_load.bounding_box()[1][0] + 1.5
     edge = spine + 1.2 + PORT_REACH
     load_y = (bottom + top) / 2 - sum(if_load.bounding_box()[i][1] for i in (0, 1)) / 2
-    lines = {"b": bottom - 2 * LINE_SLOT, "a": bottom - 4 * LINE_SLOT, "d": top + 2 * LINE_SLOT, "c": top + 4 * LINE_SLOT}
+    output_lines = {"b": bottom - 2 * LINE_SLOT, "a": bottom - 4 * LINE_SLOT,
+                    "d": top + 2 * LINE_SLOT, "c": top + 4 * LINE_SLOT}
     shields = [bottom - LINE_SLOT, bottom - 3 * LINE_SLOT, bottom - 5 * LINE_SLOT,
                top + LINE_SLOT, top + 3 * LINE_SLOT, top + 5 * LINE_SLOT]
     end = load_x + 1.5
     bus = filter_pins["oa"][1] + BUS_WIDTH / 2 - BUS_SLOT / 2 - BUS_SLOT * BUS.index("a")
     for x in [bus_x(bus, phase) for phase in PHASES] + bus_x(bus, "vss"):
         rect(outputs_cell, METAL3, x - BUS_WIDTH / 2, min(shields) - 0.3, x + BUS_WIDTH / 2, max(shields) + 0.3)
-    for phase, y in lines.items():
+    for phase, y in output_lines.items():
         bus_tap(outputs_cell, METAL4, bus, phase, y, LINE_WIDTH)
         hline(outputs_cell, METAL4, bus, end if phase in "bd" else edge, y, LINE_WIDTH)
     for y in shields:
@@ -1134,13 +1134,14 @@ def draw_core(library):
         _, x0, y0, x1, y1 = load_pins[pin]
         x = load_x + (x0 + x1) / 2
         y = load_y + (y0 + y1) / 2
-        vline(outputs_cell, METAL3, x, min(y, lines[phase]) - 0.15, max(y, lines[phase]) + 0.15, 0.3)
-        via(outputs_cell, 2, 3, x - 0.15, lines[phase] - 0.15, x + 0.15, lines[phase] + 0.15)
+        line = output_lines[phase]
+        vline(outputs_cell, METAL3, x, min(y, line) - 0.15, max(y, line) + 0.15, 0.3)
+        via(outputs_cell, 2, 3, x - 0.15, line - 0.15, x + 0.15, line + 0.15)
         via(outputs_cell, 1, 2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
     # vss: the filter rail and the load's vss line out to a spine that joins both filters
-    _, x0, y0, x1, y1 = filter_pins["vss"]
-    rect(outputs_cell, METAL2, x1 - 0.5, y0, spine + 1.2, y1)
+    _, _, rail_bottom, rail_right, rail_top = filter_pins["vss"]
+    rect(outputs_cell, METAL2, rail_right - 0.5, rail_bottom, spine + 1.2, rail_top)
     _, vss_x0, vss_y0, vss_x1, vss_y1 = load_pins["vss"]
     middle = load_y + (vss_y0 + vss_y1) / 2
     rect(outputs_cell, METAL2, load_x + vss_x0, middle - 0.6, spine + 1.2, middle + 0.6)
@@ -1155,7 +1156,7 @@ def draw_core(library):
             polygon.translate(filter_x, to_filter(0, 0)[1])
             cell.add(polygon)
         for phase, port in zip("ac", FILTER_PORTS[name]):
-            y = lines[phase]
+            y = output_lines[phase]
             pins[port] = (METAL4, *moved(to_filter, (edge - 2.0, y - LINE_WIDTH / 2, edge, y + LINE_WIDTH / 2)))
     pins["vss"] = (METAL2, *moved(filters["l1"], filter_pins["vss"][1:]))
 
@@ -1167,9 +1168,7 @@ def draw_core(library):
     vline(cell, METALS[layer], 1.1, rail_y0, mixer_y1, 1.0)
     via(cell, min(layer, 1), max(layer, 1), 0.6, rail_y0, 1.6, rail_y1)
     rect(cell, METAL2, 0.6, rail_y0, rail_x0 + 0.5, rail_y1)
-    rect(cell, METAL2, *moved(filters["l1"], (spine, y0, spine + 1.2, 0)))
-    rect(cell, METAL2, *moved(filters["l2"], (spine, y0, spine + 1.2, 0)))
-    rect(cell, METAL2, filter_x + spine, -filter_y, filter_x + spine + 1.2, filter_y)
+    rect(cell, METAL2, filter_x + spine, rail_y0, filter_x + spine + 1.2, pins["vss"][4])
     for net, (layer, *box) in pins.items():
         rect(cell, layer, *box)
     return cell, pins
