@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import gdstk
@@ -130,13 +131,16 @@ SWITCH_ORDER = ["xsa_ip", "xsb_qn", "xsa_in", "xsb_qp", "xsa_qp", "xsb_in", "xsa
 LOAD_ORDER = ["xrl_ip", "xrl_qp", "xrl_qn", "xrl_in"]
 QUAD_ORDER = [["xcl_ip", "xcl_qp"], ["xcl_qn", "xcl_in"]]  # rows bottom to top, columns left to right
 
-HALF = 0.145     # half a Metal1/Metal2 strap that holds one column of Via1 or Via2
+HALF = 0.145     # half a Metal1 or Metal2 strap that holds one column of cuts
 LINE = 0.5       # Metal3 line
 PITCH = 0.8      # Metal3 line pitch
 WIRE = 0.5       # Metal4 riser
 RAIL = 2.0
-ISLAND = 0.82    # half a TopMetal1 to Metal5 landing
+ISLAND = 0.82    # half a TopMetal1 landing, the minimum TopMetal1 width
 UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+Instance = namedtuple("Instance", "nodes model params")
+Mos = namedtuple("Mos", "drain gate source finger length count")
 
 
 def microns(text):
@@ -149,7 +153,7 @@ def size(value):
 
 
 def read_subckt(path, name):
-    """{instance: (nodes, model, params)} of one subcircuit of a SPICE file."""
+    """{instance name: Instance} of one subcircuit of a SPICE file."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         text = raw.split(";", 1)[0].strip()
@@ -169,17 +173,16 @@ def read_subckt(path, name):
         elif inside and words[0][0].lower() == "x":
             plain = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            instances[words[0].lower()] = (plain[:-1], plain[-1], params)
+            instances[words[0].lower()] = Instance(plain[:-1], plain[-1], params)
     if not instances:
         sys.exit(f"layout: no subcircuit {name} in {path}")
     return instances
 
 
 def mos(instance):
-    """(drain, gate, source, finger width, length, fingers) of a MOS instance."""
-    (drain, gate, source, _), _, params = instance
-    fingers = int(params.get("ng", "1"))
-    return drain, gate, source, microns(params["w"]) / fingers, microns(params["l"]), fingers
+    drain, gate, source, _ = instance.nodes
+    count = int(instance.params.get("ng", "1"))
+    return Mos(drain, gate, source, microns(instance.params["w"]) / count, microns(instance.params["l"]), count)
 
 
 def boxes(cell, layer):
@@ -200,7 +203,7 @@ class Island:
 
     def __init__(self, library, kind, finger, length, gates, strips):
         assert len(strips) == len(gates) + 1
-        self.kind, self.finger, self.length, self.gates, self.strips = kind, finger, length, gates, strips
+        self.finger, self.length, self.gates, self.strips = finger, length, gates, strips
         self.part = device(library, kind, w=size(finger * len(gates)), l=size(length), ng=str(len(gates)))
         self.active = biggest(self.part, ACTIV)
         self.width = self.active[2] - self.active[0]
@@ -217,10 +220,9 @@ class Island:
         return self
 
     def leave(self, cell, column, side):
-        """Via1 at the upper (+1) or lower (-1) end of a strip; returns the y where its Metal2 leaves.
-
-        Only the end is strapped: Metal2 over the whole strip would double the sidewall coupling
-        between neighbouring strips, which loads the transconductor drains."""
+        """Via1 at the upper (+1) or lower (-1) end of a strip; returns the y where its Metal2 leaves."""
+        # Only the end is strapped. Metal2 over the whole strip would double the sidewall coupling
+        # between neighbouring strips, which loads the transconductor drains.
         reach = min(0.9, self.height)
         if side > 0:
             via(cell, 0, 1, column - HALF, self.y1 - reach, column + HALF, self.y1)
@@ -230,6 +232,7 @@ class Island:
 
     def bars(self, cell, side):
         """Poly bar, contacts and Metal1 over each run of fingers on one gate net, above (+1) or below (-1)."""
+        # The bar clears the active by Gat.d, its contacts by Cnt.e, and its Metal1 holds a Via1.
         edge = self.y1 if side > 0 else self.y0
         self.side, self.runs = side, []
         first = 0
@@ -340,9 +343,7 @@ def landing(cell, x, y):
 
 def mim(cell, library, instance, x, y):
     """A cmim with its MIM's lower left corner at (x, y); returns the MIM box."""
-    _, _, params = instance
-    width, length = microns(params["w"]), microns(params["l"])
-    part = device(library, "cmim", w=size(width), l=size(length))
+    part = device(library, "cmim", w=size(microns(instance.params["w"])), l=size(microns(instance.params["l"])))
     mim_box = biggest(part, (36, 0))
     cell.add(gdstk.Reference(part, (x - mim_box[0], y - mim_box[1])))
     return x, y, x + mim_box[2] - mim_box[0], y + mim_box[3] - mim_box[1]
@@ -350,29 +351,35 @@ def mim(cell, library, instance, x, y):
 
 def resistor(library, instance):
     """The rppd PCell of an instance, with its body and head boxes in its own frame."""
-    _, _, params = instance
-    part = device(library, "rppd", w=size(microns(params["w"])), l=size(microns(params["l"])))
+    part = device(library, "rppd", w=size(microns(instance.params["w"])), l=size(microns(instance.params["l"])))
     heads = boxes(part, METAL1)
     return part, biggest(part, (128, 0)), heads[0], heads[-1]
 
 
 def matched_row(library, kind, devices, dummy):
     """Two devices in finger pairs that share a drain, A B B A, with a shorted dummy finger at each end."""
-    finger, length, count = devices[0][3:]
     gates, strips = [dummy], [dummy, dummy]
-    for letter in ("ABBA" * count)[:count]:
-        drain, gate, source = devices["AB".index(letter)][:3]
-        gates += [gate, gate]
-        strips += [drain, source]
+    for letter in ("ABBA" * devices[0].count)[:devices[0].count]:
+        device = devices["AB".index(letter)]
+        gates += [device.gate, device.gate]
+        strips += [device.drain, device.source]
     gates.append(dummy)
     strips.append(dummy)
-    return Island(library, kind, finger, length, gates, strips)
+    return Island(library, kind, devices[0].finger, devices[0].length, gates, strips)
 
 
-def diode(library, kind, device):
-    drain, gate, source, finger, length, count = device
-    return Island(library, kind, finger, length, [gate] * count,
-                  [source if i % 2 == 0 else drain for i in range(count + 1)])
+def single(library, kind, device, outer, inner):
+    """One device whose strips alternate between two nets, outer at both ends."""
+    strips = [outer if i % 2 == 0 else inner for i in range(device.count + 1)]
+    return Island(library, kind, device.finger, device.length, [device.gate] * device.count, strips)
+
+
+def strip_tie(cell, library, name, x0, x1, y):
+    """A 1 um ptap1 or ntap1 strip from x0 to x1, its active's bottom at y; returns its Metal1's y span."""
+    part = device(library, name, w=size(round(x1 - x0, 2)), l="1u")
+    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
+    cell.add(gdstk.Reference(part, (x0 - active[0], y - active[1])))
+    return y + metal[1] - active[1], y + metal[3] - active[1]
 
 
 def shielded(nets, name):
@@ -392,57 +399,51 @@ def draw_mixer(library):
     pair = [mos(parts[name]) for name in ("xmgm_p", "xmgm_n")]
     bleed = [mos(parts[name]) for name in ("xmbleed_a", "xmbleed_b")]
     for devices in (pair, bleed):
-        if devices[0][3:] != devices[1][3:] or devices[0][5] % 2:
+        if devices[0][3:] != devices[1][3:] or devices[0].count % 2:
             sys.exit("layout: a matched pair needs equal sizes and an even finger count")
-    vss, vdd = parts["xmgm_p"][0][3], parts["xmbleed_a"][0][3]
-    drains = [pair[0][0], pair[1][0]]
-    ib, ibleed = parts["xmref"][0][0], parts["xmbref"][0][0]
-    rf = parts["xcin"][0][0]
-    outputs = [parts[name][0][1] for name in ("xrl_ip", "xrl_qp", "xrl_qn", "xrl_in")]
-    phases = [parts[name][0][1] for name in ("xsa_ip", "xsa_qp", "xsa_qn", "xsa_in")]
+    reference, bleed_reference = mos(parts["xmref"]), mos(parts["xmbref"])
+    vss, vdd = parts["xmgm_p"].nodes[3], parts["xmbleed_a"].nodes[3]
+    ib, ibleed, rf = reference.drain, bleed_reference.drain, parts["xcin"].nodes[0]
+    drains = [device.drain for device in pair]
+    outputs = [parts[name].nodes[1] for name in ("xrl_ip", "xrl_qp", "xrl_qn", "xrl_in")]
+    phases = [parts[name].nodes[1] for name in ("xsa_ip", "xsa_qp", "xsa_qn", "xsa_in")]
 
     # ISLANDS
     gm_row = matched_row(library, "nmos", pair, vss)
-    gm_diode = diode(library, "nmos", mos(parts["xmref"]))
+    gm_diode = single(library, "nmos", reference, reference.source, ib)
     bleed_row = matched_row(library, "pmos", bleed, vdd)
-    bleed_diode = diode(library, "pmos", mos(parts["xmbref"]))
+    bleed_diode = single(library, "pmos", bleed_reference, bleed_reference.source, ibleed)
     switches = []
     for name in SWITCH_ORDER:
-        drain, gate, source, finger, length, count = mos(parts[name])
-        strips = [source if i % 2 == 0 else drain for i in range(count + 1)]  # tails outside
-        switches.append(Island(library, "nmos", finger, length, [gate] * count, strips))
-    end = switches[0]
-    dummies = [Island(library, "nmos", end.finger, end.length, [vss] * len(end.gates), [vss] * len(end.strips))
+        switch = mos(parts[name])
+        switches.append(single(library, "nmos", switch, switch.source, switch.drain))
+    dummies = [Island(library, "nmos", switch.finger, switch.length, [vss] * switch.count, [vss] * (switch.count + 1))
                for _ in range(2)]
     switches = [dummies[0], *switches, dummies[1]]
 
     # LEVELS
     # Every output and LO line runs between two grounded shields, and the I and Q lines sit at the
     # same mean height, so that the four phases see the same wiring and do not couple into each other.
-    lines.add(ib, RAIL + 0.55)
-    lines.add(pair[1][1], RAIL + 0.55 + PITCH)
-    lines.add(pair[0][1], RAIL + 0.55 + 2 * PITCH)
-    gm_y = lines.top(pair[0][1]) + 0.75
-    collector_y = gm_y + gm_row.height + 0.7
-    # The two drains keep a wide space between their lines, because coupling between them shunts the
+    # The two drains keep wide spaces between their lines, because coupling between them shunts the
     # differential RF current.
+    for i, net in enumerate((ib, pair[1].gate, pair[0].gate)):
+        lines.add(net, RAIL + 0.55 + i * PITCH)
+    gm_y = lines.top(pair[0].gate) + 0.75
     for i, net in enumerate(drains):
-        lines.add("gm_" + net, collector_y + i * 2 * PITCH)
-        lines.add(net, collector_y + (i + 2) * 2 * PITCH)
+        lines.add("gm_" + net, gm_y + gm_row.height + 0.7 + i * 2 * PITCH)
+        lines.add(net, gm_y + gm_row.height + 0.7 + (i + 2) * 2 * PITCH)
     row_y = lines.top(drains[1]) + 0.6
     phase_keys, output_keys = shielded(phases, "lo"), shielded(outputs, "output")
-    lo_y = row_y + end.height + 0.53 + 0.35 + LINE / 2
     for i, key in enumerate(phase_keys):
-        lines.add(key, lo_y + i * PITCH)
-    output_y = lines.top(phase_keys[-1]) + 0.3 + LINE / 2
+        lines.add(key, row_y + switches[0].height + 0.53 + 0.35 + LINE / 2 + i * PITCH)
     for i, key in enumerate(output_keys):
-        lines.add(key, output_y + i * PITCH)
-    tap_y = row_y + bleed_row.height + 0.53 + 0.6
-    lines.add(ibleed, tap_y + 1.0 + 0.6 + LINE / 2)
+        lines.add(key, lines.top(phase_keys[-1]) + 0.3 + LINE / 2 + i * PITCH)
+    well_tie_y = row_y + bleed_row.height + 0.53 + 0.6
+    lines.add(ibleed, well_tie_y + 1.0 + 0.6 + LINE / 2)
 
     # BIAS RESISTORS
     # Both run along the bottom, turned a quarter clockwise, with ib at their left ends.
-    band_x, band_ys = 1.0, (lines.y(ib) + 0.4, lines.y(pair[0][1]) + 0.8)
+    band_x, band_ys = 1.0, (lines.y(ib) + 0.4, lines.y(pair[0].gate) + 0.8)
     ends = {}
     for name, y in zip(("xrbias_n", "xrbias_p"), band_ys):
         part, body, low, high = resistor(library, parts[name])
@@ -458,11 +459,9 @@ def draw_mixer(library):
     rect(cell, METAL2, near[0][0], lines.bottom(ib), near[0][2], near[1][3])
     lines.tap(cell, ib, (near[0][0] + near[0][2]) / 2)
     lines.reach(ib, 0.0)
-    for name in ("xrbias_n", "xrbias_p"):
-        (_, gate, _), _, _ = parts[name]
-        box = ends[name][1]
-        via(cell, 0, 1, *box)
-        lines.land(cell, gate, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    for name, (_, far) in ends.items():
+        via(cell, 0, 1, *far)
+        lines.land(cell, parts[name].nodes[1], (far[0] + far[2]) / 2, (far[1] + far[3]) / 2)
 
     # INPUT AND IDLE-GATE CAPACITORS
     cap_y = band_ys[1] + 0.8 + 2.6
@@ -470,7 +469,6 @@ def draw_mixer(library):
     entry = mim(cell, library, parts["xcin"], idle[2] + 2.6, cap_y)
 
     # idle gate: bottom plate to the rail, top plate down to its line
-    (top, _), _, _ = parts["xcac"]
     tab = (idle[0] + 2.0, idle[0] + 4.0)
     rect(cell, METAL5, tab[0], 0.3, tab[1], idle[1])
     via(cell, 2, 3, tab[0], 0.3, tab[1], RAIL - 0.3)
@@ -478,18 +476,16 @@ def draw_mixer(library):
     x, y = idle[2] - 4.0, idle[1] - 0.6 - 0.7 - ISLAND
     rect(cell, TOPMETAL1, x - ISLAND, idle[1] + 2.0, x + ISLAND, y)
     landing(cell, x, y)
-    lines.land(cell, top, x, y, METAL4)
+    lines.land(cell, parts["xcac"].nodes[0], x, y, METAL4)
 
-    # input: bottom plate down onto gate_p, top plate up to the rf pin
-    (_, bottom), _, _ = parts["xcin"]
+    # input: bottom plate straight down onto its line
+    gate = parts["xcin"].nodes[1]
     tab = (entry[2] - 4.0, entry[2] - 2.0)
-    rect(cell, METAL5, tab[0], lines.bottom(bottom), tab[1], entry[1])
-    rect(cell, METAL4, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
+    rect(cell, METAL5, tab[0], lines.bottom(gate), tab[1], entry[1])
+    rect(cell, METAL4, tab[0], lines.bottom(gate), tab[1], lines.top(gate))
     for layer in (VIA3, VIA4):
-        cuts(cell, layer, tab[0], lines.bottom(bottom), tab[1], lines.top(bottom))
-    lines.reach(bottom, tab[0], tab[1])
-    x = (entry[0] + entry[2]) / 2
-    rf_stub = (x - 1.5, entry[3] - 2.0, x + 1.5)
+        cuts(cell, layer, tab[0], lines.bottom(gate), tab[1], lines.top(gate))
+    lines.reach(gate, tab[0], tab[1])
 
     # COLUMNS
     # The bleed decoupling capacitor sits over the bleed row with its top plate landing on its left,
@@ -510,7 +506,7 @@ def draw_mixer(library):
     switch_left, switch_right = switches[0].x0, switches[-1].x1
 
     # TRANSCONDUCTOR
-    # Drains reach the switch lines through collectors and Metal4, so that no Metal2 of the
+    # The drains reach the switch lines through collectors and Metal4, so that no Metal2 of the
     # transconductor meets the bleed's and the switches' between the two drain lines.
     for island in (gm_diode, gm_row):
         for column, net in zip(island.columns, island.strips):
@@ -525,7 +521,7 @@ def draw_mixer(library):
     gm_row.tie(cell, len(gm_row.strips) - 1)
     for gate, x0, x1 in gm_row.runs:
         for column, net in zip(gm_row.columns, gm_row.strips):
-            if gate != vss and x0 < column < x1 and net != vss:
+            if gate != vss and net != vss and x0 < column < x1:
                 lines.land(cell, gate, column, gm_row.gate_tap(cell, column))
     for net in drains:
         _, x0, x1 = lines.lines["gm_" + net]
@@ -533,12 +529,12 @@ def draw_mixer(library):
             lines.jumper(cell, "gm_" + net, net, x)
 
     # BLEED
-    # Sources rise straight to the rail, under the decoupling capacitor, picking up the n-well tie.
-    risers = []
+    # The sources rise straight to the rail under the decoupling capacitor, picking up the well tie.
+    sources = []
     for island in (bleed_diode, bleed_row):
         for column, net in zip(island.columns, island.strips):
             if net == vdd:
-                risers.append((column, island.leave(cell, column, +1)))
+                sources.append((column, island.leave(cell, column, +1)))
             elif island is bleed_row:
                 lines.land(cell, net, column, island.leave(cell, column, -1))
             else:
@@ -548,33 +544,27 @@ def draw_mixer(library):
     bleed_row.tie(cell, len(bleed_row.strips) - 1)
     for gate, x0, x1 in bleed_row.runs:
         for column, net in zip(bleed_row.columns, bleed_row.strips):
-            if gate != vdd and x0 < column < x1 and net != vdd:
+            if gate != vdd and net != vdd and x0 < column < x1:
                 lines.land(cell, gate, column, bleed_row.gate_tap(cell, column))
 
-    well = (bleed_diode.x0 - 0.31, row_y - 0.31, bleed_row.x1 + 0.31, tap_y + 1.0 + 0.24)
-    part = device(library, "ntap1", w=size(round(well[2] - well[0] - 0.6, 2)), l="1u")
-    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
-    cell.add(gdstk.Reference(part, (well[0] + 0.3 - active[0], tap_y - active[1])))
-    for column, _ in risers:
-        box = (column - HALF, tap_y + metal[1] - active[1], column + HALF, tap_y + metal[3] - active[1])
+    well = (bleed_diode.x0 - 0.31, row_y - 0.31, bleed_row.x1 + 0.31, well_tie_y + 1.0 + 0.24)
+    rect(cell, NWELL, *well)
+    metal = strip_tie(cell, library, "ntap1", well[0] + 0.3, well[2] - 0.3, well_tie_y)
+    for column, _ in sources:
+        box = (column - HALF, metal[0], column + HALF, metal[1])
         rect(cell, METAL1, *box)
         cuts(cell, VIA1, *box)
-    rect(cell, NWELL, *well)
 
     # SWITCHES
     # Tails drop onto the drain lines, outputs and gates rise. The dummies' columns carry vss down to
     # a substrate tie under the row and up to every shield.
-    part = device(library, "ptap1", w=size(round(switch_right - switch_left, 2)), l="1u")
-    active, metal = biggest(part, ACTIV), biggest(part, METAL1)
-    tie_y = lines.bottom(drains[0]) - 0.6 - (active[3] - active[1])
-    cell.add(gdstk.Reference(part, (switch_left - active[0], tie_y - active[1])))
+    metal = strip_tie(cell, library, "ptap1", switch_left, switch_right, lines.bottom(drains[0]) - 1.6)
     for island in switches:
         for column, net in zip(island.columns, island.strips):
             if net == vss:
                 rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, island.leave(cell, column, -1))
-                box = (column - HALF, tie_y + metal[1] - active[1], column + HALF, tie_y + metal[3] - active[1])
-                rect(cell, METAL1, *box)
-                cuts(cell, VIA1, *box)
+                rect(cell, METAL1, column - HALF, metal[0], column + HALF, metal[1])
+                cuts(cell, VIA1, column - HALF, metal[0], column + HALF, metal[1])
             elif net in drains:
                 lines.land(cell, net, column, island.leave(cell, column, -1))
             else:
@@ -582,17 +572,16 @@ def draw_mixer(library):
         if island in dummies:
             island.tie(cell, 0 if island is dummies[0] else len(island.strips) - 1)
             for column in island.columns[1:-1]:
-                top = island.gate_tap(cell, column)
-                rect(cell, METAL2, column - HALF, top, column + HALF, lines.top(output_keys[-1]))
-                for key in (*phase_keys[::2], *output_keys[::2]):
+                rect(cell, METAL2, column - HALF, island.gate_tap(cell, column), column + HALF, lines.top(output_keys[-1]))
+                for key in phase_keys[::2] + output_keys[::2]:
                     lines.tap(cell, key, column)
         else:
             tails = [column for column, net in zip(island.columns, island.strips) if net in drains]
             column = min(tails, key=lambda column: abs(column - (island.x0 + island.x1) / 2))
             lines.land(cell, island.gates[0], column, island.gate_tap(cell, column))
 
-    # LOADS
-    # The resistors stand over the switch row, the quad straddles the output lines beyond the channel.
+    # LOAD RESISTORS
+    # They stand over the switch row, a shorted dummy at each end, and drop to the lines on Metal4.
     part, body, low, high = resistor(library, parts[LOAD_ORDER[0]])
     pitch = body[2] - body[0] + 1.2
     names = [None, *LOAD_ORDER, None]
@@ -611,53 +600,46 @@ def draw_mixer(library):
             rect(cell, METAL2, middle - HALF, bottom[1], middle + HALF, top[3])
             lines.land(cell, output_keys[-1], middle, bottom[1], METAL4)
         else:
-            (a, b, _), _, _ = parts[name]
-            lines.land(cell, b if a == vdd else a, middle, bottom[1], METAL4)
+            output = next(net for net in parts[name].nodes[:2] if net != vdd)
+            lines.land(cell, output, middle, bottom[1], METAL4)
             straps.append(top)
 
     # LO CHANNEL
-    # Each LO riser runs between two grounded risers up to its pin on the top edge.
+    # Each LO riser climbs between two grounded risers to its pin on the top edge.
     channel_x = max(switch_right, load_x + len(names) * pitch) + 1.0
-    channel = [(f"riser_shield_{i}", phase) for i, phase in enumerate(phases)]
-    channel = [key for pair_ in channel for key in pair_] + ["riser_shield_4"]
-    xs = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
+    channel = [key for i, phase in enumerate(phases) for key in (f"riser_shield_{i}", phase)]
+    channel.append(f"riser_shield_{len(phases)}")
+    risers = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
     for key in phase_keys:
-        lines.reach(key, switch_left, max(xs.values()) + WIRE / 2)
+        lines.reach(key, switch_left, max(risers.values()) + WIRE / 2)
 
-    unit = [microns(parts[QUAD_ORDER[0][0]][2][key]) for key in ("w", "l")]
+    # LOAD CAPACITORS
+    # The quad straddles the output lines on one shared bottom plate. Each top plate lands beside it
+    # and drops on Metal4, the lower row's from below and the upper row's from above.
+    unit = [microns(parts[QUAD_ORDER[0][0]].params[key]) for key in ("w", "l")]
     quad_x = channel_x + len(channel) * 1.0 + 0.6 + 2 * ISLAND + 0.7 + 0.6
     quad_y = (lines.bottom(output_keys[0]) + lines.top(output_keys[-1])) / 2 - unit[1] - 1.0
-    quad = []
-    for row, names in enumerate(QUAD_ORDER):
-        for column, name in enumerate(names):
-            box = mim(cell, library, parts[name], quad_x + column * (unit[0] + 2.0), quad_y + row * (unit[1] + 2.0))
-            quad.append((name, row, column, box))
-    plate = (quad_x - 0.6, quad_y - 0.6, quad_x + 2 * unit[0] + 2.0 + 0.6, quad_y + 2 * unit[1] + 2.0 + 0.6)
+    plate = (quad_x - 0.6, quad_y - 0.6, quad_x + 2 * unit[0] + 2.6, quad_y + 2 * unit[1] + 2.6)
     rect(cell, METAL5, *plate)
     middle = (plate[0] + plate[2]) / 2
     rect(cell, METAL5, middle - 1.0, 0.3, middle + 1.0, plate[1])
     via(cell, 2, 3, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
     cuts(cell, VIA4, middle - 1.0, 0.3, middle + 1.0, RAIL - 0.3)
-
-    # Each top plate lands beside the quad and drops to its line on Metal4, the lower row's from
-    # below and the upper row's from above.
     right_edge = plate[2] + 0.7 + 2 * ISLAND + 0.6
-    for name, row, column, box in quad:
-        (net, _), _, _ = parts[name]
-        y = (box[1] + box[3]) / 2
-        x = plate[0] - 0.7 - ISLAND if column == 0 else plate[2] + 0.7 + ISLAND
-        rect(cell, TOPMETAL1, x, y - ISLAND, (box[0] + box[2]) / 2, y + ISLAND)
-        landing(cell, x, y)
-        lines.land(cell, net, x, y, METAL4)
+    quad_top = plate[3]
+    for row, names in enumerate(QUAD_ORDER):
+        for column, name in enumerate(names):
+            box = mim(cell, library, parts[name], quad_x + column * (unit[0] + 2.0), quad_y + row * (unit[1] + 2.0))
+            x = plate[0] - 0.7 - ISLAND if column == 0 else plate[2] + 0.7 + ISLAND
+            y = (box[1] + box[3]) / 2
+            rect(cell, TOPMETAL1, x, y - ISLAND, (box[0] + box[2]) / 2, y + ISLAND)
+            landing(cell, x, y)
+            lines.land(cell, parts[name].nodes[0], x, y, METAL4)
     for key in output_keys:
         lines.reach(key, switch_left, right_edge)
-    for net in outputs:
-        x0, y0, x1, y1 = lines.box(net)
-        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
 
     # BLEED DECOUPLING
-    (_, bottom), _, _ = parts["xcvbp"]
-    top_y = max(entry[3], hold[3], straps[0][3], quad[-1][3][3]) + 0.6 + 0.6
+    top_y = max(entry[3], hold[3], straps[0][3], quad_top) + 1.2
     rect(cell, METAL5, hold[0] + 2.0, hold[3], hold[0] + 4.0, top_y + RAIL - 0.3)
     rect(cell, METAL4, hold[0] + 2.0, top_y + 0.3, hold[0] + 4.0, top_y + RAIL - 0.3)
     for layer in (VIA3, VIA4):
@@ -670,36 +652,38 @@ def draw_mixer(library):
     # RAILS
     rail(cell, 0.0, 0.0, right_edge, RAIL)
     rail(cell, 0.0, top_y, right_edge, top_y + RAIL)
-    pins[vss] = (METAL3, 0.0, 0.0, right_edge, RAIL)
-    pins[vdd] = (METAL3, 0.0, top_y, right_edge, top_y + RAIL)
-    start = bleed_diode.x0 - 1.0
-    part = device(library, "ptap1", w=size(round(right_edge - start - 1.0, 2)), l="1u")
-    active = biggest(part, ACTIV)
-    cell.add(gdstk.Reference(part, (start - active[0], RAIL / 2 - 0.5 - active[1])))
-    for column, y in risers:
+    strip_tie(cell, library, "ptap1", bleed_diode.x0 - 1.0, right_edge - 1.0, RAIL / 2 - 0.5)
+    for column, y in sources:
         rect(cell, METAL2, column - HALF, y, column + HALF, top_y + 0.1)
     for box in straps:
         rect(cell, METAL1, box[0], box[1], box[2], top_y + 0.1)
 
-    # PINS ON THE TOP AND LEFT EDGES
-    for key, x in xs.items():
+    # PINS
+    top_edge = top_y + RAIL
+    for key, x in risers.items():
         if key in phases:
-            rect(cell, METAL4, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, top_y + RAIL)
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, top_edge)
             cuts(cell, VIA3, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, lines.top(key))
-            pins[key] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
+            pins[key] = (METAL4, x - WIRE / 2, top_edge - 1.0, x + WIRE / 2, top_edge)
         else:
-            rect(cell, METAL4, x - WIRE / 2, lines.bottom(phase_keys[0]), x + WIRE / 2, top_y + RAIL)
-            for shield in (*phase_keys[::2], *output_keys[::2]):
+            rect(cell, METAL4, x - WIRE / 2, lines.bottom(phase_keys[0]), x + WIRE / 2, top_edge)
+            for shield in phase_keys[::2] + output_keys[::2]:
                 cuts(cell, VIA3, x - WIRE / 2, lines.bottom(shield), x + WIRE / 2, lines.top(shield))
-    x = hold[0] - 0.6 - 0.7 - 2 * ISLAND - 0.6 - WIRE / 2
-    rect(cell, METAL4, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, top_y + RAIL)
+    x = left + WIRE / 2
+    rect(cell, METAL4, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, top_edge)
     cuts(cell, VIA3, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, lines.top(ibleed))
     lines.reach(ibleed, x - WIRE / 2)
-    pins[ibleed] = (METAL4, x - WIRE / 2, top_y + RAIL - 1.0, x + WIRE / 2, top_y + RAIL)
-    rect(cell, TOPMETAL1, rf_stub[0], rf_stub[1], rf_stub[2], top_y + RAIL)
-    pins[rf] = (TOPMETAL1, rf_stub[0], top_y + RAIL - 1.64, rf_stub[2], top_y + RAIL)
+    pins[ibleed] = (METAL4, x - WIRE / 2, top_edge - 1.0, x + WIRE / 2, top_edge)
+    x = (entry[0] + entry[2]) / 2
+    rect(cell, TOPMETAL1, x - 1.5, entry[3] - 2.0, x + 1.5, top_edge)
+    pins[rf] = (TOPMETAL1, x - 1.5, top_edge - 2 * ISLAND, x + 1.5, top_edge)
+    for net in outputs:
+        x0, y0, x1, y1 = lines.box(net)
+        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
     x0, y0, x1, y1 = lines.box(ib)
     pins[ib] = (METAL3, x0, y0, x0 + 1.0, y1)
+    pins[vss] = (METAL3, 0.0, 0.0, right_edge, RAIL)
+    pins[vdd] = (METAL3, 0.0, top_y, right_edge, top_edge)
 
     lines.draw(cell)
     return cell, pins
