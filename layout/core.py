@@ -576,8 +576,8 @@ def draw_mixer(library):
                 for key in phase_keys[::2] + output_keys[::2]:
                     lines.tap(cell, key, column)
         else:
-            tails = [column for column, net in zip(island.columns, island.strips) if net in drains]
-            column = min(tails, key=lambda column: abs(column - (island.x0 + island.x1) / 2))
+            # the gate rises beside one output only
+            column = max(column for column, net in zip(island.columns, island.strips) if net in drains)
             lines.land(cell, island.gates[0], column, island.gate_tap(cell, column))
 
     # LOAD RESISTORS
