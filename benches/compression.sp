@@ -38,7 +38,7 @@ set wr_vecnames
 save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(amp_l1) v(amp_l2)
 * SWITCH PROBES
 * t4 + guard + window, with the step that the gain ratios need
-tran 10p 559n 0 10p
+tran 20p 559n 0 20p
 * QUAD CURRENTS
 wrdata compression.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(amp_l1) v(amp_l2) quad_a quad_b
 rusage time

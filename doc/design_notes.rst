@@ -98,6 +98,85 @@ Mixer
   and the gain at slow_cold came from the flatter reference instead (+2.1 dB there from 17% more
   current in every block).
 
+Crossed corners
+---------------
+
+Each block's shortest bench (startup for the bias, lna_ac and lna_noise for the LNA, tones for the LO
+buffers, the mixer and the filters) was run once at six crossings that the specification's ranges
+allow beyond the locked four, through ``signoff sim`` with a crossing configuration of its own, on
+the schematic with the core's old wire-load estimates (before the filters were rewritten in drawn
+units and the core was drawn). Slow transistors ran at 1.08 V and fast ones at 1.32 V unless the
+name says otherwise; hbt follows res. Each cell gives the figure before the repairs of the bias and
+the LNA, then after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11 (dB)
+     - NF L1 / L2 (dB)
+     - bleed margin (V)
+     - gain L1 / L2 (dB)
+     - rejection L1 / L2 (dB)
+     - tilt (dB)
+     - supply (mA)
+   * - ss, -20 C, 1.32 V, wcs
+     - -11.07, -12.91
+     - 1.09/0.95, 0.97/0.84
+     - 0.042, 0.087
+     - 20.19/20.86, 21.82/22.42
+     - 39.75/40.81, 41.70/42.33
+     - -0.09, 0.04
+     - 10.01, 12.35
+   * - ff, 85 C, 1.08 V, bcs
+     - -10.76, -11.46
+     - 1.20/1.11, 1.16/1.06
+     - **-0.032**, 0.092
+     - 21.48/22.18, 21.35/21.98
+     - 39.98/40.45, 40.43/41.01
+     - -0.07, 0.03
+     - 17.73, 18.01
+   * - ss, -20 C, bcs
+     - -10.72, -12.07
+     - 1.13/1.01, 0.97/0.85
+     - 0.025, 0.082
+     - 19.21/19.39, 21.24/21.44
+     - 39.79/39.67, 41.14/40.76
+     - 0.43, 0.45
+     - 10.23, 13.60
+   * - ss, 85 C, bcs
+     - -10.15, -11.18
+     - 1.27/1.20, 1.23/1.14
+     - **-0.092**, 0.037
+     - 21.15/21.31, 20.79/21.00
+     - 40.34/40.47, 40.46/40.82
+     - 0.41, 0.40
+     - 15.52, 15.76
+   * - ff, -20 C, wcs
+     - -10.48, -12.03
+     - 1.01/0.87, 0.92/0.79
+     - 0.059, 0.106
+     - 20.75/21.66, 22.19/23.06
+     - 39.31/40.53, 40.82/41.13
+     - -0.29, -0.14
+     - 11.54, 14.11
+   * - ff, 85 C, wcs
+     - **-9.86**, -11.21
+     - 1.18/1.06, 1.16/1.04
+     - 0.090, 0.090
+     - 21.57/23.08, 21.38/22.55
+     - 37.24/39.69, 38.29/39.98
+     - **-0.79**, -0.44
+     - 16.52, 15.74
+
+- No locked row failed at any crossing, before or after. Two blocks stopped working as designed: the
+  bleed sink left saturation at two crossings, and the LNA cascode fell into triode at fast
+  transistors with slow passives at 85 C (S11 1.0 dB from its limit, tilt -0.79 dB). Both are mended
+  (see Bias and LNA above), and both cases are kept as rows of ``signoff/crossings.toml``, which CI
+  runs: S11 and the cascode headroom at ff/wcs/85 C, the bleed headroom and bias settling at
+  ss/bcs/85 C.
+- Start-up settled within 0.06% at every crossing after the repairs.
+
 Layout of the mixer
 -------------------
 
@@ -143,12 +222,53 @@ Measurement
   level ran 3 dB under its label and the first sign-off run reported -32.6 dBm. The gain at its
   lowest level (18.4 dB) disagreed with the tones bench (21.4 dB) at the same input, which showed
   the slip. With the EMF fixed the two agree to 0.001 dB.
-- The single-tone compression staircase (a shared -50 dBm reference window, then each tone alone at
-  -34, -30 and -26 dBm, each window one period of f0 after a 10 ns guard) first ran with a 5 ps step
-  limit and took 557 s at tt on the schematic, too long once the core is extracted. With a 10 ps
-  limit every gain agreed within 0.015 dB and the compression point within 0.02 dB, and the run took
-  354 s.
+- The single-tone compression staircase first held seven windows (a shared -50 dBm reference, then
+  each tone alone at -34, -30 and -26 dBm) after 100 ns of settling. With a 5 ps step limit it took
+  557 s at tt on the schematic, and 354 s with 10 ps (every gain within 0.015 dB). With the core
+  extracted it would have taken about 21 minutes. The extracted core's gain settles within 0.005 dB
+  in 30 ns (tones waveform at tt, windows started from 10 to 100 ns), so the staircase now settles for
+  30 ns and holds five windows (each tone alone at -32 and -28 dBm), with reltol 1e-3 and a 20 ps
+  step limit. On the extracted core at tt this took 453 s for -30.68 dBm, against 624 s for
+  -30.70 dBm with a 10 ps limit.
 - The extracted core names its devices by number, so a deck cannot name the switches whose current
-  shows the compressing stage. The compression bench is a command: it reads the corner's netlist,
-  finds every switch finger by its gate on an LO net and its source or drain on a transconductor
-  drain, and adds their currents with the sign that the extraction's terminal order gives.
+  shows the compressing stage. The compression bench is a command that reads the corner's netlist
+  and finds every switch finger by its gate on an LO net and its source or drain on a
+  transconductor drain.
+- The first extracted compression run read a least quad current of about 1e-15 A in every window.
+  The extraction writes some fingers with drain and source swapped, and the search gave those a
+  negative sign, but PSP reports ids in its own forward frame, so the signed sum cancelled. The
+  fingers' ids are now summed as they are.
+
+Layout of the filters and the core
+----------------------------------
+
+- With unshielded phase wiring, neighbouring phases coupled by up to 27 fF in a pattern that is not
+  the same for every pair of neighbours, and the extracted filter alone fell to 44 dB of sequence
+  rejection. Every phase wire now runs between vss shields on the buses, in the capacitor channels
+  and on the resistor tracks, at minimum width. The shields cost about 0.15 dB of gain.
+- The IF port lines were first drawn inside the filter's height, where the filter's own shields
+  cross the output bus, and shorted to vss. The outputs now leave from the bus ends, below and above
+  the filter.
+- Once the filter grew taller than the IF load, the load's vss line reached vss only through the
+  substrate, which LVS flagged. A metal strap joins it to the vss spine.
+- The dummy IF load's own wiring loaded the b and d outputs, so the output node showed an I-to-Q
+  difference of -5.7 fF. The port lines run 9 um past the spine, which brings it to -0.06 fF.
+- The core came out at 0.079 mm2 against the plan's 0.04 mm2. It is set by the 175 um wide mixer,
+  the two filters stacked 86 um tall each with their shields, and the IF load's 77.6 um rppd.
+
+Extracted core
+--------------
+
+- The first extracted tones run at tt had not finished after 20 minutes. Each rsil segment's body
+  comes out of the extraction as a net held only by coupling capacitors (174 such nets, which
+  signoff ties to ground through 1e15 ohm), and ngspice's default sparse solver slowed about
+  sevenfold on them: a 10 ns slice took 150 s against 22 s with those nets removed and 20 s with
+  KLU and every capacitor kept. The transient benches set ``klu``. The noise bench keeps the
+  default solver, because KLU breaks .noise.
+- With KLU one extracted tones run took 446 s at tt with a 5 ps step limit, against the 3 minute
+  budget. A 10 ps limit took 299 s and moved gain by 0.014 dB and rejection by 0.01 dB, so the
+  tones bench runs at 10 ps.
+- Extraction costs about 1.9 dB of conversion gain at tt (21.80 to 19.91 dB at L1) and at slow_cold
+  (18.89 to 16.89 dB), mostly from about 120 fF of wiring on each mixer output and 70 fF on each
+  filter node. The flatter bias reference had raised the schematic gain enough that 2.89 dB of
+  margin remains at slow_cold.

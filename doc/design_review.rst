@@ -142,17 +142,22 @@ fixed in the circuits or the benches.
      - The bleed reference sat at 0.33 V at slow_hot, under the 0.38 V that the cascoded bleed sink
        was sized for.
      - degrades margin at slow_hot and the crossings
-     - FC2_FIX
+     - The bleed reference diode and the bleed pair are twice as wide at the same 16:1 ratio, and the
+       sink devices twice as wide. Three quarters of the beta-multiplier resistor is rsil, which
+       flattens the reference over temperature.
      - ``startup`` prints ``bleed_sat_margin_v`` at every corner; the crossing runs
    * - FC3
      - S11 had 0.49 dB of margin at slow_cold, where the LNA carried 2.24 mA.
      - degrades margin
-     - FC3_FIX
+     - The flatter reference keeps the LNA at 2.84 mA at slow_cold (was 2.24 mA). The DC block is
+       10 pF, so its reactance moves less with the cap corner, and Lg, Lload and the de-Q resistor
+       were recentred (10.5 nH, 6.8 nH, 46 ohm).
      - ``lna_ac`` (row ``s11``) at every corner; the crossing runs
    * - FC4
      - Conversion gain had 3.05 dB of margin at slow_cold before extraction.
      - degrades margin on the extracted core
-     - FC4_FIX
+     - The flatter reference raises every block's current at slow_cold by about 17%, which gave
+       2.1 dB of conversion gain there on the schematic.
      - ``tones`` (rows ``gain_l1`` and ``gain_l2``) at every corner on the extracted core
    * - FC5
      - On a fresh Python the README's commands stopped at ``import numpy`` and found no pytest.
@@ -160,3 +165,51 @@ fixed in the circuits or the benches.
      - ``make`` installs ``requirements.txt`` (numpy, scipy, pytest, gdstk) and runs the tones bench
        at tt; ``python3 -m pytest -q tests`` then passes. ``.ci/run`` calls the same ``make install``.
      - ``.ci/run`` with an empty HOME
+
+Review of the layout and model plan
+-----------------------------------
+
+The sections on the core's layout, the crossed corners, linearity and the model were reviewed
+before the core was drawn. Each finding is built in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LP1
+     - signoff renames a probe only for an instance of a listed cell that the deck itself makes, so
+       ``v(xdut.xcore.xmix.gate_p)`` would void every tones run once the core is extracted.
+     - blocks every tones row on the extracted core
+     - The tones deck and its post script probe the flat names (``v(xdut.xcore.xmix_gate_p)``). The
+       compression command finds the switch fingers in the corner's netlist by their nets.
+     - ``tones`` at every corner and mismatch sample in ``signoff/duoband.toml``, and at tt in
+       ``signoff/core.toml``; ``compression`` at tt
+   * - LP2
+     - Series rsil segments merge in LVS by summed length but carry their own heads in simulation,
+       and a dummy on mixed nets is an extra device.
+     - schematic and extraction would simulate different filters
+     - ``circuits/polyphase.sp`` is written in drawn units (4, 6 and 9 segments of 23.42 um, two
+       12.37 um cmim units a capacitor). Dummies have every terminal on vss. Before drawing, the
+       tones bench at tt moved by under 0.1 dB in gain and rejection.
+     - LVS in ``signoff/core.toml``
+   * - LP3
+     - A slip in ``circuits/polyphase.sp`` would not reach the GDS, so F2 could not move the
+       extracted core.
+     - loses the circuit fault that moves the model
+     - ``layout/core.py`` reads every polyphase unit count and size from ``circuits/polyphase.sp``.
+       F3 has ``build = "make layout"``; F2 will have the same.
+     - F3 in ``signoff/core.toml``; F2 is pending with the model (``fault_f2``)
+   * - LP4
+     - The CPU budget did not close with extraction.
+     - CI past its time aim, compression near the time-out
+     - One extracted tones run was timed before the budget was settled: 446 s at tt with a 5 ps
+       step. The extracted resistor bodies are nets held by capacitors alone, on which ngspice's
+       default solver ran about seven times slower, so the transient benches use KLU. The tones step
+       limit is 10 ps (299 s; gain within 0.015 dB and rejection within 0.01 dB of the 5 ps run).
+       Compression runs one five-window staircase.
+     - ``tran_seconds`` printed by ``tones`` and ``compression`` in every CI run

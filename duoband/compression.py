@@ -143,10 +143,11 @@ def devices(netlist_text):
 
 
 def switch_probes(netlist_text, core_path="xdut.xcore"):
-    """{side: [(sign, device current vector)]} of every switch finger on each transconductor drain.
+    """{side: [device current vector]} of every switch finger on each transconductor drain.
 
-    A switch has its gate on an LO net and its source or drain on the drain net. The sign makes the
-    current positive into the drain net whichever way the extraction ordered the terminals.
+    A switch has its gate on an LO net and its source or drain on the drain net. The extraction
+    writes some fingers with drain and source swapped, but PSP reports ids in its own forward frame,
+    so every finger's ids is the current it carries into the drain net.
     """
     cells = devices(netlist_text)
     if "core" not in cells:
@@ -160,8 +161,7 @@ def switch_probes(netlist_text, core_path="xdut.xcore"):
             elif model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] in LO_NETS:
                 for side, nets in DRAINS.items():
                     if nodes[2] in nets or nodes[0] in nets:
-                        sign = 1 if nodes[2] in nets else -1
-                        probes[side].append((sign, f"@n.{path}.{name}.nsg13_lv_nmos[ids]"))
+                        probes[side].append(f"@n.{path}.{name}.nsg13_lv_nmos[ids]")
 
     visit("core", core_path)
     if not probes["a"] or not probes["b"]:
@@ -170,10 +170,9 @@ def switch_probes(netlist_text, core_path="xdut.xcore"):
 
 
 def probe_lines(probes):
-    vectors = [vector for side in probes.values() for _, vector in side]
-    sums = {side: " ".join(f"{'+' if sign > 0 else '-'} {vector}" for sign, vector in rows) for side, rows in probes.items()}
+    vectors = [vector for side in probes.values() for vector in side]
     return {"* SWITCH PROBES": "save " + " ".join(vectors),
-            "* QUAD CURRENTS": "\n".join(f"let quad_{side} = 0 {terms}" for side, terms in sums.items())}
+            "* QUAD CURRENTS": "\n".join(f"let quad_{side} = {' + '.join(rows)}" for side, rows in probes.items())}
 
 
 # COMMANDS

@@ -118,19 +118,18 @@ def test_missing_drive_vector_fails(tmp_path):
 
 def test_switches_of_a_schematic_core():
     probes = compression.switch_probes((CASES / "core_schematic.spice").read_text())
-    assert [vector for _, vector in probes["a"]] == [
-        f"@n.xdut.xcore.xmix.xsa_{phase}.nsg13_lv_nmos[ids]" for phase in ("ip", "in", "qp", "qn")]
+    assert probes["a"] == [f"@n.xdut.xcore.xmix.xsa_{phase}.nsg13_lv_nmos[ids]" for phase in ("ip", "in", "qp", "qn")]
     assert len(probes["b"]) == 4
-    assert all(sign == 1 for side in probes.values() for sign, _ in side)
 
 
-def test_switches_of_an_extracted_core_keep_their_direction():
+def test_switches_of_an_extracted_core_either_way_round():
     probes = compression.switch_probes((CASES / "core_extracted.spice").read_text())
-    assert probes["a"] == [(1, "@n.xdut.xcore.x0.nsg13_lv_nmos[ids]"), (-1, "@n.xdut.xcore.x1.nsg13_lv_nmos[ids]")]
-    assert probes["b"] == [(1, "@n.xdut.xcore.x2.nsg13_lv_nmos[ids]")]
+    assert probes["a"] == ["@n.xdut.xcore.x0.nsg13_lv_nmos[ids]", "@n.xdut.xcore.x1.nsg13_lv_nmos[ids]"]
+    assert probes["b"] == ["@n.xdut.xcore.x2.nsg13_lv_nmos[ids]"]
     lines = compression.probe_lines(probes)
-    assert lines["* QUAD CURRENTS"].splitlines()[0] == (
-        "let quad_a = 0 + @n.xdut.xcore.x0.nsg13_lv_nmos[ids] - @n.xdut.xcore.x1.nsg13_lv_nmos[ids]")
+    assert lines["* QUAD CURRENTS"].splitlines() == [
+        "let quad_a = @n.xdut.xcore.x0.nsg13_lv_nmos[ids] + @n.xdut.xcore.x1.nsg13_lv_nmos[ids]",
+        "let quad_b = @n.xdut.xcore.x2.nsg13_lv_nmos[ids]"]
 
 
 def test_netlist_without_switches_fails():

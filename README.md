@@ -57,27 +57,55 @@ in `signoff/pending`.
 | lo_buffer | circuits/lo_buffer.sp | 50 ohm termination, AC coupling, two CML stages, the second band-limited |
 | core | circuits/core.sp | the mixer, both polyphase filters and their dummy loads |
 | mixer | circuits/mixer.sp | pseudo-differential transconductor, PMOS bleed, two shared switching quads |
-| polyphase | circuits/polyphase.sp | three RC stages of rsil and cmim |
+| polyphase | circuits/polyphase.sp | three RC stages of rsil and cmim, one instance per drawn segment and unit |
 | if_load | circuits/if_load.sp | the next mixer's input, as a load on each IF port |
 | lumped_inductor | circuits/inductor.sp | L with its Q as a series resistor |
+
+## Layout
+
+The core (the mixer, both polyphase filters and the two dummy IF loads) is drawn by
+`layout/core.py`, a gdstk script that places the kit's PCells, generated one at a time through
+KLayout's Python, and wires them by hand-placed rectangles. `make layout` writes
+`build/gds/core.gds`; the GDS is never committed. The script reads every device size of the mixer
+and every unit count of the filters from `circuits/mixer.sp` and `circuits/polyphase.sp`, so a change
+there reaches the drawing.
+
+- The transconductor pair is one A B B A row with end dummies, the bleed pair sits in its n-well
+  beside the switches, and the eight switches form one interleaved row in mirror order with a dummy
+  at each end.
+- The load resistors are interdigitated with dummies and the load capacitors form a 2 x 2
+  common-centroid quad.
+- Each filter stage's rsil segments interleave the four phases with a dummy segment at each end, and
+  its cmim units are placed A B C D over D C B A. Every phase wire runs between vss shields.
+- The two filters are mirrored about the mixer outputs and fed over wires of equal length; the L2
+  filter's reordering is made where each feed drops onto its output line, so every phase crosses
+  every other phase twice.
+
+`signoff/core.toml` checks the core alone: DRC with the kit's KLayout deck, LVS by Magic and netgen
+against `circuits/core.sp`, the capacitance-only extraction, and the row core_irr on the extracted
+core. `make phase-caps` prints the extracted capacitance of the four phase nets at the mixer outputs
+and at each filter node, with the I-to-Q difference (a + c) - (b + d).
 
 ## Tools
 
 The project needs these on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner and judges each figure
-  against `signoff/duoband.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is
-  signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+  against the locked limits (`signoff/duoband.limits.toml` for the whole receiver,
+  `signoff/core.limits.toml` for the drawn core) and the rows of `signoff/crossings.toml`. Its last
+  line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy and pytest (`.ci/run` installs them with pip).
+- KLayout with its Python module in `$PYTHON_EXE` (the kit's PCells and DRC deck), Magic and netgen.
+- Python 3.11 with numpy, scipy, pytest and gdstk, from `requirements.txt` (`make install`).
 
 ## Running
 
-Set up and run the main job, the tones bench at tt:
+Set up a fresh machine (the Python packages of `requirements.txt`, the ngspice start-up file, the
+gm/ID tables and the drawn core) and run the main job, the tones bench at tt on the extracted core:
 
 ```
-make spiceinit tables
-signoff sim signoff/duoband.toml tones --corner tt --samples 0
+make
 ```
 
 Run the tests:
@@ -87,8 +115,9 @@ python3 -m pytest -q tests
 ```
 
 `make bench BENCH=lna_ac CORNER=slow_cold` runs another bench at another corner, `make signoff`
-runs the whole sign-off, and `.ci/run` does what CI does. A deck can also be run by hand from its
-own folder with `SPICE_USERINIT_DIR=build/spice ngspice -b DECK` after `make spiceinit`.
+runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, and `.ci/run` does
+what CI does. A deck can also be run by hand from its own folder with
+`SPICE_USERINIT_DIR=build/spice ngspice -b DECK` after `make spiceinit`.
 
 ## Documents
 
