@@ -28,10 +28,10 @@ vl2 rf_emf rf_emf1 sin(0 {emf} {121*f0})
 set wr_singlescale
 set wr_vecnames
 * The core is extracted, so its inner nets carry flat names (xmix_gate_p).
-save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b)
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 * 100 ns of settling, then one period of f0
 tran 10p 197.76n 0 10p
-wrdata tones.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b)
+wrdata tones.txt v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vlna) i(vmix) i(vlo) i(vbias) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_drain_a) v(xdut.xcore.xmix_drain_b) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 rusage time
 .endc
 .end

@@ -213,3 +213,84 @@ before the core was drawn. Each finding is built in.
        limit is 10 ps (299 s; gain within 0.015 dB and rejection within 0.01 dB of the 5 ps run).
        Compression runs one five-window staircase.
      - ``tran_seconds`` printed by ``tones`` and ``compression`` in every CI run
+
+Review of the changes after the first circuit
+---------------------------------------------
+
+The changes made while mending FC1 to FC5 and drawing the core (the mixed rsil and rppd reference,
+the wider bleed devices, the recentred LNA match, the compression staircase, the 10 ps tones step
+and KLU, the crossing rows and the core's area) were reviewed by a reviewer who had no part in them
+and got only the specification and the changed plan. Nothing was simulated in the review; the
+figures in the last column come from the CI run of 2026-12-20 on the extracted core unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - By hand, the quads clip near -38 dBm, so the 1 dB point would lie near -35 dBm, under the
+       staircase's first knee level, and the interpolation would start from the reference.
+     - misstates the stretch row
+     - The simulated drop is 0.59 dB at -32 dBm and 1.79 dB at -28 dBm at tt, so the levels bracket
+       the point. The bench now prints ``ip1db_bracketed``, which is 0 where the first knee level is
+       already past 1 dB; the interpolation from the reference then reads low.
+     - ``compression`` at tt; ``test_knee_under_the_first_level_is_flagged_and_reads_low``
+   * - CR2
+     - The model bench, with one extracted tones run and two mixer transients at 92 and 90 degrees,
+       would take 690 to 900 s a corner against 10 minutes.
+     - CI time
+     - Not built yet. The model bench must be timed before its budget is settled, with the mixer
+       transients settling for 30 ns.
+     - pending (``model_bench``)
+   * - CR3
+     - Every deck that loads the extracted core is slowed by the capacitor-only resistor-body nets,
+       not only tones and compression.
+     - CI time
+     - The startup transient took about 80 s at each corner in CI on the default solver, so it stays
+       so. The model bench's decks will set KLU like the other transients.
+     - run times in the CI log; pending (``model_bench``)
+   * - CR4
+     - About 20 extracted tones runs, the compression run and the model bench make CI 21 to 24
+       minutes on 8 cores, not 15.
+     - CI time
+     - The compression staircase is the first bench listed, so it starts in the first wave, and
+       ``.ci/run`` runs the configurations side by side. The CI time is recorded in the README.
+     - every CI run
+   * - CR5
+     - The compression bench's run time was not measured.
+     - CI time
+     - 497 s at tt on one thread (``signoff sim``, extracted core).
+     - ``tran_seconds`` printed by ``compression``
+   * - CR6
+     - The mixed resistor gives up the constant-gm property, so conversion gain at slow_hot could
+       fall 2 to 3 dB under slow_cold.
+     - degrades gain margin at the hot corner
+     - Not borne out: gain_l1 is 16.89 dB at slow_cold and 16.62 dB at slow_hot, 2.62 dB over the
+       row at its worst.
+     - ``tones`` (rows ``gain_l1`` and ``gain_l2``) at every corner
+   * - CR7
+     - With 27% more current at slow_cold and the loads' drop largest at fast_cold, the switches'
+       saturation is not shown where it binds.
+     - degrades margin
+     - The tones bench prints ``switch_vds_min_v``, the least output-to-drain voltage of any switch
+       over the window, and ``gm_vds_min_v`` for the transconductor, at every corner and sample.
+     - ``tones`` at every corner
+   * - CR8
+     - A 10 pF DC block doubles the LNA gate's bias time constant; a gate feed over about 85 kohm
+       would miss 5% in 5 us at slow_cold.
+     - blocks bias_settle only past 85 kohm
+     - The gate feed is 40 kohm. Settling error is 0.077% at slow_cold.
+     - ``startup`` (row ``bias_settle``) at every corner
+
+Checked and not a fault: the step limits and reltol 1e-3 warp I and Q alike and move gain by under
+0.05 dB; the 10 ns guards and 30 ns of settling leave a residual near 1e-3; the de-Q drop at
+slow_cold is 0.15 V; Lg costs 0.32 dB of NF at 85 C; the bleed sink's 0.40 V is enough; the
+reference's start-up moves by tens of millivolts at most and bias_settle covers it; F2 still takes
+the filter alone from about 60 dB to 22 to 25 dB; the capacitor-only resistor-body nets carry about
+27 fF a stage-3 resistor, alike on every phase.

@@ -97,15 +97,23 @@ def crossing(inputs, drops, limit=1.0):
 
 
 def band_point(levels_and_gains):
-    """(input 1 dB compression point, True where the drop reached 1 dB within the levels)."""
+    """(input 1 dB compression point, reached, bracketed) from the reference row and the knee levels.
+
+    reached is False where the drop stays under 1 dB, and the point is then the highest level as a
+    bound. bracketed is False where the first knee level is already past 1 dB: the point is then
+    interpolated from the reference, which reads low for a knee that steepens.
+    """
     inputs = [level for level, _ in levels_and_gains]
     gains = np.array([gain for _, gain in levels_and_gains])
-    point = crossing(inputs, gains[0] - gains)
-    return (point, True) if point is not None else (inputs[-1], False)
+    drops = gains[0] - gains
+    point = crossing(inputs, drops)
+    if point is None:
+        return inputs[-1], False, False
+    return point, True, bool(drops[1] < 1.0)
 
 
 def compression_point(table):
-    """The lower band's point: (dBm, reached), from {band: [(level, gain), ...]}."""
+    """The lower band's (point in dBm, reached, bracketed), from {band: [(level, gain), ...]}."""
     return min(band_point(rows) for rows in table.values())
 
 
@@ -190,11 +198,11 @@ def report(table, quads):
     if quads:
         print(f"quad_current_min_ma = {min(least for _, _, least in quads) * 1e3:.6g}")
     for band, rows in table.items():
-        point, reached = band_point(rows)
-        print(f"ip1db_{band}_dbm = {point:.6g}")
-    point, reached = compression_point(table)
+        print(f"ip1db_{band}_dbm = {band_point(rows)[0]:.6g}")
+    point, reached, bracketed = compression_point(table)
     print(f"ip1db_dbm = {point:.6g}")
     print(f"ip1db_reached = {int(reached)}")
+    print(f"ip1db_bracketed = {int(bracketed)}")
 
 
 def run_bench():
@@ -230,9 +238,10 @@ def main(argv=None):
                 print(f"two_tone_gain_l1_at_{tag(level)}dbm_db = {l1:.6g}")
                 print(f"two_tone_gain_l2_at_{tag(level)}dbm_db = {l2:.6g}")
             rows = {band: [(level, gains[k]) for level, gains in table.items()] for k, band in enumerate(("l1", "l2"))}
-            point, reached = compression_point(rows)
+            point, reached, bracketed = compression_point(rows)
             print(f"two_tone_ip1db_dbm = {point:.6g}")
             print(f"two_tone_ip1db_reached = {int(reached)}")
+            print(f"two_tone_ip1db_bracketed = {int(bracketed)}")
     except (spectrum.WaveformError, bench.BenchError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1

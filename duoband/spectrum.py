@@ -125,6 +125,13 @@ def front_end(uniform, node, tones=Tones()):
     return {"fe_gain_l1_db": gains[0], "fe_gain_l2_db": gains[1], "fe_tilt_db": gains[0] - gains[1]}
 
 
+def least_gap(uniform, highs, lows):
+    """Least over the window of the lowest of highs less the highest of lows, in V."""
+    high = np.min([column(uniform, name) for name in highs], axis=0)
+    low = np.max([column(uniform, name) for name in lows], axis=0)
+    return float(np.min(high - low))
+
+
 def run_seconds(log):
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
     if not found:
@@ -140,6 +147,8 @@ def main(argv=None):
     parser.add_argument("--lna", help="vector of the LNA supply source's current")
     parser.add_argument("--front-end", help="vector of the node whose gain at each RF tone is printed")
     parser.add_argument("--vds", nargs="*", default=[], help="vectors whose smallest value over the window is printed")
+    parser.add_argument("--outputs", nargs="*", default=[],
+                        help="mixer outputs; with --vds, the least switch V_DS over the window is printed")
     parser.add_argument("--log", type=Path, help="ngspice log whose analysis time is printed")
     args = parser.parse_args(argv)
     try:
@@ -153,6 +162,9 @@ def main(argv=None):
             values |= front_end(uniform, args.front_end.lower())
         if args.vds:
             values["gm_vds_min_v"] = min(float(np.min(column(uniform, name.lower()))) for name in args.vds)
+        if args.outputs and args.vds:
+            values["switch_vds_min_v"] = least_gap(uniform, [name.lower() for name in args.outputs],
+                                                   [name.lower() for name in args.vds])
         if args.log:
             values["tran_seconds"] = run_seconds(args.log)
     except WaveformError as error:

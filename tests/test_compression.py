@@ -61,9 +61,18 @@ def measure(tmp_path, columns):
 @pytest.mark.parametrize("l1, l2", [(-31.0, -28.0), (-28.0, -31.0)])
 def test_lower_band_sets_the_point_in_either_order(tmp_path, l1, l2):
     table, _ = measure(tmp_path, staircase(l1, l2))
-    point, reached = compression.compression_point(table)
-    assert reached
+    point, reached, bracketed = compression.compression_point(table)
+    assert reached and bracketed
     assert point == pytest.approx(-31.0, abs=0.4)
+
+
+def test_knee_under_the_first_level_is_flagged_and_reads_low(tmp_path, capsys):
+    path = write(tmp_path / "compression.txt", staircase(-34.7, -30.0), stop=stop(), largest_step=STEP)
+    assert compression.main(["staircase", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["ip1db_reached"] == "1"
+    assert printed["ip1db_bracketed"] == "0"
+    assert float(printed["ip1db_dbm"]) < -34.7
 
 
 def test_each_level_is_read_against_its_own_drive(tmp_path):
@@ -85,6 +94,7 @@ def test_no_compression_within_the_levels_is_reported_as_a_bound(tmp_path, capsy
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ip1db_dbm"]) == -28.0
     assert printed["ip1db_reached"] == "0"
+    assert printed["ip1db_bracketed"] == "0"
     assert float(printed["gain_l1_at_m50dbm_db"]) == pytest.approx(24.0, abs=0.05)
     assert float(printed["quad_current_min_ma"]) == pytest.approx(0.1, abs=0.005)
 

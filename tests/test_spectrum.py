@@ -127,6 +127,18 @@ def test_front_end_gain_and_tilt(tmp_path):
     assert values["fe_tilt_db"] == pytest.approx(20 * math.log10(10 / 12), abs=0.05)
 
 
+def test_least_switch_vds_takes_the_lowest_output_over_the_highest_drain(tmp_path):
+    columns = channels(20.0, 35.0, 20.0, 35.0)
+    columns["v(out_a)"] = lambda time: 0.9 + tone(time, 0.05, 18)
+    columns["v(out_b)"] = lambda time: 0.95 + 0 * time
+    columns["v(drain_a)"] = lambda time: 0.5 + tone(time, 0.1, 137)
+    columns["v(drain_b)"] = lambda time: 0.45 + 0 * time
+    uniform = spectrum.window(spectrum.read_waveform(write(tmp_path / "tones.txt", columns)), START)
+    assert spectrum.least_gap(uniform, ["v(out_a)", "v(out_b)"], ["v(drain_a)", "v(drain_b)"]) == pytest.approx(
+        0.9 - 0.05 - 0.6, abs=2e-3)
+    assert spectrum.least_gap(uniform, ["v(out_b)"], ["v(drain_b)"]) == pytest.approx(0.5, abs=1e-9)
+
+
 # BAD INPUT MUST FAIL
 
 def test_truncated_waveform_fails(tmp_path):

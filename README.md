@@ -17,32 +17,55 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 
 ## Results
 
-Every figure below comes from `signoff run signoff/duoband.toml` on 2026-12-19, on the
-transistor schematics of every block (no block is drawn yet, so no figure is from an extracted
-layout). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V,
-85 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
+Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
+2026-12-20, commit 2ea7229), which ended SIGNOFF PASS for `signoff/core.toml` and
+`signoff/crossings.toml` and SIGNOFF OPEN for `signoff/duoband.toml`, whose one open row is the
+model's agreement (the model is not built yet). The core (mixer, both filters and their dummy
+loads) is drawn and extracted in every tones and compression run; the LNA, bias and LO buffers are
+schematics. signoff's own table labels the whole-receiver rows "met on the schematic", because the
+decks hold schematic blocks beside the extracted core; the core's extraction is what those runs
+simulate, and `signoff/core.toml` labels its core_irr row as layout.
+
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
+fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 21.29 | 17.05 | 19.80 | 22.41 | schematic |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 21.87 | 17.83 | 20.56 | 22.80 | schematic |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 40.42 | | | | schematic |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 41.15 | | | | schematic |
-| irr_mismatch: share of 10 mismatch runs with both channels at 26 dB or more | at least 0.9 at slow_cold | | 1.0 (worst run 30.4 dB) | | | schematic |
-| s11: worst S11 over both bands (dB) | at most -9 | -11.26 | -9.49 | -10.63 | -11.09 | schematic |
-| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.13 | 1.29 | 1.41 | 0.92 | schematic |
-| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.02 | 1.09 | 1.26 | 0.83 | schematic |
-| bias_settle: worst current error after start-up (%) | at most 5 | 0.0002 | 0.00003 | 0.0003 | 0.0001 | schematic |
-| supply_current (mA) | at most 16 at tt | 13.11 | | | | schematic |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 19.92 | 16.89 | 16.62 | 22.40 | extracted core |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 20.59 | 17.74 | 17.49 | 22.98 | extracted core |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 41.50 | 40.36 | 39.76 | 40.36 | extracted core |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 42.78 | 42.21 | 40.58 | 39.79 | extracted core |
+| core_irr: worse channel, `signoff/core.toml` (dB) | at least 30 at tt | 41.40 | | | | extracted core |
+| irr_mismatch: share of 10 mismatch runs with both channels at 26 dB or more | at least 0.9 at slow_cold | | 1.0 (worst run 30.86 dB) | | | extracted core |
+| s11: worst S11 over both bands (dB) | at most -9 | -12.44 | -10.91 | -11.33 | -12.00 | schematic |
+| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.06 | 1.13 | 1.40 | 0.82 | schematic |
+| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 0.95 | 0.96 | 1.25 | 0.73 | schematic |
+| bias_settle: worst current error after start-up (%) | at most 5 | 0.006 | 0.077 | 0.058 | 0.0003 | schematic |
+| supply_current (mA) | at most 16 at tt | 14.62 | 9.93 | 11.56 | 18.86 | extracted core |
 | model_agreement (dB) | at most 2 | not measured: the model is not built yet | | | | |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 40.42 | | | | schematic |
-| p1db: input 1 dB compression point (dBm), stretch | at least -28 at tt | -35.29 (missed) | | | | schematic |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 41.50 | | | | extracted core |
+| p1db: input 1 dB compression point, one tone at a time (dBm), stretch | at least -28 at tt | -30.68 (missed) | | | | extracted core |
 
-The tones bench also prints the front-end gain from V_emf/2 to the transconductor gate at each
-tone. Their difference stays within 0.34 dB at every corner (0.02 dB at tt, -0.19 dB at
-slow_cold, -0.23 dB at slow_hot, 0.34 dB at fast_cold). One tones transient took 65 to 78 s on
-one thread. S11 has the least margin, 0.49 dB at slow_cold, where the bias delivers about two
-thirds of its typical current and the LNA draws 2.24 mA.
+Image rejection and supply current outside tt are printed by the tones bench and are no rows. The
+tones bench also prints the front-end gain from V_emf/2 to the transconductor gate at each tone,
+whose difference stays within 0.37 dB at every corner (0.09 dB at tt, -0.08 at slow_cold, -0.12 at
+slow_hot, 0.37 at fast_cold), and the transconductor's least V_DS over the window (0.23 V at
+slow_cold, 0.33 V at tt). The compression bench shows the switch quads compressing first: their
+least current over a window is 0.31 mA at -50 dBm, 0.014 mA at -32 dBm and zero at -28 dBm.
+
+The crossed corners of `signoff/crossings.toml` (schematic) hold as well: S11 is -11.21 dB and the
+LNA cascode has 9 mV of V_DS over its saturation voltage at ff, 1.32 V, 85 C with wcs passives, and
+the bleed sink has 37 mV at ss, 1.08 V, 85 C with bcs passives, where bias settling is 0.0008%. The
+six crossings run once outside CI are recorded in `doc/design_notes.rst`.
+
+The core measures 78776 um2 (core.area_um2 from the LVS run), against an aim of 40000 um2. DRC
+finds no error, LVS matches and fault F3 (a capacitor unit wired to its neighbouring phase) is
+caught by LVS. Extraction costs about 1.9 dB of conversion gain against the schematic core.
+
+One extracted tones transient took 365 to 415 s on one thread in that run, and the compression
+staircase 507 s. The whole CI run took 27 minutes on 8 cores, with the configurations run one after
+the other and the compression bench started after the tones runs; `.ci/run` now runs them side by
+side with compression first.
 
 The rows that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`.
