@@ -259,8 +259,9 @@ names another run.
      - About 20 extracted tones runs, the compression run and the model bench make CI 21 to 24
        minutes on 8 cores, not 15.
      - CI time
-     - The compression staircase is the first bench listed, so it starts in the first wave, and
-       ``.ci/run`` runs the configurations side by side. The CI time is recorded in the README.
+     - ``.ci/run`` runs the configurations side by side, so the core's own run overlaps the
+       receiver's. signoff starts the compression run after the tones runs, so the critical path is
+       two waves of extracted tones runs and the staircase: CI took 21 minutes.
      - every CI run
    * - CR5
      - The compression bench's run time was not measured.
@@ -279,7 +280,10 @@ names another run.
        saturation is not shown where it binds.
      - degrades margin
      - The tones bench prints ``switch_vds_min_v``, the least output-to-drain voltage of any switch
-       over the window, and ``gm_vds_min_v`` for the transconductor, at every corner and sample.
+       over the window (off switches included), and ``gm_vds_min_v`` for the transconductor, at
+       every corner and sample. The switches' bound is least at fast_cold (0.12 V, against 0.24 V
+       at tt and 0.39 V at slow_cold), where image rejection is also lowest (39.8 dB at L2). No
+       row is missed; the fast corner's switch headroom is kept in view for the next changes.
      - ``tones`` at every corner
    * - CR8
      - A 10 pF DC block doubles the LNA gate's bias time constant; a gate feed over about 85 kohm

@@ -695,38 +695,18 @@ PHASES = "abcd"
 
 def polyphase_units():
     """{(kind, stage, phase): [(w, l), ...]} for every rsil segment and cmim unit of circuits/polyphase.sp."""
-    lines = (ROOT / "circuits" / "polyphase.sp").read_text().splitlines()
     units = {}
-    inside = False
-    for line in lines:
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "polyphase"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        model = next((word for word in words if word in ("rsil", "cap_cmim")), None)
-        match = re.fullmatch(r"x([rc])([123])([abcd])\d+", words[0].lower())
-        if model is None or match is None or (match[1] == "r") != (model == "rsil"):
-            sys.exit(f"layout: polyphase.sp line not drawn: {line.strip()}")
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        units.setdefault((match[1], int(match[2]), match[3]), []).append((params["w"], params["l"]))
+    for name, instance in read_subckt(ROOT / "circuits" / "polyphase.sp", "polyphase").items():
+        match = re.fullmatch(r"x([rc])([123])([abcd])\d+", name)
+        if match is None or instance.model != {"r": "rsil", "c": "cap_cmim"}[match[1]]:
+            sys.exit(f"layout: polyphase.sp instance not drawn: {name} {instance.model}")
+        units.setdefault((match[1], int(match[2]), match[3]), []).append((instance.params["w"], instance.params["l"]))
     for kind in "rc":
         for stage in (1, 2, 3):
             for phase in PHASES:
                 if (kind, stage, phase) not in units:
                     sys.exit(f"layout: polyphase.sp has no element {kind}{stage}{phase}")
     return units
-
-
-def microns_of(value):
-    """A netlist length such as '23.42u' in um."""
-    return float(value.rstrip("u"))
 
 
 def hline(cell, layer, x0, x1, y, width):
@@ -855,8 +835,8 @@ def draw_resistors(library, cell, units, stage, x_left, x_right, y0, y1, left_bu
         segment = device(library, "rsil", w=w, l=l)
         x = start + i * SEGMENT_PITCH
         cell.add(gdstk.Reference(segment, (x, y0)))
-        centres.append(x + microns_of(w) / 2)
-        lengths.append(microns_of(l))
+        centres.append(x + microns(w) / 2)
+        lengths.append(microns(l))
 
     # slot 0 of each side is a shield, then track, shield, track ...
     def slot(end, i):
@@ -920,7 +900,7 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
     """
     capacitors = [sizes for (kind, _, _), sizes in units.items() if kind == "c"]
     count = max(len(sizes) for sizes in capacitors)
-    plate = max(microns_of(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
+    plate = max(microns(w) for sizes in capacitors for w, l in sizes) + 1.2   # Metal5 plate
     sizes = {phase: iter(units["c", stage, phase]) for phase in PHASES}
     y = y0
     for pair in range(0, count, 2):
@@ -947,7 +927,7 @@ def draw_capacitors(library, cell, units, stage, x_left, y0, left_bus, right_bus
                 unit = device(library, "cmim", w=w, l=l)
                 ux, uy = x_left + 0.815 + UNIT_PITCH * column, row_y + 0.6
                 cell.add(gdstk.Reference(unit, (ux, uy)))
-                side = microns_of(w)
+                side = microns(w)
                 out = PHASES[(PHASES.index(phase) + 1) % 4]
 
                 # bottom plate out to its own line beside the pair, then right to the next node
@@ -994,7 +974,7 @@ def draw_polyphase(library):
     capacitor_top = max(draw_capacitors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0, 0.0,
                                         buses[stage - 1], buses[stage]) for stage in (1, 2, 3))
     resistor_y = capacitor_top + 0.75 + 8 * TRACK_SLOT + 0.5
-    longest = max(microns_of(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
+    longest = max(microns(l) for (kind, _, _), sizes in units.items() if kind == "r" for w, l in sizes)
     track_top = max(draw_resistors(library, cell, units, stage, buses[stage - 1] + bus_width + 1.0,
                                    buses[stage - 1] + bus_width + 1.0 + block, resistor_y, resistor_y + longest,
                                    buses[stage - 1], buses[stage])

@@ -18,7 +18,7 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit 2ea7229), which ended SIGNOFF PASS for `signoff/core.toml` and
+2026-12-20, commit 9f9a690), which ended SIGNOFF PASS for `signoff/core.toml` and
 `signoff/crossings.toml` and SIGNOFF OPEN for `signoff/duoband.toml`, whose one open row is the
 model's agreement (the model is not built yet). The core (mixer, both filters and their dummy
 loads) is drawn and extracted in every tones and compression run; the LNA, bias and LO buffers are
@@ -62,10 +62,15 @@ The core measures 78776 um2 (core.area_um2 from the LVS run), against an aim of 
 finds no error, LVS matches and fault F3 (a capacitor unit wired to its neighbouring phase) is
 caught by LVS. Extraction costs about 1.9 dB of conversion gain against the schematic core.
 
-One extracted tones transient took 365 to 415 s on one thread in that run, and the compression
-staircase 507 s. The whole CI run took 27 minutes on 8 cores, with the configurations run one after
-the other and the compression bench started after the tones runs; `.ci/run` now runs them side by
-side with compression first.
+One extracted tones transient took 380 to 440 s on one thread in that run, and the compression
+staircase 483 s. The whole CI run took 21 minutes on 8 cores. It is longer than the 15 minutes that
+the plan aimed at, because each extracted tones run takes six to seven minutes and signoff starts
+the compression run after the tones runs, so the critical path is two waves of tones runs and then
+compression. The core's own configuration runs beside the receiver's.
+
+The tones bench's least switch output-to-drain voltage over the window (a bound that counts off
+switches too) is 0.24 V at tt, 0.39 V at slow_cold, 0.36 V at slow_hot and 0.12 V at fast_cold, where
+the loads drop most; image rejection is also lowest at fast_cold (39.8 dB at L2, no row there).
 
 The rows that are not met, and every part of the specification that is not built yet, are listed
 in `signoff/pending`.
