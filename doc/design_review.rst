@@ -137,7 +137,8 @@ fixed in the circuits or the benches.
        as the reference, then L1 alone and L2 alone at -34, -30 and -26 dBm) and reports the lower
        band. It prints the least switch-quad current of every window. The two-tone sweep is
        ``make two-tone``.
-     - ``compression`` (row ``p1db``) at tt; ``tests/test_compression.py``
+     - ``compression`` (row ``p1db``) at tt: -30.68 dBm on the extracted core; ``make two-tone``:
+       -35.57 dBm on the schematic core (2026-12-20); ``tests/test_compression.py``
    * - FC2
      - The bleed reference sat at 0.33 V at slow_hot, under the 0.38 V that the cascoded bleed sink
        was sized for.

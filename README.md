@@ -18,7 +18,7 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit 9f9a690), which ended SIGNOFF PASS for `signoff/core.toml` and
+2026-12-20, commit 9f9a690; a later run on commit cc2ce63 gave the same figures), which ended SIGNOFF PASS for `signoff/core.toml` and
 `signoff/crossings.toml` and SIGNOFF OPEN for `signoff/duoband.toml`, whose one open row is the
 model's agreement (the model is not built yet). The core (mixer, both filters and their dummy
 loads) is drawn and extracted in every tones and compression run; the LNA, bias and LO buffers are
@@ -46,12 +46,15 @@ fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go w
 | irr_stretch: worse channel (dB), stretch | at least 33 at tt | 41.50 | | | | extracted core |
 | p1db: input 1 dB compression point, one tone at a time (dBm), stretch | at least -28 at tt | -30.68 (missed) | | | | extracted core |
 
-Image rejection and supply current outside tt are printed by the tones bench and are no rows. The
+Image rejection and supply current outside tt are printed by the tones bench but are not rows. The
 tones bench also prints the front-end gain from V_emf/2 to the transconductor gate at each tone,
 whose difference stays within 0.37 dB at every corner (0.09 dB at tt, -0.08 at slow_cold, -0.12 at
 slow_hot, 0.37 at fast_cold), and the transconductor's least V_DS over the window (0.23 V at
 slow_cold, 0.33 V at tt). The compression bench shows the switch quads compressing first: their
-least current over a window is 0.31 mA at -50 dBm, 0.014 mA at -32 dBm and zero at -28 dBm.
+least current over a window is 0.31 mA at -50 dBm, 0.014 mA at -32 dBm and zero at -28 dBm. The
+two-tone sweep (`make two-tone`, both tones at once, schematic core, tt, run on 2026-12-20) compresses
+by 1 dB at -35.57 dBm a tone, 4.9 dB under the single-tone figure, as a cubic term predicts; it took
+29 minutes on one thread beside CI.
 
 The crossed corners of `signoff/crossings.toml` (schematic) hold as well: S11 is -11.21 dB and the
 LNA cascode has 9 mV of V_DS over its saturation voltage at ff, 1.32 V, 85 C with wcs passives, and
