@@ -63,7 +63,10 @@ six crossings run once outside CI are recorded in `doc/design_notes.rst`.
 
 The core measures 78776 um2 (core.area_um2 from the LVS run), against an aim of 40000 um2. DRC
 finds no error, LVS matches and fault F3 (a capacitor unit wired to its neighbouring phase) is
-caught by LVS. Extraction costs about 1.9 dB of conversion gain against the schematic core.
+caught by LVS. Extraction costs about 1.9 dB of conversion gain against the schematic core. `make phase-caps`
+on the same layout (run on 2026-12-20) gives a largest I-to-Q difference of 0.84 fF, at the mixer
+outputs (120.15, 117.31, 114.15 and 117.83 fF on i_p, q_p, i_n and q_n); every filter node stays
+within 0.10 fF.
 
 One extracted tones transient took 380 to 440 s on one thread in that run, and the compression
 staircase 483 s. The whole CI run took 21 minutes on 8 cores. It is longer than the 15 minutes that
