@@ -388,6 +388,17 @@ def shielded(nets, name):
     return keys + [f"{name}_shield_{len(nets)}"]
 
 
+def tie_and_tap(cell, lines, diode, row, reference, supply):
+    """Ties a pair's reference diode and its row's end dummies, and taps every gate run of the row."""
+    diode.tie(cell, diode.strips.index(reference))
+    row.tie(cell, 0)
+    row.tie(cell, len(row.strips) - 1)
+    for gate, x0, x1 in row.runs:
+        for column, net in zip(row.columns, row.strips):
+            if gate != supply and net != supply and x0 < column < x1:
+                lines.land(cell, gate, column, row.gate_tap(cell, column))
+
+
 def draw_mixer(library):
     """(cell, pins): the mixer, pins as {port: (metal layer, x0, y0, x1, y1)}."""
     parts = read_subckt(MIXER_NETLIST, "mixer")
@@ -516,13 +527,7 @@ def draw_mixer(library):
                 lines.land(cell, "gm_" + net, column, island.leave(cell, column, +1))
             else:
                 lines.land(cell, net, column, island.leave(cell, column, -1))
-    gm_diode.tie(cell, gm_diode.strips.index(ib))
-    gm_row.tie(cell, 0)
-    gm_row.tie(cell, len(gm_row.strips) - 1)
-    for gate, x0, x1 in gm_row.runs:
-        for column, net in zip(gm_row.columns, gm_row.strips):
-            if gate != vss and net != vss and x0 < column < x1:
-                lines.land(cell, gate, column, gm_row.gate_tap(cell, column))
+    tie_and_tap(cell, lines, gm_diode, gm_row, ib, vss)
     for net in drains:
         _, x0, x1 = lines.lines["gm_" + net]
         for x in (x0 + WIRE / 2 + 0.2, x1 - WIRE / 2 - 0.2):
@@ -539,13 +544,7 @@ def draw_mixer(library):
                 lines.land(cell, net, column, island.leave(cell, column, -1))
             else:
                 lines.land(cell, net, column, island.leave(cell, column, +1))
-    bleed_diode.tie(cell, bleed_diode.strips.index(ibleed))
-    bleed_row.tie(cell, 0)
-    bleed_row.tie(cell, len(bleed_row.strips) - 1)
-    for gate, x0, x1 in bleed_row.runs:
-        for column, net in zip(bleed_row.columns, bleed_row.strips):
-            if gate != vdd and net != vdd and x0 < column < x1:
-                lines.land(cell, gate, column, bleed_row.gate_tap(cell, column))
+    tie_and_tap(cell, lines, bleed_diode, bleed_row, ibleed, vdd)
 
     well = (bleed_diode.x0 - 0.31, row_y - 0.31, bleed_row.x1 + 0.31, well_tie_y + 1.0 + 0.24)
     rect(cell, NWELL, *well)
