@@ -272,3 +272,27 @@ Extracted core
   (18.89 to 16.89 dB), mostly from about 120 fF of wiring on each mixer output and 70 fF on each
   filter node. The flatter bias reference had raised the schematic gain enough that 2.89 dB of
   margin remains at slow_cold.
+
+Model
+-----
+
+- The first front-end deck gave its sweep limits as brace expressions inside ``.control``, which
+  ngspice does not evaluate ("Frequency of 0 is invalid"). The model decks give the frequencies as
+  numbers.
+- ``ac lin 2`` from the L2 tone to the L1 tone returns one point in ngspice-45, so the L1 values were
+  read out of range. The model's sweeps use three points (L2, the midpoint, L1).
+- ``wrdata all`` after a .noise with per-device contributions writes a header that cannot be split,
+  because some of the kit's noise vectors have spaces in their names. The model bench names the
+  device totals that it writes, which are the core's transistors.
+- The first LNA noise figure from the model's front-end deck read 3.6 dB at tt against 0.95 dB from
+  ``lna_noise``, because the tones stimulus's 50 ohm source is noisy at the circuit's temperature and
+  its noise was counted as the circuit's. The model takes the source's own noise out at that
+  temperature and holds the rest against 290 K, which gives 0.94 and 1.07 dB (L2, L1).
+- The first whole model bench at tt (2026-12-20, extracted core) took about 14.5 minutes on one
+  thread: 249 and 272 s for the two mixer transients and 258 s for the tones transient, with 40 and
+  50 ns of settling, reltol 1e-4 and a 10 ps limit. Its agreement was 0.26 dB (model 41.64 and
+  42.95 dB, transistors 41.45 and 42.69 dB). The three transients now settle for 30, 30 and 40 ns
+  with reltol 1e-3 and a 20 ps limit, as the compression staircase does. At tt that took the mixer
+  transient at 92 degrees from 249 to 113 s and moved the rejection that the model finds from it by
+  0.19 dB at L1 and 0.05 dB at L2. The tones transient took 123 s and gave 41.26 and 42.70 dB,
+  against 41.50 and 42.78 dB from the tones bench with 100 ns, reltol 1e-4 and 10 ps.

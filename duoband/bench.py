@@ -31,8 +31,11 @@ def subcircuits(text):
     return {name.lower() for name in SUBCKT.findall(text)}
 
 
-def top_level(listed):
-    """circuits/duoband.sp with every include that defines a listed cell left out and the rest made absolute."""
+def top_level(listed, inside=()):
+    """circuits/duoband.sp with every include that defines a listed cell left out and the rest made absolute.
+
+    Lines in inside are put at the end of the duoband subcircuit, for sources on its inner nets.
+    """
     lines = []
     for line in TOP.read_text().splitlines():
         match = INCLUDE.match(line)
@@ -41,6 +44,8 @@ def top_level(listed):
             if subcircuits(path.read_text()) & listed:
                 continue
             line = f".include {path}"
+        if inside and line.strip().lower().startswith(".ends"):
+            lines += list(inside)
         lines.append(line)
     return "\n".join(lines)
 
@@ -59,11 +64,11 @@ def body(path, replacements=None):
     return "\n".join(lines)
 
 
-def deck(bench_body, netlist_text, title):
+def deck(bench_body, netlist_text, title, inside=()):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
-                      top_level(subcircuits(netlist_text)), bench_body, ""])
+                      top_level(subcircuits(netlist_text), inside), bench_body, ""])
 
 
 def run(deck_text, folder, name):

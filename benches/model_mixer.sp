@@ -1,0 +1,25 @@
+* model mixer: the core and LO buffers with both tones at once, fed from the LNA's output impedance
+
+* The model command wraps this body with the corner's models and cells, and puts the two tone
+* currents (itone_l1 and itone_l2, from 0 into lna_out) inside the top level. The antenna port is
+* held quiet behind its 50 ohm, so the core sees the LNA's own output impedance.
+
+* SUPPLIES, LO, CIRCUIT AND IF LOADS
+.include tones_stimulus.sp
+vrf rf_emf 0 0
+
+* LO QUADRATURE
+
+.options method=gear reltol=1e-3 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(if1_p) v(if1_n) v(if2_p) v(if2_n)
+* 30 ns of settling, then one period of f0. reltol 1e-3 and a 20 ps limit keep the model bench
+* within its budget, and moved the rejection found from this run by under 0.2 dB against 1e-4 and 10 ps.
+tran 20p 127.76n 0 20p
+wrdata mixer.txt v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(if1_p) v(if1_n) v(if2_p) v(if2_n)
+rusage time
+.endc
+.end
