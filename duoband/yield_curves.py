@@ -45,6 +45,11 @@ def kit_sigma(element):
     return KIT_SIGMA_UM[element.model] / math.sqrt(area_um2)
 
 
+def signature_key(signature):
+    """An element signature back from its JSON lists."""
+    return (signature[0],) + tuple(tuple(pair) for pair in signature[1:])
+
+
 def load(folder):
     folder = Path(folder)
     path = folder / "model.json"
@@ -55,7 +60,7 @@ def load(folder):
     if not netlist.is_file():
         raise YieldError(f"{netlist}: the run's netlist is gone")
     net, _ = model_bench.read_network(netlist.read_text())
-    values = {int(point): {tuple(signature): model_bench.unpack(matrix) for signature, matrix in rows}
+    values = {int(point): {signature_key(signature): model_bench.unpack(matrix) for signature, matrix in rows}
               for point, rows in data["values"].items()}
     return data, net, values
 
