@@ -40,15 +40,17 @@ First review
      - The LNA load tank is centred above the band, so the two front-end gains stay within
        0.5 dB. The model takes the front-end gain of each tone from an .ac at the same corner.
      - ``tones`` prints ``fe_gain_l1_db``, ``fe_gain_l2_db`` and ``fe_tilt_db`` at every corner.
-       The model part is pending (``model_bench``).
+       The model bench takes each tone's front-end gain from its own .ac at every corner and prints
+       it; row ``model_agreement``.
    * - DR4
      - A limiting CML LO lets two adjacent phases share the current for most of each quarter,
        so 1.0 to 1.6 degrees of the 2 degree LO error remain.
      - degrades margin, can block irr_l1
      - The last CML stage has an output pole near f_LO, so the switch gates see near-sinusoids.
-     - ``tones`` rows ``irr_l1`` and ``irr_l2`` at tt with the bench's 92 degree LO. The 90 and
-       92 degree runs of the model bench and the datasheet's switch-gate waveform are pending
-       (``model_bench``, ``datasheet``).
+     - ``tones`` rows ``irr_l1`` and ``irr_l2`` at tt with the bench's 92 degree LO. The model
+       bench's mixer transients at 92 and 90 degrees print each tone's I/Q phase error at every
+       corner (0.94 and -0.89 degrees of the 2 at tt), and ``make plots`` draws the switch-gate
+       waveform for the datasheet.
    * - DR5
      - With the transconductor drains 0.8 V under the CML high level, a conducting switch needs
        0.5 V where 0.1 V was allotted.
@@ -68,9 +70,11 @@ First review
      - One capacitor unit at 0.66 of its size leaks 1.1% and irr_l1 still passes, and the model
        read only unit values.
      - a planted fault that moves the model is missing
-     - F2 sizes every unit of one first-stage capacitor on the path to if1_p for the third stage.
-       The model reads each polyphase element from the netlist.
-     - pending (``fault_f2``, ``model_bench``)
+     - F2 gives the first-stage resistor on the path to if1_p the third stage's segment count, as
+       the plan now states (this review first proposed one capacitor's units). The model reads each
+       polyphase element from the netlist.
+     - F2 in ``signoff/duoband.toml`` (``build = "make layout"``, fails ``spec:irr_l1``; 25.3 dB at
+       tt on the patched, extracted core in a ``signoff sim`` run); ``test_f2_stage_copy_slip_moves_the_model``
    * - DR8
      - Sizing the input at the S11 bound (Q_in 3.04) gives -8.1 dB at the process corners.
      - blocks S11 at slow and fast corners
@@ -107,9 +111,10 @@ Second review
        and the L1 tone 0.5 degrees (39.2 dB at the L2 port). A model fed one tone's phase error
        misses one channel by 3.5 dB once the core is drawn.
      - blocks model agreement after layout
-     - The model bench runs the mixer block transient once with each band's tone, and uses the L2
-       tone's I/Q errors for the L1 port's rejection and the L1 tone's for the L2 port's.
-     - pending (``model_bench``, whose entry states this rule)
+     - The model bench runs the mixer block transient with both tones at once, takes each tone's
+       I/Q pair at its own IF bin, and uses the L2 tone's I/Q errors for the L1 port's rejection and
+       the L1 tone's for the L2 port's.
+     - row ``model_agreement`` at every corner; ``test_each_port_takes_the_other_tones_error``
 
 Review of the first circuit
 ---------------------------
@@ -203,8 +208,8 @@ before the core was drawn. Each finding is built in.
        extracted core.
      - loses the circuit fault that moves the model
      - ``layout/core.py`` reads every polyphase unit count and size from ``circuits/polyphase.sp``.
-       F3 has ``build = "make layout"``; F2 will have the same.
-     - F3 in ``signoff/core.toml``; F2 is pending with the model (``fault_f2``)
+       F3 and F2 have ``build = "make layout"``.
+     - F3 in ``signoff/core.toml``; F2 in ``signoff/duoband.toml``
    * - LP4
      - The CPU budget did not close with extraction.
      - CI past its time aim, compression near the time-out
@@ -246,16 +251,20 @@ names another run.
      - The model bench, with one extracted tones run and two mixer transients at 92 and 90 degrees,
        would take 690 to 900 s a corner against 10 minutes.
      - CI time
-     - Not built yet. The model bench must be timed before its budget is settled, with the mixer
-       transients settling for 30 ns.
-     - pending (``model_bench``)
+     - Timed at tt before its settings were fixed: 14.5 minutes with reltol 1e-4 and a 10 ps limit.
+       The mixer transients now settle for 30 ns and the tones transient for 40 ns, all with reltol
+       1e-3 and a 20 ps limit, which gave 375 to 408 s a corner in ``signoff sim`` runs beside other
+       work (``doc/design_notes.rst``, Model).
+     - ``bench_seconds`` printed by ``model`` at every corner
    * - CR3
      - Every deck that loads the extracted core is slowed by the capacitor-only resistor-body nets,
        not only tones and compression.
      - CI time
      - The startup transient took about 80 s at each corner in CI on the default solver, so it stays
-       so. The model bench's decks will set KLU like the other transients.
-     - run times in the CI log; pending (``model_bench``)
+       so. The model bench's transients set KLU; its .ac and .noise decks keep the default solver,
+       because KLU breaks .noise.
+     - ``mixer_92_tran_seconds``, ``mixer_90_tran_seconds`` and ``tones_tran_seconds`` printed by
+       ``model``
    * - CR4
      - About 20 extracted tones runs, the compression run and the model bench make CI 21 to 24
        minutes on 8 cores, not 15.

@@ -23,7 +23,7 @@ RUN = ROOT / "build" / "signoff" / "duoband.sim.model" / "spec" / "model" / "tt"
 OUT = ROOT / "build" / "yield"
 DOC = ROOT / "doc" / "yield.rst"
 BANDS = model_bench.BANDS
-LO_ERRORS_DEG = np.arange(-6.0, 6.01, 0.5)
+LO_ERRORS_DEG = np.arange(-8.0, 8.01, 0.5)
 SIGMA_SCALES = (0.0, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 PASS_DB = 30.0
 
