@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone clean
+.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
 main: install spiceinit tables layout
@@ -54,6 +54,10 @@ two-tone: spiceinit
 	rm -rf build/two_tone && mkdir -p build/two_tone
 	cd build/two_tone && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/compression_two_tone.sp) > run.log
 	$(PYTHON) -m duoband.compression sweep build/two_tone
+
+# datasheet plots in doc/plots, from runs kept under build/plots
+plots: install spiceinit layout
+	$(PYTHON) -m duoband.plots
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done

@@ -131,7 +131,7 @@ The project needs these on the machine:
   failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout with its Python module in `$PYTHON_EXE` (the kit's PCells and DRC deck), Magic and netgen.
-- Python 3.11 with numpy, scipy, pytest and gdstk, from `requirements.txt` (`make install`).
+- Python 3.11 with numpy, scipy, pytest, gdstk and matplotlib, from `requirements.txt` (`make install`).
 
 ## Running
 
@@ -152,6 +152,29 @@ python3 -m pytest -q tests
 runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, and `.ci/run` does
 what CI does. A deck can also be run by hand from its own folder with
 `SPICE_USERINIT_DIR=build/spice ngspice -b DECK` after `make spiceinit`.
+
+## Plots
+
+`make plots` runs the benches below and draws `doc/plots/*.png` with `duoband/plots.py`. Each run
+keeps its own folder under `build/plots` with a `run.json` (bench, corner, netlist, date), and each
+PNG names its runs in its Description and Source text chunks, which the generator also prints. It
+takes about 25 minutes with three ngspice runs at a time (`python3 -m duoband.plots run -j N` sets
+the number, and `python3 -m duoband.plots draw` redraws from the runs already there).
+
+| Plot | Bench | Corners | Netlist |
+|---|---|---|---|
+| s11.png: S11 from 1.0 to 1.8 GHz | benches/lna_sweep.sp | all four | schematic |
+| noise_figure.png: LNA noise figure, same span | benches/lna_sweep.sp | all four | schematic |
+| lo_gates.png: the four switch-gate LO waveforms, two periods | benches/lo_gates.sp | tt | schematic |
+| compression.png: gain at each port against tone level, one tone at a time | benches/compression_sweep.sp | tt | schematic |
+| quadrature.png: image rejection at LO quadrature angles of 86 to 98 degrees | tones through `signoff sim --at lo_q_deg=...` | tt | extracted core |
+| yield.png: image rejection percentiles and yield against mismatch sigma | `build/yield/mismatch.csv` from `make yield` | tt | model |
+| layout.png: the drawn core | `build/gds/core.gds` from `make layout` | | |
+
+The quadrature plot draws the model's curve from `build/yield/lo_error.csv` over the transistor
+points when `make yield` has written it, and the yield plot is skipped without its table. The
+generator says so in both cases. The plain decks run on the schematic core, because extracting
+the core is only practical through signoff, which runs the benches of `signoff/duoband.toml` alone.
 
 ## Documents
 
