@@ -546,8 +546,7 @@ def draw_layout(path=GDS):
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
-    axes.set_xticks([])
-    axes.set_yticks([])
+    axes.set_axis_off()
 
     # scale bar
     length = 10 ** math.floor(math.log10((x1 - x0) / 4))
