@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone yield clean
+.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone yield plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
 main: install spiceinit tables layout
@@ -61,6 +61,10 @@ yield: spiceinit layout
 	rm -rf build/signoff/duoband.sim.model
 	signoff sim signoff/duoband.toml model --corner tt --samples 0
 	$(PYTHON) -m duoband.yield_curves --doc
+
+# datasheet plots in doc/plots, from runs kept under build/plots
+plots: install spiceinit layout
+	$(PYTHON) -m duoband.plots
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
