@@ -33,35 +33,9 @@ GATE = "v(xdut.xcore.xmix_gate_p)"
 SUPPLIES = {"lna": "i(vlna)", "mixer": "i(vmix)", "lo_buffers": "i(vlo)", "bias": "i(vbias)"}
 
 
-class ReadError(Exception):
-    pass
-
-
-def read_table(path):
-    """{name: column} of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReadError(f"{path}: not written")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ReadError(f"{path}: no data")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ReadError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise ReadError(f"{path}:{number}: expected {len(names)} finite values")
-        rows.append(values)
-    table = np.array(rows)
-    return {name: table[:, k] for k, name in enumerate(names)}
-
-
 def complex_column(table, name):
     if f"{name}_re" not in table or f"{name}_im" not in table:
-        raise ReadError(f"no {name}_re and {name}_im in the table")
+        raise spectrum.WaveformError(f"no {name}_re and {name}_im in the table")
     return table[f"{name}_re"] + 1j * table[f"{name}_im"]
 
 
@@ -81,9 +55,9 @@ def run_deck(name, body, netlist_text, folder, inside=(), replacements=None):
 def front_end(netlist_text, folder):
     """Gain to the gate and to the LNA output per V_emf/2, lna_out-to-gate transimpedance, LNA noise."""
     run_deck("front_end", "model_front_end.sp", netlist_text, folder, inside=["itest 0 lna_out dc 0 ac 0"])
-    gains = read_table(folder / "front_end.txt")
-    transimpedance = read_table(folder / "transimpedance.txt")
-    noise = read_table(folder / "lna_noise.txt")
+    gains = spectrum.read_table(folder / "front_end.txt")
+    transimpedance = spectrum.read_table(folder / "transimpedance.txt")
+    noise = spectrum.read_table(folder / "lna_noise.txt")
     found = {}
     for band, k in POINT.items():
         found[band] = {
@@ -153,7 +127,7 @@ def elements(signatures, bias, folder):
     bench.run(text, folder, "elements")
     table = {}
     for path in sorted(Path(folder).glob("elements_*.txt")):
-        table |= read_table(path)
+        table |= spectrum.read_table(path)
     values = {point: {} for point in POINT.values()}
     for k, sources in vectors:
         columns = [complex_column(table, source) for source in sources]
@@ -192,10 +166,10 @@ def frozen_noise(netlist_text, folder, net, core):
         for band in BANDS:
             table = {}
             for path in sorted(subfolder.glob(f"noise_{band}_*.txt")):
-                table |= read_table(path)
+                table |= spectrum.read_table(path)
             missing = [vector for vector in vectors if vector.lower() not in table]
             if missing:
-                raise ReadError(f"{subfolder}: no noise vector {missing[0]}")
+                raise spectrum.WaveformError(f"{subfolder}: no noise vector {missing[0]}")
             sums[band].append(sum(float(table[vector.lower()][0]) ** 2 for vector in vectors))
     return {band: float(np.mean(values)) for band, values in sums.items()}
 
@@ -395,7 +369,7 @@ def main(argv=None):
     try:
         if args.command == "run":
             run_bench()
-    except (ReadError, spectrum.WaveformError, bench.BenchError, network.NetlistError, model.ModelError,
+    except (spectrum.WaveformError, bench.BenchError, network.NetlistError, model.ModelError,
             OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -237,24 +237,12 @@ def read_csv(path, columns):
 
 def read_vectors(path):
     """{name: column} of a wrdata file whose first column is its scale (time or frequency)."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise PlotError(f"{path}: no such waveform; run 'python3 -m duoband.plots run' first")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise PlotError(f"{path}: empty waveform")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-        if len(values) != len(names):
-            raise PlotError(f"{path}:{number}: {len(values)} values do not match the header's {len(names)} vectors")
-        rows.append(values)
-    table = np.array(rows)
-    return {name: table[:, k] for k, name in enumerate(names)}
+    try:
+        return spectrum.read_table(path)
+    except spectrum.WaveformError as error:
+        raise PlotError(str(error)) from None
 
 
 # PROVENANCE

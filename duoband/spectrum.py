@@ -37,32 +37,39 @@ class Tones:
         return math.sqrt(2 * self.source_ohms * 1e-3 * 10 ** (self.available_dbm / 10))
 
 
-def read_waveform(path):
-    """{name: column} from a wrdata file with one time column and a header of vector names."""
+def read_table(path):
+    """{name: column} from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
         raise WaveformError(f"{path}: empty waveform")
-    names = lines[0].split()
-    if not names or names[0].lower() != "time":
-        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    names = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
         if len(values) != len(names) or not all(map(math.isfinite, values)):
             raise WaveformError(f"{path}:{number}: expected {len(names)} finite values, found '{line.strip()[:60]}'")
         rows.append(values)
     table = np.array(rows)
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def read_waveform(path):
+    """{name: column} from a wrdata file with one time column and a header of vector names."""
+    path = Path(path)
+    if path.is_file() and len(path.read_text(errors="replace").splitlines()) < 3:
+        raise WaveformError(f"{path}: empty waveform")
+    table = read_table(path)
+    if next(iter(table)) != "time":
+        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    if np.any(np.diff(table["time"]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
-    return {name.lower(): table[:, k] for k, name in enumerate(names)}
+    return table
 
 
 def window(waveform, start, period=1 / F0_HZ, samples=SAMPLES):

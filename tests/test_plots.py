@@ -70,7 +70,7 @@ def test_yield_plot_carries_its_source(tmp_path, monkeypatch):
 def test_wrdata_with_short_rows_fails(tmp_path):
     path = tmp_path / "s11.txt"
     path.write_text(" frequency s11_db\n 1e9 -3.0\n 1.005e9\n 1.01e9 -3.2\n")
-    with pytest.raises(plots.PlotError, match="do not match the header"):
+    with pytest.raises(plots.PlotError, match="expected 2 finite values"):
         plots.read_vectors(path)
 
 
