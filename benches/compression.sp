@@ -9,17 +9,17 @@
 
 * LEVEL STAIRCASE
 * Window 0 holds both tones at -50 dBm as the small-signal reference. Windows 1 and 2 hold the L1
-* tone alone and windows 3 and 4 the L2 tone alone, at -32 and -28 dBm. Every window is one period
+* tone alone and windows 3 and 4 the L2 tone alone, at -30 and -26 dBm. Every window is one period
 * of f0, and each level change ramps over 2 ns inside a 10 ns guard before its window. The gain
 * settles within 0.005 dB in 30 ns.
 .param settle=30n window={1/f0} guard=10n ramp=2n
 .param e50={2*sqrt(2*50*1e-3*pwr(10,-5))}
-.param e32={2*sqrt(2*50*1e-3*pwr(10,-3.2))}
-.param e28={2*sqrt(2*50*1e-3*pwr(10,-2.8))}
+.param e30={2*sqrt(2*50*1e-3*pwr(10,-3.0))}
+.param e26={2*sqrt(2*50*1e-3*pwr(10,-2.6))}
 .param t1={settle+window} t2={t1+guard+window} t3={t2+guard+window} t4={t3+guard+window}
 
-vamp_l1 amp_l1 0 pwl(0 {e50} {t1} {e50} {t1+ramp} {e32} {t2} {e32} {t2+ramp} {e28} {t3} {e28} {t3+ramp} 0)
-vamp_l2 amp_l2 0 pwl(0 {e50} {t1} {e50} {t1+ramp} 0 {t3} 0 {t3+ramp} {e32} {t4} {e32} {t4+ramp} {e28})
+vamp_l1 amp_l1 0 pwl(0 {e50} {t1} {e50} {t1+ramp} {e30} {t2} {e30} {t2+ramp} {e26} {t3} {e26} {t3+ramp} 0)
+vamp_l2 amp_l2 0 pwl(0 {e50} {t1} {e50} {t1+ramp} 0 {t3} 0 {t3+ramp} {e30} {t4} {e30} {t4+ramp} {e26})
 
 * TONES
 * 155 f0 for L1 and 121 f0 for L2, as in the tones bench, scaled by the staircase

@@ -1,7 +1,8 @@
 * model noise: output noise at both IF ports with the LO frozen at one quarter of its period
 
-* The model command sets lo_i_start and lo_q_start at LO STATE. Each quarter of the LO period holds
-* one sign of each pair; .noise sees no switching, so the mixer noise from these runs is an estimate.
+* The model command sets lo_i_start and lo_q_start at LO STATE. In each quarter of the LO period one
+* pair is driven and the other sits at its midpoint, so one switch on each transconductor drain
+* conducts; .noise sees no switching, so the mixer noise from these runs is an estimate.
 
 * SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp

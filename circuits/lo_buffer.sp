@@ -31,7 +31,7 @@ xcmid_p mid_p vss cap_cmim w=15u l=15u          ; 0.34 pF, with the second-stage
 xcmid_n mid_n vss cap_cmim w=15u l=15u          ; 0.34 pF, with the second-stage gates
 
 * BAND-LIMITED OUTPUT STAGE
-* The series resistor and the switch gates (two W 16 um gates and 40 fF of
+* The series resistor and the switch gates (two W 28 um gates and 40 fF of
 * wire) form a second output pole near f_LO, so the mixer switch size is part
 * of the LO waveform.
 xm2p drain_n mid_p tail2 vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131u    ; gm/ID 14.9, 6.3 uA/um, fT 10 GHz, V_GS 0.48 (tt), 0.56 (ss -20 C)

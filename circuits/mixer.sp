@@ -15,30 +15,33 @@ xmgm_p drain_a gate_p vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p 
 xmgm_n drain_b gate_n vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
 
 * BLEED
-* 16:1 from ibleed gives 0.8 mA, two thirds of the pair current, so the quads and loads carry 0.4 mA a side
+* 8:1 from ibleed gives 0.4 mA, a third of the pair current, so the quads carry 0.8 mA a side. A larger
+* bleed lets a -28 dBm tone starve the quads, which then set the compression point.
 xmbref ibleed ibleed vdd vdd sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; V_SG 0.64 V at ss 85 C, so ibleed stays above 0.38 V at 1.08 V
-xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=128u l=0.35u ng=16 as=26.7p ad=24.3p ps=151u pd=134u  ; gm/ID 7.8 at 6.25 uA/um, V_DSsat 0.23 V
-xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=128u l=0.35u ng=16 as=26.7p ad=24.3p ps=151u pd=134u
+xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  ; gm/ID 7.8 at 6.25 uA/um, V_DSsat 0.23 V
+xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
 xcvbp ibleed vdd cap_cmim w=20u l=20u         ; 0.6 pF, keeps LO ripple off the bleed gates
 
 * SWITCHING QUADS
-* 0.4 mA in the conducting switch: 25 uA/um, gm/ID 10, V_GS 0.59 V, so the drains sit one V_GS under the LO high level
-xsa_ip i_p lo_ip drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsa_in i_n lo_in drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsa_qp q_p lo_qp drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsa_qn q_n lo_qn drain_a vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsb_ip i_n lo_ip drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsb_in i_p lo_in drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsb_qp q_n lo_qp drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsb_qn q_p lo_qn drain_b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* 0.8 mA a side at 29 uA/um, gm/ID 9.5, V_GS 0.61 V, so the drains sit one V_GS under the LO high level.
+* Narrower switches pull the drains down far enough to put the transconductor in triode at a large tone's peak.
+xsa_ip i_p lo_ip drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_in i_n lo_in drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_qp q_p lo_qp drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_qn q_n lo_qn drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_ip i_n lo_ip drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_in i_p lo_in drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_qp q_n lo_qp drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_qn q_p lo_qn drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
 
 * LOADS
-* 1.8 kohm at 0.2 mA average drops 0.36 V, so the switches stay saturated at 1.08 V
-xrl_ip vdd i_p vss rppd w=2u l=13.7u
-xrl_in vdd i_n vss rppd w=2u l=13.7u
-xrl_qp vdd q_p vss rppd w=2u l=13.7u
-xrl_qn vdd q_n vss rppd w=2u l=13.7u
-* 150 fF puts the output pole at 590 MHz, under 2 f_LO
+* 1 kohm at 0.4 mA average drops 0.4 V, so the switches stay saturated at 1.08 V. Both filters' inputs set
+* most of the IF impedance (about 270 ohm), so this load costs only about 1 dB of gain against 1.8 kohm.
+xrl_ip vdd i_p vss rppd w=2u l=7.5u
+xrl_in vdd i_n vss rppd w=2u l=7.5u
+xrl_qp vdd q_p vss rppd w=2u l=7.5u
+xrl_qn vdd q_n vss rppd w=2u l=7.5u
+* 150 fF puts the output pole at about 1 GHz, under 2 f_LO
 xcl_ip i_p vss cap_cmim w=10u l=10u
 xcl_in i_n vss cap_cmim w=10u l=10u
 xcl_qp q_p vss cap_cmim w=10u l=10u

@@ -296,3 +296,48 @@ Model
   transient at 92 degrees from 249 to 113 s and moved the rejection that the model finds from it by
   0.19 dB at L1 and 0.05 dB at L2. The tones transient took 123 s and gave 41.26 and 42.70 dB,
   against 41.50 and 42.78 dB from the tones bench with 100 ns, reltol 1e-4 and 10 ps.
+
+Compression point
+-----------------
+
+The stretch row p1db (at least -28 dBm at tt, one tone at a time) was missed at -30.68 dBm on the
+extracted core. Figures below come from ``signoff sim`` runs on 2026-12-20 and name their netlist.
+
+- A probed copy of the compression deck (schematic core, tt, L1 tone alone) showed where the chain
+  compresses. Against each stage's own gain at -50 dBm, at -32 and -28 dBm the LNA output fell by
+  0.03 and 0.09 dB, the transconductor gate by 0.04 and 0.12 dB, the transconductor drain current by
+  0.19 and 0.53 dB, one quad's current by 0.46 and 1.39 dB and the IF port by 0.60 and 1.87 dB. The
+  quads starved first: at tt the transconductor carried 1.50 mA a side and the bleed 0.93 mA, which
+  left the quads 0.575 mA, and with 0.098 A of quad current per volt of V_emf/2 they cut off above
+  5.8 mV (-34.7 dBm). A one-sided clip takes 1 dB off the fundamental at 1.5 times its onset, which
+  predicts -31.2 dBm against the -30.7 dBm measured. The transconductor added about a third of the
+  drop at -28 dBm, because its drain swung 0.55 V peak to peak and reached triode at the tone's peak.
+- Gain times compression point is 1.5 I_Q Z_IF H, with Z_IF the transimpedance from one side's quad
+  current to the I outputs at the IF and H the filter's transfer. With the loads alone setting Z_IF
+  the product is fixed by the loads' DC drop, one for one against gain. Here both filters' inputs
+  and the output capacitors set most of Z_IF (174 ohm against 1146 ohm for the 1.8 kohm loads alone),
+  so a lower load with more quad current at the same drop raises the clip level by the full current
+  ratio and costs little gain. The cost is the switches' V_GS, which rises with their current and
+  lowers the shared drains, taking V_DS from the transconductor.
+- Attempt 1 (schematic, dropped): bleed 8:1 (64 um) and 1 kohm loads (l 7.5 um), so the quads carry
+  0.99 mA a side at tt. The drop at -28 dBm fell from 1.87 to 0.90 dB for 1.4 dB of gain at tt and
+  1.7 to 1.9 dB at slow_hot (17.33 and 17.80 dB). The 16 um switches now ran at 1.7 times their
+  current density, the shared drains fell from 0.39 to 0.34 V at tt, and the transconductor became
+  the stage that compresses (its drain reached 0.185 V at the -28 dBm peak); gm_vds_min_v fell by
+  47 mV at slow_hot. Dropped because it gave up the transconductor's headroom. A first point at 10:1
+  with l 8.5 um left 0.99 dB of drop at -28 dBm, too close to the row.
+- Attempt 2 (extracted, kept): attempt 1 with 28 um switches (four 7 um fingers), which restores
+  their current density and the drains' DC level and cuts the drains' RF swing to 11.0 times V_emf/2.
+  Every change is a size that ``layout/core.py`` reads from ``circuits/mixer.sp``, so ``make layout``
+  draws it; DRC is clean, LVS matches and the core measures 77908 um2. On the extracted core the
+  conversion gain fell by 0.6 to 1.1 dB at the four corners (least 15.84 dB, L1 at slow_hot), image
+  rejection at tt fell to 39.88 and 40.90 dB, supply current at tt stayed at 14.61 mA, and
+  gm_vds_min_v and switch_vds_min_v stayed within 15 mV of their earlier values or rose.
+- The compression bench's knee levels were -32 and -28 dBm, and with attempt 2 the drop at -28 dBm
+  stays under 1 dB (0.70 dB), so the bench printed -28 dBm as a bound with ``ip1db_reached = 0``. The
+  levels are now -30 and -26 dBm, which bracket the point: -27.13 dBm at tt on the extracted core,
+  with 0.40 and 1.24 dB of drop at L1 and 0.39 and 1.23 dB at L2. The least quad current over a
+  window is 0.74 mA at -50 dBm, 0.13 mA at -30 dBm and 0.004 mA at -26 dBm.
+- The wider switches load each LO buffer's band-limiting output pole with 24 fF more gate, and the
+  residual I/Q phase error of the 2 degree LO error rose from 0.94 to 1.15 degrees at tt (model
+  bench), which accounts for the 1.6 dB of image rejection given up.

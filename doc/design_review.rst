@@ -308,3 +308,99 @@ slow_cold is 0.15 V; Lg costs 0.32 dB of NF at 85 C; the bleed sink's 0.40 V is 
 reference's start-up moves by tens of millivolts at most and bias_settle covers it; F2 still takes
 the filter alone from about 60 dB to 22 to 25 dB; the capacitor-only resistor-body nets carry about
 27 fF a stage-3 resistor, alike on every phase.
+
+Review of the model bench and the compression change
+----------------------------------------------------
+
+The model bench as built, fault F2, the yield curves, the new mixer current split with 28 um
+switches and the compression bench's new levels were reviewed by a reviewer who had no part in them
+and got only the specification and a description of the changes. The reviewer worked the cases by
+hand and with a generic three-stage filter, not the project's circuit. The last column names what
+covers each case; its figures come from ``signoff sim`` runs on 2026-12-20 on the extracted core
+unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR9
+     - The 28 um switches put about 24 fF more gate on each LO buffer output, whose second pole
+       shapes the LO, and neither the LO at the gates nor the mismatch runs were shown after the
+       change.
+     - degrades image rejection margin
+     - No circuit change. The residual I/Q phase error at tt rose from 0.94 to 1.15 degrees and image
+       rejection fell by 1.6 dB (39.70 and 40.75 dB in the model bench's tones run), 9.7 dB over the
+       row.
+     - rows ``irr_l1``, ``irr_l2`` and ``irr_mismatch`` in CI; ``lo_gates.png`` from ``make plots``;
+       the I/Q errors printed by ``model``
+   * - CR10
+     - With both LO pairs at full swing every frozen state is a crossover, where an I and a Q switch
+       share a drain's current, so the transconductor and bleed noise reads low; the LO buffers'
+       noise was not counted.
+     - misstates the noise estimate
+     - Each frozen state now drives one pair and holds the other at its midpoint, as at the peak of
+       a near-sinusoidal LO, so one switch conducts on each drain. The LO buffers' and the bias
+       block's transistors and resistors are summed too and printed apart. At tt the core's port
+       noise rose by 1.2 dB against the crossover states; the LO buffers and bias add under 0.1% in
+       .noise, which cannot show their effect as phase noise on the switching.
+     - ``nf_mixer_estimate_excess_core_*``, ``_lo_buffer_*`` and ``_bias_*`` printed by ``model``
+   * - CR11
+     - If the source's noise were removed at the circuit temperature and the rest held against the
+       same temperature, a true 5.3 dB at 85 C would read 4.67 dB.
+     - could pass a failing noise figure
+     - The model holds the excess against 290 K after removing the source's own noise at the circuit
+       temperature. The ``lna_noise`` row keeps its noiseless source with an explicit 290 K term.
+     - ``test_matched_pad_of_loss_two_at_its_own_temperature`` (3.49 dB at 85 C, 2.72 dB at -20 C)
+   * - CR12
+     - The model could agree with the transistors by construction, or count the front-end gain
+       difference between the bands twice, and its LO-error curve was never held to transistors.
+     - misleads a figure
+     - The mixer transient is its own run, with the antenna quiet and the tones injected at the LNA
+       output. Its phasors are taken per volt at the transconductor gate before the .ac front-end
+       gain is applied, so that gain enters once. The model's LO-error curve is drawn over tones runs
+       on the extracted core at 86 to 98 degrees.
+     - row ``model_agreement`` at every corner; ``quadrature.png`` and its table in
+       ``doc/datasheet.rst``; ``test_each_port_takes_the_other_tones_error``
+   * - CR13
+     - Only the 92 degree side of the LO error was simulated, and nothing showed that the 90 degree
+       run took its angle.
+     - degrades margin unseen
+     - Tones runs at 86, 88, 90, 94, 96 and 98 degrees on the extracted core. The model bench prints
+       each tone's phase error at 90 degrees, which is under 0.05 degrees at every corner.
+     - ``make plots`` (``quadrature.png``); ``*_iq_phase_error_at_90_deg`` printed by ``model``
+   * - CR14
+     - The yield draws move only resistors and capacitors, while switch and LO buffer mismatch would
+       spread image rejection by about 2 dB.
+     - overstates yield
+     - ``doc/yield.rst`` says plainly that the transistors do not move in the draws. Transistor
+       mismatch is judged on the transistors.
+     - row ``irr_mismatch`` (10 fixed-seed runs at slow_cold) in CI
+   * - CR15
+     - F2 could leave irr_l1 near 30 dB, or break the layout's common-centroid rows and be caught by
+       DRC or LVS instead.
+     - planted fault missed or caught for the wrong reason
+     - The patched layout builds and LVS matches (``signoff run signoff/core.toml --only lvs`` on a
+       patched tree). On the patched, extracted core irr_l1 at tt was 25.3 dB with the earlier mixer.
+       The model's own L1 rejection falls under 30 dB with the patched elements.
+     - fault ``f2_stage_copy_slip`` in CI; ``test_f2_stage_copy_slip_moves_the_model``
+   * - CR16
+     - The knee levels span only -30 to -26 dBm: a point under -30 dBm reads low and one over
+       -26 dBm is a bound; nothing shows the quads recovering between windows.
+     - misstates a stretch figure
+     - The bench prints ``ip1db_reached`` and ``ip1db_bracketed``; at tt the point (-27.13 dBm) is
+       bracketed. Each window follows a 10 ns guard after the level change, and the extracted core's
+       gain settles within 0.005 dB in 30 ns (``doc/design_notes.rst``, Measurement).
+     - ``compression`` at tt; ``test_knee_under_the_first_level_is_flagged_and_reads_low``,
+       ``test_no_compression_within_the_levels_is_reported_as_a_bound``
+   * - CR17
+     - Three whole-receiver transients a corner add 12 to 16 minutes of CPU to CI.
+     - CI time
+     - The transients run with reltol 1e-3 and a 20 ps limit (6.3 to 7.8 minutes a corner with the
+       noise runs, beside other work). The 90 degree run stays, because it shows the LO override
+       working and feeds the LO-error curve.
+     - ``bench_seconds`` printed by ``model``; the CI run's time

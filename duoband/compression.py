@@ -29,7 +29,7 @@ class Staircase:
     settle: float = 30e-9
     guard: float = 10e-9
     reference_dbm: float = -50.0
-    levels_dbm: tuple = (-32.0, -28.0)
+    levels_dbm: tuple = (-30.0, -26.0)
 
     def windows(self):
         """(start in s, band or 'both', level in dBm) of every window, in the deck's order."""

@@ -27,7 +27,11 @@ POINT = {"l2": 0, "l1": 2}              # of the three-point sweeps: L2, the mid
 MIXER_SETTLE_S = 30e-9
 TONES_SETTLE_S = 40e-9
 TONE_GATE_VOLTS_PER_GAIN = 1e-3        # V_emf/2 of a -50 dBm tone, times the front-end gain
-LO_STATES = ((-0.4, -0.4), (0.4, -0.4), (0.4, 0.4), (-0.4, 0.4))
+# EMFs of the I and Q pairs in each quarter of the LO period, frozen where one phase alone is the
+# highest: the other pair sits at its midpoint, as at the peak of a near-sinusoidal LO
+LO_STATES = ((0.4, 0.0), (0.0, 0.4), (-0.4, 0.0), (0.0, -0.4))
+# blocks whose transistors and resistors make the mixer's noise, by their path in the deck
+NOISE_BLOCKS = {"lo_buffer": ("xdut.xlo_i", "xdut.xlo_q"), "bias": ("xdut.xbias",)}
 OUTPUTS = tuple(f"v(xdut.xcore.{node})" for node in network.MIXER_OUTPUTS)
 GATE = "v(xdut.xcore.xmix_gate_p)"
 SUPPLIES = {"lna": "i(vlna)", "mixer": "i(vmix)", "lo_buffers": "i(vlo)", "bias": "i(vbias)"}
@@ -141,11 +145,23 @@ def elements(signatures, bias, folder):
     return values
 
 
-def mixer_devices(net, elements):
-    """Noise vectors of the core's transistors, but for the IF loads' gates on the network."""
+def noise_vector(path, element):
+    """ngspice's noise vector of one device: the kit's subcircuits hold one OSDI instance each."""
+    inner = f"n{element.model}" if element.model in network.TRANSISTORS else "nr1"
+    return f"onoise_n.{path}.{element.path}.{inner}"
+
+
+def mixer_devices(net, core, library):
+    """{group: noise vectors}: the core's transistors but for the IF loads' gates, and the LO
+    buffers' and bias block's transistors and resistors."""
     loads = {element.name for element in net.gates}
-    return [f"onoise_n.xdut.xcore.{element.path}.n{element.model}" for element in elements
-            if element.model in network.TRANSISTORS and element.name not in loads]
+    groups = {"core": [noise_vector("xdut.xcore", element) for element in core
+                       if element.model in network.TRANSISTORS and element.name not in loads]}
+    for cell, paths in NOISE_BLOCKS.items():
+        elements = [element for element in network.flatten(library, cell)
+                    if element.model in network.TRANSISTORS or element.model in network.RESISTORS]
+        groups[cell] = [noise_vector(path, element) for path in paths for element in elements]
+    return groups
 
 
 def noise_lines(band, vectors, chunk=20):
@@ -154,10 +170,11 @@ def noise_lines(band, vectors, chunk=20):
 
 
 def frozen_noise(netlist_text, folder, net, core):
-    """Port noise of the core's transistors, averaged over the four frozen LO states, in V^2/Hz."""
-    vectors = mixer_devices(net, core)
+    """{band: {group: port noise}} in V^2/Hz, averaged over the four frozen LO states."""
+    groups = mixer_devices(net, core, network.subcircuits(netlist_text, "$SIGNOFF_NETLIST"))
+    vectors = [vector for members in groups.values() for vector in members]
     replacements = {f"* {band.upper()} DEVICES": noise_lines(band, vectors) for band in BANDS}
-    sums = {band: [] for band in BANDS}
+    sums = {band: {group: [] for group in groups} for band in BANDS}
     for state, (i_start, q_start) in enumerate(LO_STATES):
         subfolder = Path(folder) / f"noise_{state}"
         subfolder.mkdir(exist_ok=True)
@@ -170,8 +187,9 @@ def frozen_noise(netlist_text, folder, net, core):
             missing = [vector for vector in vectors if vector.lower() not in table]
             if missing:
                 raise spectrum.WaveformError(f"{subfolder}: no noise vector {missing[0]}")
-            sums[band].append(sum(float(table[vector.lower()][0]) ** 2 for vector in vectors))
-    return {band: float(np.mean(values)) for band, values in sums.items()}
+            for group, members in groups.items():
+                sums[band][group].append(sum(float(table[vector.lower()][0]) ** 2 for vector in members))
+    return {band: {group: float(np.mean(values)) for group, values in found.items()} for band, found in sums.items()}
 
 
 def tones(netlist_text, folder):
@@ -332,7 +350,9 @@ def run_bench():
         tone = model.Tone(band, fe[band]["front_end"], result["pairs"][band])
         port_per_emf = tone.front_end / 2 * model.port_voltage(*tone.pair, result["responses"][band][band])
         lna = model.noise_factor(fe[band]["lna_input_noise_v2"], temperature + 273.15)
-        mixer_excess = model.referred_noise_factor(noise[band], port_per_emf)
+        mixer_excess = model.referred_noise_factor(sum(noise[band].values()), port_per_emf)
+        for group, value in noise[band].items():
+            figures[f"nf_mixer_estimate_excess_{group}_{band}"] = model.referred_noise_factor(value, port_per_emf)
         loads_excess = model.referred_noise_factor(
             network_noise(net, values[point], band, frequency, temperature), port_per_emf)
         figures[f"nf_lna_{band}_db"] = model.db(lna)

@@ -58,12 +58,12 @@ def measure(tmp_path, columns):
 
 # KNOWN ANSWERS
 
-@pytest.mark.parametrize("l1, l2", [(-31.0, -28.0), (-28.0, -31.0)])
+@pytest.mark.parametrize("l1, l2", [(-28.0, -26.0), (-26.0, -28.0)])
 def test_lower_band_sets_the_point_in_either_order(tmp_path, l1, l2):
     table, _ = measure(tmp_path, staircase(l1, l2))
     point, reached, bracketed = compression.compression_point(table)
     assert reached and bracketed
-    assert point == pytest.approx(-31.0, abs=0.4)
+    assert point == pytest.approx(-28.0, abs=0.4)
 
 
 def test_knee_under_the_first_level_is_flagged_and_reads_low(tmp_path, capsys):
@@ -78,8 +78,8 @@ def test_knee_under_the_first_level_is_flagged_and_reads_low(tmp_path, capsys):
 def test_each_level_is_read_against_its_own_drive(tmp_path):
     table, _ = measure(tmp_path, staircase(-10.0, -10.0))
     assert table["l1"][0] == (-50.0, pytest.approx(24.0, abs=0.05))
-    assert table["l2"][-1][1] == pytest.approx(soft_limit(22.0, -10.0)(-28.0), abs=0.05)
-    assert [level for level, _ in table["l2"]] == [-50.0, -32.0, -28.0]
+    assert table["l2"][-1][1] == pytest.approx(soft_limit(22.0, -10.0)(SCHEDULE.levels_dbm[-1]), abs=0.05)
+    assert [level for level, _ in table["l2"]] == [-50.0, *SCHEDULE.levels_dbm]
 
 
 def test_least_quad_current_of_each_window(tmp_path):
@@ -92,7 +92,7 @@ def test_no_compression_within_the_levels_is_reported_as_a_bound(tmp_path, capsy
     path = write(tmp_path / "compression.txt", staircase(-5.0, -5.0), stop=stop(), largest_step=STEP)
     assert compression.main(["staircase", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["ip1db_dbm"]) == -28.0
+    assert float(printed["ip1db_dbm"]) == SCHEDULE.levels_dbm[-1]
     assert printed["ip1db_reached"] == "0"
     assert printed["ip1db_bracketed"] == "0"
     assert float(printed["gain_l1_at_m50dbm_db"]) == pytest.approx(24.0, abs=0.05)

@@ -14,7 +14,7 @@ IF_L1_HZ = 18 * 10.23e6
 # Element values at tt, 27 C, from the model bench's element deck (ngspice, the kit's models), at the IF
 NOMINAL = {
     ("rsil", 0.5e-6, 23.42e-6): ("r", 333.27),
-    ("rppd", 2e-6, 13.7e-6): ("r", 1805.4),
+    ("rppd", 2e-6, 7.5e-6): ("r", 1004.19),
     ("rppd", 1e-6, 77.6e-6): ("r", 20007.0),
     ("cap_cmim", 12.37e-6, 12.37e-6): ("c", 231.5e-15),
     ("cap_cmim", 10e-6, 10e-6): ("c", 151.6e-15),
@@ -227,6 +227,15 @@ r5 q_n vss 1k
     transfer = np.linalg.solve(matrix.T, selector)
     expected = 4 * model.BOLTZMANN * 300.0 * 500.0
     assert model.resistor_noise(net, 1e8, {}, transfer, 300.0) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("kelvin, expected_db", [(358.15, 3.49), (253.15, 2.72)])
+def test_matched_pad_of_loss_two_at_its_own_temperature(kelvin, expected_db):
+    # A matched pad of loss L at temperature T has F = 1 + (L - 1) T / 290 K. Referred to the EMF,
+    # it adds (L - 1) times the source's own noise at T.
+    source = 4 * model.BOLTZMANN * kelvin * model.SOURCE_OHMS
+    loss = 2.0
+    assert model.db(model.noise_factor(source * loss, kelvin)) == pytest.approx(expected_db, abs=0.01)
 
 
 def test_noise_factor_takes_out_the_source_at_its_own_temperature():

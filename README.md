@@ -120,6 +120,20 @@ against `circuits/core.sp`, the capacitance-only extraction, and the row core_ir
 core. `make phase-caps` prints the extracted capacitance of the four phase nets at the mixer outputs
 and at each filter node, with the I-to-Q difference (a + c) - (b + d).
 
+## Model
+
+`duoband/model.py` computes each port's image rejection from the front-end gain of each tone, each
+tone's I/Q pair at the mixer outputs and the filters' response to each sequence, and the receiver
+noise figure by the Friis cascade. The filters and every load on the mixer outputs are one nodal
+network, read element by element from the corner's netlist (`duoband/network.py`), so the extracted
+core's wiring capacitance is in it. The `model` bench (`duoband/model_bench.py`, a command bench)
+takes the parameters at each corner from its own runs: an .ac and .noise of the front end, the
+admittance of every network element, the mixer transient with both tones at once at 92 and at 90
+degrees, the mixer's noise with the LO frozen in each quarter of its period (an estimate), and one
+tones transient of the whole receiver, which the model is held to (row model_agreement, at most
+2 dB). `make yield` runs the model's long curves at tt, image rejection against LO quadrature error
+and against the kit's resistor and capacitor mismatch, and writes `doc/yield.rst`.
+
 ## Tools
 
 The project needs these on the machine:
@@ -149,8 +163,8 @@ python3 -m pytest -q tests
 ```
 
 `make bench BENCH=lna_ac CORNER=slow_cold` runs another bench at another corner, `make signoff`
-runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, and `.ci/run` does
-what CI does. A deck can also be run by hand from its own folder with
+runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, `make yield` the
+model's yield curves, `make plots` the datasheet's plots, and `.ci/run` does what CI does. A deck can also be run by hand from its own folder with
 `SPICE_USERINIT_DIR=build/spice ngspice -b DECK` after `make spiceinit`.
 
 ## Plots
@@ -178,5 +192,9 @@ the core is only practical through signoff, which runs the benches of `signoff/d
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP for an integrator, with ports, currents, results, the noise cascade and
+  every change made to fit the shared-transconductor mixer to 1.2 V
+- `doc/yield.rst`: the model's yield curves, written by `make yield`
+- `doc/plots/`: the datasheet's plots, written by `make plots`
 - `doc/design_review.rst`: the review of the plan, each finding with the test or run that covers it
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
