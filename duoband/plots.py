@@ -6,6 +6,7 @@ import datetime
 import io
 import json
 import math
+import re
 import os
 import shutil
 import subprocess
@@ -158,12 +159,20 @@ def quadrature_folder(angle):
     return RUNS / "quadrature" / "spec" / "tones" / f"tt_lo_q_deg_{float(angle):.1f}"
 
 
+ANGLE = re.compile(r"\s*\.param\b.*\blo_q_deg\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+
+
+def angles(text):
+    """Every lo_q_deg that the .param lines of a deck set, in order."""
+    return [float(match[1]) for line in text.splitlines() if (match := ANGLE.match(line))]
+
+
 def check_angle(deck, angle):
     """signoff sets the angle by a .param line; the deck's last definition is the one ngspice keeps."""
-    values = [line.split("=", 1)[1].strip() for line in Path(deck).read_text().splitlines()
-              if line.replace(" ", "").lower().startswith(".paramlo_q_deg=")]
-    if not values or float(values[-1]) != angle:
-        raise PlotError(f"{deck}: lo_q_deg ends at {values[-1] if values else 'nothing'}, not {angle}")
+    values = angles(Path(deck).read_text())
+    if not values or values[-1] != angle:
+        found = f"{values[-1]:g}" if values else "nothing"
+        raise PlotError(f"{deck}: lo_q_deg ends at {found}, not {angle:g}")
 
 
 def run_all(jobs, wanted):
@@ -360,10 +369,10 @@ def draw_noise_figure():
 
 # LO AT THE SWITCH GATES
 def stimulus_angle():
-    for line in (ROOT / "benches" / "tones_stimulus.sp").read_text().splitlines():
-        if line.replace(" ", "").lower().startswith(".paramlo_q_deg="):
-            return float(line.split("=", 1)[1])
-    raise PlotError("benches/tones_stimulus.sp sets no lo_q_deg")
+    values = angles((ROOT / "benches" / "tones_stimulus.sp").read_text())
+    if not values:
+        raise PlotError("benches/tones_stimulus.sp sets no lo_q_deg")
+    return values[0]
 
 
 def draw_lo_gates():
