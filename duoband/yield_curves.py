@@ -161,7 +161,8 @@ def write_csv(path, header, rows):
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "duoband", "circuits",
+                            "benches", "layout", "signoff"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return (done.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
