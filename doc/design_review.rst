@@ -73,8 +73,9 @@ First review
      - F2 gives the first-stage resistor on the path to if1_p the third stage's segment count, as
        the plan now states (this review first proposed one capacitor's units). The model reads each
        polyphase element from the netlist.
-     - F2 in ``signoff/duoband.toml`` (``build = "make layout"``, fails ``spec:irr_l1``; 25.3 dB at
-       tt on the patched, extracted core in a ``signoff sim`` run); ``test_f2_stage_copy_slip_moves_the_model``
+     - F2 in ``signoff/duoband.toml`` (``build = "make layout"``, fails ``spec:irr_l1``; 24.46 dB at
+       tt on the patched, extracted core in the CI run of 2026-12-20);
+       ``test_f2_stage_copy_slip_moves_the_model``
    * - DR8
      - Sizing the input at the S11 bound (Q_in 3.04) gives -8.1 dB at the process corners.
      - blocks S11 at slow and fast corners
@@ -385,8 +386,9 @@ unless it names another run.
        DRC or LVS instead.
      - planted fault missed or caught for the wrong reason
      - The patched layout builds and LVS matches (``signoff run signoff/core.toml --only lvs`` on a
-       patched tree). On the patched, extracted core irr_l1 at tt was 25.3 dB with the earlier mixer.
-       The model's own L1 rejection falls under 30 dB with the patched elements.
+       patched tree). On the patched, extracted core irr_l1 at tt is 24.46 dB in the CI run of
+       2026-12-20 (25.3 dB with the earlier mixer). The model's own L1 rejection falls under 30 dB
+       with the patched elements.
      - fault ``f2_stage_copy_slip`` in CI; ``test_f2_stage_copy_slip_moves_the_model``
    * - CR16
      - The knee levels span only -30 to -26 dBm: a point under -30 dBm reads low and one over

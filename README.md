@@ -18,68 +18,71 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit 9f9a690; a later run on commit cc2ce63 gave the same figures), which ended SIGNOFF PASS for `signoff/core.toml` and
-`signoff/crossings.toml` and SIGNOFF OPEN for `signoff/duoband.toml`, whose one open row is the
-model's agreement (the model is not built yet). The core (mixer, both filters and their dummy
-loads) is drawn and extracted in every tones and compression run; the LNA, bias and LO buffers are
-schematics. signoff's own table labels the whole-receiver rows "met on the schematic", because the
-decks hold schematic blocks beside the extracted core; the core's extraction is what those runs
-simulate, and `signoff/core.toml` labels its core_irr row as layout.
+2026-12-20, commit acfd5c3), which ended SIGNOFF PASS for `signoff/duoband.toml`,
+`signoff/core.toml` and `signoff/crossings.toml` and took 25 minutes on 8 cores. The core (mixer,
+both filters and their dummy loads) is drawn and extracted in every tones, compression and model
+run; the LNA, bias and LO buffers are schematics. signoff's own table labels the whole-receiver
+rows "met on the schematic", because the decks hold schematic blocks beside the extracted core; the
+core's extraction is what those runs simulate, and `signoff/core.toml` labels its core_irr row as
+layout.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 19.92 | 16.89 | 16.62 | 22.40 | extracted core |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 20.59 | 17.74 | 17.49 | 22.98 | extracted core |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 41.50 | 40.36 | 39.76 | 40.36 | extracted core |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 42.78 | 42.21 | 40.58 | 39.79 | extracted core |
-| core_irr: worse channel, `signoff/core.toml` (dB) | at least 30 at tt | 41.40 | | | | extracted core |
-| irr_mismatch: share of 10 mismatch runs with both channels at 26 dB or more | at least 0.9 at slow_cold | | 1.0 (worst run 30.86 dB) | | | extracted core |
-| s11: worst S11 over both bands (dB) | at most -9 | -12.44 | -10.91 | -11.33 | -12.00 | schematic |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 19.05 | 16.25 | 15.84 | 21.52 | extracted core |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 19.54 | 16.89 | 16.49 | 21.91 | extracted core |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 39.88 | 38.46 | 37.56 | 38.81 | extracted core |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.90 | 39.89 | 38.67 | 39.04 | extracted core |
+| core_irr: worse channel, `signoff/core.toml` (dB) | at least 30 at tt | 39.83 | | | | extracted core |
+| irr_mismatch: share of 10 mismatch runs with both channels at 26 dB or more | at least 0.9 at slow_cold | | 1.0 (worst run 30.56 dB) | | | extracted core |
+| s11: worst S11 over both bands (dB) | at most -9 | -12.41 | -10.88 | -11.29 | -11.97 | schematic |
 | nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.06 | 1.13 | 1.40 | 0.82 | schematic |
 | nf_l2: LNA noise figure at L2 (dB) | at most 5 | 0.95 | 0.96 | 1.25 | 0.73 | schematic |
 | bias_settle: worst current error after start-up (%) | at most 5 | 0.006 | 0.077 | 0.058 | 0.0003 | schematic |
-| supply_current (mA) | at most 16 at tt | 14.62 | 9.93 | 11.56 | 18.86 | extracted core |
-| model_agreement (dB) | at most 2 | not measured: the model is not built yet | | | | |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 41.50 | | | | extracted core |
-| p1db: input 1 dB compression point, one tone at a time (dBm), stretch | at least -28 at tt | -30.68 (missed) | | | | extracted core |
+| supply_current (mA) | at most 16 at tt | 14.60 | 9.91 | 11.53 | 18.84 | extracted core |
+| model_agreement: model against transistors on image rejection (dB) | at most 2 | 0.09 | 0.06 | 0.03 | 0.31 | model; extracted core |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 39.88 | | | | extracted core |
+| p1db: input 1 dB compression point, one tone at a time (dBm), stretch | at least -28 at tt | -27.13 | | | | extracted core |
 
 Image rejection and supply current outside tt are printed by the tones bench but are not rows. The
-tones bench also prints the front-end gain from V_emf/2 to the transconductor gate at each tone,
-whose difference stays within 0.37 dB at every corner (0.09 dB at tt, -0.08 at slow_cold, -0.12 at
-slow_hot, 0.37 at fast_cold), and the transconductor's least V_DS over the window (0.23 V at
-slow_cold, 0.33 V at tt). The compression bench shows the switch quads compressing first: their
-least current over a window is 0.31 mA at -50 dBm, 0.014 mA at -32 dBm and zero at -28 dBm. The
-two-tone sweep (`make two-tone`, both tones at once, schematic core, tt, run on 2026-12-20) compresses
-by 1 dB at -35.57 dBm a tone, 4.9 dB under the single-tone figure, as a cubic term predicts; it took
-29 minutes on one thread beside CI.
+ten mismatch runs at slow_cold gave 33.61, 36.27, 33.49, 31.66, 35.15, 30.56, 33.69, 34.80, 38.21 and
+34.71 dB in the worse channel. The tones bench also prints the front-end gain from V_emf/2 to the
+transconductor gate at each tone, whose difference stays within 0.39 dB at every corner (0.11 dB at
+tt, -0.05 at slow_cold, -0.10 at slow_hot, 0.39 at fast_cold), and the transconductor's least V_DS
+over the window (0.23 V at slow_cold, 0.33 V at tt). The compression bench drops by 0.40 and 1.24 dB
+at L1 (0.39 and 1.23 dB at L2) at -30 and -26 dBm, and the least quad current over a window is
+0.74 mA at -50 dBm, 0.13 mA at -30 dBm and 0.004 mA at -26 dBm, so the quads still compress first.
+Faults F1 (start-up held on) and F2 (a stage-1 resistor with the third stage's segment count, irr_l1 24.46 dB at tt) fail
+their rows in the same run, and F3 fails LVS in `signoff/core.toml`.
 
-The crossed corners of `signoff/crossings.toml` (schematic) hold as well: S11 is -11.21 dB and the
+The model bench agrees with its own tones transient to within 0.31 dB at every corner; its figures,
+the currents per block and the noise cascade are in `doc/datasheet.rst`. The model bench took 311 to
+371 s a corner on one thread in that run, an extracted tones run 350 to 398 s, and the compression
+staircase 417 s.
+
+The crossed corners of `signoff/crossings.toml` (schematic) hold as well: S11 is -11.18 dB and the
 LNA cascode has 9 mV of V_DS over its saturation voltage at ff, 1.32 V, 85 C with wcs passives, and
 the bleed sink has 37 mV at ss, 1.08 V, 85 C with bcs passives, where bias settling is 0.0008%. The
 six crossings run once outside CI are recorded in `doc/design_notes.rst`.
 
-The core measures 78776 um2 (core.area_um2 from the LVS run), against an aim of 40000 um2. DRC
+The core measures 77908 um2 (core.area_um2 from the LVS run), against an aim of 40000 um2. DRC
 finds no error, LVS matches and fault F3 (a capacitor unit wired to its neighbouring phase) is
-caught by LVS. Extraction costs about 1.9 dB of conversion gain against the schematic core. `make phase-caps`
-on the same layout (run on 2026-12-20) gives a largest I-to-Q difference of 0.84 fF, at the mixer
-outputs (120.15, 117.31, 114.15 and 117.83 fF on i_p, q_p, i_n and q_n); every filter node stays
-within 0.10 fF.
+caught by LVS. `make phase-caps` on the same layout (run on 2026-12-20) gives a largest I-to-Q
+difference of 0.84 fF, at the mixer outputs (122.76, 119.93, 116.78 and 120.46 fF on i_p, q_p, i_n
+and q_n); every filter node stays within 0.10 fF.
 
-One extracted tones transient took 380 to 440 s on one thread in that run, and the compression
-staircase 483 s. The whole CI run took 21 minutes on 8 cores. It is longer than the 15 minutes that
-the plan aimed at, because each extracted tones run takes six to seven minutes and signoff starts
-the compression run after the tones runs, so the critical path is two waves of tones runs and then
-compression. The core's own configuration runs beside the receiver's.
+The whole CI run took 25 minutes on 8 cores, against the plan's 15 and the specification's aim of
+30. signoff starts the compression and model runs after the tones runs, so the critical path is two
+waves of extracted tones runs and then those two command benches. The core's own configuration runs
+beside the receiver's.
 
 The tones bench's least switch output-to-drain voltage over the window (a bound that counts off
-switches too) is 0.24 V at tt, 0.39 V at slow_cold, 0.36 V at slow_hot and 0.12 V at fast_cold, where
-the loads drop most; image rejection is also lowest at fast_cold (39.8 dB at L2, no row there).
+switches too) is 0.25 V at tt, 0.39 V at slow_cold, 0.35 V at slow_hot and 0.15 V at fast_cold, where
+the loads drop most. Image rejection is lowest at slow_hot (37.6 dB at L1, no row there).
 
-The rows that are not met, and every part of the specification that is not built yet, are listed
-in `signoff/pending`.
+`signoff/pending` lists what is not met or not built yet.
 
 ## Blocks
 
