@@ -3,7 +3,8 @@
 * The model command wraps this body with the corner's models and cells, and puts a test current
 * source (itest, from 0 into lna_out) inside the top level.
 
-* SUPPLIES, LO AT ITS TIME-ZERO LEVELS, CIRCUIT AND IF LOADS
+* SUPPLIES, LO, CIRCUIT AND IF LOADS
+* The LO buffers are AC coupled, so in .op and .ac the switch gates sit at their mean.
 .include tones_stimulus.sp
 vrf rf_emf 0 dc 0 ac 1
 

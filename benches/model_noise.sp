@@ -1,14 +1,14 @@
-* model noise: output noise at both IF ports with the LO frozen at one quarter of its period
+* model noise: output noise at both IF ports with the LO frozen in one quarter of its period
 
-* The model command sets lo_i_start and lo_q_start at LO STATE. In each quarter of the LO period one
-* pair is driven and the other sits at its midpoint, so one switch on each transconductor drain
-* conducts; .noise sees no switching, so the mixer noise from these runs is an estimate.
+* The LO buffers are AC coupled, so a DC level at the LO pins cannot freeze the switches. The model
+* command holds the four switch-gate nets instead, inside the top level, each through 50 ohm with
+* noisy=0 from a DC source: the driven pair at the mean plus and minus the gates' LO amplitude, the
+* other pair at the mean, as at one phase's peak. .noise sees no switching, so the mixer noise from
+* these runs is an estimate.
 
 * SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp
 vrf rf_emf 0 dc 0 ac 1
-
-* LO STATE
 
 .control
 set wr_singlescale

@@ -1,8 +1,7 @@
 * LO and tone frequencies, all multiples of f0
 .param f0=10.23meg tlo={1/(137*f0)} tramp=90p
-* The Q pair lags the I pair by lo_q_deg, 92 degrees for the specification's 2 degree quadrature error.
-* lo_i_start and lo_q_start are the pairs' EMFs at time zero, which also hold in .op, .ac and .noise.
-.param lo_q_deg=92 lo_i_start=-0.4 lo_q_start=-0.4
+* The Q pair lags the I pair by lo_q_deg, 92 degrees for the specification's 2 degree quadrature error
+.param lo_q_deg=92
 
 * SUPPLIES
 vlna vdd_lna 0 {vdd}
@@ -16,10 +15,10 @@ rsrc rf_emf rf_in 50
 
 * LO SOURCES
 * 0.8 V peak-to-peak EMF trapezoids behind 50 ohm
-vlo_ip lo_ip_emf 0 pulse({lo_i_start} {-lo_i_start} 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_in lo_in_emf 0 pulse({-lo_i_start} {lo_i_start} 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_qp lo_qp_emf 0 pulse({lo_q_start} {-lo_q_start} {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_qn lo_qn_emf 0 pulse({-lo_q_start} {lo_q_start} {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
+vlo_ip lo_ip_emf 0 pulse(-0.4 0.4 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
+vlo_in lo_in_emf 0 pulse(0.4 -0.4 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
+vlo_qp lo_qp_emf 0 pulse(-0.4 0.4 {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
+vlo_qn lo_qn_emf 0 pulse(0.4 -0.4 {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
 rlo_ip lo_ip_emf lo_ip 50
 rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50

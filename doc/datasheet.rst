@@ -69,7 +69,7 @@ Ports
      - as lo_ip
    * - if1_p, if1_n
      - output
-     - L1 IF at 173.91 MHz, differential, DC level 0.69 V at tt
+     - L1 IF at 173.91 MHz, differential, DC level 0.69 V at tt (0.66 to 0.71 V over the corners)
      - built for the next mixer's input: 20 kohm differential (rppd) and two 20 um NMOS gates of
        about 32 fF each (``circuits/if_load.sp``)
    * - if2_p, if2_n
@@ -376,12 +376,16 @@ Noise
 
 The noise figure is an estimate by the Friis cascade, each later stage's noise referred to the
 antenna through the gain ahead of it: the LNA from .noise at its output, the mixer's transistors
-from .noise with the LO frozen in each quarter of its period (averaged; ngspice has no periodic
-noise analysis, so this is an estimate), and the mixer loads, filters and IF loads from the thermal
-noise of their resistors through the model's network. Only the LNA's noise figure is a row of the
+from .noise with the LO frozen in each quarter of its period (the switch gates held at the levels
+that the mixer transient found, the four quarters averaged; ngspice has no periodic noise
+analysis, so this is an estimate), and the mixer loads, filters and IF loads from the thermal noise
+of their resistors through the model's network. Only the LNA's noise figure is a row of the
 specification (at most 5 dB, from ``lna_noise``).
 
-Model bench at every corner in the same CI run. Excess noise factors are referred to the antenna.
+Model bench runs at every corner (``signoff sim signoff/duoband.toml model``, one a corner, on
+2026-12-20, extracted core, with the switch gates held as described). Excess noise factors are
+referred to the antenna. The conversion gain of the tones bench in the CI run is 19.05, 16.25,
+15.84 and 21.52 dB at L1.
 
 .. list-table::
    :header-rows: 1
@@ -401,36 +405,36 @@ Model bench at every corner in the same CI run. Excess noise factors are referre
      - 0.95
      - 1.25
      - 0.73
+   * - LO fundamental on each switch gate, from the mixer transient (V)
+     - 0.243
+     - 0.170
+     - 0.188
+     - 0.307
    * - Mixer transistors' excess noise factor at L1, estimate
-     - 0.21
-     - 0.31
-     - 0.49
-     - 0.11
+     - 0.18
+     - 0.36
+     - 0.55
+     - 0.07
    * - Mixer loads', filters' and IF loads' excess noise factor at L1
      - 1.82
      - 2.78
      - 4.77
      - 0.82
    * - Receiver noise figure at L1, estimate (dB)
-     - 5.20
-     - 6.43
-     - 8.22
-     - 3.30
+     - 5.16
+     - 6.47
+     - 8.26
+     - 3.23
    * - Receiver noise figure at L2, estimate (dB)
-     - 5.08
-     - 6.20
-     - 8.00
-     - 3.24
+     - 5.04
+     - 6.25
+     - 8.04
+     - 3.17
    * - Conversion gain at L1 that the model finds (dB)
      - 19.10
      - 16.29
      - 15.88
      - 21.59
-   * - Conversion gain at L1, tones bench (dB)
-     - 19.05
-     - 16.25
-     - 15.84
-     - 21.52
 
 The passive filters dominate. Their thermal noise at the port, referred through 16 to 22 dB of
 conversion gain, is 0.8 to 4.8 times the source's own, and the estimate is highest at slow_hot,
@@ -502,8 +506,8 @@ The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept
      - ``benches/lna_sweep.sp`` at the four corners (08:55 UTC)
      - schematic
    * - ``plots/lo_gates.png``, the LO at the switch gates over two periods
-     - ``benches/lo_gates.sp`` at tt (08:55 UTC): 0.540 V fundamental on each gate, Q 92.04 degrees
-       behind I for a 92 degree source
+     - ``benches/lo_gates.sp`` at tt (08:55 UTC): 0.540 V differential fundamental on each pair,
+       Q 92.04 degrees behind I for a 92 degree source
      - schematic
    * - ``plots/compression.png``, gain against tone level, one tone at a time
      - ``benches/compression_sweep.sp`` at tt (08:51 UTC): -27.51 dBm at L1 and -27.46 dBm at L2

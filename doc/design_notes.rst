@@ -288,6 +288,12 @@ Model
   ``lna_noise``, because the tones stimulus's 50 ohm source is noisy at the circuit's temperature and
   its noise was counted as the circuit's. The model takes the source's own noise out at that
   temperature and holds the rest against 290 K, which gives 0.94 and 1.07 dB (L2, L1).
+- The first mixer noise estimates set the LO pins to the DC level of each quarter of the LO period,
+  but the LO buffers are AC coupled, so every .noise run had all four switch gates at the same
+  level and each drain's current split four ways. The four states gave the same port noise to the
+  last digit, which showed the slip. The model bench now holds the switch-gate nets themselves, each
+  through 50 ohm with noisy=0, at the mean and LO amplitude that its mixer transient found at the
+  gates. At tt the core transistors' port noise at L1 is 0.7 dB under the earlier figure.
 - The first whole model bench at tt (2026-12-20, extracted core) took about 14.5 minutes on one
   thread: 249 and 272 s for the two mixer transients and 258 s for the tones transient, with 40 and
   50 ns of settling, reltol 1e-4 and a 10 ps limit. Its agreement was 0.26 dB (model 41.64 and

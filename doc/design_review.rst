@@ -344,12 +344,15 @@ unless it names another run.
        share a drain's current, so the transconductor and bleed noise reads low; the LO buffers'
        noise was not counted.
      - misstates the noise estimate
-     - Each frozen state now drives one pair and holds the other at its midpoint, as at the peak of
-       a near-sinusoidal LO, so one switch conducts on each drain. The LO buffers' and the bias
-       block's transistors and resistors are summed too and printed apart. At tt the core's port
-       noise rose by 1.2 dB against the crossover states; the LO buffers and bias add under 0.1% in
-       .noise, which cannot show their effect as phase noise on the switching.
-     - ``nf_mixer_estimate_excess_core_*``, ``_lo_buffer_*`` and ``_bias_*`` printed by ``model``
+     - Working this case showed a worse fault: the LO buffers are AC coupled, so a DC level at the
+       LO pins never froze the switches, and every earlier .noise run had all four gates at their
+       mean. The bench now holds the four switch-gate nets through 50 ohm with noisy=0, the driven
+       pair at the mean plus and minus the LO amplitude that its own mixer transient found at the
+       gates and the other pair at the mean, as at one phase's peak. The LO buffers' and the bias
+       block's transistors and resistors are summed too and printed apart; held in this way, the
+       LO buffers add almost nothing in .noise, which cannot show their effect as phase noise.
+     - ``lo_gate_mean_v``, ``lo_gate_amplitude_v`` and ``nf_mixer_estimate_excess_core_*``,
+       ``_lo_buffer_*`` and ``_bias_*`` printed by ``model``
    * - CR11
      - If the source's noise were removed at the circuit temperature and the rest held against the
        same temperature, a true 5.3 dB at 85 C would read 4.67 dB.

@@ -27,9 +27,11 @@ POINT = {"l2": 0, "l1": 2}              # of the three-point sweeps: L2, the mid
 MIXER_SETTLE_S = 30e-9
 TONES_SETTLE_S = 40e-9
 TONE_GATE_VOLTS_PER_GAIN = 1e-3        # V_emf/2 of a -50 dBm tone, times the front-end gain
-# EMFs of the I and Q pairs in each quarter of the LO period, frozen where one phase alone is the
-# highest: the other pair sits at its midpoint, as at the peak of a near-sinusoidal LO
-LO_STATES = ((0.4, 0.0), (0.0, 0.4), (-0.4, 0.0), (0.0, -0.4))
+# signs of the I and Q pairs' switch gates in each quarter of the LO period, frozen where one phase
+# alone is the highest: the other pair sits at its mean, as at the peak of a near-sinusoidal LO
+LO_STATES = ((1, 0), (0, 1), (-1, 0), (0, -1))
+LO_GATES = {"i": ("lo_i_p", "lo_i_n"), "q": ("lo_q_p", "lo_q_n")}
+LO_BIN = 137
 # blocks whose transistors and resistors make the mixer's noise, by their path in the deck
 NOISE_BLOCKS = {"lo_buffer": ("xdut.xlo_i", "xdut.xlo_q"), "bias": ("xdut.xbias",)}
 OUTPUTS = tuple(f"v(xdut.xcore.{node})" for node in network.MIXER_OUTPUTS)
@@ -79,7 +81,10 @@ def mixer(netlist_text, folder, name, lo_q_deg, drive):
     log = run_deck(name, "model_mixer.sp", netlist_text, folder, inside=tones,
                    replacements={"* LO QUADRATURE": f".param lo_q_deg={lo_q_deg}"})
     uniform = spectrum.window(spectrum.read_waveform(folder / "mixer.txt"), MIXER_SETTLE_S)
+    gates = [spectrum.column(uniform, f"v(xdut.{net})") for pair in LO_GATES.values() for net in pair]
     found = {"dc": float(np.mean([np.mean(spectrum.column(uniform, node)) for node in OUTPUTS])),
+             "lo_mean": float(np.mean([np.mean(gate) for gate in gates])),
+             "lo_amplitude": float(np.mean([abs(phasor(gate, LO_BIN)) for gate in gates])),
              "seconds": spectrum.run_seconds(log)}
     for band in BANDS:
         found[band] = {
@@ -169,17 +174,26 @@ def noise_lines(band, vectors, chunk=20):
                      for start in range(0, len(vectors), chunk))
 
 
-def frozen_noise(netlist_text, folder, net, core):
+def freeze_lines(signs, mean, amplitude):
+    """Sources inside the top level that hold the switch gates in one quarter of the LO period."""
+    lines = []
+    for (pair, (positive, negative)), sign in zip(LO_GATES.items(), signs):
+        for net, level in ((positive, mean + sign * amplitude), (negative, mean - sign * amplitude)):
+            lines += [f"rfreeze_{net} {net} freeze_{net} 50 noisy=0", f"vfreeze_{net} freeze_{net} 0 dc {level:.6g}"]
+    return lines
+
+
+def frozen_noise(netlist_text, folder, net, core, lo_mean, lo_amplitude):
     """{band: {group: port noise}} in V^2/Hz, averaged over the four frozen LO states."""
     groups = mixer_devices(net, core, network.subcircuits(netlist_text, "$SIGNOFF_NETLIST"))
     vectors = [vector for members in groups.values() for vector in members]
     replacements = {f"* {band.upper()} DEVICES": noise_lines(band, vectors) for band in BANDS}
     sums = {band: {group: [] for group in groups} for band in BANDS}
-    for state, (i_start, q_start) in enumerate(LO_STATES):
+    for state, signs in enumerate(LO_STATES):
         subfolder = Path(folder) / f"noise_{state}"
         subfolder.mkdir(exist_ok=True)
-        replacements["* LO STATE"] = f".param lo_i_start={i_start} lo_q_start={q_start}"
-        run_deck("noise", "model_noise.sp", netlist_text, subfolder, replacements=replacements)
+        run_deck("noise", "model_noise.sp", netlist_text, subfolder, replacements=replacements,
+                 inside=freeze_lines(signs, lo_mean, lo_amplitude))
         for band in BANDS:
             table = {}
             for path in sorted(subfolder.glob(f"noise_{band}_*.txt")):
@@ -304,7 +318,7 @@ def run_bench():
     signatures = sorted({element.signature for element in net.passives + net.gates
                          if element.model not in ("resistor", "capacitor")})
     values = elements(signatures, runs[92]["dc"], folder)
-    noise = frozen_noise(netlist_text, folder, net, core)
+    noise = frozen_noise(netlist_text, folder, net, core, runs[92]["lo_mean"], runs[92]["lo_amplitude"])
     transistors = tones(netlist_text, folder)
 
     result = evaluate(net, values, fe, runs[92], temperature)
@@ -332,6 +346,8 @@ def run_bench():
             figures[f"filter_{port}_positive_at_{band}_if_db"] = 20 * math.log10(abs(t_positive))
             figures[f"filter_{port}_negative_at_{band}_if_db"] = 20 * math.log10(abs(t_negative))
     figures["mixer_output_dc_v"] = runs[92]["dc"]
+    figures["lo_gate_mean_v"] = runs[92]["lo_mean"]
+    figures["lo_gate_amplitude_v"] = runs[92]["lo_amplitude"]
     omega = 2 * math.pi * IF_BIN["l1"] * F0_HZ
     for signature, matrix in values[POINT["l1"]].items():
         label, found = element_label(signature), element_value(signature, matrix, omega)
