@@ -82,7 +82,12 @@ The tones bench's least switch output-to-drain voltage over the window (a bound 
 switches too) is 0.25 V at tt, 0.39 V at slow_cold, 0.35 V at slow_hot and 0.15 V at fast_cold, where
 the loads drop most. Image rejection is lowest at slow_hot (37.6 dB at L1, no row there).
 
-`signoff/pending` lists what is not met or not built yet.
+A second CI run, on commit 4b8e8da after the repair of the mixer noise estimate, gave the same row
+figures, ended SIGNOFF PASS for all three configurations and took 35 minutes beside the release run.
+`signoff run --release` on that commit (2026-12-20, one run per configuration) ended SIGNOFF PASS
+for `signoff/duoband.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
+
+`signoff/pending` lists what is not met or not built yet, and is empty.
 
 ## Blocks
 
