@@ -16,12 +16,12 @@ from pathlib import Path
 
 import numpy as np
 
-from duoband import bench, spectrum
+from duoband import bench, network, spectrum
 
 NAME = re.compile(r"tones_(-?\d+(?:\.\d+)?)dbm\.txt$")
 BODY = bench.ROOT / "benches" / "compression.sp"
 LO_NETS = {"lo_ip", "lo_in", "lo_qp", "lo_qn"}
-DRAINS = {"a": {"drain_a", "xmix_drain_a"}, "b": {"drain_b", "xmix_drain_b"}}
+DRAINS = {"a": "xmix_drain_a", "b": "xmix_drain_b"}  # as the core flattens, schematic or extracted
 
 
 @dataclass
@@ -130,26 +130,6 @@ def sweep_table(folder, start):
 
 
 # SWITCH CURRENTS
-def devices(netlist_text):
-    """{subcircuit: [(instance, nodes, model)]} of a SPICE netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", netlist_text)
-    found, current = {}, None
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            found[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            found[current].append((keyword, [node.lower() for node in plain[:-1]], plain[-1].lower()))
-    return found
-
-
 def switch_probes(netlist_text, core_path="xdut.xcore"):
     """{side: [device current vector]} of every switch finger on each transconductor drain.
 
@@ -157,21 +137,15 @@ def switch_probes(netlist_text, core_path="xdut.xcore"):
     writes some fingers with drain and source swapped, but PSP reports ids in its own forward frame,
     so every finger's ids is the current it carries into the drain net.
     """
-    cells = devices(netlist_text)
-    if "core" not in cells:
+    library = network.subcircuits(netlist_text, "$SIGNOFF_NETLIST")
+    if "core" not in library:
         raise spectrum.WaveformError("the netlist has no core")
     probes = {"a": [], "b": []}
-
-    def visit(cell, path):
-        for name, nodes, model in cells[cell]:
-            if model in cells:
-                visit(model, f"{path}.{name}")
-            elif model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] in LO_NETS:
-                for side, nets in DRAINS.items():
-                    if nodes[2] in nets or nodes[0] in nets:
-                        probes[side].append(f"@n.{path}.{name}.nsg13_lv_nmos[ids]")
-
-    visit("core", core_path)
+    for element in network.flatten(library, "core"):
+        if element.model == "sg13_lv_nmos" and element.nodes[1] in LO_NETS:
+            for side, drain in DRAINS.items():
+                if drain in (element.nodes[0], element.nodes[2]):
+                    probes[side].append(f"@n.{core_path}.{element.path}.nsg13_lv_nmos[ids]")
     if not probes["a"] or not probes["b"]:
         raise spectrum.WaveformError("no switch of the core sits on drain_a and drain_b")
     return probes
@@ -242,7 +216,7 @@ def main(argv=None):
             print(f"two_tone_ip1db_dbm = {point:.6g}")
             print(f"two_tone_ip1db_reached = {int(reached)}")
             print(f"two_tone_ip1db_bracketed = {int(bracketed)}")
-    except (spectrum.WaveformError, bench.BenchError, OSError) as error:
+    except (spectrum.WaveformError, bench.BenchError, network.NetlistError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
     return 0

@@ -96,12 +96,16 @@ def admittance_matrix(net, frequency, values):
     return matrix
 
 
+def ends(element):
+    """The nets that an element loads: a gate load's gate, or a two-terminal element's two ends."""
+    return element.nodes[1:2] if element.model in TRANSISTORS else element.nodes[:2]
+
+
 def stamp(net, element, y, matrix):
     """Adds an element's admittance to the nodal matrix; terminals off the network are grounds."""
     index = net.positions
-    ends = element.nodes[1:2] if element.model in TRANSISTORS else element.nodes[:2]
-    for row, a in enumerate(ends):
-        for col, b in enumerate(ends):
+    for row, a in enumerate(ends(element)):
+        for col, b in enumerate(ends(element)):
             if a in index and b in index:
                 matrix[index[a], index[b]] += y[row, col]
 
@@ -225,13 +229,13 @@ def resistor_noise(net, frequency, values, transfer, kelvin):
     index = net.positions
     total = 0.0
     for element in net.passives + net.gates:
-        ends = element.nodes[1:2] if element.model in TRANSISTORS else element.nodes[:2]
+        nets = ends(element)
         y = element_admittance(element, frequency, values)
-        kept = [k for k, node in enumerate(ends) if node in index]
+        kept = [k for k, node in enumerate(nets) if node in index]
         if not kept:
             continue
         correlation = 2 * BOLTZMANN * kelvin * (y + y.conj().T)[np.ix_(kept, kept)]
-        t = transfer[[index[ends[k]] for k in kept]]
+        t = transfer[[index[nets[k]] for k in kept]]
         total += float(np.real(t @ correlation @ t.conj()))
     return total
 

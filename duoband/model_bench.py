@@ -45,11 +45,6 @@ def complex_column(table, name):
     return table[f"{name}_re"] + 1j * table[f"{name}_im"]
 
 
-def phasor(signal, bin_):
-    """Complex peak amplitude of one bin of a whole-window DFT."""
-    return 2 * np.fft.rfft(signal)[bin_] / len(signal)
-
-
 # DECKS
 
 def run_deck(name, body, netlist_text, folder, inside=(), replacements=None):
@@ -76,7 +71,7 @@ def front_end(netlist_text, folder):
 
 
 def mixer(netlist_text, folder, name, lo_q_deg, drive):
-    """Phasors of the mixer outputs, the gate and the ports at each tone, and the outputs' DC level."""
+    """Phasors of the mixer outputs and the gate at each tone, the outputs' DC level and the LO at the gates."""
     tones = [f"itone_{band} 0 lna_out sin(0 {drive[band]:.6g} {{{RF_BIN[band]}*f0}})" for band in BANDS]
     log = run_deck(name, "model_mixer.sp", netlist_text, folder, inside=tones,
                    replacements={"* LO QUADRATURE": f".param lo_q_deg={lo_q_deg}"})
@@ -84,15 +79,12 @@ def mixer(netlist_text, folder, name, lo_q_deg, drive):
     gates = [spectrum.column(uniform, f"v(xdut.{net})") for pair in LO_GATES.values() for net in pair]
     found = {"dc": float(np.mean([np.mean(spectrum.column(uniform, node)) for node in OUTPUTS])),
              "lo_mean": float(np.mean([np.mean(gate) for gate in gates])),
-             "lo_amplitude": float(np.mean([abs(phasor(gate, LO_BIN)) for gate in gates])),
+             "lo_amplitude": float(np.mean([abs(spectrum.phasor(gate, LO_BIN)) for gate in gates])),
              "seconds": spectrum.run_seconds(log)}
     for band in BANDS:
         found[band] = {
-            "outputs": [complex(phasor(spectrum.column(uniform, node), IF_BIN[band])) for node in OUTPUTS],
-            "gate": complex(phasor(spectrum.column(uniform, GATE), RF_BIN[band])),
-            "ports": {port: complex(phasor(spectrum.column(uniform, f"v({p})") - spectrum.column(uniform, f"v({n})"),
-                                           IF_BIN[band]))
-                      for port, (p, n) in network.PORTS.items()},
+            "outputs": [complex(spectrum.phasor(spectrum.column(uniform, node), IF_BIN[band])) for node in OUTPUTS],
+            "gate": complex(spectrum.phasor(spectrum.column(uniform, GATE), RF_BIN[band])),
         }
     return found
 
@@ -183,9 +175,9 @@ def freeze_lines(signs, mean, amplitude):
     return lines
 
 
-def frozen_noise(netlist_text, folder, net, core, lo_mean, lo_amplitude):
+def frozen_noise(netlist_text, folder, net, core, library, lo_mean, lo_amplitude):
     """{band: {group: port noise}} in V^2/Hz, averaged over the four frozen LO states."""
-    groups = mixer_devices(net, core, network.subcircuits(netlist_text, "$SIGNOFF_NETLIST"))
+    groups = mixer_devices(net, core, library)
     vectors = [vector for members in groups.values() for vector in members]
     replacements = {f"* {band.upper()} DEVICES": noise_lines(band, vectors) for band in BANDS}
     sums = {band: {group: [] for group in groups} for band in BANDS}
@@ -248,24 +240,6 @@ def unpack(value):
     return array[..., 0] + 1j * array[..., 1]
 
 
-def port_loads(netlist_text):
-    """The IF loads that the bench puts on both ports, flattened onto the port nets."""
-    library = network.subcircuits(netlist_text, "$SIGNOFF_NETLIST")
-    found = []
-    for index, (p, n) in enumerate(network.PORTS.values(), start=1):
-        found += network.flatten(library, "if_load", f"xload{index}_", {"p": p, "n": n, "vss": "vss"})
-    return found
-
-
-def read_network(netlist_text):
-    """The mixer's output network with the port loads, and the core's own elements."""
-    library = network.subcircuits(netlist_text, "$SIGNOFF_NETLIST")
-    core = network.flatten(library, "core")
-    net = network.network(core + port_loads(netlist_text))
-    network.check_filters(net)
-    return net, core
-
-
 def tone_pairs(run, filters):
     """{band: (I, Q)} Norton currents per gate volt, and the common-mode share, from one mixer run."""
     pairs, common = {}, {}
@@ -276,7 +250,7 @@ def tone_pairs(run, filters):
     return pairs, common
 
 
-def evaluate(net, values, fe, run, temperature_c=27.0):
+def evaluate(net, values, fe, run):
     """The model's figures from the block parameters of one corner."""
     filters = {band: model.Filters.solve(net, IF_BIN[band] * F0_HZ, values[POINT[band]], ports=network.PORTS)
                for band in BANDS}
@@ -304,7 +278,8 @@ def run_bench():
     folder = bench.environment("SIGNOFF_DIR")
     netlist_text = bench.environment("SIGNOFF_NETLIST").read_text()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    net, core = read_network(netlist_text)
+    library = network.subcircuits(netlist_text, "$SIGNOFF_NETLIST")
+    net, core = network.receiver_network(library)
 
     fe = front_end(netlist_text, folder)
     drive = {band: TONE_GATE_VOLTS_PER_GAIN * abs(fe[band]["front_end"]) / abs(fe[band]["transimpedance"])
@@ -318,11 +293,11 @@ def run_bench():
     signatures = sorted({element.signature for element in net.passives + net.gates
                          if element.model not in ("resistor", "capacitor")})
     values = elements(signatures, runs[92]["dc"], folder)
-    noise = frozen_noise(netlist_text, folder, net, core, runs[92]["lo_mean"], runs[92]["lo_amplitude"])
+    noise = frozen_noise(netlist_text, folder, net, core, library, runs[92]["lo_mean"], runs[92]["lo_amplitude"])
     transistors = tones(netlist_text, folder)
 
-    result = evaluate(net, values, fe, runs[92], temperature)
-    result_90 = evaluate(net, values, fe, runs[90], temperature)
+    result = evaluate(net, values, fe, runs[92])
+    result_90 = evaluate(net, values, fe, runs[90])
     error = max(abs(result["irr"][band] - transistors[f"irr_{band}_db"]) for band in BANDS)
 
     figures = {"irr_error_db": error}

@@ -8,7 +8,6 @@ outside the network, whose signal at the IF is negligible.
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 MIXER_OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 GROUNDS = {"0", "vss", "vdd", "gnd"}
@@ -188,12 +187,10 @@ class Network:
     passives: list      # resistors and capacitors with both ends on the network or a ground
     gates: list         # MOS gates on the network, with drain, source and bulk grounded
     switches: list      # MOS drains on the network: the mixer's switches, modelled as its source
+    positions: dict = field(init=False)
 
-    @property
-    def positions(self):
-        if getattr(self, "_positions", None) is None:
-            self._positions = {node: k for k, node in enumerate(self.nodes)}
-        return self._positions
+    def __post_init__(self):
+        self.positions = {node: k for k, node in enumerate(self.nodes)}
 
     def index(self, node):
         if node not in self.positions:
@@ -258,20 +255,6 @@ def network(elements, start=MIXER_OUTPUTS):
     return Network(sorted(reached), passives, gates, switches)
 
 
-def read_core(path, top="core"):
-    """The flattened elements of the core in a netlist file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
-    return flatten(subcircuits(path.read_text(errors="replace"), str(path)), top)
-
-
-def read_load(path, name="if_load"):
-    """The port load's elements, with its ports as p, n and vss."""
-    path = Path(path)
-    return flatten(subcircuits(path.read_text(errors="replace"), str(path)), name)
-
-
 def check_filters(net):
     """Every stage of both filters must hold its resistor path and capacitor on each phase."""
     conductive = {}
@@ -282,6 +265,11 @@ def check_filters(net):
             conductive.setdefault(b, set()).add(a)
     capacitors = {frozenset(terminals(e)) for e in net.passives if e.model in CAPACITORS}
 
+    stage_nodes = set()
+    for inputs, prefix, outputs in FILTERS.values():
+        stage_nodes |= set(inputs) | set(outputs)
+        stage_nodes |= {f"{prefix}_s{k}{phase}" for k in (1, 2) for phase in "abcd"}
+
     def resistive_path(a, b):
         """True when a reaches b through resistors whose inner nets are not named stage nodes."""
         seen, frontier = {a}, [a]
@@ -290,18 +278,10 @@ def check_filters(net):
             for other in conductive.get(node, ()):
                 if other == b:
                     return True
-                if other not in seen and other not in GROUNDS and not stage_node(other):
+                if other not in seen and other not in GROUNDS and other not in stage_nodes:
                     seen.add(other)
                     frontier.append(other)
         return False
-
-    stage_nodes = set()
-    for inputs, prefix, outputs in FILTERS.values():
-        stage_nodes |= set(inputs) | set(outputs)
-        stage_nodes |= {f"{prefix}_s{k}{phase}" for k in (1, 2) for phase in "abcd"}
-
-    def stage_node(node):
-        return node in stage_nodes
 
     for band, (inputs, prefix, outputs) in FILTERS.items():
         levels = [inputs] + [tuple(f"{prefix}_s{k}{phase}" for phase in "abcd") for k in (1, 2)] + [outputs]
@@ -314,3 +294,19 @@ def check_filters(net):
                 if frozenset((here[phase], there[(phase + 1) % 4])) not in capacitors:
                     raise NetlistError(f"filter {band} stage {stage + 1} phase {'abcd'[phase]}: no capacitor "
                                        f"from {here[phase]} to {there[(phase + 1) % 4]}")
+
+
+def port_loads(library):
+    """The IF load that the benches put on each port, flattened onto the port nets."""
+    found = []
+    for index, (p, n) in enumerate(PORTS.values(), start=1):
+        found += flatten(library, "if_load", f"xload{index}_", {"p": p, "n": n, "vss": "vss"})
+    return found
+
+
+def receiver_network(library):
+    """The mixer's output network with both port loads, checked, and the core's own elements."""
+    core = flatten(library, "core")
+    net = network(core + port_loads(library))
+    check_filters(net)
+    return net, core

@@ -392,7 +392,7 @@ def draw_lo_gates():
         if name not in vectors:
             raise PlotError(f"{folder / 'lo_gates.txt'}: no vector {name}")
         uniform = np.interp(grid, time_s, vectors[name])
-        phasors[label] = 2 * np.fft.rfft(uniform)[periods] / len(uniform)
+        phasors[label] = spectrum.phasor(uniform, periods)
     i_phasor = phasors["lo_i_p"] - phasors["lo_i_n"]
     q_phasor = phasors["lo_q_p"] - phasors["lo_q_n"]
     lag = math.degrees(np.angle(i_phasor / q_phasor)) % 360

@@ -85,6 +85,11 @@ def window(waveform, start, period=1 / F0_HZ, samples=SAMPLES):
     return {name: np.interp(grid, time[keep], column[keep]) for name, column in waveform.items() if name != "time"}
 
 
+def phasor(signal, bin_):
+    """Complex peak amplitude of one bin of a whole-window DFT."""
+    return 2 * np.fft.rfft(signal)[bin_] / len(signal)
+
+
 def amplitudes(signal):
     """Peak amplitude of every bin of a whole-window DFT."""
     return 2 * np.abs(np.fft.rfft(signal)) / len(signal)

@@ -59,20 +59,17 @@ def load(folder):
     netlist = Path(data["netlist"])
     if not netlist.is_file():
         raise YieldError(f"{netlist}: the run's netlist is gone")
-    net, _ = model_bench.read_network(netlist.read_text())
+    net, _ = network.receiver_network(network.subcircuits(netlist.read_text(), str(netlist)))
     values = {int(point): {signature_key(signature): model_bench.unpack(matrix) for signature, matrix in rows}
               for point, rows in data["values"].items()}
     return data, net, values
 
 
-def currents(data, filters, degrees):
-    """Norton currents per gate volt of each tone, from the run's output voltages."""
-    found = {}
-    for band in BANDS:
-        outputs = model_bench.unpack(data["outputs"][str(degrees)][band])
-        gate = complex(model_bench.unpack(data["gates"][str(degrees)][band]))
-        found[band] = filters[band].norton(outputs) / gate
-    return found
+def pairs_at(data, filters, degrees):
+    """{band: (I, Q)} of each tone from the mixer run at the given LO angle, as the model bench took them."""
+    run = {band: {"outputs": model_bench.unpack(data["outputs"][str(degrees)][band]),
+                  "gate": complex(model_bench.unpack(data["gates"][str(degrees)][band]))} for band in BANDS}
+    return model_bench.tone_pairs(run, filters)[0]
 
 
 def rejection(data, filters, pairs):
@@ -111,8 +108,7 @@ def stamps(net, values):
 
 def lo_error_curve(data, net, values):
     filters = solve(net, values)
-    at = {degrees: currents(data, filters, degrees) for degrees in (90, 92)}
-    pairs = {degrees: {band: model.differential_pair(at[degrees][band])[:2] for band in BANDS} for degrees in at}
+    pairs = {degrees: pairs_at(data, filters, degrees) for degrees in (90, 92)}
     rows = []
     for error in LO_ERRORS_DEG:
         swept = {band: model.lo_error_pair(pairs[90][band], pairs[92][band], error) for band in BANDS}
@@ -122,8 +118,7 @@ def lo_error_curve(data, net, values):
 
 
 def mismatch_curve(data, net, values, draws, seed):
-    nominal_filters = solve(net, values)
-    pairs = {band: model.differential_pair(currents(data, nominal_filters, 92)[band])[:2] for band in BANDS}
+    pairs = pairs_at(data, solve(net, values), 92)
     sigmas = np.array([kit_sigma(element) for element in net.passives])
     resistive = np.array([element.model in network.RESISTORS for element in net.passives])
     varied = np.nonzero(sigmas)[0]

@@ -44,13 +44,7 @@ def core_text(polyphase=None):
 
 
 def core_network(text):
-    library = network.subcircuits(text, "core")
-    loads = []
-    for index, (p, n) in enumerate(network.PORTS.values(), start=1):
-        loads += network.flatten(library, "if_load", f"xload{index}_", {"p": p, "n": n, "vss": "vss"})
-    net = network.network(network.flatten(library, "core") + loads)
-    network.check_filters(net)
-    return net
+    return network.receiver_network(network.subcircuits(text, "core"))[0]
 
 
 def ideal_tones(l1_error=(0.0, 0.0), l2_error=(0.0, 0.0)):
