@@ -27,7 +27,7 @@ spiceinit: $(SPICEINIT)
 $(SPICEINIT):
 	mkdir -p $(dir $@)
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
-	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )" >> $@
+	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
 # the drawn core and the IF load that the benches put on its ports, under build/gds

@@ -15,6 +15,7 @@ vlna vdd_lna 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbias vdd_bias 0 {vdd}
+vpd pd_in 0 0
 
 * RF SOURCE
 vrf rf_emf 0 dc 0 ac 1
@@ -30,9 +31,8 @@ rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50
 rlo_qn lo_qn_emf lo_qn 50
 
-xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
-xload1 if1_p if1_n 0 if_load
-xload2 if2_p if2_n 0 if_load
+* PACKAGE, CIRCUIT AND IF LOADS
+.include package.sp
 
 .control
 op
@@ -49,13 +49,19 @@ let s11_db = db(2*v(rf_in) - 1)
 let s11_max = vecmax(s11_db)
 echo "s11_max_db = $&s11_max"
 
-* gain from V_emf/2 to lna_out at each test tone
+* the same over the widened band, from L5 and E5a to L1
+ac lin 161 1176.45e6 1575.42e6
+let s11_wide_db = db(2*v(rf_in) - 1)
+let s11_wide_max = vecmax(s11_wide_db)
+echo "s11_wide_max_db = $&s11_wide_max"
+
+* gain from V_emf/2 to lna_out, on the die's vss, at each test tone
 ac lin 1 1237.83e6 1237.83e6
-let gain_l2 = db(2*v(xdut.lna_out))
+let gain_l2 = db(2*v(xdut.lna_out, vss_die))
 echo "lna_gain_l2_db = $&gain_l2"
 set gain_l2 = "$&gain_l2"
 ac lin 1 1585.65e6 1585.65e6
-let gain_l1 = db(2*v(xdut.lna_out))
+let gain_l1 = db(2*v(xdut.lna_out, vss_die))
 echo "lna_gain_l1_db = $&gain_l1"
 let gain_diff = gain_l1 - $gain_l2
 echo "lna_gain_diff_db = $&gain_diff"

@@ -15,6 +15,7 @@ vlna vdd_lna 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbias vdd_bias 0 {vdd}
+vpd pd_in 0 0
 
 * RF SOURCE
 * The source resistor is noiseless and its 290 K noise is added below. An instance temp=16.85 is
@@ -32,17 +33,16 @@ rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50
 rlo_qn lo_qn_emf lo_qn 50
 
-xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
-xload1 if1_p if1_n 0 if_load
-xload2 if2_p if2_n 0 if_load
+* PACKAGE, CIRCUIT AND IF LOADS
+.include package.sp
 
 .control
 * inoise is the circuit's own output noise referred to the EMF, so F = 1 + inoise^2 / (4 k T0 50)
-noise v(xdut.lna_out) vrf lin 1 1575.42e6 1575.42e6
+noise v(xdut.lna_out, vss_die) vrf lin 1 1575.42e6 1575.42e6
 let nf_l1 = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "nf_l1_db = $&nf_l1"
 
-noise v(xdut.lna_out) vrf lin 1 1227.6e6 1227.6e6
+noise v(xdut.lna_out, vss_die) vrf lin 1 1227.6e6 1227.6e6
 let nf_l2 = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "nf_l2_db = $&nf_l2"
 .endc

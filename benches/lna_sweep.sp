@@ -15,6 +15,7 @@ vlna vdd_lna 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbias vdd_bias 0 {vdd}
+vpd pd_in 0 0
 
 * RF SOURCE
 * Noiseless source resistor, with its 290 K noise added in the NF expression below
@@ -31,9 +32,8 @@ rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50
 rlo_qn lo_qn_emf lo_qn 50
 
-xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
-xload1 if1_p if1_n 0 if_load
-xload2 if2_p if2_n 0 if_load
+* PACKAGE, CIRCUIT AND IF LOADS
+.include package.sp
 
 .control
 set wr_singlescale
@@ -47,7 +47,7 @@ wrdata s11.txt s11_db
 * NF from the input-referred noise, 10 MHz steps
 * A swept noise run leaves the integrated noise (noise2) as the current plot, so the spectra are
 * read from noise1.
-noise v(xdut.lna_out) vrf lin 81 1e9 1.8e9
+noise v(xdut.lna_out, vss_die) vrf lin 81 1e9 1.8e9
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 wrdata nf.txt nf_db

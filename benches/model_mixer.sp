@@ -1,7 +1,7 @@
 * model mixer: the core and LO buffers with both tones at once, fed from the LNA's output impedance
 
 * The model command wraps this body with the corner's models and cells, and puts the two tone
-* currents (itone_l1 and itone_l2, from 0 into lna_out) inside the top level. The antenna port is
+* currents (itone_l1 and itone_l2, from the die's vss into lna_out) inside the top level. The antenna port is
 * held quiet behind its 50 ohm, so the core sees the LNA's own output impedance.
 
 * SUPPLIES, LO, CIRCUIT AND IF LOADS

@@ -15,6 +15,7 @@ vlna vdd_lna 0 pwl(0 0 1u {vdd})
 vmix vdd_mix 0 pwl(0 0 1u {vdd})
 vlo vdd_lo 0 pwl(0 0 1u {vdd})
 vbias vdd_bias 0 pwl(0 0 1u {vdd})
+vpd pd_in 0 0
 
 * RF AND LO SOURCES AT REST
 vrf rf_emf 0 0
@@ -28,10 +29,8 @@ rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50
 rlo_qn lo_qn_emf lo_qn 50
 
-* CIRCUIT AND IF LOADS
-xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
-xload1 if1_p if1_n 0 if_load
-xload2 if2_p if2_n 0 if_load
+* PACKAGE, CIRCUIT AND IF LOADS
+.include package.sp
 
 .options method=gear
 

@@ -1,5 +1,14 @@
-* LO and tone frequencies, all multiples of f0
-.param f0=10.23meg tlo={1/(137*f0)} tramp=90p
+* FREQUENCY PLAN
+* 1 GPS L1/L2, 2 Galileo E1/E5b, 3 GPS L1/L5 and Galileo E1/E5a. Every frequency is a whole number
+* of steps, f0 for plans 1 and 2 and f0/2 for plan 3, so one step's period holds whole periods of
+* the LO, both tones and all their products. Each test tone sits one step above its band centre.
+.param plan=1
+.param f0=10.23meg
+.param step={plan == 3 ? f0/2 : f0}
+.param lo_steps={plan == 1 ? 137 : plan == 2 ? 136 : 269}
+.param upper_steps={plan == 3 ? 309 : 155}
+.param lower_steps={plan == 1 ? 121 : plan == 2 ? 119 : 231}
+.param tlo={1/(lo_steps*step)} tramp=90p
 * The Q pair lags the I pair by lo_q_deg, 92 degrees for the specification's 2 degree quadrature error
 .param lo_q_deg=92
 
@@ -8,6 +17,7 @@ vlna vdd_lna 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbias vdd_bias 0 {vdd}
+vpd pd_in 0 0
 
 * RF SOURCE IMPEDANCE
 * The deck drives rf_emf with the tones.
@@ -24,7 +34,5 @@ rlo_in lo_in_emf lo_in 50
 rlo_qp lo_qp_emf lo_qp 50
 rlo_qn lo_qn_emf lo_qn 50
 
-* CIRCUIT AND IF LOADS
-xdut rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias 0 duoband
-xload1 if1_p if1_n 0 if_load
-xload2 if2_p if2_n 0 if_load
+* PACKAGE, CIRCUIT AND IF LOADS
+.include package.sp

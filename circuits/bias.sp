@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
+.subckt bias vdd vss pd ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
 
 * BETA MULTIPLIER
 * Sized at slow_cold (ss -20 C table, 42 uA a branch), where the PMOS and NMOS gate drives must

@@ -4,17 +4,16 @@
 .include lo_buffer.sp
 .include core.sp
 
-.subckt duoband rf_in lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n vdd_lna vdd_mix vdd_lo vdd_bias vss
+.subckt duoband rf_pad lo_ip lo_in lo_qp lo_qn if1_p if1_n if2_p if2_n pd vdd_lna vdd_mix vdd_lo vdd_bias vss
 
-* RF INPUT
-* Lg is the off-chip wire-wound part, so the pad and ESD sit on its chip side and join the match.
-xlg rf_in rf_pad lumped_inductor l=10.5n q=30
+* RF PAD
+* Lg and the bond wire are off the die, so the pad and ESD join the match on the die's side.
 xpad_rf rf_pad vss cparasitic c=80f
 xesd_rf_p vdd_lna rf_pad vss diodevdd_2kv
 xesd_rf_n vdd_lna rf_pad vss diodevss_2kv
 
 * LNA
-xlna vdd_lna vss rf_pad lna_src lna_tank lna_out ib_lna lna
+xlna vdd_lna vss rf_pad lna_src lna_tank lna_out ib_lna pd lna
 xls lna_src vss lumped_inductor l=1.65n q=10
 xlload vdd_lna lna_tank lumped_inductor l=6.8n q=10
 xw_lna lna_out vss cparasitic c=30f
@@ -34,8 +33,8 @@ xesd_qn_p vdd_lo lo_qn vss diodevdd_2kv
 xesd_qn_n vdd_lo lo_qn vss diodevss_2kv
 
 * LO BUFFERS
-xlo_i vdd_lo vss lo_ip lo_in lo_i_p lo_i_n ib_lo_i lo_buffer
-xlo_q vdd_lo vss lo_qp lo_qn lo_q_p lo_q_n ib_lo_q lo_buffer
+xlo_i vdd_lo vss lo_ip lo_in lo_i_p lo_i_n ib_lo_i pd lo_buffer
+xlo_q vdd_lo vss lo_qp lo_qn lo_q_p lo_q_n ib_lo_q pd lo_buffer
 
 * CORE
 * LO lines from the buffers to the switch quads
@@ -46,5 +45,5 @@ xw_lo_qn lo_q_n vss cparasitic c=40f
 xcore vdd_mix vss lna_out ib_mix ib_bleed lo_i_p lo_i_n lo_q_p lo_q_n if1_p if1_n if2_p if2_n core
 
 * BIAS
-xbias vdd_bias vss ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q bias
+xbias vdd_bias vss pd ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q bias
 .ends duoband

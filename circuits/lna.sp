@@ -1,4 +1,4 @@
-.subckt lna vdd vss pad src tank out ib
+.subckt lna vdd vss pad src tank out ib pd
 
 * INPUT
 * DC block, 10 pF (11 ohm at 1.39 GHz, absorbed in Lg). Its reactance moves by 10% with the cap

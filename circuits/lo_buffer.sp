@@ -1,4 +1,4 @@
-.subckt lo_buffer vdd vss in_p in_n out_p out_n ib
+.subckt lo_buffer vdd vss in_p in_n out_p out_n ib pd
 
 * TERMINATION AND AC COUPLING
 xrterm_p in_p vss vss rppd w=10u l=1.65u        ; 50 ohm with contact heads

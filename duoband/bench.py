@@ -12,6 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "duoband.sp"
+BENCHES = ROOT / "benches"
+KIT_FOLDERS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice",)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -50,13 +52,30 @@ def top_level(listed, inside=()):
     return "\n".join(lines)
 
 
+def kit_file(name):
+    """A file that a bench includes from the kit by name, found under $PDK_ROOT."""
+    for folder in KIT_FOLDERS:
+        path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), folder, name)
+        if path.is_file():
+            return path
+    raise BenchError(f"{name} is neither beside the bench nor in the kit under $PDK_ROOT")
+
+
 def body(path, replacements=None):
-    """A bench body with its relative includes made absolute and each marker line replaced."""
+    """A bench body with its relative includes made absolute and each marker line replaced.
+
+    The kit's models are loaded by $SIGNOFF_HEADER, so only the kit's standard-cell netlist is looked
+    up in the kit. Includes of the bench files are read in, since a bench file may include the kit's.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
         match = INCLUDE.match(line)
         if match and not Path(match[1]).is_absolute():
-            line = f".include {(Path(path).parent / match[1]).resolve()}"
+            local = (Path(path).parent / match[1]).resolve()
+            if local.is_file() and local.parent == BENCHES:
+                lines.append(body(local))
+                continue
+            line = f".include {local if local.is_file() else kit_file(match[1])}"
         stripped = line.strip()
         if replacements and stripped in replacements:
             line = replacements[stripped]

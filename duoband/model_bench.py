@@ -55,7 +55,7 @@ def run_deck(name, body, netlist_text, folder, inside=(), replacements=None):
 
 def front_end(netlist_text, folder):
     """Gain to the gate and to the LNA output per V_emf/2, lna_out-to-gate transimpedance, LNA noise."""
-    run_deck("front_end", "model_front_end.sp", netlist_text, folder, inside=["itest 0 lna_out dc 0 ac 0"])
+    run_deck("front_end", "model_front_end.sp", netlist_text, folder, inside=["itest vss lna_out dc 0 ac 0"])
     gains = spectrum.read_table(folder / "front_end.txt")
     transimpedance = spectrum.read_table(folder / "transimpedance.txt")
     noise = spectrum.read_table(folder / "lna_noise.txt")
@@ -72,7 +72,7 @@ def front_end(netlist_text, folder):
 
 def mixer(netlist_text, folder, name, lo_q_deg, drive):
     """Phasors of the mixer outputs and the gate at each tone, the outputs' DC level and the LO at the gates."""
-    tones = [f"itone_{band} 0 lna_out sin(0 {drive[band]:.6g} {{{RF_BIN[band]}*f0}})" for band in BANDS]
+    tones = [f"itone_{band} vss lna_out sin(0 {drive[band]:.6g} {{{RF_BIN[band]}*f0}})" for band in BANDS]
     log = run_deck(name, "model_mixer.sp", netlist_text, folder, inside=tones,
                    replacements={"* LO QUADRATURE": f".param lo_q_deg={lo_q_deg}"})
     uniform = spectrum.window(spectrum.read_waveform(folder / "mixer.txt"), MIXER_SETTLE_S)
@@ -171,7 +171,7 @@ def freeze_lines(signs, mean, amplitude):
     lines = []
     for (pair, (positive, negative)), sign in zip(LO_GATES.items(), signs):
         for net, level in ((positive, mean + sign * amplitude), (negative, mean - sign * amplitude)):
-            lines += [f"rfreeze_{net} {net} freeze_{net} 50 noisy=0", f"vfreeze_{net} freeze_{net} 0 dc {level:.6g}"]
+            lines += [f"rfreeze_{net} {net} freeze_{net} 50 noisy=0", f"vfreeze_{net} freeze_{net} vss dc {level:.6g}"]
     return lines
 
 

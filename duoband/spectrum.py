@@ -1,7 +1,7 @@
 """Gain and image rejection of both IF ports from one transient of the tones bench.
 
 The deck writes its waveforms with wrdata under wr_singlescale and wr_vecnames. They are resampled onto a
-uniform grid over exactly one period of f0, where every tone, the LO and all their products fall on bins.
+uniform grid over exactly one step of the frequency plan, where every tone, the LO and all their products fall on bins.
 """
 
 import argparse
@@ -23,10 +23,13 @@ class WaveformError(Exception):
 
 @dataclass
 class Tones:
+    """Bins of a one-step window. The L1 names stand for the upper band and L2 for the lower one."""
+
     l1_if_bin: int = 18  # 1585.65 MHz against the 137 f0 LO
     l2_if_bin: int = 16  # 1237.83 MHz
     l1_rf_bin: int = 155
     l2_rf_bin: int = 121
+    step_hz: float = F0_HZ
     available_dbm: float = -50.0
     source_ohms: float = 50.0
     pass_db: float = 26.0
@@ -35,6 +38,26 @@ class Tones:
     def reference_volts(self):
         """Peak of V_emf/2, the voltage that the source gives a matched load."""
         return math.sqrt(2 * self.source_ohms * 1e-3 * 10 ** (self.available_dbm / 10))
+
+    @property
+    def period(self):
+        return 1 / self.step_hz
+
+
+# FREQUENCY PLANS
+# LO, upper test tone and lower test tone in steps, and the step
+PLANS = {
+    1: (137, 155, 121, F0_HZ),       # GPS L1/L2
+    2: (136, 155, 119, F0_HZ),       # Galileo E1/E5b
+    3: (269, 309, 231, F0_HZ / 2),   # GPS L1/L5, Galileo E1/E5a
+}
+
+
+def plan_tones(plan):
+    if plan not in PLANS:
+        raise WaveformError(f"there is no frequency plan {plan}; the plans are {', '.join(map(str, PLANS))}")
+    lo, upper, lower, step = PLANS[plan]
+    return Tones(l1_if_bin=upper - lo, l2_if_bin=lo - lower, l1_rf_bin=upper, l2_rf_bin=lower, step_hz=step)
 
 
 def read_table(path):
@@ -121,6 +144,7 @@ def figures(uniform, tones=Tones()):
         "irr_l2_db": db(if2[tones.l2_if_bin] / if2[tones.l1_if_bin]),
     }
     result["irr_min_db"] = min(result["irr_l1_db"], result["irr_l2_db"])
+    result["gain_min_db"] = min(result["gain_l1_db"], result["gain_l2_db"])
     result["irr_pass"] = float(result["irr_min_db"] >= tones.pass_db)
     return result
 
@@ -162,16 +186,20 @@ def main(argv=None):
     parser.add_argument("--outputs", nargs="*", default=[],
                         help="mixer outputs; with --vds, the least switch V_DS over the window is printed")
     parser.add_argument("--log", type=Path, help="ngspice log whose analysis time is printed")
+    parser.add_argument("--plan", default="1", help="frequency plan, 1, 2 or 3")
     args = parser.parse_args(argv)
     try:
-        uniform = window(read_waveform(args.waveform), args.start)
-        values = figures(uniform)
+        if not args.plan.isdigit():
+            raise WaveformError(f"the plan must be 1, 2 or 3, not '{args.plan}'")
+        tones = plan_tones(int(args.plan))
+        uniform = window(read_waveform(args.waveform), args.start, tones.period)
+        values = figures(uniform, tones)
         if args.supplies:
             values["idd_ma"] = supply_ma(uniform, [name.lower() for name in args.supplies])
         if args.lna:
             values["idd_lna_ma"] = supply_ma(uniform, [args.lna.lower()])
         if args.front_end:
-            values |= front_end(uniform, args.front_end.lower())
+            values |= front_end(uniform, args.front_end.lower(), tones)
         if args.vds:
             values["gm_vds_min_v"] = min(float(np.min(column(uniform, name.lower()))) for name in args.vds)
         if args.outputs and args.vds:
