@@ -154,6 +154,14 @@ def supply_ma(uniform, names):
     return -1e3 * sum(np.mean(column(uniform, name)) for name in names)
 
 
+def supply_name(vector):
+    """lna for i(vlna): the supply source's name less its leading v."""
+    match = re.fullmatch(r"i\(v(\w+)\)", vector.strip().lower())
+    if not match:
+        raise WaveformError(f"{vector} is not the current of a voltage source named v...")
+    return match[1]
+
+
 def front_end(uniform, node, tones=Tones()):
     """Gain from V_emf/2 to one node at each RF tone, in dB."""
     spectrum = amplitudes(column(uniform, node))
@@ -180,7 +188,6 @@ def main(argv=None):
     parser.add_argument("waveform", type=Path)
     parser.add_argument("--start", type=float, default=100e-9, help="start of the window in s")
     parser.add_argument("--supplies", nargs="*", default=[], help="vectors of the supply sources' currents")
-    parser.add_argument("--lna", help="vector of the LNA supply source's current")
     parser.add_argument("--front-end", help="vector of the node whose gain at each RF tone is printed")
     parser.add_argument("--vds", nargs="*", default=[], help="vectors whose smallest value over the window is printed")
     parser.add_argument("--outputs", nargs="*", default=[],
@@ -196,8 +203,8 @@ def main(argv=None):
         values = figures(uniform, tones)
         if args.supplies:
             values["idd_ma"] = supply_ma(uniform, [name.lower() for name in args.supplies])
-        if args.lna:
-            values["idd_lna_ma"] = supply_ma(uniform, [args.lna.lower()])
+            for name in args.supplies:
+                values[f"idd_{supply_name(name)}_ma"] = supply_ma(uniform, [name.lower()])
         if args.front_end:
             values |= front_end(uniform, args.front_end.lower(), tones)
         if args.vds:

@@ -174,5 +174,89 @@ def test_main_prints_every_figure(tmp_path, capsys):
     path = write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0))
     assert spectrum.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"gain_l1_db", "gain_l2_db", "irr_l1_db", "irr_l2_db", "irr_min_db", "irr_pass"}
+    assert set(printed) == {"gain_l1_db", "gain_l2_db", "irr_l1_db", "irr_l2_db", "irr_min_db", "irr_pass", "gain_min_db"}
     assert float(printed["irr_l2_db"]) == pytest.approx(31.0, abs=0.1)
+
+
+# FREQUENCY PLANS
+
+def plan_channels(plan, upper_gain_db, lower_gain_db, irr_db=35.0):
+    """Both ports of one plan, with bins counted in the plan's own step."""
+    tones = spectrum.plan_tones(plan)
+    scale = tones.step_hz / F0
+    reference = tones.reference_volts
+    upper = reference * 10 ** (upper_gain_db / 20)
+    lower = reference * 10 ** (lower_gain_db / 20)
+    if1_p, if1_n = port(upper, upper * 10 ** (-irr_db / 20), tones.l1_if_bin * scale, tones.l2_if_bin * scale)
+    if2_p, if2_n = port(lower, lower * 10 ** (-irr_db / 20), tones.l2_if_bin * scale, tones.l1_if_bin * scale)
+    return {"v(if1_p)": if1_p, "v(if1_n)": if1_n, "v(if2_p)": if2_p, "v(if2_n)": if2_n}
+
+
+def printed_figures(capsys, argv):
+    assert spectrum.main(argv) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_plan_bins():
+    assert (spectrum.plan_tones(1).l1_if_bin, spectrum.plan_tones(1).l2_if_bin) == (18, 16)
+    assert (spectrum.plan_tones(2).l1_if_bin, spectrum.plan_tones(2).l2_if_bin) == (19, 17)
+    assert (spectrum.plan_tones(3).l1_if_bin, spectrum.plan_tones(3).l2_if_bin) == (40, 38)
+    assert spectrum.plan_tones(3).period == pytest.approx(2 / F0)
+
+
+@pytest.mark.parametrize("plan", [2, 3])
+def test_plan_known_answer(tmp_path, capsys, plan):
+    stop = START + spectrum.plan_tones(plan).period
+    path = write(tmp_path / "tones.txt", plan_channels(plan, 21.0, 17.5, 33.0), stop=stop)
+    printed = printed_figures(capsys, [str(path), "--plan", str(plan)])
+    assert printed["gain_l1_db"] == pytest.approx(21.0, abs=0.05)
+    assert printed["gain_l2_db"] == pytest.approx(17.5, abs=0.05)
+    assert printed["gain_min_db"] == pytest.approx(17.5, abs=0.05)
+    assert printed["irr_min_db"] == pytest.approx(33.0, abs=0.2)
+
+
+@pytest.mark.parametrize("gains", [(23.0, 16.0), (16.0, 23.0)])
+def test_gain_min_takes_the_lower_port_in_both_orders(tmp_path, gains):
+    path = write(tmp_path / "tones.txt", plan_channels(1, *gains))
+    assert measure(path)["gain_min_db"] == pytest.approx(16.0, abs=0.05)
+
+
+def test_plan_3_read_as_plan_1_misses_the_lower_band(tmp_path):
+    # a plan 3 window read with plan 1's bins finds no tone where plan 1 puts them
+    path = write(tmp_path / "tones.txt", plan_channels(3, 21.0, 17.5), stop=START + 2 / F0)
+    figures = measure(path)
+    assert figures["gain_l1_db"] < 0
+
+
+def test_plan_1_waveform_is_too_short_for_plan_3(tmp_path, capsys):
+    path = write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0))
+    assert spectrum.main([str(path), "--plan", "3"]) == 1
+    assert "before the window's end" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("plan", ["4", "0", "two", ""])
+def test_unknown_plan_fails(tmp_path, capsys, plan):
+    path = write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0))
+    assert spectrum.main([str(path), "--plan", plan]) == 1
+    assert "plan" in capsys.readouterr().err
+
+
+# SUPPLY CURRENTS
+
+def test_each_supply_is_printed_with_the_total(tmp_path, capsys):
+    columns = channels(24.0, 37.0, 22.5, 31.0)
+    columns["i(vlna)"] = lambda time: -4.6e-3 + 0 * time
+    columns["i(vlo)"] = lambda time: -2.8e-3 + 1e-4 * np.sin(2 * np.pi * 137 * F0 * time)
+    path = write(tmp_path / "tones.txt", columns)
+    printed = printed_figures(capsys, [str(path), "--supplies", "i(vlna)", "i(vlo)"])
+    assert printed["idd_lna_ma"] == pytest.approx(4.6, abs=1e-3)
+    assert printed["idd_lo_ma"] == pytest.approx(2.8, abs=1e-3)
+    assert printed["idd_ma"] == pytest.approx(7.4, abs=1e-3)
+
+
+def test_supply_that_is_no_source_current_fails(tmp_path, capsys):
+    columns = channels(24.0, 37.0, 22.5, 31.0)
+    columns["v(vdd)"] = lambda time: 1.2 + 0 * time
+    path = write(tmp_path / "tones.txt", columns)
+    assert spectrum.main([str(path), "--supplies", "v(vdd)"]) == 1
+    assert "not the current" in capsys.readouterr().err
