@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 from duoband import model, model_bench, network
 
@@ -26,6 +27,7 @@ BANDS = model_bench.BANDS
 LO_ERRORS_DEG = np.arange(-8.0, 8.01, 0.5)
 SIGMA_SCALES = (0.0, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 PASS_DB = 30.0
+CONFIDENCE = 0.95
 
 # Relative sigma of one element of 1 um2, from the kit's mismatch libraries: cap_cmim scales
 # agauss(1, 0.01) by 1/sqrt(area in um2); the resistors' smm_rsh (1.2% rsil, 1.5% rppd, 5% rhigh)
@@ -140,9 +142,19 @@ def mismatch_curve(data, net, values, draws, seed):
             found = rejection(data, solve(net, values, matrices), pairs)
             worst.append(min(found.values()))
         worst = np.array(worst)
+        passed = int(np.sum(worst >= PASS_DB))
         rows.append((scale, len(worst), float(np.median(worst)), float(np.percentile(worst, 10)),
-                     float(np.percentile(worst, 1)), float(np.mean(worst >= PASS_DB))))
+                     float(np.percentile(worst, 1)), passed / len(worst), yield_lower_bound(passed, len(worst))))
     return rows
+
+
+def yield_lower_bound(passed, draws, confidence=CONFIDENCE):
+    """One-sided Clopper-Pearson lower bound on a yield of passed out of draws."""
+    if draws < 1 or not 0 <= passed <= draws:
+        raise YieldError(f"{passed} passes out of {draws} draws is no yield")
+    if passed == 0:
+        return 0.0
+    return float(stats.beta.ppf(1 - confidence, passed, draws - passed + 1))
 
 
 def write_csv(path, header, rows):
@@ -197,7 +209,8 @@ def write_doc(data, lo_rows, mismatch_rows, draws, seed, seconds):
         "",
         f"{draws} draws at each scale, seed {seed}, with the worse channel of each draw. Every kit resistor",
         "and capacitor of the mixer loads, both filters and the IF loads gets its own Gaussian error, the",
-        "kit's sigma times the scale. The cmim sigma is the kit's (1% over the square root of the area in",
+        "kit's sigma times the scale. The last column is the one-sided 95% Clopper-Pearson lower bound",
+        "on the share. The cmim sigma is the kit's (1% over the square root of the area in",
         "square microns); the resistors' smm_rsh is taken with the same area scaling, which was not",
         "checked against ngspice's own draws. The transistors do not move here, and the mixer's I/Q",
         "errors stay as the 92 degree run found them; transistor mismatch is judged by the irr_mismatch",
@@ -212,10 +225,11 @@ def write_doc(data, lo_rows, mismatch_rows, draws, seed, seconds):
         "     - 10th percentile (dB)",
         "     - 1st percentile (dB)",
         f"     - Share at {PASS_DB:g} dB or more",
+        f"     - Its {100 * CONFIDENCE:g}% lower bound",
     ]
-    for scale, count, median, p10, p1, share in mismatch_rows:
+    for scale, count, median, p10, p1, share, low in mismatch_rows:
         lines += [f"   * - {scale:g}", f"     - {count}", f"     - {median:.2f}", f"     - {p10:.2f}",
-                  f"     - {p1:.2f}", f"     - {share:.3f}"]
+                  f"     - {p1:.2f}", f"     - {share:.3f}", f"     - {low:.3f}"]
     DOC.write_text("\n".join(lines) + "\n")
 
 
@@ -233,7 +247,8 @@ def main(argv=None):
         write_csv(OUT / "lo_error.csv", ("lo_error_deg", "irr_l1_db", "irr_l2_db"), lo_rows)
         mismatch_rows = mismatch_curve(data, net, values, args.draws, args.seed)
         write_csv(OUT / "mismatch.csv",
-                  ("sigma_scale", "draws", "irr_median_db", "irr_p10_db", "irr_p1_db", "yield_30db"), mismatch_rows)
+                  ("sigma_scale", "draws", "irr_median_db", "irr_p10_db", "irr_p1_db", "yield_30db", "yield_30db_low95"),
+                  mismatch_rows)
         seconds = (datetime.datetime.now() - started).total_seconds()
         if args.doc:
             write_doc(data, lo_rows, mismatch_rows, args.draws, args.seed, seconds)
@@ -242,9 +257,9 @@ def main(argv=None):
         return 1
     for error, l1, l2 in lo_rows:
         print(f"lo_error {error:+.1f} deg: irr_l1 {l1:.2f} dB, irr_l2 {l2:.2f} dB")
-    for scale, count, median, p10, p1, share in mismatch_rows:
+    for scale, count, median, p10, p1, share, low in mismatch_rows:
         print(f"sigma x{scale:g}: {count} draws, median {median:.2f} dB, p10 {p10:.2f}, p1 {p1:.2f}, "
-              f"share at {PASS_DB:g} dB {share:.3f}")
+              f"share at {PASS_DB:g} dB {share:.3f} (lower bound {low:.3f})")
     return 0
 
 

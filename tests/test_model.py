@@ -243,3 +243,22 @@ def test_yield_needs_a_model_run(tmp_path):
     from duoband import yield_curves
     with pytest.raises(yield_curves.YieldError, match="no model.json"):
         yield_curves.load(tmp_path)
+
+
+# YIELD BOUND
+
+def test_yield_lower_bound_known_answers():
+    from duoband import yield_curves
+    # every draw passing: the bound solves p^n = 1 - confidence
+    assert yield_curves.yield_lower_bound(2000, 2000) == pytest.approx(0.05 ** (1 / 2000), rel=1e-9)
+    assert yield_curves.yield_lower_bound(1, 1) == pytest.approx(0.05, rel=1e-9)
+    assert yield_curves.yield_lower_bound(0, 100) == 0.0
+    # half of 100 draws lies well under one half
+    assert 0.40 < yield_curves.yield_lower_bound(50, 100) < 0.45
+
+
+@pytest.mark.parametrize("passed, draws", [(5, 4), (-1, 10), (0, 0)])
+def test_yield_lower_bound_rejects_impossible_counts(passed, draws):
+    from duoband import yield_curves
+    with pytest.raises(yield_curves.YieldError, match="is no yield"):
+        yield_curves.yield_lower_bound(passed, draws)
