@@ -409,3 +409,121 @@ unless it names another run.
        noise runs, beside other work). The 90 degree run stays, because it shows the LO override
        working and feeds the LO-error curve.
      - ``bench_seconds`` printed by ``model``; the CI run's time
+
+Review of the landed receiver
+-----------------------------
+
+The landed receiver (commit 1a400ea) was reviewed from a clean-clone CI run, its netlists, benches
+and model code, and two runs at tt on the schematic core, one of them inside a package. R3.3 and
+R3.6 are later work and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - No on-chip decoupling and a cascode gate on the bond wire. In a package Re Z(lna_out) is
+       negative from 6.3 to 7.6 GHz (about -33 ohm at 7.43 GHz) and a 1 mA kick rings at 7.5 GHz.
+     - can oscillate on silicon
+     - Every bench places the receiver in ``benches/package.sp``. The LNA carries its own damped
+       decoupling and its cascode gate sits on a decoupled node of the die. The LNA was refit in
+       the package.
+     - rows ``lna_stability`` and ``lna_kick`` at every corner; fault ``f5_lna_decoupling_left_out``;
+       every row with the package
+   * - R3.2
+     - The RF and LO pad diodes discharge into vdd_lna and vdd_lo, which have no rail clamp.
+     - silicon (ESD)
+     - The supplies come from the integrator's pad-ring supply cells with their rail clamps, a
+       condition of use. The kit's ESD diode models are small-signal, so no HBM current is
+       simulated.
+     - ``doc/datasheet.rst``, Integration
+   * - R3.3
+     - The receiver noise figure estimate is 5.16 dB at tt and 8.26 dB at slow_hot, because the
+       filters' resistors follow a gain of about 0 dB from the mixer gate.
+     - performance (no row)
+     - Open, later work: a high-gain mode beside the present one, with receiver noise rows.
+     - open; ``receiver_noise`` in ``signoff/pending``
+   * - R3.4
+     - The LO buffers drew 6.59 mA at tt, and their swing followed the PTAT bias times an rppd
+       load, 30% lower at slow_cold.
+     - power (45% of the receiver)
+     - Both buffers at a third of the current, with a tail that follows 1/R of the load's rppd.
+     - rows ``supply_current_goal`` and ``supply_current_all``; the gate fundamental and the
+       residual phase error printed by ``model`` at every corner
+   * - R3.5
+     - 15.84 dB of gain at slow_hot against 14 dB, and a 1.9 kohm port that loses 3.4 dB into a
+       5 kohm load.
+     - margin
+     - At least 2 dB of gain margin at every corner in the package. The datasheet gives the port's
+       output impedance and the gain against the load.
+     - rows ``gain_l1`` and ``gain_l2`` at every corner; ``doc/datasheet.rst``, Ports
+   * - R3.6
+     - model_agreement is met by construction, because the mixer's I/Q errors are measured in a
+       transient of the whole receiver and not predicted.
+     - the model row says less than it seems
+     - Open, later work: the mixer's I/Q pair predicted from the LO at the switch gates and the
+       switches' own equations, with transistor mismatch in the yield.
+     - open; ``model_mixer_prediction`` in ``signoff/pending``
+   * - R3.7
+     - scipy was listed in requirements.txt but nothing imported it.
+     - hygiene
+     - The yield curves bound each share of passing draws from below with a one-sided 95%
+       Clopper-Pearson interval (``scipy.stats.beta``).
+     - ``test_yield_lower_bound_known_answers``
+
+Review of the package, power-down, LO buffer and frequency-plan plan
+--------------------------------------------------------------------
+
+The plan's new sections were reviewed by one reviewer who had no part in them and got only the
+specification and the plan, with single-device operating points, a bare-mirror transient and one
+S-parameter sweep of the LNA cell in the package. Every finding was fixed in the plan before the
+circuits were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PP1
+     - The leakage tally left out the long-L tails, which leak most. At ff, 1.32 V, 85 C the CML
+       tails alone leak 12.5 uA, and at tt the tails, bias units and start-up pull-up already reach
+       1.02 uA, so F4 could not be told from the design.
+     - blocks pd_current, pd_current_tt and F4
+     - Decoupling of sg13_hv_nmos or cmim only, a second off device in every CML stack, the LNA
+       cascode gate pulled low, the start-up pull-up gated by pd, and an operating-point tally in
+       the design notes before the rows were run.
+     - rows ``pd_current_tt`` and ``pd_current``; fault ``f4_startup_gating_left_out``;
+       ``doc/design_notes.rst``, Power-down
+   * - PP2
+     - A power-down bench with the LO running would take hours a corner, and a mirror whose
+       reference is cut drains as 1/t (7.3 uA 5 us after the cut).
+     - blocks every power-down row
+     - The power-down benches keep the LO static with a 20 ns step limit, and a short transient at
+       tt starts from power-down with the LO running. The bias block clamps every reference line.
+     - benches ``power_down`` and ``pd_lo``; rows ``wake_settle``, ``restart_settle`` and
+       ``pd_lo_current``
+   * - PP3
+     - With port 2 referred to the board's ground, the ground bond couples the ports and mu_min
+       reads 0.67 whatever the decoupling.
+     - blocks lna_stability; F5 meaningless
+     - Port 2 is referred to the die's vss, and the kick's ring-down is a row of its own.
+     - rows ``lna_stability`` and ``lna_kick``; fault ``f5_lna_decoupling_left_out``
+   * - PP4
+     - Over 1176.45 to 1575.42 MHz an input Q of 2.4 gives -8.1 dB at slow.
+     - blocks s11_wide; erodes s11 margin
+     - An input Q near 1.85 and the plan 1 tilt checked again.
+     - rows ``s11_wide`` (``signoff/modes.toml``) and ``s11`` at every corner
+   * - PP5
+     - 4.6 + 3.0 + 3.0 + 0.5 mA misses the 11 mA goal.
+     - goal missed by arithmetic
+     - Both LO buffers at most 2.8 mA with any replica branch, and the bias at 0.4 mA.
+     - row ``supply_current_goal``
