@@ -53,6 +53,17 @@ PLANS = {
 }
 
 
+def plan_number(text):
+    """The plan from its parameter, which signoff hands over as a number such as 3.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value.is_integer():
+        raise WaveformError(f"the plan must be 1, 2 or 3, not '{text}'")
+    return int(value)
+
+
 def plan_tones(plan):
     if plan not in PLANS:
         raise WaveformError(f"there is no frequency plan {plan}; the plans are {', '.join(map(str, PLANS))}")
@@ -196,9 +207,7 @@ def main(argv=None):
     parser.add_argument("--plan", default="1", help="frequency plan, 1, 2 or 3")
     args = parser.parse_args(argv)
     try:
-        if not args.plan.isdigit():
-            raise WaveformError(f"the plan must be 1, 2 or 3, not '{args.plan}'")
-        tones = plan_tones(int(args.plan))
+        tones = plan_tones(plan_number(args.plan))
         uniform = window(read_waveform(args.waveform), args.start, tones.period)
         values = figures(uniform, tones)
         if args.supplies:

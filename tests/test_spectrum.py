@@ -208,7 +208,8 @@ def test_plan_bins():
 def test_plan_known_answer(tmp_path, capsys, plan):
     stop = START + spectrum.plan_tones(plan).period
     path = write(tmp_path / "tones.txt", plan_channels(plan, 21.0, 17.5, 33.0), stop=stop)
-    printed = printed_figures(capsys, [str(path), "--plan", str(plan)])
+    # signoff hands a row's condition over as a number
+    printed = printed_figures(capsys, [str(path), "--plan", f"{plan}.0"])
     assert printed["gain_l1_db"] == pytest.approx(21.0, abs=0.05)
     assert printed["gain_l2_db"] == pytest.approx(17.5, abs=0.05)
     assert printed["gain_min_db"] == pytest.approx(17.5, abs=0.05)
@@ -234,7 +235,7 @@ def test_plan_1_waveform_is_too_short_for_plan_3(tmp_path, capsys):
     assert "before the window's end" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("plan", ["4", "0", "two", ""])
+@pytest.mark.parametrize("plan", ["4", "0", "two", "", "2.5", "nan"])
 def test_unknown_plan_fails(tmp_path, capsys, plan):
     path = write(tmp_path / "tones.txt", channels(24.0, 37.0, 22.5, 31.0))
     assert spectrum.main([str(path), "--plan", plan]) == 1
