@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone yield plots clean
+.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone port-load yield plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
 main: install spiceinit tables layout
@@ -54,6 +54,13 @@ two-tone: spiceinit
 	rm -rf build/two_tone && mkdir -p build/two_tone
 	cd build/two_tone && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/compression_two_tone.sp) > run.log
 	$(PYTHON) -m duoband.compression sweep build/two_tone
+
+# gain of each IF port with 20, 5 and 2 kohm across it beside the IF load, and the port's output
+# impedance from the same runs, at tt on the schematic core
+port-load: spiceinit
+	rm -rf build/port_load && mkdir -p build/port_load
+	cd build/port_load && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/port_load.sp) > run.log
+	$(PYTHON) -m duoband.port_load build/port_load
 
 # the model's long curves at tt: one model bench run, then image rejection against LO quadrature
 # error and thousands of mismatch draws with a fixed seed, recorded in doc/yield.rst
