@@ -5,7 +5,7 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone port-load yield plots clean
+.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone port-load pd-toggle yield plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
 main: install spiceinit tables layout
@@ -61,6 +61,13 @@ port-load: spiceinit
 	rm -rf build/port_load && mkdir -p build/port_load
 	cd build/port_load && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/port_load.sp) > run.log
 	$(PYTHON) -m duoband.port_load build/port_load
+
+# pd asserted for 1 us and released while the LO runs, at tt on the schematic core, about half an
+# hour on one thread
+pd-toggle: spiceinit
+	rm -rf build/pd_toggle && mkdir -p build/pd_toggle
+	cd build/pd_toggle && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/pd_toggle.sp) > run.log
+	grep -E '^(idd|if1)_' build/pd_toggle/run.log
 
 # the model's long curves at tt: one model bench run, then image rejection against LO quadrature
 # error and thousands of mismatch draws with a fixed seed, recorded in doc/yield.rst
