@@ -11,10 +11,13 @@ rwire mid b {r}
 .ends bond_wire
 
 * The bench's ideal source sits on the pin too, so the pin is stiff and the bond wire is all the
-* supply impedance that the die sees.
+* supply impedance that the die sees. The capacitor's 50 mohm of ESR damps the loop that it forms
+* with its ESL and the source, which otherwise rings at 22 MHz after a supply ramp and swamps the
+* source current that the start-up benches read.
 .subckt board_decoupling pin
 cboard pin esl 100n
-lesl esl 0 0.5n
+lesl esl esr 0.5n
+resr esr 0 0.05
 .ends board_decoupling
 
 * SUPPLY PINS
