@@ -24,8 +24,10 @@ xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6
 * current. With the loop running the pull-down is at least six times stronger than the pull-up
 * at every corner, so sense sits within 15 mV of vss and xmstart carries under a nanoamp. At
 * zero current sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
-* 0.3 to 1 uA from slow_hot to fast_cold
-xmpullup sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3 to 1 uA from slow_hot to fast_cold. Its gate is pd, so it carries nothing in power-down,
+* and sense is held at vss there. Left enabled, xmstart would fight the gate_p clamp below.
+xmpullup sense pd vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsense_off sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, sense carries under 1 uA
 * one eighth of the diode, 5 to 8.5 uA when saturated
 xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 12 to 36 uA when on, enough to move the 12 pF of gate_p in under a microsecond
@@ -54,6 +56,29 @@ xmn_bleed_cascode ib_bleed cascode_n bleed_mid vss sg13_lv_nmos w=128u l=1u ng=1
 * gm/ID 26, 0.22 uA/um at V_GS 0.29 V, V_DSsat 0.10 V
 xmn_replica replica_mid mirror_n vss vss sg13_lv_nmos w=192u l=2u ng=24 as=38.9p ad=36.5p ps=218u pd=201u
 xmn_bleed bleed_mid mirror_n vss vss sg13_lv_nmos w=192u l=2u ng=24 as=38.9p ad=36.5p ps=218u pd=201u
+
+* POWER-DOWN
+* On release the clamps let go with gate_n at vss and gate_p at vdd, so the start-up restarts the
+* loop from zero as at power-up. Every switch is L = 0.13 um, where sg13_lv_nmos leaks least per um.
+xmpd_inv_p pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmpd_inv_n pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* core loop to its off rails
+* 2 um settle gate_p's 12 pF in about 20 ns and hold it within 2 mV of vdd against the units' leakage
+xmoff_gate_p gate_p pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoff_gate_n gate_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference lines to their off rails
+* A reference line that is only cut leaves its mirror draining through its own diode as 1/t, so each
+* line is clamped where it leaves the block. Against an off output the clamps need little width.
+xmoff_lna ib_lna pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_mix ib_mix pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_lo_i ib_lo_i pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_lo_q ib_lo_q pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_bleed ib_bleed pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bleed replica and cascode branch
+xmoff_mirror_n mirror_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 xw_lna ib_lna vss cparasitic c=20f
