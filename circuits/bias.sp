@@ -60,17 +60,20 @@ xmn_bleed bleed_mid mirror_n vss vss sg13_lv_nmos w=192u l=2u ng=24 as=38.9p ad=
 * POWER-DOWN
 * On release the clamps let go with gate_n at vss and gate_p at vdd, so the start-up restarts the
 * loop from zero as at power-up. Every switch is L = 0.13 um, where sg13_lv_nmos leaks least per um.
-xmpd_inv_p pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* inverter for the PMOS clamps
+xmpd_inv_p pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, drives two 2 um gates
 xmpd_inv_n pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * core loop to its off rails
-* 2 um settle gate_p's 12 pF in about 20 ns and hold it within 2 mV of vdd against the units' leakage
+* 2 um take gate_p's 12 pF to vdd in about 40 ns and hold it within 2 mV against the units' leakage
 xmoff_gate_p gate_p pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmoff_gate_n gate_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_gate_n gate_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks the mirror's 55 uA while gate_p rises
 
 * reference lines to their off rails
 * A reference line that is only cut leaves its mirror draining through its own diode as 1/t, so each
-* line is clamped where it leaves the block. Against an off output the clamps need little width.
+* line is clamped where it leaves the block. An off output leaks under 40 nA at ff, 85 C, so 1 um
+* holds its line within 0.1 mV of the rail.
 xmoff_lna ib_lna pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff_mix ib_mix pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff_lo_i ib_lo_i pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,7 +81,7 @@ xmoff_lo_q ib_lo_q pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 xmoff_bleed ib_bleed pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bleed replica and cascode branch
-xmoff_mirror_n mirror_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_mirror_n mirror_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode_n follows through xr_cascode
 
 * WIRE LOADS
 xw_lna ib_lna vss cparasitic c=20f
