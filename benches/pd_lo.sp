@@ -38,6 +38,7 @@ rlo_qn lo_qn_emf lo_qn 50
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp
 
+* KLU, as in the tones bench, for the extracted core
 .options method=gear reltol=1e-4 klu
 
 .control

@@ -35,6 +35,7 @@ rlo_qn lo_qn_emf lo_qn 50
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp
 
+* KLU, because the extracted core's resistor bodies slow the default solver about sevenfold
 .options method=gear klu
 
 .control
@@ -42,9 +43,9 @@ save l.xbond_lna.lwire#branch l.xbond_mix.lwire#branch l.xbond_lo.lwire#branch l
 tran 10n 40.5u 0 20n
 
 * SUPPLY CURRENTS
-* Each supply's current is read in its bond wire. The board capacitor and its ESL form a loop across
-* the ideal source that the ramp sets ringing, and with reltol 1e-4 the ring is still tens of uA in
-* the source's current at 10 us.
+* Each supply's current is read in its bond wire, not at its source. The board capacitor and its
+* ESL form a lossless loop across the ideal source, which the ramp sets ringing, and with reltol 1e-4
+* the ring added about 7 uA to each source's average over 9 to 10 us at tt.
 let idd_lna = l.xbond_lna.lwire#branch
 let idd_mix = l.xbond_mix.lwire#branch
 let idd_lo = l.xbond_lo.lwire#branch

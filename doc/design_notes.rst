@@ -34,6 +34,153 @@ Bias
   resistor is now rsil (+3100 ppm/K), which holds the reference at 42 uA at slow_cold and 47 uA at
   slow_hot (55 uA at tt). An all-rsil resistor would have starved slow_hot by 21%. Supply current at
   fast_cold rose to 18.9 mA as a result; the specification bounds it at tt only (14.65 mA).
+- Since the receiver sits in its package, the startup bench reads each block's current at its ideal
+  source, and the board capacitor and its ESL form a lossless loop across that source, which the
+  supply ramp sets ringing. With reltol 1e-4 the loop still carries about 10 mA at 6 us, so
+  bias_settle read 2215 to 3847% at the crossings (``signoff sim`` of startup, schematic,
+  2026-12-20), and 3773% at the ss, -20 C, 1.32 V crossing with the bias of the commit before power-down
+  was added. A probe copy of the bench that reads the same currents in the bond wires gave 0.0066% at
+  tt, 0.079% at slow_cold, 0.060% at slow_hot and 0.00036% at fast_cold (schematic, same day). The
+  startup bench itself still reads the sources, so the row fails there until the bench is changed.
+- With the power-down clamps in place, the same probe at the six crossings of the table below gave
+  at most 0.056% of settling error (ss, -20 C, 1.32 V, wcs) and a bleed sink margin of at least
+  36 mV (ss, 85 C, bcs), against 37 mV before (schematic, 2026-12-20).
+
+Power-down
+----------
+
+The pd input (high powers down) reaches the bias on the vdd_bias domain. In power-down the bias
+holds the beta multiplier in its zero-current state and clamps every line that leaves the block to
+its off rail, because a mirror whose reference is only cut keeps draining through its own diode and
+its current falls as 1/t. The start-up's pull-up PMOS takes pd on its gate and its sense node is
+held at vss, so the start-up carries nothing. When pd falls, the clamps let go with gate_n at vss
+and gate_p at vdd, and the start-up restarts the loop from zero as it does at power-up. Each clamp
+is L = 0.13 um, where sg13_lv_nmos leaks least per um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Held at
+     - Device
+     - W (um)
+   * - gate_p
+     - vdd
+     - xmoff_gate_p (PMOS, gate on pd_n)
+     - 2
+   * - gate_n
+     - vss
+     - xmoff_gate_n
+     - 1
+   * - sense
+     - vss
+     - xmsense_off
+     - 0.3
+   * - ib_lna, ib_mix, ib_lo_i, ib_lo_q
+     - vss
+     - xmoff_lna, xmoff_mix, xmoff_lo_i, xmoff_lo_q
+     - 1
+   * - ib_bleed
+     - vdd
+     - xmoff_bleed (PMOS, gate on pd_n)
+     - 2
+   * - mirror_n (cascode_n follows through xr_cascode)
+     - vss
+     - xmoff_mirror_n
+     - 1
+
+We added no decoupling to the bias. Its load on vdd_bias is DC apart from the pd driver's edges, and
+the die's vdd_bias moved by at most 7 mV around the 200 ns pd pulse (probed copy of the power_down
+deck, tt, schematic core, 2026-12-20).
+
+Leakage tally
+~~~~~~~~~~~~~
+
+The tally below is the operating point of the receiver in its package with pd_in high (a hand-run
+deck, schematic core, 2026-12-20), taken with the LNA and the LO buffers as they are before their
+own power-down. Each supply's current is in uA, and vdd_bias includes the sg13g2_buf_2 driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt
+     - ff, 1.32 V, 85 C, wcs
+     - Devices that dominate
+   * - vdd_lna
+     - 0.063
+     - 3.68
+     - xmin alone (1000 um at L = 0.13 um), because the cascode is on with its gate at vdd
+   * - vdd_mix
+     - 0.010
+     - 0.32
+     - the transconductor pair (0.27 uA at ff) with the IF nodes and drains pulled to vdd, and the
+       bleed pair (0.04 uA)
+   * - vdd_lo
+     - 0.358
+     - 12.53
+     - the four L = 1 um tails (3.06 and 3.20 uA each at ff), whose pairs stay on with their gates at
+       vdd_lo
+   * - vdd_bias
+     - 0.106
+     - 2.75
+     - the four beta-multiplier units (1.61 uA at ff) with gate_p at vdd, the bleed sink's two off
+       devices under ib_bleed at vdd (0.90 uA) and the six 240 um PMOS outputs (0.19 uA); the pd
+       driver and inverter leak under 0.02 uA
+   * - Total
+     - 0.536
+     - 19.29
+     -
+
+The vdd_lna and vdd_lo figures will change once the LNA's cascode gate is pulled low and each CML
+stack holds a second off device. The vdd_mix and vdd_bias figures do not depend on that work. The
+bias and the mixer take 3.1 uA at ff, 85 C, which leaves 6.9 uA of the 10 uA in pd_current for the
+LNA and both LO buffers. The tally must be taken again on the merged receiver.
+
+Results
+~~~~~~~
+
+Figures come from ``signoff sim`` of ``signoff/modes.toml`` on 2026-12-20, with the core extracted
+and the other blocks as schematics. The ff_hot corner is ff, 1.32 V, 85 C with wcs passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_current (uA)
+     - wake_settle (%)
+     - restart_settle (%)
+   * - tt
+     - 0.536
+     - 0.017
+     - 0.0066
+   * - slow_cold
+     - 0.010
+     - 0.146
+     - 0.048
+   * - slow_hot
+     - 1.47
+     - 0.124
+     - 0.043
+   * - fast_cold
+     - 0.264
+     - 0.0014
+     - 0.0006
+   * - ff_hot
+     - **19.29**
+     - 0.071
+     - 0.024
+
+pd_current at ff_hot misses its 10 uA with today's LNA and LO buffers (vdd_lo 12.53 uA, vdd_lna
+3.68 uA), as the tally predicts. pd_lo reads 0.561 uA at tt. Fault F4 (the start-up's power-down
+gating left out) raises pd_current to 22.2 uA at tt, 16.8 uA at slow_cold, 13.2 uA at slow_hot,
+36.0 uA at fast_cold and 42.9 uA at ff_hot, nearly all of it in vdd_bias, where xmstart pulls on
+gate_p against its clamp.
+
+- The power_down bench first read each supply at its ideal source. The board capacitor and its ESL
+  ring across that source after the ramp, and with reltol 1e-4 the ring added about 7 uA to each
+  supply's average over 9 to 10 us at tt (26.6 uA in all against 0.536 uA in the bond wires), and
+  wake_settle read 35%. The bench now reads every supply in its bond wire.
 
 LNA
 ---
