@@ -11,7 +11,7 @@
 .param vdd=1.2
 
 * LO AS IN THE TONES BENCH, PLAN 1
-.param tlo={1/(137*10.23meg)} tramp=90p lo_q_deg=92
+.include lo_stimulus.sp
 
 * SUPPLIES AND POWER-DOWN INPUT
 vlna vdd_lna 0 {vdd}
@@ -23,17 +23,6 @@ vpd pd_in 0 {vdd}
 * RF SOURCE AT REST
 vrf rf_emf 0 0
 rsrc rf_emf rf_in 50
-
-* LO SOURCES
-* 0.8 V peak-to-peak EMF trapezoids behind 50 ohm
-vlo_ip lo_ip_emf 0 pulse(-0.4 0.4 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_in lo_in_emf 0 pulse(0.4 -0.4 0 {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_qp lo_qp_emf 0 pulse(-0.4 0.4 {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
-vlo_qn lo_qn_emf 0 pulse(0.4 -0.4 {tlo*lo_q_deg/360} {tramp} {tramp} {tlo/2-tramp} {tlo})
-rlo_ip lo_ip_emf lo_ip 50
-rlo_in lo_in_emf lo_in 50
-rlo_qp lo_qp_emf lo_qp 50
-rlo_qn lo_qn_emf lo_qn 50
 
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp

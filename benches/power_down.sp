@@ -43,9 +43,9 @@ save l.xbond_lna.lwire#branch l.xbond_mix.lwire#branch l.xbond_lo.lwire#branch l
 tran 10n 40.5u 0 20n
 
 * SUPPLY CURRENTS
-* Each supply's current is read in its bond wire, not at its source. The board capacitor and its
-* ESL form a lossless loop across the ideal source, which the ramp sets ringing, and with reltol 1e-4
-* the ring added about 7 uA to each source's average over 9 to 10 us at tt.
+* Each supply's current is read in its bond wire, not at its source, so the board capacitor's own
+* current after the ramp is left out. Before the capacitor had its ESR, the loop that it forms with
+* its ESL and the ideal source rang, and added about 7 uA to each source's average at tt.
 let idd_lna = l.xbond_lna.lwire#branch
 let idd_mix = l.xbond_mix.lwire#branch
 let idd_lo = l.xbond_lo.lwire#branch
