@@ -14,7 +14,7 @@ xesd_rf_n vdd_lna rf_pad vss diodevss_2kv
 
 * LNA
 xlna vdd_lna vss rf_pad lna_src lna_tank lna_out ib_lna pd lna
-xls lna_src vss lumped_inductor l=1.65n q=10
+xls lna_src vss lumped_inductor l=2.0n q=10
 xlload vdd_lna lna_tank lumped_inductor l=6.8n q=10
 xw_lna lna_out vss cparasitic c=30f
 

@@ -6,20 +6,35 @@
 xcblock pad gate cap_cmim w=82u l=82u
 * 40 kohm gate feed, adds under 0.05 dB of noise
 xrbias gate ib vss rppd w=0.5u l=77.6u
-* bias diode, 4.3 uA/um, V_GS 0.45 V at tt
-xmbias ib ib vss vss sg13_lv_nmos w=13.2u l=0.13u ng=1 as=4.49p ad=4.49p ps=27.1u pd=27.1u
+* bias diode, 4.3 uA/um, V_GS 0.45 V at tt; the bias block clamps ib to vss in power-down
+xmbias ib ib vss vss sg13_lv_nmos w=13.05u l=0.13u ng=1 as=4.437p ad=4.437p ps=26.78u pd=26.78u
 
 * CASCODE
-* Cgg of 1.4 pF behind the DC block, with pad and ESD, leaves about 1.1 pF in the input loop (Q 2.1).
-* The mirror is 1:76 in width and 1:81 in current at tt, because xmin sits at 0.2 V more V_DS than
-* xmbias. The current ratio falls to 1:64 at ss, 1.08 V and rises to 1:101 at ff, 1.32 V, so the
-* hot fast corners set the cascode headroom and the cold slow ones the match.
+* The input loop holds about 1.25 pF with pad and ESD (input Q near 1.85 from the reactance slope).
+* The mirror ratio falls from 1:81 at tt to 1:64 at ss, 1.08 V and rises to 1:101 at ff, 1.32 V,
+* so the hot fast corners set the cascode headroom and the cold slow ones the match.
 xmin mid gate src vss sg13_lv_nmos w=1000u l=0.13u ng=80 as=193.75p ad=190p ps=1056u pd=1030.4u ; gm/ID 16.5, 4.6 uA/um, fT 8.4 GHz, V_GS 0.45 V at tt (gm/ID 21, V_GS 0.52 V at ss -20 C)
-xmcas out vdd mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps=798.4u pd=772.8u ; gm/ID 15.5, 6.1 uA/um, V_GS 0.49 V at tt (0.53 V at ss -20 C), leaves 0.5 V on xmin
+xmcas out casc mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps=798.4u pd=772.8u ; gm/ID 15.5, 6.1 uA/um, V_GS 0.49 V at tt (0.53 V at ss -20 C), leaves 0.5 V on xmin
+
+* CASCODE GATE
+* An inverter from pd holds casc at vdd and pulls it to vss in power-down, so that the stack then
+* holds two off devices. The pull-up is wide because the match moves by about 2 dB of S11 when 40 ohm
+* sit between the cascode gate and the decoupled supply, and casc carries its own 20 pF as well.
+xmcas_up casc pd vdd vdd sg13_lv_pmos w=300u l=0.13u ng=12 as=59.5p ad=51p ps=354.8u pd=304.1u ; 3 nA off at tt, 0.3 uA at ff 1.32 V 85 C
+xmcas_down casc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcas_dec vss casc vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
 
 * LOAD
 * The drain is the out port and the de-Q resistor is in series with Lload, so the load is a low-Q
 * R + L branch that resonates above 2 GHz and cancels the input loop's fall from L2 to L1. A resistor
 * from the drain to a capacitive out would put its whole noise on out and cannot flatten the gain.
 xrdeq tank out vss rppd w=10u l=1.5u ; 46 ohm, 0.21 V at 4.6 mA, 0.46 mA/um
+
+* SUPPLY DECOUPLING
+* 100 pF of thick-oxide MOS, 50 um2 units of one finger each: a many-finger instance carries about
+* 35 ohm in series in the model. Against the 1 nH supply bond it resonates near 500 MHz with 3.5 ohm
+* of characteristic impedance, so four fifths of it sit behind 3.5 ohm of rsil, which damps it.
+xmdec vss vdd vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
+xrdamp vdd damp vss rsil w=20u l=10u
+xmdamp vss damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
 .ends lna
