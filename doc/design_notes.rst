@@ -71,6 +71,53 @@ LNA
   centre spread over 12 ohm, so no Lg reached -9.87 dB at every corner. The block is now 10 pF, Lg
   10.5 nH and Lload 6.8 nH, and the least S11 margin is 1.88 dB (slow_cold).
 
+Figures in the notes below come from ``signoff sim`` runs on 2026-12-20 with the extracted core and
+the schematic LNA, unless a note names a hand-run deck on the schematic core.
+
+- In its package the LNA as first landed was unstable. The lna_stability bench at tt gave
+  ``mu_min`` = -0.284 at 7.09 GHz and ``kick_decay`` = 0.431, with the kick ringing at 7.65 GHz. The
+  cascode gate sat on vdd_lna, so the 1 nH supply bond was in the cascode's gate, and there was no
+  decoupling on the die. The cell now carries 100 pF of sg13_hv_nmos between vdd and vss and 20 pF
+  on the cascode gate, and at every locked corner ``mu_min`` is 1.043 to 1.046 (at 20 GHz, the top
+  of the sweep) and ``kick_decay`` is under 1e-4.
+- The first kick measure timed its cycles from the end of the pulse. The first cycle then held the
+  load tank's swing of about 90 mV, and the unstable cell read 0.06 against the 0.1 limit. The
+  bench now times the ring from its 5th to its 25th crossing of the rest level and starts the first
+  cycle at the 5th crossing, which reads 0.43 on the same cell. A response that dies before its 25th
+  crossing is measured over tank periods from the end of the pulse.
+- A 30 pF decoupling capacitor drawn as one sg13_hv_nmos with 333 fingers measured 0.36 pF and
+  35 ohm at 1.4 GHz, because the model puts about 35 ohm in series with every instance. The
+  capacitors are built from one-finger units of 10 x 5 um (0.225 pF) in parallel.
+- 100 pF on the die against the 1 nH supply bond rings near 420 MHz, with about 3.5 ohm of
+  characteristic impedance and 0.1 ohm of loss. Four fifths of the capacitance sit behind 3.5 ohm
+  of rsil. With a 1 mA step drawn from the die supply (hand-run deck, tt, schematic core) the
+  supply's swing falls from 3.58 mV peak to peak in the first 2 ns to 0.08 mV between 4 and 6 ns
+  after the edge. With the resistor shorted it rings at 427 MHz and still swings 0.61 mV 8 ns later.
+- The cascode gate was first taken from the supply through a 4 um pull-up with 10 pF on the gate
+  (hand-run decks, tt, schematic core, Ls 1.65 nH). S11 reached only -8.88 dB against -10.24 dB
+  with the gate on the decoupled supply, and NF at L1 rose from 1.11 to 1.18 dB, because the
+  pull-up's resistance sits in the cascode's gate at 1.4 GHz. A 20 um pull-up with 30 pF reached
+  -9.66 dB. The pull-up is now 300 um wide, so that the cascode gate is the decoupled supply at RF.
+  The 20 pF on the gate are kept because they take 0.14 dB off NF at L1 at tt.
+- With the 20 um pull-up and 20 pF on the gate, the cell stayed stable with every decoupling
+  capacitor removed (``mu_min`` 1.18 to 1.22 on the schematic core), because the pull-up damps the
+  bond wire in the gate. A cell whose stability does not rest on its decoupling would leave
+  fault F5 with nothing to catch. With the 300 um pull-up and every decoupling capacitor removed
+  (F5), ``mu_min`` is 0.56 to 0.89 at 5.6 to 5.8 GHz at the four corners (hand-run decks, schematic
+  core).
+- The package moved S11 at tt from -12.41 dB (CI run of 2026-12-20, no package) to -9.08 dB
+  (hand-run deck, schematic core), and the decoupling moved it again. A wider input device (1150 um, with Ls 2.29 nH and Lg 9.04 nH fitted
+  over the four corners) cost 2.3 dB of LNA gain and raised NF at L1 at slow_hot to 1.76 dB,
+  because the matched transconductance falls as 1/Ls. The device stays at 1000 um and Ls is now
+  2.0 nH with Lg at 9.5 nH. The slope of the input reactance from 1176 to 1575 MHz already gave
+  Q 1.84 and 1.27 pF in the loop for the first cell, and gives Q 1.80, 1.27 pF and a centre of
+  1391 MHz now (hand-run deck, tt, schematic core). The LNA gain at tt fell from 20.43 and 20.14 dB
+  (L2, L1) to 19.07 and 19.12 dB.
+- NF at L1 at slow_hot is 1.59 dB against an aim of 1.5 dB. It was 1.34 dB in the package before
+  the decoupling (hand-run deck, schematic core). The decoupling added 0.12 dB and the larger Ls
+  0.07 dB. Neither the MOS capacitors nor the damping resistor make that noise: ideal capacitors
+  gave 1.52 dB and a noiseless damping resistor 1.51 dB against 1.53 dB.
+
 LO buffer
 ---------
 
@@ -176,6 +223,13 @@ the LNA, then after.
   runs: S11 and the cascode headroom at ff/wcs/85 C, the bleed headroom and bias settling at
   ss/bcs/85 C.
 - Start-up settled within 0.06% at every crossing after the repairs.
+- The LNA in its package, with its decoupling, the cascode gate from pd and Ls at 2.0 nH, was run
+  once at the six crossings with lna_ac, lna_noise and lna_stability (hand-run decks on
+  2026-12-20, schematic core). No row failed and nothing needed mending. S11 stays at -11.07 dB or
+  lower over both bands, and the widened band's worst is -9.19 dB (ss, 85 C, bcs). NF is at most
+  1.42 dB, ``mu_min`` at least 1.042 and ``kick_decay`` under 1e-4. The cascode keeps 12 mV over its
+  saturation voltage at ff, 85 C, wcs and 23 mV at ff, 85 C, 1.08 V, bcs. The tone difference
+  reaches -0.503 dB at ff, 85 C, wcs (-0.427 dB through ``signoff sim`` with the extracted core).
 
 Layout of the mixer
 -------------------
