@@ -10,7 +10,7 @@ xrbias gate ib vss rppd w=0.5u l=77.6u
 xmbias ib ib vss vss sg13_lv_nmos w=13.05u l=0.13u ng=1 as=4.437p ad=4.437p ps=26.78u pd=26.78u
 
 * CASCODE
-* The input loop holds about 1.25 pF with pad and ESD (input Q near 1.85 from the reactance slope).
+* The input loop holds about 1.27 pF with pad and ESD (input Q 1.8 from the reactance slope).
 * The mirror ratio falls from 1:81 at tt to 1:64 at ss, 1.08 V and rises to 1:101 at ff, 1.32 V,
 * so the hot fast corners set the cascode headroom and the cold slow ones the match.
 xmin mid gate src vss sg13_lv_nmos w=1000u l=0.13u ng=80 as=193.75p ad=190p ps=1056u pd=1030.4u ; gm/ID 16.5, 4.6 uA/um, fT 8.4 GHz, V_GS 0.45 V at tt (gm/ID 21, V_GS 0.52 V at ss -20 C)
@@ -18,8 +18,8 @@ xmcas out casc mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps
 
 * CASCODE GATE
 * An inverter from pd holds casc at vdd and pulls it to vss in power-down, so that the stack then
-* holds two off devices. The pull-up is wide because the match moves by about 2 dB of S11 when 40 ohm
-* sit between the cascode gate and the decoupled supply, and casc carries its own 20 pF as well.
+* holds two off devices. The pull-up is wide because its resistance sits in the cascode's gate at
+* RF: a 100 um pull-up took S11 at tt from -11.3 to -7.9 dB.
 xmcas_up casc pd vdd vdd sg13_lv_pmos w=300u l=0.13u ng=12 as=59.5p ad=51p ps=354.8u pd=304.1u ; 3 nA off at tt, 0.3 uA at ff 1.32 V 85 C
 xmcas_down casc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcas_dec vss casc vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
@@ -32,8 +32,8 @@ xrdeq tank out vss rppd w=10u l=1.5u ; 46 ohm, 0.21 V at 4.6 mA, 0.46 mA/um
 
 * SUPPLY DECOUPLING
 * 100 pF of thick-oxide MOS, 50 um2 units of one finger each: a many-finger instance carries about
-* 35 ohm in series in the model. Against the 1 nH supply bond it resonates near 500 MHz with 3.5 ohm
-* of characteristic impedance, so four fifths of it sit behind 3.5 ohm of rsil, which damps it.
+* 35 ohm in series in the model. Against the supply and ground bonds it resonates near 420 MHz with
+* 3.5 ohm of characteristic impedance, so four fifths of it sit behind 3.5 ohm of rsil to damp it.
 xmdec vss vdd vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
 xrdamp vdd damp vss rsil w=20u l=10u
 xmdamp vss damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
