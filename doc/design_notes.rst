@@ -78,7 +78,7 @@ the schematic LNA, unless a note names a hand-run deck on the schematic core.
   ``mu_min`` = -0.284 at 7.09 GHz and ``kick_decay`` = 0.431, with the kick ringing at 7.65 GHz. The
   cascode gate sat on vdd_lna, so the 1 nH supply bond was in the cascode's gate, and there was no
   decoupling on the die. The cell now carries 100 pF of sg13_hv_nmos between vdd and vss and 20 pF
-  on the cascode gate, and at every locked corner ``mu_min`` is 1.043 to 1.046 (at 20 GHz, the top
+  on the cascode gate, and at every locked corner ``mu_min`` is 1.036 to 1.046 (at 20 GHz, the top
   of the sweep) and ``kick_decay`` is under 1e-4.
 - The first kick measure timed its cycles from the end of the pulse. The first cycle then held the
   load tank's swing of about 90 mV, and the unstable cell read 0.06 against the 0.1 limit. The
