@@ -24,7 +24,7 @@ tables:
 
 # start-up file for running a deck by hand: SPICE_USERINIT_DIR=build/spice ngspice -b DECK
 spiceinit: $(SPICEINIT)
-$(SPICEINIT):
+$(SPICEINIT): Makefile
 	mkdir -p $(dir $@)
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
 	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )" >> $@

@@ -1,6 +1,7 @@
 Compression sweep of one tone at a time, seven levels a band in one transient, schematic core
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

@@ -1,6 +1,7 @@
 * compression_two_tone: both tones together at rising levels, for the two-tone compression sweep
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

@@ -1,6 +1,7 @@
 LNA input match and noise figure from 1.0 to 1.8 GHz, whole circuit with the LO held static
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

@@ -1,6 +1,7 @@
 LO at the switch gates: the four buffer outputs in the tones transient, schematic core
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

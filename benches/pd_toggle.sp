@@ -1,6 +1,7 @@
 * pd_toggle: power-down asserted and released while the LO runs at its pins, schematic core
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

@@ -1,6 +1,7 @@
 * port_load: gain at each IF port with a resistor of rising conductance across both ports, for the port's output impedance
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

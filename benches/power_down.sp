@@ -1,6 +1,7 @@
 * power_down: leakage in power-down, wake from power-down, and restart after a short pd pulse
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

@@ -1,6 +1,7 @@
 * startup: bias start-up and block currents after a 1 us ramp of every supply
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt

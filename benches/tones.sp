@@ -1,6 +1,7 @@
 * tones: both test tones in one transient, gain and image rejection at both IF ports
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
