@@ -1,0 +1,50 @@
+lo_buffer_gates: LO fundamental and HD3 at the switch gates, and the LO buffers' supply current
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
+.include ../circuits/duoband.sp
+.include ../circuits/if_load.sp
+
+.param vdd=1.2
+.param emf=0
+
+* SUPPLIES, LO, PACKAGE, CIRCUIT AND IF LOADS
+.include tones_stimulus.sp
+vl1 rf_emf 0 0
+
+.options method=gear reltol=1e-4 klu
+
+.control
+set wr_singlescale
+save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n) i(vlo)
+* 30 ns of settling, then 20 LO periods
+let flo = 137 * 10.23e6
+tran 5p 44.27027n 30n 5p
+linearize
+let t = time - time[0]
+let count = length(t) - 1
+let w = 2 * pi * flo
+let idiff = v(xdut.lo_i_p)[0, count - 1] - v(xdut.lo_i_n)[0, count - 1]
+let qdiff = v(xdut.lo_q_p)[0, count - 1] - v(xdut.lo_q_n)[0, count - 1]
+let tk = t[0, count - 1]
+let c1 = cos(w * tk)
+let s1 = sin(w * tk)
+let c3 = cos(3 * w * tk)
+let s3 = sin(3 * w * tk)
+let i1 = 2 * sqrt(mean(idiff * c1)^2 + mean(idiff * s1)^2)
+let q1 = 2 * sqrt(mean(qdiff * c1)^2 + mean(qdiff * s1)^2)
+let i3 = 2 * sqrt(mean(idiff * c3)^2 + mean(idiff * s3)^2)
+let q3 = 2 * sqrt(mean(qdiff * c3)^2 + mean(qdiff * s3)^2)
+let lo_fund_i_v = i1
+let lo_fund_q_v = q1
+let lo_hd3_i_db = 20 * log10(i3 / i1)
+let lo_hd3_q_db = 20 * log10(q3 / q1)
+let lo_gate_mean_v = mean(v(xdut.lo_i_p)[0, count - 1] + v(xdut.lo_i_n)[0, count - 1]) / 2
+let idd_lo_ma = -1000 * mean(i(vlo)[0, count - 1])
+print lo_fund_i_v lo_fund_q_v lo_hd3_i_db lo_hd3_q_db lo_gate_mean_v idd_lo_ma
+rusage time
+.endc
+.end
