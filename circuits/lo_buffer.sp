@@ -4,7 +4,7 @@
 * pd opens the header, so every stack below holds it and its own off tail in power-down. Its
 * on-resistance also damps the bond wire against the decoupling behind it.
 xmheader rail pd vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
-xcdecouple rail vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=48
+xcdecouple vss rail vss vss sg13_hv_nmos w=20u l=4u ng=1 m=54
 
 * TERMINATION AND AC COUPLING
 xrterm_p in_p vss vss rppd w=10u l=1.65u        ; 50 ohm with contact heads
@@ -24,14 +24,13 @@ xrbias_n mid_cm gate_n vss rppd w=1u l=7.7u
 * The loop holds V_GS of xmsense at ib, plus ib across xrsense_s, on a replica of the load rppd,
 * so the tail currents follow 1/R of the loads and the swing holds over the resistor corners.
 * ib is the gate line of the tails, which the bias block clamps to vss in power-down.
-xmsense ib sense sense_s vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrsense_s sense_s vss vss rppd w=1u l=7.5u
+xmsense ib sense vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmunit mirror_p ib vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp_diode mirror_p mirror_p rail rail sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
 xmp_replica sense mirror_p rail rail sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
-xrreplica sense vss vss rppd w=2u l=200u
+xrreplica sense vss vss rppd w=2u l=158u
 * loop compensation with the tail gates
-xcloop ib vss cap_cmim w=50u l=50u
+xcloop ib vss cap_cmim w=60u l=60u
 
 * TAILS
 xmtail1 tail1 ib vss vss sg13_lv_nmos w=104u l=1u ng=13 as=21p ad=21p ps=117u pd=117u
