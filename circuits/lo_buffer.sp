@@ -28,7 +28,7 @@ xmsense ib sense vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmunit mirror_p ib vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp_diode mirror_p mirror_p rail rail sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
 xmp_replica sense mirror_p rail rail sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
-xrreplica sense vss vss rppd w=2u l=158u
+xrreplica sense vss vss rppd w=2u l=150u
 * loop compensation with the tail gates
 xcloop ib vss cap_cmim w=60u l=60u
 
