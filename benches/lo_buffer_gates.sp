@@ -1,6 +1,7 @@
 lo_buffer_gates: LO fundamental and HD3 at the switch gates, and the LO buffers' supply current
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
@@ -9,24 +10,28 @@ lo_buffer_gates: LO fundamental and HD3 at the switch gates, and the LO buffers'
 .include ../circuits/if_load.sp
 
 .param vdd=1.2
-.param emf=0
 
 * SUPPLIES, LO, PACKAGE, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp
-vl1 rf_emf 0 0
+
+* no RF tone
+vrf rf_emf 0 0
 
 .options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale
 save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n) i(vlo)
-* 30 ns of settling, then 20 LO periods
+* 30 ns of settling, then exactly 20 LO periods on a uniform 5 ps grid; the last point closes the
+* window and is dropped
 let flo = 137 * 10.23e6
 tran 5p 44.27027n 30n 5p
 linearize
 let t = time - time[0]
 let count = length(t) - 1
 let w = 2 * pi * flo
+
+* DFT AT f_LO AND 3 f_LO
 let idiff = v(xdut.lo_i_p)[0, count - 1] - v(xdut.lo_i_n)[0, count - 1]
 let qdiff = v(xdut.lo_q_p)[0, count - 1] - v(xdut.lo_q_n)[0, count - 1]
 let tk = t[0, count - 1]
@@ -38,6 +43,8 @@ let i1 = 2 * sqrt(mean(idiff * c1)^2 + mean(idiff * s1)^2)
 let q1 = 2 * sqrt(mean(qdiff * c1)^2 + mean(qdiff * s1)^2)
 let i3 = 2 * sqrt(mean(idiff * c3)^2 + mean(idiff * s3)^2)
 let q3 = 2 * sqrt(mean(qdiff * c3)^2 + mean(qdiff * s3)^2)
+
+* FIGURES
 let lo_fund_i_v = i1
 let lo_fund_q_v = q1
 let lo_hd3_i_db = 20 * log10(i3 / i1)

@@ -74,21 +74,212 @@ LNA
 LO buffer
 ---------
 
+Each buffer is two CML stages on a PMOS header. The first stage (0.34 mA at tt, 1.4 kohm loads and
+90 fF per side, pole near 0.7 f_LO) gives the second a rounded triangle. The second (0.83 mA,
+930 ohm loads) drives the switch gates directly, and its output pole (about 0.13 pF of gates and
+wiring) sits near 0.9 f_LO. The tails mirror a reference that holds V_GS of an L = 1 um device at
+ib across a replica of the load rppd, so the tail currents follow 1/R of the loads. The gate swing
+holds within 4% over the locked corners, though not at every crossing (below). ib is also the tails' gate line, which the bias block
+clamps to vss in power-down. pd opens the header, which is the second off device of every stack,
+and whose on-resistance (about 17 ohm) damps the 1 nH bond wire against the 20 pF of sg13_hv_nmos
+decoupling behind it. pd drives the header's gate directly, so no inverter is needed.
+
+The figures below come from ``signoff sim`` runs on 2026-12-20 with the core extracted and the
+other blocks as schematics. The gate fundamental is the 137 f0 line of lo_i_p minus lo_i_n (the
+Q pair agrees within 0.1%), from the testbench ``benches/lo_buffer_gates.sp``, which settles for
+30 ns and takes the DFT over 20 LO periods. Through ``signoff sim`` with the core extracted it
+takes about 90 s at tt. It also runs by hand from the benches folder after ``make spiceinit``, on
+the schematic core (0.562 V at tt in 35 s, because the schematic core lacks the LO wiring). The
+model bench's figure (``lo_gate_amplitude_v``) is
+the mean single-ended amplitude of the four gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Gate fundamental, I pair (V), ``lo_buffer_gates``
+     - 0.527
+     - 0.513
+     - 0.508
+     - 0.549
+   * - Change from tt
+     -
+     - -2.8%
+     - -3.8%
+     - +4.0%
+   * - HD3 at the gates, I pair (dB), ``lo_buffer_gates``
+     - -23.5
+     - -24.1
+     - -24.7
+     - -22.5
+   * - Both buffers' current (mA), ``lo_buffer_gates``
+     - 2.49
+     - 2.26
+     - 2.38
+     - 2.64
+   * - Conversion gain L1 / L2 (dB), ``tones``
+     - 19.54 / 20.40
+     - 17.42 / 18.32
+     - 16.80 / 17.71
+     - 20.99 / 22.01
+   * - Receiver current (mA), ``tones``
+     - 10.50
+     - 7.45
+     - 8.52
+     - 13.10
+
+At tt the model bench gives 0.263 V of gate amplitude at a mean of 0.790 V, and a residual I/Q
+phase error of 1.142 degrees for the L1 tone and -1.089 degrees for the L2 tone from the 2 degree
+LO error (1.15 and -1.10 degrees with the earlier 6.59 mA buffers). The tones bench at tt gives
+39.42 and 41.11 dB of image rejection and 2.49 mA on vdd_lo.
+
 - A pulse source starts at its low level, so the operating point charged the coupling capacitors
   with a 0.2 V differential offset, and with 20 kohm bias resistors the outputs took about 20 ns
-  to recover. Each gate is now biased through 2 kohm from the opposite first-stage output, which
-  recovers in 2 ns and cancels the pair offset.
-- A hard limiter into a single pole left HD3 near -17 dB. The first stage now gives a rounded
-  triangle, the second stage shapes it almost linearly, and a series rppd into the switch gates
-  adds a second pole, which brings HD3 to -22 to -24 dB at every corner.
+  to recover. Each gate was then biased through 2 kohm from the opposite first-stage output, which
+  recovered in 2 ns and cancelled the pair offset (changed again below).
+- A hard limiter into a single pole left HD3 near -17 dB. The first stage was given a rounded
+  triangle to pass on, and in the 6.59 mA buffers a series rppd into the switch gates added a
+  second pole, which brought HD3 to -22 to -24 dB at every corner.
 - A near-sinusoidal output cannot swing more than its common-mode drop, so 0.27 V of amplitude at
-  under -22 dB HD3 set the output common mode 0.35 V under vdd. Each output peaks 0.08 to 0.10 V
-  under vdd, not at vdd.
+  under -22 dB HD3 set the output common mode 0.35 V under vdd in the 6.59 mA buffers. Each output
+  peaked 0.08 to 0.10 V under vdd, not at vdd.
 - With a 0.65 V first-stage swing and an L = 0.35 um mirror, the second tail had only 0.15 to
   0.20 V at slow_cold and the chain lost 15 to 20% of its current. The swing was cut to 0.46 V, the
   second pair widened and the mirror lengthened to 1 um.
 - The rppd heads add about 35 ohm um / W at each end, so the first 50 ohm termination measured
   57 ohm. It was shortened to l = 1.65 um.
+- The old buffers drew 6.59 mA, because the first stage drove 0.34 pF cmims through 320 ohm loads
+  and the second stage drove the gates through 480 ohm loads and a 670 ohm series resistor. The
+  gate swing needs about I / (omega C) with the pole near f_LO, so the second stage now drives the
+  gates from its own 930 ohm loads at 0.83 mA, and the first stage runs at a quarter of its
+  current into 1.4 kohm.
+- Each gate was first biased through 2 kohm from the opposite first-stage output, as before. With
+  1.4 kohm loads that resistor fed each output with its own inverted input, and the first stage's
+  fundamental fell to a third (0.067 V against 0.20 V). The gates now take the outputs' common
+  mode through 2 kohm from a 10 kohm divider. The pair offset is no longer cancelled, which a stage
+  driven by 0.48 V of differential LO does not need.
+- The first reference added ib across a 2 kohm rppd to V_GS. ib falls by a quarter at the slow
+  corners and rises at fast_cold, so the gate fundamental ended 8.0% low at slow_cold and 8.3%
+  high at fast_cold. With V_GS alone it stays within 4% (the table above).
+  An L = 0.13 um sense device overshot the other way (+7% at slow_cold, -7.5% at slow_hot).
+- The first decoupling device had its drain on the rail and its gate on vss, which gives junction
+  capacitance alone (0.3 pF for the whole array). The supply impedance at the die then rose as
+  omega L to 66 ohm at 6.7 GHz. With the gate on the rail the array gives 20 pF, the rail's
+  impedance peaks at 2.4 ohm near 630 MHz and the die node's at 22 ohm near 6.3 GHz (ac at tt).
+- At 0.248 V of gate amplitude (model bench, tt) the residual phase error was 1.22 degrees for the
+  L1 tone, against 1.15 degrees before. Lowering HD3 by more first-stage capacitance or a series
+  resistor into the gates (-24 dB instead of -23.5 dB) cost 8 to 9% of swing per dB, and a third
+  more output current bought only 0.5 dB. The tail reference was raised by 5% instead, which gave
+  0.263 V and 1.142 degrees, so a larger swing at the same shape serves the shared quads better
+  than a cleaner but smaller one.
+- Image rejection at fast_cold fell from 38.81 and 39.04 dB to 35.99 and 37.05 dB (tones, core
+  extracted), and the switches' least output-to-drain voltage there from 0.15 to 0.11 V. The gate
+  swing at fast_cold is 0.274 V against 0.307 V before, with HD3 at -22.5 dB, the worst of the four
+  corners. Image rejection is a row at tt alone, where it rose to 39.42 and 41.11 dB. The model
+  bench was not run at fast_cold, so the phase error there is not known.
+
+Power-down
+~~~~~~~~~~
+
+Leakage of vdd_lo in power-down, from an operating point with pd at vdd, both ib lines held at vss
+and the LO pins static (hand-run decks of the whole receiver with the core extracted, 2026-12-20).
+The rail settles where the header's leakage meets that of the stacks below it, so each stack sees
+only 65 to 90 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, one buffer
+     - tt, 1.2 V, 27 C (nA)
+     - ff, 1.32 V, 85 C, wcs (nA)
+   * - header, the sum of the rows below
+     - 3.82
+     - 361
+   * - second-stage tail (256 um, L 1 um)
+     - 2.68
+     - 244
+   * - first-stage tail (104 um, L 1 um)
+     - 1.15
+     - 104
+   * - reference branches (unit device, PMOS pair)
+     - 0.08
+     - 8
+   * - vdd_lo, both buffers and the LO pads' diodes
+     - 7.7
+     - 725
+
+Without the header the two tails would see the whole supply, and at ff, 85 C they alone leak
+about 8 uA a buffer (360 um at 22.8 nA/um). A 20 ns transient at tt that starts in power-down with
+the LO running at its pins draws 8.7 nA from vdd_lo on average over its last 10 ns, so the running
+LO draws nothing through the buffers.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The testbench ``lo_buffer_gates`` was run once at the six crossings of the section below
+(``signoff sim`` with a scratch configuration of those corners, core extracted, 2026-12-20).
+Slow transistors ran at 1.08 V and fast ones at 1.32 V unless the name says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gate fundamental (V)
+     - Change from tt
+     - HD3 (dB)
+     - Gate mean (V)
+     - Both buffers (mA)
+   * - ss, -20 C, 1.32 V, wcs
+     - 0.517
+     - -1.9%
+     - -24.1
+     - 0.910
+     - 2.30
+   * - ff, 85 C, 1.08 V, bcs
+     - 0.546
+     - +3.5%
+     - -22.8
+     - 0.651
+     - 2.85
+   * - ss, -20 C, bcs
+     - 0.687
+     - **+30.2%**
+     - -22.2
+     - 0.630
+     - 2.98
+   * - ss, 85 C, bcs
+     - 0.689
+     - **+30.6%**
+     - -22.7
+     - 0.600
+     - 3.15
+   * - ff, -20 C, wcs
+     - 0.395
+     - **-25.1%**
+     - -23.8
+     - 0.977
+     - 1.95
+   * - ff, 85 C, wcs
+     - 0.394
+     - **-25.3%**
+     - -24.3
+     - 0.946
+     - 2.09
+
+- The swing holds within 4% wherever the transistor and resistor corners go together, as the
+  locked corners pair them, but moves by +30% with slow transistors and fast passives and by -25%
+  with fast transistors and slow passives. Two effects add there. The bias block's ib follows
+  1/R of its own beta-multiplier resistor (60 uA at ss, -20 C, bcs against 43 uA at slow_cold),
+  and V_GS of the sense device rises with it (0.586 against 0.543 V). And the output pole moves
+  with the load rppd, so I times |Z| at f_LO goes as R to about the 0.5 power, where 1/R tails
+  hold only I times R. This is not mended. The candidate is a sense device fed from its own
+  tail current (a self-biased V_GS over R loop, with ib kept for start-up and the pd clamp),
+  which takes the bias block's resistor out of the swing. No receiver row was run at these
+  crossings.
 
 Mixer
 -----
