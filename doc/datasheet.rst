@@ -85,6 +85,36 @@ Ports
      - 0 V
      -
 
+Integration
+-----------
+
+The benches place the die in the package that the IP is built for (``benches/package.sp``), and
+every figure in this datasheet includes it:
+
+- each supply pin, the RF pin and the four LO pins reach the die through a bond wire of 1 nH and
+  0.1 ohm, and vss through four down-bonds in parallel (0.25 nH, 0.05 ohm);
+- each supply pin has 100 nF of board decoupling with 0.5 nH of ESL and 50 mohm of ESR;
+- Lg is a wire-wound part on the board (9.5 nH, Q 30), and the RF bond wire is part of the input
+  loop, so Lg must be refitted for another package;
+- the IF ports stay on the die and drive the next stage there, on the die's vss.
+
+Each block carries its own decoupling on the die, of thick-oxide MOS (sg13_hv_nmos) in 50 um2
+single-finger units, because thin-oxide MOS draws gate current in power-down and a many-finger
+instance carries about 35 ohm in series in the kit's model. A fifth of each 100 pF sits directly on
+the supply, and the rest behind 3.5 ohm of rsil, which damps the resonance with the bond wire near
+500 MHz. The mixer's decoupling stands beside the drawn core in the top level until the core is
+drawn again.
+
+ESD
+~~~
+
+The RF and LO pads carry the kit's diodevdd_2kv and diodevss_2kv pairs, which discharge into
+vdd_lna and vdd_lo. The IP has no rail clamp of its own. It must be placed so that each of its
+supply pins is fed from a pad-ring supply cell with its RC rail clamp (the kit's sg13g2_IOPadVdd),
+and vss from sg13g2_IOPadVss, which gives the diodes a discharge path to vss. This is a condition
+of use. The kit's ESD diode models are small-signal models, so no HBM current has been simulated,
+and the ESD rating rests on the kit's cells alone.
+
 Supplies and current
 --------------------
 
