@@ -104,7 +104,7 @@ print wake_lna_ma wake_mix_ma wake_lo_ma wake_bias_ma
 print restart_lna_ma restart_mix_ma restart_lo_ma restart_bias_ma
 
 * WORST ERROR AFTER EACH RELEASE
-* As in the startup bench, a block below a tenth of its typical current (4, 3, 6 and 0.6 mA) counts as
+* As in the startup bench, a block below its floor (0.4, 0.3, 0.6 and 0.06 mA) counts as
 * 100%, and so does a start-up that still carries current or a PMOS diode branch under 1 uA.
 let settled = vector(4)
 let settled[0] = settled_lna_ma

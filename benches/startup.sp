@@ -73,7 +73,8 @@ let start_30us_ua = 1e6 * abs(start_30us)
 let branch_30us_ua = 1e6 * abs(branch_30us)
 
 * ERROR OF EACH BLOCK
-* A block below a tenth of its typical current (4, 3, 6 and 0.6 mA) never started and counts as 100%.
+* A block below its floor (0.4, 0.3, 0.6 and 0.06 mA, a tenth of the first plan's typical currents
+* and at most a quarter of today's) never started and counts as 100%.
 let error_lna_pct = 100
 let error_mix_pct = 100
 let error_lo_pct = 100
