@@ -602,10 +602,29 @@ Integration
   buffer's second pole was designed with. The top level now carries them. In the sign-off runs on
   2026-12-19 this moved image rejection at tt from 39.9 and 40.2 dB to 40.4 and 41.1 dB, and
   conversion gain by up to -0.46 dB (slow_cold).
+- Every bench now places the die in ``benches/package.sp``. Lg moved out of the top level onto the
+  board, because the RF bond wire sits between it and the pad, and the top level's RF port is the
+  pad (rf_pad). In the package, with the blocks as they were, the tones bench at tt gave 19.41 and
+  20.25 dB of gain and 39.47 and 41.17 dB of image rejection (``signoff sim``, core extracted,
+  2026-12-20), against 19.05 and 19.54 dB and 39.88 and 40.90 dB without it.
+- The board decoupling was first a plain 100 nF with 0.5 nH of ESL across the bench's ideal source.
+  That loop has no loss, so the 1 us supply ramp left it ringing at 22 MHz, and at 6 us every
+  source still read 7 to 11 mA of ring, which the startup bench took as 2200 to 3800% of settling
+  error. The capacitor now has 50 mohm of ESR, which damps the loop within about 20 ns, and
+  bias_settle read 0.0066% at tt again (``signoff sim``, 2026-12-20). The power_down bench reads each
+  supply in its bond wire as well.
+- The mixer's supply on the die first had no decoupling, because the drawn core keeps its layout.
+  The bond wire alone gave about 18 ohm at 2 f_LO, rising to 120 ohm at 10 GHz (.ac at tt, schematic
+  core). The top level now carries 100 pF of thick-oxide MOS beside the core, damped as in the LNA,
+  and the supply peaks at 6.6 ohm near 525 MHz.
+- The thick-oxide decoupling needs the kit's cornerMOShv library, which signoff loads but the
+  hand-run decks did not. Every deck now loads it.
 
 Measurement
 -----------
 
+- signoff hands a row's condition over as a number, so the plan reached the tones bench's post
+  script as ``3.0`` and the script first refused it. It now takes any whole number.
 - ``rusage totaltime`` prints nothing in ngspice-45, so the first sign-off runs of the tones bench
   failed in the post script with "no analysis time". The deck now uses ``rusage time``.
 - A port that carries neither tone gave 0/0 in the image rejection. The spectrum code now stops
