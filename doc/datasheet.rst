@@ -24,22 +24,23 @@ Block diagram
 
 ::
 
-                 Lg (off chip)      pad, ESD, 10 pF
-    rf_in ----------/\/\/---------------||-----+--[lna: cascode]--+-- lna_out
-                                               |     Ls           |   Lload + 46 ohm to vdd_lna
-                                                                  |
-                                          2 pF |                  |
-                           +--------------------||----------------+
-                           |
-                 [core: transconductor pair, PMOS bleed, I and Q quads, 1 kohm loads]
-                      |  i_p i_n q_p q_n                            |
-                      +--[polyphase, 3 stages]--> if1_p, if1_n      |
-                      +--[polyphase, 3 stages, Q swapped]--> if2_p, if2_n
-                      (dummy IF loads on each filter's 90 and 270 degree outputs)
+                 Lg (board)  bond   pad, ESD, 10 pF
+    rf_in ---------/\/\/-----))----||-----+--[lna: cascode]--+-- lna_out
+                                          |     Ls           |   Lload + 46 ohm to vdd_lna
+                                                             |
+                                     2 pF |                  |
+                      +--------------------||----------------+
+                      |
+            [core: transconductor pair, PMOS bleed, I and Q quads, 1 kohm loads]
+                 |  i_p i_n q_p q_n                            |
+                 +--[polyphase, 3 stages]--> if1_p, if1_n      |
+                 +--[polyphase, 3 stages, Q swapped]--> if2_p, if2_n
+                 (dummy IF loads on each filter's 90 and 270 degree outputs)
 
-    lo_ip, lo_in --[lo_buffer I: 50 ohm, AC coupling, two CML stages]--> I quad gates
-    lo_qp, lo_qn --[lo_buffer Q]-----------------------------------------> Q quad gates
+    lo_ip, lo_in --[lo_buffer I: 50 ohm, AC coupling, two CML stages on a pd header]--> I quad gates
+    lo_qp, lo_qn --[lo_buffer Q]------------------------------------------------------> Q quad gates
     [bias: beta multiplier with start-up] --> ib_lna, ib_mix, ib_bleed, ib_lo_i, ib_lo_q
+    pd --> bias (every reference line clamped), lna (cascode gate pulled low), lo_buffer (header off)
 
 Ports
 -----
@@ -52,12 +53,17 @@ Ports
      - Direction
      - Level
      - Load or source
-   * - rf_in
+   * - rf_pad
      - input
-     - antenna port, 50 ohm; tones of -50 dBm in the benches; input 1 dB compression -27.1 dBm
-       (one tone, tt, extracted)
-     - through the off-chip 10.5 nH wire-wound Lg (Q 30) to the RF pad with its 80 fF and 2 kV ESD
-       pair; on chip a 10 pF DC block, Ls 1.65 nH and Lload 6.8 nH (Q 10, lumped)
+     - RF pad; the antenna port (rf_in, 50 ohm) is on the board side of Lg, and the benches drive it
+       with tones of -50 dBm
+     - reached through the board's 9.5 nH wire-wound Lg (Q 30) and the 1 nH bond wire; 80 fF pad
+       and 2 kV ESD pair; on chip a 10 pF DC block, Ls 2.0 nH and Lload 6.8 nH (Q 10, lumped)
+   * - pd
+     - input
+     - power-down, high powers down; 1.2 V CMOS on the vdd_bias domain
+     - gates of a few small switches in the bias, the LNA and both LO buffers; the benches drive it
+       from the kit's sg13g2_buf_2 on vdd_bias
    * - lo_ip, lo_in
      - input
      - I pair of the quadrature LO at 1401.51 MHz, 0.8 V peak-to-peak EMF on each pin behind 50 ohm,

@@ -472,8 +472,39 @@ Slow transistors ran at 1.08 V and fast ones at 1.32 V unless the name says othe
   with the load rppd, so I times |Z| at f_LO goes as R to about the 0.5 power, where 1/R tails
   hold only I times R. This is not mended. The candidate is a sense device fed from its own
   tail current (a self-biased V_GS over R loop, with ib kept for start-up and the pd clamp),
-  which takes the bias block's resistor out of the swing. No receiver row was run at these
-  crossings.
+  which takes the bias block's resistor out of the swing.
+- The tones bench was then run once at the four crossings where the swing moves most, on the
+  merged receiver (``signoff sim`` with a scratch configuration of those corners, core extracted,
+  2026-12-20). No row fails there, so the swing is recorded and not kept as a row.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Crossing
+       - Gain L1 / L2 (dB)
+       - Image rejection L1 / L2 (dB)
+       - Switches' least V_DS (V)
+       - Receiver (mA)
+     * - ff, -20 C, 1.32 V, wcs
+       - 18.35 / 18.98
+       - 37.08 / 38.19
+       - 0.176
+       - 9.82
+     * - ff, 85 C, 1.32 V, wcs
+       - 16.60 / 17.56
+       - 34.51 / 35.79
+       - 0.136
+       - 11.11
+     * - ss, -20 C, 1.08 V, bcs
+       - 18.03 / 18.14
+       - 41.23 / 41.03
+       - 0.358
+       - 10.01
+     * - ss, 85 C, 1.08 V, bcs
+       - 17.02 / 17.17
+       - 39.84 / 40.16
+       - 0.319
+       - 11.40
 
 Mixer
 -----
