@@ -93,15 +93,19 @@ for `signoff/duoband.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
 
 | Cell | File | Contents |
 |---|---|---|
-| duoband | circuits/duoband.sp | top level, the three lumped inductors, pads with the 2 kV ESD pairs |
-| bias | circuits/bias.sp | beta multiplier with start-up, output mirrors |
-| lna | circuits/lna.sp | DC block, inductively degenerated cascode, de-Q resistor in series with Lload |
-| lo_buffer | circuits/lo_buffer.sp | 50 ohm termination, AC coupling, two CML stages, the second band-limited |
+| duoband | circuits/duoband.sp | top level, Ls and Lload, pads with the 2 kV ESD pairs, the mixer's supply decoupling |
+| bias | circuits/bias.sp | beta multiplier with start-up, output mirrors, power-down clamps on every reference line |
+| lna | circuits/lna.sp | DC block, inductively degenerated cascode, de-Q resistor in series with Lload, damped supply decoupling, cascode gate switched by pd |
+| lo_buffer | circuits/lo_buffer.sp | 50 ohm termination, AC coupling, two CML stages on a pd header, tails that follow 1/R of the loads, damped decoupling |
 | core | circuits/core.sp | the mixer, both polyphase filters and their dummy loads |
 | mixer | circuits/mixer.sp | pseudo-differential transconductor, PMOS bleed, two shared switching quads |
 | polyphase | circuits/polyphase.sp | three RC stages of rsil and cmim, one instance per drawn segment and unit |
 | if_load | circuits/if_load.sp | the next mixer's input, as a load on each IF port |
 | lumped_inductor | circuits/inductor.sp | L with its Q as a series resistor |
+
+Every bench places the die in `benches/package.sp`: bond wires on every supply, RF and LO pin,
+four down-bonds on vss, board decoupling at each supply pin, Lg on the board, and the power-down
+input driven through the kit's sg13g2_buf_2. The package is bench material, not part of the IP.
 
 ## Layout
 
@@ -171,8 +175,10 @@ python3 -m pytest -q tests
 ```
 
 `make bench BENCH=lna_ac CORNER=slow_cold` runs another bench at another corner, `make signoff`
-runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, `make yield` the
-model's yield curves, `make plots` the datasheet's plots, and `.ci/run` does what CI does. A deck can also be run by hand from its own folder with
+runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, `make port-load` each
+IF port's gain against the next stage's load and its output impedance, `make pd-toggle` a
+power-down pulse with the LO running, `make yield` the model's yield curves, `make plots` the
+datasheet's plots, and `.ci/run` does what CI does. A deck can also be run by hand from its own folder with
 `SPICE_USERINIT_DIR=build/spice ngspice -b DECK` after `make spiceinit`.
 
 ## Plots
