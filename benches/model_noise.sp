@@ -10,6 +10,12 @@
 .include tones_stimulus.sp
 vrf rf_emf 0 dc 0 ac 1
 
+* The extracted core's resistor bodies are nets held by capacitors alone, and with two of the four
+* frozen LO states the default solver (KLU breaks .noise) found them singular and spent about five
+* minutes in gmin stepping. 1 Tohm from every node to ground settles them in seconds and moved every
+* device's noise by under 1e-4.
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

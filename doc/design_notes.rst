@@ -745,6 +745,13 @@ Model
   0.19 dB at L1 and 0.05 dB at L2. The tones transient took 123 s and gave 41.26 and 42.70 dB,
   against 41.50 and 42.78 dB from the tones bench with 100 ns, reltol 1e-4 and 10 ps.
 
+- With the LO buffers at a third of their current, two of the four frozen LO states of the mixer
+  noise estimate (the driven pair held below its mean) took 5 and 6 minutes each at tt against
+  14 s for the others, and the whole model bench 18 minutes. The operating point found the
+  extracted core's resistor-body nets singular and fell into gmin stepping. ``model_noise.sp`` now
+  sets ``rshunt=1e12``, which took the same deck from 329 s to 2.4 s and moved every device's
+  output noise by under 1e-4 of itself (hand-run copy of the tt run's deck, 2026-12-20).
+
 Compression point
 -----------------
 
