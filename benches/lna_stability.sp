@@ -42,7 +42,7 @@ rlo_qn lo_qn_emf lo_qn 50
 
 .control
 * PORT 1 DRIVEN
-ac dec 200 0.1e9 20e9
+ac dec 100 0.1e9 20e9
 set first = $curplot
 let v1a = v(rf_in)
 let v2a = v(xdut.lna_out) - v(vss_die)
@@ -50,7 +50,7 @@ let v2a = v(xdut.lna_out) - v(vss_die)
 * PORT 2 DRIVEN
 alter @vrf[acmag] = 0
 alter @ikick[acmag] = 1
-ac dec 200 0.1e9 20e9
+ac dec 100 0.1e9 20e9
 let v1a = {$first}.v1a
 let v2a = {$first}.v2a
 let v1b = v(rf_in)
