@@ -6,13 +6,24 @@
 xcblock pad gate cap_cmim w=82u l=82u
 * 40 kohm gate feed, adds under 0.05 dB of noise
 xrbias gate ib vss rppd w=0.5u l=77.6u
-* bias diode, 4.3 uA/um, V_GS 0.45 V at tt; the bias block clamps ib to vss in power-down
-xmbias ib ib vss vss sg13_lv_nmos w=13.05u l=0.13u ng=1 as=4.437p ad=4.437p ps=26.78u pd=26.78u
+
+* BIAS DIODE AND SUPPLY SHUNT
+* The input device sees V_DS = vdd - V_GS(cascode) and the diode V_DS = V_GS, so through DIBL the
+* mirror ratio fell from 1:81 at tt to 1:64 at ss, 1.08 V and rose to 1:101 at ff, 1.32 V. xmshunt
+* takes a supply- and process-dependent share of ib away from the diode to even that out. Its gate
+* sits at 0.52 vdd, near the device's zero-temperature-coefficient point, so it follows the supply
+* and V_th but hardly the temperature. It takes 26 uA of 57 at tt, 13 uA at ss 1.08 V and 50 uA at
+* ff 1.32 V -20 C. The divider hangs from casc, so it carries nothing in power-down, and the bias
+* block clamps ib to vss there.
+xmbias ib ib vss vss sg13_lv_nmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u ; 31 uA at tt, sets 4.57 mA in the cascode
+xmshunt ib shunt_gate vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; V_GS 0.62 V at tt, saturated down to 0.33 V of ib
+xrshunt_top casc shunt_gate vss rhigh w=0.5u l=96u ; ratio sets the gate, 2.2 uA from vdd at tt
+xrshunt_bot shunt_gate vss vss rhigh w=0.5u l=104u
 
 * CASCODE
 * The input loop holds about 1.27 pF with pad and ESD (input Q 1.8 from the reactance slope).
-* The mirror ratio falls from 1:81 at tt to 1:64 at ss, 1.08 V and rises to 1:101 at ff, 1.32 V,
-* so the hot fast corners set the cascode headroom and the cold slow ones the match.
+* With the supply shunt the cascode carries 3.5 to 4.5 mA at the slow corners and 3.8 to 4.0 mA at
+* ff 1.32 V, against 4.57 mA at tt, so the fast corners no longer set the cascode headroom.
 xmin mid gate src vss sg13_lv_nmos w=1000u l=0.13u ng=80 as=193.75p ad=190p ps=1056u pd=1030.4u ; gm/ID 16.5, 4.6 uA/um, fT 8.4 GHz, V_GS 0.45 V at tt (gm/ID 21, V_GS 0.52 V at ss -20 C)
 xmcas out casc mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps=798.4u pd=772.8u ; gm/ID 15.5, 6.1 uA/um, V_GS 0.49 V at tt (0.53 V at ss -20 C), leaves 0.5 V on xmin
 

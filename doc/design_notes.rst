@@ -265,6 +265,128 @@ the schematic LNA, unless a note names a hand-run deck on the schematic core.
   0.07 dB. Neither the MOS capacitors nor the damping resistor make that noise: ideal capacitors
   gave 1.52 dB and a noiseless damping resistor 1.51 dB against 1.53 dB.
 
+Gain at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Ls at 2.0 nH and the switched cascode gate, conversion gain at slow_hot fell to 15.64 and
+16.36 dB (L1, L2) against 16 dB, and to 16.23 and 16.91 dB at slow_cold (tones, extracted core,
+2026-12-20). The LNA carried 2.82 mA at slow_cold and 3.53 mA at slow_hot against 4.56 mA at tt,
+because the reference falls to 42 and 48 uA there and DIBL of the input device moved the mirror
+ratio with the supply. The diode sits at V_DS = V_GS, while the input device sees the supply less
+the cascode's V_GS.
+
+We now take a share of ib away from the bias diode with a saturated NMOS (xmshunt, W 1.2 um,
+L 1 um) whose gate sits at 0.52 of casc through a rhigh divider. Near that bias the device is close
+to its zero-temperature-coefficient point, so its current follows the supply and V_th and hardly
+the temperature. It takes 26 uA of 57 at tt, 13 uA at ss, 1.08 V and 50 uA at ff, 1.32 V, -20 C.
+The diode was narrowed from 13.05 to 8.4 um to keep 4.57 mA at tt. The divider hangs from casc, so
+it draws nothing in power-down. The LNA's current and conversion gain are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA current (mA), before / after
+     - Gain L1 (dB), before / after
+     - Gain L2 (dB), before / after
+   * - tt
+     - 4.56 / 4.57
+     - 18.40 / 18.41
+     - 18.83 / 18.83
+   * - slow_cold
+     - 2.82 / 3.54
+     - 16.23 / 16.92
+     - 16.91 / 17.55
+   * - slow_hot
+     - 3.53 / 4.47
+     - 15.64 / 16.29
+     - 16.36 / 16.97
+   * - fast_cold
+     - 5.89 / 3.78
+     - 19.89 / 18.77
+     - 20.23 / 19.24
+
+Gain and current are from ``tones`` with the core extracted, the rest below from ``signoff sim``
+with the schematic LNA and the core extracted (all 2026-12-20). The ff_hot column is ff, 1.32 V,
+85 C with wcs passives from ``signoff/modes.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - ff_hot
+   * - Receiver current (mA), ``tones``
+     - 10.47
+     - 8.16
+     - 9.45
+     - 10.90
+     -
+   * - S11 (dB), ``lna_ac``
+     - -12.00
+     - -13.08
+     - -12.26
+     - -12.17
+     - -12.66
+   * - Wide S11 (dB), ``lna_ac``
+     - -10.03
+     - -10.83
+     - -10.18
+     - -10.15
+     - -11.10
+   * - NF at L1 / L2 (dB), ``lna_noise``
+     - 1.22 / 1.06
+     - 1.17 / 0.97
+     - 1.46 / 1.27
+     - 1.10 / 0.96
+     -
+   * - Front-end tilt (dB), ``tones``
+     - +0.20
+     - +0.00
+     - -0.09
+     - +0.46
+     -
+   * - LNA gain difference (dB), ``lna_ac``
+     - +0.21
+     - +0.01
+     - -0.10
+     - +0.47
+     - -0.17
+   * - Cascode margin (V), ``lna_ac``
+     - 0.155
+     - 0.265
+     - 0.144
+     - 0.196
+     - 0.074
+
+NF at L1 at slow_hot now meets the 1.5 dB aim (1.60 dB before), and the front-end tilt at
+fast_cold is under 0.5 dB (+0.58 dB before). At the crossing of slow transistors with bcs passives
+at 85 C the LNA now carries 6.28 mA (4.66 mA before), because the reference is high there and the
+shunt takes little at 1.08 V. The bleed sink keeps 36 mV of margin at that crossing (startup).
+``mu_min`` stays at 1.038 to 1.047 and ``kick_decay`` under 2e-4 at the four corners
+(lna_stability), bias_settle is at most 0.09% (startup, slow_cold), and image rejection at tt is
+39.84 and 40.68 dB (tones). In power-down the LNA draws 0.015 uA at tt and 0.91 uA at ff_hot
+(power_down).
+
+- A cascode replica of the input stack for the diode was tried first, so that the diode's V_DS would
+  follow the supply. At 1.08 V the replica's drain must stay above the replica node plus V_DSsat and
+  under vdd less the 0.38 V that the bias PMOS output needs, which left no room for the level shift
+  from that drain to the diode gate. Dropped.
+- The diode gate was then taken from a divider at 0.92 to 0.95 of ib, which raises the input's gate
+  drive by a share of V_GS and so helps the corners where V_th is high. It gave 17.5% more current
+  at slow_cold but none at slow_hot relative to tt (lna_ac, hand-run copies of the deck, schematic
+  core, 2026-12-20). At 0.92 the operating point at tt also failed to converge within 5 minutes.
+  Dropped.
+- A triode shunt with its gate on casc tracked the temperature rather than the supply. It took
+  23 uA at slow_cold and 14 uA at slow_hot, so slow_cold lost 18% of its current and ff_hot's
+  cascode margin fell to 0.2 mV (same decks). The shunt's gate now sits near the
+  zero-temperature-coefficient point instead.
+- A 1.5 um shunt with a 7.3 um diode left only 2.29 mA at fast_cold and 17.28 dB of LNA gain at
+  L1 there, so 1.2 um was kept.
+
 LO buffer
 ---------
 
