@@ -369,7 +369,9 @@ shunt takes little at 1.08 V. The bleed sink keeps 36 mV of margin at that cross
 ``mu_min`` stays at 1.038 to 1.047 and ``kick_decay`` under 2e-4 at the four corners
 (lna_stability), bias_settle is at most 0.09% (startup, slow_cold), and image rejection at tt is
 39.84 and 40.68 dB (tones). In power-down the LNA draws 0.015 uA at tt and 0.91 uA at ff_hot
-(power_down).
+(power_down). The compression bench gives -26.03 dBm at tt on the extracted core. It was not run
+again on the cell before the change, but the LNA's current and gain at tt moved by under 0.02 mA
+and 0.02 dB.
 
 - A cascode replica of the input stack for the diode was tried first, so that the diode's V_DS would
   follow the supply. At 1.08 V the replica's drain must stay above the replica node plus V_DSsat and
