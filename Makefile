@@ -62,8 +62,8 @@ port-load: spiceinit
 	cd build/port_load && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/port_load.sp) > run.log
 	$(PYTHON) -m duoband.port_load build/port_load
 
-# pd asserted for 1 us and released while the LO runs, at tt on the schematic core, about half an
-# hour on one thread
+# pd asserted for 1 us and released while the LO runs, at tt on the schematic core, about an hour
+# on one thread
 pd-toggle: spiceinit
 	rm -rf build/pd_toggle && mkdir -p build/pd_toggle
 	cd build/pd_toggle && SPICE_USERINIT_DIR=$(abspath build/spice) ngspice -b $(abspath benches/pd_toggle.sp) > run.log

@@ -57,9 +57,11 @@ meas tran idd_lo_after avg i(vlo) from=7.4u to=7.5u
 meas tran idd_bias_after avg i(vbias) from=7.4u to=7.5u
 
 * IF SWING IN EACH STATE
-meas tran if1_pp_before pp v(if1_p,if1_n) from=0.4u to=0.5u
-meas tran if1_pp_down pp v(if1_p,if1_n) from=1.4u to=1.5u
-meas tran if1_pp_after pp v(if1_p,if1_n) from=7.4u to=7.5u
+* meas takes a vector, not a difference of nodes
+let if1_diff = v(if1_p) - v(if1_n)
+meas tran if1_pp_before pp if1_diff from=0.4u to=0.5u
+meas tran if1_pp_down pp if1_diff from=1.4u to=1.5u
+meas tran if1_pp_after pp if1_diff from=7.4u to=7.5u
 wrdata pd_toggle.txt i(vlna) i(vmix) i(vlo) i(vbias)
 rusage time
 .endc
