@@ -35,6 +35,8 @@ rlo_qn lo_qn_emf lo_qn 50
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp
 
+.options klu
+
 .control
 op
 let idd_lna = -i(vlna)*1e3

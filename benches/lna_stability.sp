@@ -40,6 +40,8 @@ rlo_qn lo_qn_emf lo_qn 50
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp
 
+.options klu
+
 .control
 * PORT 1 DRIVEN
 ac dec 100 0.1e9 20e9

@@ -33,7 +33,7 @@ rlo_qn lo_qn_emf lo_qn 50
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp
 
-.options method=gear
+.options method=gear klu
 
 .control
 save i(vlna) i(vmix) i(vlo) i(vbias) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]

@@ -778,6 +778,12 @@ Integration
 Measurement
 -----------
 
+- The first CI run with the package, the power-down and the modes configuration took 32 minutes
+  on 8 cores. The startup, lna_stability and lna_ac benches ran on the default solver, which the
+  extracted core's capacitor-held resistor nets slow about sevenfold, as in the tones bench. With
+  KLU they took 20, 16 and 5 s at tt against 148, 120 and 60 s, and gave the same figures to four
+  digits (bias_settle 0.0082%, mu_min 1.0474, S11 -12.00 dB; ``signoff sim``, 2026-12-20).
+  lna_noise keeps the default solver, because KLU breaks .noise.
 - signoff hands a row's condition over as a number, so the plan reached the tones bench's post
   script as ``3.0`` and the script first refused it. It now takes any whole number.
 - ``rusage totaltime`` prints nothing in ngspice-45, so the first sign-off runs of the tones bench
