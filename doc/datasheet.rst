@@ -10,9 +10,9 @@ L2 port the sequence of a tone below it. The image rejection between the bands i
 The mixer's I and Q switching quads share one transconductor, the technique of "CMOS Front-End
 Circuits of Dual-Band GPS Receiver" (Utsurogi et al., section 2.2). Each transconductor drain
 current goes to whichever of its four switches has the highest gate, so a quadrature error of the
-LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.15
-degrees of I/Q phase error at the mixer for the L1 tone and 1.10 degrees for the L2 tone (model
-bench, CI run of 2026-12-20).
+LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.14
+degrees of I/Q phase error at the mixer for the L1 tone and 1.09 degrees for the L2 tone (model
+bench, the CI run of 2026-12-20).
 
 Every figure below names its run and its netlist. "Extracted" means that the core (mixer, both
 filters and their dummy loads) is the capacitance extraction of its layout and the other blocks are
@@ -124,9 +124,7 @@ and the ESD rating rests on the kit's cells alone.
 Supplies and current
 --------------------
 
-Mean current of each supply over the tone window of the model bench's tones transient (extracted
-core, CI run of 2026-12-20 on commit acfd5c3). The totals agree with the tones bench's ``idd_ma``
-in the same run to 0.01 mA.
+Mean current of each supply over the tone window of the tones bench (extracted core, the CI run of 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -137,42 +135,44 @@ in the same run to 0.01 mA.
      - slow_hot (mA)
      - fast_cold (mA)
    * - LNA (vdd_lna)
-     - 4.61
-     - 2.84
-     - 3.55
-     - 5.99
+     - 4.57
+     - 3.54
+     - 4.47
+     - 3.78
    * - Mixer, bleed included (vdd_mix)
      - 3.01
-     - 2.12
-     - 2.33
-     - 3.94
+     - 2.06
+     - 2.26
+     - 3.99
    * - Both LO buffers (vdd_lo)
-     - 6.59
-     - 4.66
-     - 5.33
-     - 8.43
+     - 2.49
+     - 2.26
+     - 2.38
+     - 2.64
    * - Bias (vdd_bias)
      - 0.40
      - 0.30
      - 0.33
      - 0.49
    * - Total
-     - 14.61
-     - 9.91
-     - 11.54
-     - 18.85
+     - 10.47
+     - 8.16
+     - 9.45
+     - 10.90
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them. The
-specification bounds supply current at tt only (16 mA).
+specification bounds supply current at tt only (16 mA); the project's rows hold it to 11 mA at tt
+and 16 mA at every corner.
 
 Results
 -------
 
-All figures are from the CI run of 2026-12-20 on commit acfd5c3 (``.ci/run`` on a clean clone),
-which ended SIGNOFF PASS for the whole receiver, the drawn core and the crossed corners. "Extracted"
-rows simulate the extracted core with the other blocks as schematics; "schematic" rows have no
-drawn block in their path.
+All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone with an empty HOME, commit 507dc7f),
+which ended SIGNOFF PASS for the whole receiver, the drawn core and the modes, and SIGNOFF OPEN for
+the crossed corners, whose one open row is listed in ``signoff/pending``. Every bench places the
+die in its package. "Extracted" rows simulate the extracted core with the other blocks as
+schematics; "schematic" rows have no drawn block in their path.
 
 .. list-table::
    :header-rows: 1
@@ -187,35 +187,35 @@ drawn block in their path.
      - Netlist
    * - gain_l1: conversion gain to the L1 port (dB)
      - at least 14
-     - 19.05
-     - 16.25
-     - 15.84
-     - 21.52
+     - 18.41
+     - 16.92
+     - 16.29
+     - 18.77
      - extracted
    * - gain_l2: conversion gain to the L2 port (dB)
      - at least 14
-     - 19.54
-     - 16.89
-     - 16.49
-     - 21.91
+     - 18.83
+     - 17.55
+     - 16.97
+     - 19.24
      - extracted
    * - irr_l1: image rejection at the L1 port (dB)
      - at least 30 at tt
-     - 39.88
-     - 38.46
-     - 37.56
-     - 38.81
+     - 39.84
+     - 41.79
+     - 39.57
+     - 36.53
      - extracted
    * - irr_l2: image rejection at the L2 port (dB)
      - at least 30 at tt
-     - 40.90
-     - 39.89
-     - 38.67
-     - 39.04
+     - 40.68
+     - 43.02
+     - 40.82
+     - 36.51
      - extracted
    * - core_irr: worse channel, core configuration (dB)
      - at least 30 at tt
-     - 39.83
+     - 39.79
      - 
      - 
      - 
@@ -223,75 +223,342 @@ drawn block in their path.
    * - irr_mismatch: share of 10 runs at 26 dB or more
      - at least 0.9 at slow_cold
      - 
-     - 1.0 (worst 30.56 dB)
+     - 1.0 (worst 26.95 dB)
      - 
      - 
      - extracted
-   * - s11: worst over both bands (dB)
+   * - s11: worst over 1227.6 to 1575.42 MHz (dB)
      - at most -9
-     - -12.41
-     - -10.88
-     - -11.29
-     - -11.97
-     - schematic
+     - -12.00
+     - -13.08
+     - -12.26
+     - -12.17
+     - schematic LNA
    * - nf_l1: LNA noise figure at L1 (dB)
      - at most 5
-     - 1.06
-     - 1.13
-     - 1.40
-     - 0.82
+     - 1.22
+     - 1.17
+     - 1.46
+     - 1.10
      - schematic
    * - nf_l2: LNA noise figure at L2 (dB)
      - at most 5
-     - 0.95
+     - 1.06
+     - 0.97
+     - 1.27
      - 0.96
-     - 1.25
-     - 0.73
      - schematic
    * - bias_settle: worst current error after start-up (%)
      - at most 5
-     - 0.006
-     - 0.077
-     - 0.058
-     - 0.0003
+     - 0.0082
+     - 0.0882
+     - 0.0665
+     - 0.0006
      - schematic
    * - supply_current (mA)
      - at most 16 at tt
-     - 14.60
-     - 9.91
-     - 11.53
-     - 18.84
+     - 10.47
+     - 8.16
+     - 9.45
+     - 10.90
      - extracted
+   * - supply_current_all (mA)
+     - at most 16
+     - 10.47
+     - 8.16
+     - 9.45
+     - 10.90
+     - extracted
+   * - supply_current_goal (mA)
+     - at most 11 at tt
+     - 10.47
+     - 
+     - 
+     - 
+     - extracted
+   * - lna_stability: least mu, 0.1 to 20 GHz
+     - at least 1
+     - 1.047
+     - 1.038
+     - 1.046
+     - 1.046
+     - schematic LNA
+   * - lna_kick: ring, tenth cycle over first
+     - at most 0.1
+     - 0.000040
+     - 0.000016
+     - 0.000003
+     - 0.000127
+     - schematic LNA
    * - model_agreement (dB)
      - at most 2
-     - 0.09
-     - 0.06
-     - 0.03
-     - 0.31
+     - 0.15
+     - 0.32
+     - 0.17
+     - 0.41
      - model
    * - irr_stretch: worse channel (dB), stretch
      - at least 33 at tt
-     - 39.88
+     - 39.84
      - 
      - 
      - 
      - extracted
    * - p1db: input 1 dB compression, one tone (dBm), stretch
      - at least -28 at tt
-     - -27.13
+     - -26.03
      - 
      - 
      - 
      - extracted
 
-Image rejection outside tt and the current outside tt are printed but are not rows. The faults
-planted in the same run were caught: F1 (start-up held on) fails bias_settle, F2 (a stage-1 resistor
-with the third stage's segment count) fails irr_l1 with 24.46 dB at tt, and F3 (a capacitor unit
-wired to its neighbouring phase) fails LVS. The compression point is bracketed by the staircase's
--30 and -26 dBm levels (0.40 and 1.24 dB of drop at L1), and the switch quads still compress first.
-At the crossed corners (schematic) S11 is -11.18 dB with 9 mV of cascode headroom at ff, 1.32 V,
-85 C with slow passives, and the bleed sink keeps 37 mV of saturation margin at ss, 1.08 V, 85 C with
-fast passives.
+The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives) as a fifth corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 9 9 9 8 9
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - ff_hot
+     - Netlist
+   * - pd_current_tt: current in power-down (uA)
+     - at most 1 at tt
+     - 0.136
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - pd_current: current in power-down (uA)
+     - at most 10
+     - 0.136
+     - 0.003
+     - 0.377
+     - 0.098
+     - 4.537
+     - extracted
+   * - wake_settle: worst block error 5 us after pd falls (%)
+     - at most 5
+     - 0.020
+     - 0.152
+     - 0.130
+     - 0.002
+     - 0.089
+     - extracted
+   * - restart_settle: the same after a 200 ns pd pulse (%)
+     - at most 5
+     - 0.010
+     - 0.072
+     - 0.063
+     - 0.001
+     - 0.038
+     - extracted
+   * - pd_lo_current: power-down with the LO running (uA)
+     - at most 10 at tt
+     - 0.129
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - s11_wide: worst over 1176.45 to 1575.42 MHz (dB)
+     - at most -9
+     - -10.03
+     - -10.83
+     - -10.18
+     - -10.15
+     - -11.10
+     - schematic LNA
+   * - gain_plan2: plan 2, gain of the weaker port (dB)
+     - at least 14 at tt and slow_hot
+     - 18.23
+     - 
+     - 16.13
+     - 
+     - 
+     - extracted
+   * - gain_plan3: plan 3, gain of the weaker port (dB)
+     - at least 14 at tt and slow_hot
+     - 18.07
+     - 
+     - 16.01
+     - 
+     - 
+     - extracted
+   * - irr_plan2: plan 2, worse port image rejection (dB)
+     - at least 30 at tt
+     - 39.75
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - irr_plan3: plan 3, worse port image rejection (dB)
+     - at least 30 at tt
+     - 39.60
+     - 
+     - 
+     - 
+     - 
+     - extracted
+
+The ten mismatch runs at slow_cold gave 37.27, 28.10, 39.69, 33.93, 34.41, 33.96, 42.63, 40.59, 39.41, 26.95 dB in the worse channel. Image rejection and the current outside tt are printed but are not rows of the specification. The faults planted in the same run were caught: F1 (start-up held on) fails bias_settle, F2 (a stage-1 resistor with the third stage's segment count) fails irr_l1, F3 (a capacitor unit wired to its neighbouring phase) fails LVS, F4 (the start-up's power-down gating left out) fails pd_current, and F5 (the LNA's decoupling left out) fails lna_stability.
+
+Power-down
+----------
+
+pd high powers the receiver down. The bias block holds its beta multiplier at zero current with
+the start-up disabled, and clamps every reference line where it leaves the block (ib_lna, ib_mix,
+ib_lo_i and ib_lo_q to vss, ib_bleed to vdd), so no mirror drains slowly through its own diode.
+The LNA's cascode gate is pulled to vss, so its stack holds two off devices. Each LO buffer's PMOS
+header opens, which is the second off device of every CML stack. The mixer's transconductor and
+bleed are off through their reference lines, and the IF ports rise to vdd_mix through the mixer
+loads. When pd falls, the start-up restarts the loop from zero as at power-up. The LO may keep
+running at its pins in power-down.
+
+Current of each supply in power-down, averaged over the last 1 us of 10 us with pd held high since
+the supply ramp (``power_down`` bench, CI run of 2026-12-20, extracted core). The ff_hot corner is ff,
+1.32 V, 85 C with wcs passives, where the devices leak most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt (uA)
+     - slow_cold (uA)
+     - slow_hot (uA)
+     - fast_cold (uA)
+     - ff_hot (uA)
+   * - vdd_lna
+     - 0.015
+     - 0.000
+     - 0.021
+     - 0.012
+     - 0.907
+   * - vdd_mix
+     - 0.007
+     - 0.001
+     - 0.004
+     - 0.031
+     - 0.147
+   * - vdd_lo
+     - 0.008
+     - 0.000
+     - 0.012
+     - 0.009
+     - 0.724
+   * - vdd_bias, pd driver included
+     - 0.106
+     - 0.002
+     - 0.340
+     - 0.047
+     - 2.758
+   * - Total
+     - 0.136
+     - 0.003
+     - 0.377
+     - 0.098
+     - 4.537
+
+Every block is back within 0.2% of its settled current 5 us after pd falls, both from power-up
+with pd held high and after a 200 ns pd pulse in the running receiver (rows wake_settle and
+restart_settle in the results). With the LO running at its pins, the receiver in power-down draws
+0.13 uA at tt (``pd_lo``). A 1 us pd pulse with the LO and both tones running (``make
+pd-toggle``, PDTOGGLE) took the supply current from PDBEFORE mA to PDDOWN uA and back to within
+0.01% of its first value 6 us after pd fell.
+
+Frequency plans
+---------------
+
+The LO comes from the integrator, so the same chain serves any pair of bands placed symmetrically
+about its LO. The polyphase filters' poles at 0.66, 1 and 1.5 times 173.91 MHz span all three IFs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plan
+     - Upper band (MHz)
+     - Lower band (MHz)
+     - LO (MHz)
+     - IF (MHz)
+   * - 1, GPS L1/L2
+     - 1575.42
+     - 1227.60
+     - 1401.51
+     - 173.91
+   * - 2, Galileo E1/E5b
+     - 1575.42
+     - 1207.14
+     - 1391.28
+     - 184.14
+   * - 3, GPS L1/L5 and Galileo E1/E5a
+     - 1575.42
+     - 1176.45
+     - 1375.935
+     - 199.485
+
+The upper band leaves at the if1 port and the lower band at the if2 port in every plan. The tones
+bench takes the plan as a parameter and puts each test tone one step above its band centre (f0 for
+plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-20 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plan
+     - Gain upper / lower, tt (dB)
+     - Image rejection upper / lower, tt (dB)
+     - Gain upper / lower, slow_hot (dB)
+     - Image rejection upper / lower, slow_hot (dB)
+   * - 1, GPS L1/L2
+     - 18.41 / 18.83
+     - 39.84 / 40.68
+     - 16.29 / 16.97
+     - 39.57 / 40.82
+   * - 2, Galileo E1/E5b
+     - 18.23 / 18.58
+     - 39.75 / 40.54
+     - 16.13 / 16.77
+     - 40.42 / 39.64
+   * - 3, GPS L1/L5, Galileo E1/E5a
+     - 18.07 / 18.11
+     - 39.60 / 40.15
+     - 16.01 / 16.38
+     - 40.75 / 37.60
+
+IF ports and the next stage
+---------------------------
+
+Each IF port is the output of a passive RC filter, so it is a high impedance: about
+2050 - j1940 ohm differential at the L1 IF and 2200 - j2020 ohm at the L2 IF (``make port-load``,
+tt, schematic core, 2026-12-20). The next stage's input resistance therefore sets part of the gain.
+Gain at tt with a resistor across each port beside the if_load of the benches (same run; the
+schematic core reads about 1.7 dB above the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor across the port
+     - none
+     - 20 kohm
+     - 5 kohm
+     - 2 kohm
+   * - L1 port gain (dB)
+     - 20.14
+     - 19.26
+     - 16.83
+     - 13.10
+   * - L2 port gain (dB)
+     - 20.42
+     - 19.48
+     - 16.92
+     - 13.06
+
+A next stage of at least 20 kohm differential costs under 1 dB.
 
 Model
 -----
@@ -306,9 +573,9 @@ circuit with the RF port quiet and the two tones injected at the LNA output. The
 errors set the L1 port's rejection and the L1 tone's set the L2 port's, because an LO-side phase
 error changes sign between a tone above the LO and one below it.
 
-Model bench at every corner in the CI run of 2026-12-20 (commit acfd5c3, extracted core). The
-transistors' figure is the same bench's own tones transient, with 40 ns of settling and reltol 1e-3,
-which reads up to 0.2 dB under the tones bench (39.88 and 40.90 dB at tt).
+Model bench at every corner in the CI run of 2026-12-20 (commit 507dc7f, extracted core). The transistors' figure
+is the same bench's own tones transient, with 40 ns of settling and reltol 1e-3, which reads
+up to 0.2 dB under the tones bench (39.84 and 40.68 dB at tt).
 
 .. list-table::
    :header-rows: 1
@@ -319,90 +586,90 @@ which reads up to 0.2 dB under the tones bench (39.88 and 40.90 dB at tt).
      - slow_hot
      - fast_cold
    * - model.irr_error_db, the row model_agreement (dB, at most 2)
-     - 0.09
-     - 0.06
-     - 0.03
-     - 0.31
+     - 0.15
+     - 0.32
+     - 0.17
+     - 0.41
    * - Image rejection at L1, model (dB)
-     - 39.79
-     - 38.34
-     - 37.47
-     - 38.78
+     - 40.00
+     - 41.88
+     - 39.61
+     - 36.57
    * - Image rejection at L1, transistors (dB)
-     - 39.70
-     - 38.29
-     - 37.44
-     - 38.92
+     - 39.85
+     - 41.55
+     - 39.43
+     - 36.70
    * - Image rejection at L2, model (dB)
-     - 40.79
-     - 39.77
-     - 38.52
-     - 38.88
+     - 40.82
+     - 43.19
+     - 40.82
+     - 36.36
    * - Image rejection at L2, transistors (dB)
-     - 40.75
-     - 39.79
-     - 38.56
-     - 39.19
+     - 40.84
+     - 43.08
+     - 40.78
+     - 36.77
    * - L1 tone's I/Q phase error at 92 degrees (degrees)
-     - 1.15
-     - 1.29
-     - 1.41
-     - 1.34
+     - 1.14
+     - 0.86
+     - 1.07
+     - 1.81
    * - L2 tone's I/Q phase error at 92 degrees (degrees)
-     - -1.10
-     - -1.28
-     - -1.39
+     - -1.09
+     - -0.85
      - -1.05
+     - -1.41
    * - L1 tone's I/Q gain error at 92 degrees (dB)
-     - 0.004
-     - 0.003
-     - 0.001
-     - -0.011
+     - 0.010
+     - 0.005
+     - -0.004
+     - -0.007
    * - L2 tone's I/Q gain error at 92 degrees (dB)
-     - -0.026
-     - -0.013
-     - -0.022
-     - -0.077
-   * - L1 tone's I/Q phase error at 90 degrees (degrees)
-     - -0.006
+     - -0.021
      - -0.005
-     - -0.002
-     - 0.029
+     - -0.021
+     - -0.093
+   * - L1 tone's I/Q phase error at 90 degrees (degrees)
+     - -0.005
+     - -0.017
+     - -0.009
+     - 0.049
    * - L2 tone's I/Q phase error at 90 degrees (degrees)
      - 0.005
-     - -0.001
-     - -0.005
-     - -0.003
+     - 0.007
+     - 0.001
+     - -0.004
    * - Image rejection at L1 with a 90 degree LO, model (dB)
-     - 68.7
-     - 60.8
-     - 51.4
-     - 51.2
+     - 67.7
+     - 62.1
+     - 51.6
+     - 50.6
    * - Image rejection at L2 with a 90 degree LO, model (dB)
-     - 57.1
-     - 52.8
-     - 52.9
-     - 53.6
+     - 57.2
+     - 53.0
+     - 52.7
+     - 54.3
+   * - LO amplitude on each switch gate (V)
+     - 0.263
+     - 0.255
+     - 0.252
+     - 0.273
    * - Front-end gain to the gate at L1, from V_emf/2 (dB)
-     - 19.34
-     - 18.35
+     - 18.64
+     - 18.41
      - 18.44
-     - 20.18
+     - 18.30
    * - Front-end gain to the gate at L2, from V_emf/2 (dB)
-     - 19.21
+     - 18.41
      - 18.38
-     - 18.52
-     - 19.76
-   * - Sequence rejection of the L1 port at the L1 IF, model (dB)
-     - 53.3
-     - 50.2
-     - 54.8
-     - 56.8
+     - 18.51
+     - 17.82
    * - Model bench run time on one thread (s)
-     - 371
-     - 346
-     - 311
-     - 345
+     - 417
+     - 430
+     - 427
+     - 424
 
 Image rejection against LO quadrature error, and against mismatch of the kit's resistors and
 capacitors, is in ``doc/yield.rst`` (``make yield``).
@@ -418,10 +685,9 @@ analysis, so this is an estimate), and the mixer loads, filters and IF loads fro
 of their resistors through the model's network. Only the LNA's noise figure is a row of the
 specification (at most 5 dB, from ``lna_noise``).
 
-Model bench runs at every corner (``signoff sim signoff/duoband.toml model``, one a corner, on
-2026-12-20, extracted core, with the switch gates held as described). Excess noise factors are
-referred to the antenna. The conversion gain of the tones bench in the CI run is 19.05, 16.25,
-15.84 and 21.52 dB at L1.
+Model bench runs at every corner in the CI run of 2026-12-20 (extracted core, with the switch gates held as
+described). Excess noise factors are referred to the antenna. The conversion gain of the tones
+bench in the same run is 18.41, 16.92, 16.29, 18.77 dB at L1.
 
 .. list-table::
    :header-rows: 1
@@ -432,45 +698,45 @@ referred to the antenna. The conversion gain of the tones bench in the CI run is
      - slow_hot
      - fast_cold
    * - LNA noise figure at L1 (dB)
-     - 1.07
-     - 1.15
-     - 1.42
-     - 0.83
+     - 1.23
+     - 1.18
+     - 1.47
+     - 1.12
    * - LNA noise figure at L2 (dB)
-     - 0.94
-     - 0.95
-     - 1.25
-     - 0.73
-   * - LO fundamental on each switch gate, from the mixer transient (V)
-     - 0.243
-     - 0.170
-     - 0.188
-     - 0.307
+     - 1.06
+     - 0.97
+     - 1.27
+     - 0.96
+   * - LO amplitude on each switch gate, from the mixer transient (V)
+     - 0.263
+     - 0.255
+     - 0.252
+     - 0.273
    * - Mixer transistors' excess noise factor at L1, estimate
-     - 0.18
-     - 0.36
-     - 0.55
-     - 0.07
+     - 0.20
+     - 0.31
+     - 0.48
+     - 0.14
    * - Mixer loads', filters' and IF loads' excess noise factor at L1
-     - 1.82
-     - 2.78
-     - 4.77
-     - 0.82
+     - 2.09
+     - 2.35
+     - 4.25
+     - 1.53
    * - Receiver noise figure at L1, estimate (dB)
-     - 5.16
-     - 6.47
-     - 8.26
-     - 3.23
+     - 5.58
+     - 5.99
+     - 7.88
+     - 4.72
    * - Receiver noise figure at L2, estimate (dB)
-     - 5.04
-     - 6.25
-     - 8.04
-     - 3.17
+     - 5.50
+     - 5.78
+     - 7.62
+     - 4.60
    * - Conversion gain at L1 that the model finds (dB)
-     - 19.10
-     - 16.29
-     - 15.88
-     - 21.59
+     - 18.50
+     - 17.02
+     - 16.38
+     - 18.88
 
 The passive filters dominate. Their thermal noise at the port, referred through 16 to 22 dB of
 conversion gain, is 0.8 to 4.8 times the source's own, and the estimate is highest at slow_hot,
@@ -612,8 +878,15 @@ image rejection reaches 30 dB at about 96 and 84 degrees.
 Limits
 ------
 
-- The switches' least output-to-drain voltage over the tone window falls to 0.15 V at fast_cold,
-  where the loads drop most (0.25 V at tt), and the transconductor's least V_DS is 0.23 V at
-  slow_cold (tones bench, CI run).
-- Image rejection is lowest at slow_hot, 37.56 dB at L1, where the specification sets no row.
+- The switches' least output-to-drain voltage over the tone window falls to 0.12 V at fast_cold,
+  where the loads drop most (0.25 V at tt), and the transconductor's least V_DS is 0.19 V at
+  slow_cold (tones bench, RUNREF).
+- Image rejection is lowest at fast_cold, 36.5 dB in both channels, where the specification sets
+  no row.
+- The worst of the ten mismatch runs at slow_cold reaches 26.95 dB against the 26 dB that the row
+  counts, and a second run 28.10 dB (RUNREF). Every run passes, so irr_mismatch holds at 1.0, but
+  with under 1 dB on its worst run.
+- The widened match misses -9 dB at one crossed corner, ss, 1.08 V, 85 C with fast passives
+  (-8.62 dB), where the bias runs high and the LNA draws 6.3 mA. It is an open row of
+  ``signoff/crossings.toml``.
 - The receiver noise figure is an estimate (see Noise), and only the LNA's noise figure is a row.

@@ -772,6 +772,12 @@ Integration
   The bond wire alone gave about 18 ohm at 2 f_LO, rising to 120 ohm at 10 GHz (.ac at tt, schematic
   core). The top level now carries 100 pF of thick-oxide MOS beside the core, damped as in the LNA,
   and the supply peaks at 6.6 ohm near 525 MHz.
+- The ten fixed-seed mismatch runs at slow_cold gave a worst run of 26.95 dB and a second of
+  28.10 dB (CI run of 2026-12-20, commit 507dc7f, core extracted), against 30.56 dB before the LO
+  buffers, the LNA and the package changed. Every run still reaches 26 dB, so irr_mismatch holds,
+  with under 1 dB on its worst run. The LO buffers now run their pairs at a fifth of their former
+  width (12 and 28 um against 64 and 120 um), so their offsets are larger against the swing. We have
+  not run a mismatch sweep of the buffers alone, so that cause is not confirmed.
 - The thick-oxide decoupling needs the kit's cornerMOShv library, which signoff loads but the
   hand-run decks did not. Every deck now loads it.
 

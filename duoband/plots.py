@@ -79,6 +79,7 @@ def corner_deck(path, corner):
     text = "\n".join(lines)
     diode = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
     swaps = {"cornerMOSlv.lib mos_tt": f"cornerMOSlv.lib mos_{corner['process']}",
+             "cornerMOShv.lib mos_tt": f"cornerMOShv.lib mos_{corner['process']}",
              "cornerRES.lib res_typ": f"cornerRES.lib res_{corner['res']}",
              "cornerCAP.lib cap_typ": f"cornerCAP.lib cap_{corner['cap']}",
              "cornerDIO.lib dio_tt": f"cornerDIO.lib dio_{diode}",

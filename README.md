@@ -18,76 +18,71 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit acfd5c3), which ended SIGNOFF PASS for `signoff/duoband.toml`,
-`signoff/core.toml` and `signoff/crossings.toml` and took 25 minutes on 8 cores. The core (mixer,
-both filters and their dummy loads) is drawn and extracted in every tones, compression and model
-run; the LNA, bias and LO buffers are schematics. signoff's own table labels the whole-receiver
-rows "met on the schematic", because the decks hold schematic blocks beside the extracted core; the
-core's extraction is what those runs simulate, and `signoff/core.toml` labels its core_irr row as
-layout.
+2026-12-20, commit 507dc7f), which ended SIGNOFF PASS for `signoff/duoband.toml`,
+`signoff/core.toml` and `signoff/modes.toml`, and SIGNOFF OPEN for `signoff/crossings.toml`,
+whose one open row stands in `signoff/pending`. It took 32 minutes on 8 cores. Every bench places
+the die in its package (`benches/package.sp`). The core (mixer, both filters and their dummy
+loads) is drawn and extracted in every run; the LNA, bias and LO buffers are schematics. signoff's
+own table labels the whole-receiver rows "met on the schematic", because the decks hold schematic
+blocks beside the extracted core; the column Netlist below says which netlist each figure comes
+from, and "model" marks the model's figure.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 19.05 | 16.25 | 15.84 | 21.52 | extracted core |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 19.54 | 16.89 | 16.49 | 21.91 | extracted core |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 39.88 | 38.46 | 37.56 | 38.81 | extracted core |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.90 | 39.89 | 38.67 | 39.04 | extracted core |
-| core_irr: worse channel, `signoff/core.toml` (dB) | at least 30 at tt | 39.83 | | | | extracted core |
-| irr_mismatch: share of 10 mismatch runs with both channels at 26 dB or more | at least 0.9 at slow_cold | | 1.0 (worst run 30.56 dB) | | | extracted core |
-| s11: worst S11 over both bands (dB) | at most -9 | -12.41 | -10.88 | -11.29 | -11.97 | schematic |
-| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.06 | 1.13 | 1.40 | 0.82 | schematic |
-| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 0.95 | 0.96 | 1.25 | 0.73 | schematic |
-| bias_settle: worst current error after start-up (%) | at most 5 | 0.006 | 0.077 | 0.058 | 0.0003 | schematic |
-| supply_current (mA) | at most 16 at tt | 14.60 | 9.91 | 11.53 | 18.84 | extracted core |
-| model_agreement: model against transistors on image rejection (dB) | at most 2 | 0.09 | 0.06 | 0.03 | 0.31 | model; extracted core |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 39.88 | | | | extracted core |
-| p1db: input 1 dB compression point, one tone at a time (dBm), stretch | at least -28 at tt | -27.13 | | | | extracted core |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 18.41 | 16.92 | 16.29 | 18.77 | extracted |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.83 | 17.55 | 16.97 | 19.24 | extracted |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 39.84 | 41.79 | 39.57 | 36.53 | extracted |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.68 | 43.02 | 40.82 | 36.51 | extracted |
+| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.79 |  |  |  | extracted |
+| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 26.95 dB) |  |  | extracted |
+| s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -12.00 | -13.08 | -12.26 | -12.17 | schematic LNA |
+| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.22 | 1.17 | 1.46 | 1.10 | schematic |
+| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.06 | 0.97 | 1.27 | 0.96 | schematic |
+| bias_settle: worst current error after start-up (%) | at most 5 | 0.0082 | 0.0882 | 0.0665 | 0.0006 | schematic |
+| supply_current (mA) | at most 16 at tt | 10.47 | 8.16 | 9.45 | 10.90 | extracted |
+| supply_current_all (mA) | at most 16 | 10.47 | 8.16 | 9.45 | 10.90 | extracted |
+| supply_current_goal (mA) | at most 11 at tt | 10.47 |  |  |  | extracted |
+| lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.047 | 1.038 | 1.046 | 1.046 | schematic LNA |
+| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000040 | 0.000016 | 0.000003 | 0.000127 | schematic LNA |
+| model_agreement (dB) | at most 2 | 0.15 | 0.32 | 0.17 | 0.41 | model |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 39.84 |  |  |  | extracted |
+| p1db: input 1 dB compression, one tone (dBm), stretch | at least -28 at tt | -26.03 |  |  |  | extracted |
 
-Image rejection and supply current outside tt are printed by the tones bench but are not rows. The
-ten mismatch runs at slow_cold gave 33.61, 36.27, 33.49, 31.66, 35.15, 30.56, 33.69, 34.80, 38.21 and
-34.71 dB in the worse channel. The tones bench also prints the front-end gain from V_emf/2 to the
-transconductor gate at each tone, whose difference stays within 0.39 dB at every corner (0.11 dB at
-tt, -0.05 at slow_cold, -0.10 at slow_hot, 0.39 at fast_cold), and the transconductor's least V_DS
-over the window (0.23 V at slow_cold, 0.33 V at tt). The compression bench drops by 0.40 and 1.24 dB
-at L1 (0.39 and 1.23 dB at L2) at -30 and -26 dBm, and the least quad current over a window is
-0.74 mA at -50 dBm, 0.13 mA at -30 dBm and 0.004 mA at -26 dBm, so the quads still compress first.
-Faults F1 (start-up held on) and F2 (a stage-1 resistor with the third stage's segment count, irr_l1 24.46 dB at tt) fail
-their rows in the same run, and F3 fails LVS in `signoff/core.toml`.
+The rows of `signoff/modes.toml` (power-down, the widened match and the other two frequency plans)
+add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most:
 
-The model bench agrees with its own tones transient to within 0.31 dB at every corner; its figures,
-the currents per block and the noise cascade are in `doc/datasheet.rst`. The model bench took 311 to
-371 s a corner on one thread in that run, an extracted tones run 350 to 398 s, and the compression
-staircase 417 s.
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| pd_current_tt: current in power-down (uA) | at most 1 at tt | 0.136 |  |  |  |  | extracted |
+| pd_current: current in power-down (uA) | at most 10 | 0.136 | 0.003 | 0.377 | 0.098 | 4.537 | extracted |
+| wake_settle: worst block error 5 us after pd falls (%) | at most 5 | 0.020 | 0.152 | 0.130 | 0.002 | 0.089 | extracted |
+| restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.010 | 0.072 | 0.063 | 0.001 | 0.038 | extracted |
+| pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.129 |  |  |  |  | extracted |
+| s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.03 | -10.83 | -10.18 | -10.15 | -11.10 | schematic LNA |
+| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.23 |  | 16.13 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.07 |  | 16.01 |  |  | extracted |
+| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 39.75 |  |  |  |  | extracted |
+| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 39.60 |  |  |  |  | extracted |
 
-The crossed corners of `signoff/crossings.toml` (schematic) hold as well: S11 is -11.18 dB and the
-LNA cascode has 9 mV of V_DS over its saturation voltage at ff, 1.32 V, 85 C with wcs passives, and
-the bleed sink has 37 mV at ss, 1.08 V, 85 C with bcs passives, where bias settling is 0.0008%. The
-six crossings run once outside CI are recorded in `doc/design_notes.rst`.
+The ten mismatch runs at slow_cold gave 37.27, 28.10, 39.69, 33.93, 34.41, 33.96, 42.63, 40.59, 39.41, 26.95 dB in the worse channel. Faults F1 to F5
+fail their rows in the same run: F1 (start-up held on) bias_settle, F2 (a stage-1 resistor with the
+third stage's segment count) irr_l1, F3 (a capacitor unit wired to its neighbouring phase) LVS in
+`signoff/core.toml`, F4 (the start-up's power-down gating left out) pd_current, and F5 (the LNA's
+decoupling left out) lna_stability.
 
-The core measures 77908 um2 (core.area_um2 from the LVS run), against an aim of 40000 um2. DRC
-finds no error, LVS matches and fault F3 (a capacitor unit wired to its neighbouring phase) is
-caught by LVS. `make phase-caps` on the same layout (run on 2026-12-20) gives a largest I-to-Q
-difference of 0.84 fF, at the mixer outputs (122.76, 119.93, 116.78 and 120.46 fF on i_p, q_p, i_n
-and q_n); every filter node stays within 0.10 fF.
+The crossed corners of `signoff/crossings.toml` hold their rows except one: the widened match at
+ss, 1.08 V, 85 C with bcs passives, where the LNA draws more current than its match was fitted for
+(`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives the current of each block, the
+power-down current of each supply, the three frequency plans and the IF port's output impedance.
 
-The whole CI run took 25 minutes on 8 cores, against the plan's 15 and the specification's aim of
-30. signoff starts the compression and model runs after the tones runs, so the critical path is two
-waves of extracted tones runs and then those two command benches. The core's own configuration runs
-beside the receiver's.
+The core measures 77908 um2 (core.area_um2 from the LVS run of `signoff/core.toml` in the
+same run), against an aim of 40000 um2. DRC finds no error, LVS matches and the layout is unchanged
+by this work.
 
-The tones bench's least switch output-to-drain voltage over the window (a bound that counts off
-switches too) is 0.25 V at tt, 0.39 V at slow_cold, 0.35 V at slow_hot and 0.15 V at fast_cold, where
-the loads drop most. Image rejection is lowest at slow_hot (37.6 dB at L1, no row there).
-
-A second CI run, on commit 4b8e8da after the repair of the mixer noise estimate, gave the same row
-figures, ended SIGNOFF PASS for all three configurations and took 35 minutes beside the release run.
-`signoff run --release` on that commit (2026-12-20, one run per configuration) ended SIGNOFF PASS
-for `signoff/duoband.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
-
-`signoff/pending` lists what is not met or not built yet, and is empty.
+`signoff/pending` lists what is not met or not built yet.
 
 ## Blocks
 
