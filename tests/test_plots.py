@@ -79,6 +79,7 @@ def test_corner_deck_moves_models_supply_and_temperature():
     corner = plots.corners()["slow_cold"]
     text = plots.corner_deck(plots.ROOT / "benches" / "lna_sweep.sp", corner)
     assert ".lib cornerMOSlv.lib mos_ss" in text
+    assert ".lib cornerMOShv.lib mos_ss" in text
     assert ".lib cornerRES.lib res_wcs" in text
     assert ".lib cornerDIO.lib dio_ss" in text
     assert ".param vdd=1.08\n.temp -20" in text
