@@ -27,10 +27,10 @@ Compression sweep of one tone at a time, seven levels a band in one transient, s
 .param e29={2*sqrt(2*50*1e-3*pwr(10,-2.9))}
 .param e27={2*sqrt(2*50*1e-3*pwr(10,-2.7))}
 .param e25={2*sqrt(2*50*1e-3*pwr(10,-2.5))}
-.param t0={settle+window} step={guard+window}
-.param t1={t0+step} t2={t0+2*step} t3={t0+3*step} t4={t0+4*step} t5={t0+5*step} t6={t0+6*step}
-.param t7={t0+7*step} t8={t0+8*step} t9={t0+9*step} t10={t0+10*step} t11={t0+11*step}
-.param t12={t0+12*step} t13={t0+13*step} t14={t0+14*step}
+.param t0={settle+window} slot={guard+window}
+.param t1={t0+slot} t2={t0+2*slot} t3={t0+3*slot} t4={t0+4*slot} t5={t0+5*slot} t6={t0+6*slot}
+.param t7={t0+7*slot} t8={t0+8*slot} t9={t0+9*slot} t10={t0+10*slot} t11={t0+11*slot}
+.param t12={t0+12*slot} t13={t0+13*slot} t14={t0+14*slot}
 
 vamp_l1 amp_l1 0 pwl(0 {e50} {t0} {e50} {t0+ramp} {e40} {t1} {e40} {t1+ramp} {e36} {t2} {e36} {t2+ramp} {e33}
 + {t3} {e33} {t3+ramp} {e31} {t4} {e31} {t4+ramp} {e29} {t5} {e29} {t5+ramp} {e27} {t6} {e27} {t6+ramp} {e25}

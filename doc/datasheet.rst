@@ -5,7 +5,8 @@ bogwood-duoband is a dual-band GPS receive front end for IHP SG13G2 at 1.2 V. On
 (1575.42 MHz) and L2 (1227.60 MHz) together, and one quadrature mixer converts both to a 173.91 MHz
 first IF with a 1401.51 MHz LO between the bands. Each band is the other's image, so two RC
 polyphase filters split the bands: the L1 port passes the sequence of a tone above the LO and the
-L2 port the sequence of a tone below it. The image rejection between the bands is untrimmed.
+L2 port the sequence of a tone below it. The image rejection between the bands is untrimmed. By
+moving the LO, the same chain serves Galileo E1/E5b and GPS L1/L5 (see Frequency plans).
 
 The mixer's I and Q switching quads share one transconductor, the technique of "CMOS Front-End
 Circuits of Dual-Band GPS Receiver" (Utsurogi et al., section 2.2). Each transconductor drain
@@ -168,7 +169,7 @@ and 16 mA at every corner.
 Results
 -------
 
-All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone with an empty HOME, commit 507dc7f),
+All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone with an empty HOME, commit 44ffc10),
 which ended SIGNOFF PASS for the whole receiver, the drawn core and the modes, and SIGNOFF OPEN for
 the crossed corners, whose one open row is listed in ``signoff/pending``. Every bench places the
 die in its package. "Extracted" rows simulate the extracted core with the other blocks as
@@ -469,8 +470,12 @@ Every block is back within 0.2% of its settled current 5 us after pd falls, both
 with pd held high and after a 200 ns pd pulse in the running receiver (rows wake_settle and
 restart_settle in the results). With the LO running at its pins, the receiver in power-down draws
 0.13 uA at tt (``pd_lo``). A 1 us pd pulse with the LO and both tones running (``make
-pd-toggle``, PDTOGGLE) took the supply current from PDBEFORE mA to PDDOWN uA and back to within
-0.01% of its first value 6 us after pd fell.
+pd-toggle`` at tt on the schematic core, commit 59e2b45, before the LNA's bias shunt was added)
+took the four supplies from 10.47 mA to about 0.1 uA in all and back to within 0.01% of their
+first values 6 us after pd fell. vdd_lo took 51 nA back from the running LO through the pads'
+diodes while pd was high. The IF swing measures of that run failed, because meas took a
+difference of nodes; the bench was mended afterwards and has not been run again, since the run
+takes about an hour on one thread.
 
 Frequency plans
 ---------------
@@ -573,7 +578,7 @@ circuit with the RF port quiet and the two tones injected at the LNA output. The
 errors set the L1 port's rejection and the L1 tone's set the L2 port's, because an LO-side phase
 error changes sign between a tone above the LO and one below it.
 
-Model bench at every corner in the CI run of 2026-12-20 (commit 507dc7f, extracted core). The transistors' figure
+Model bench at every corner in the CI run of 2026-12-20 (commit 44ffc10, extracted core). The transistors' figure
 is the same bench's own tones transient, with 40 ns of settling and reltol 1e-3, which reads
 up to 0.2 dB under the tones bench (39.84 and 40.68 dB at tt).
 
@@ -666,10 +671,10 @@ up to 0.2 dB under the tones bench (39.84 and 40.68 dB at tt).
      - 18.51
      - 17.82
    * - Model bench run time on one thread (s)
-     - 417
-     - 430
-     - 427
-     - 424
+     - 685
+     - 689
+     - 386
+     - 361
 
 Image rejection against LO quadrature error, and against mismatch of the kit's resistors and
 capacitors, is in ``doc/yield.rst`` (``make yield``).
@@ -738,8 +743,8 @@ bench in the same run is 18.41, 16.92, 16.29, 18.77 dB at L1.
      - 16.38
      - 18.88
 
-The passive filters dominate. Their thermal noise at the port, referred through 16 to 22 dB of
-conversion gain, is 0.8 to 4.8 times the source's own, and the estimate is highest at slow_hot,
+The passive filters dominate. Their thermal noise at the port, referred through 16 to 19 dB of
+conversion gain, is 1.5 to 4.3 times the source's own, and the estimate is highest at slow_hot,
 where the gain is lowest and the resistors hottest. The next stage adds its own noise on top, so
 an integrator who needs a lower receiver noise figure needs more gain ahead of the filters than this
 IP has.
@@ -792,7 +797,7 @@ Plots
 
 The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept under
 ``build/plots``; each PNG names its runs in its own text chunks. The runs below were made on
-2026-12-20 with the present circuits.
+2026-12-20 with the present circuits, in the package.
 
 .. list-table::
    :header-rows: 1
@@ -802,30 +807,30 @@ The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept
      - Run
      - Netlist
    * - ``plots/s11.png``, S11 from 1.0 to 1.8 GHz
-     - ``benches/lna_sweep.sp`` at the four corners (08:55 UTC)
+     - ``benches/lna_sweep.sp`` at the four corners (20:09 UTC)
      - schematic
    * - ``plots/noise_figure.png``, LNA noise figure over the same span
-     - ``benches/lna_sweep.sp`` at the four corners (08:55 UTC)
+     - ``benches/lna_sweep.sp`` at the four corners (20:09 UTC)
      - schematic
    * - ``plots/lo_gates.png``, the LO at the switch gates over two periods
-     - ``benches/lo_gates.sp`` at tt (08:55 UTC): 0.540 V differential fundamental on each pair,
-       Q 92.04 degrees behind I for a 92 degree source
+     - ``benches/lo_gates.sp`` at tt (20:09 UTC): 0.563 V differential fundamental on each pair,
+       Q 92.05 degrees behind I for a 92 degree source
      - schematic
    * - ``plots/compression.png``, gain against tone level, one tone at a time
-     - ``benches/compression_sweep.sp`` at tt (08:51 UTC): -27.51 dBm at L1 and -27.46 dBm at L2
+     - ``benches/compression_sweep.sp`` at tt (20:44 UTC): -26.73 dBm at L1 and -26.55 dBm at L2
      - schematic
    * - ``plots/quadrature.png``, image rejection against LO quadrature angle
-     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (08:46 to 08:59 UTC),
-       with the model's curve from ``make yield``
+     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (20:03 to 20:31 UTC),
+       with the model's curve from ``make yield`` (20:06 UTC)
      - extracted core; model
    * - ``plots/yield.png``, image rejection against element mismatch
-     - ``make yield`` at tt (2000 draws a scale, seed 1)
+     - ``make yield`` at tt (2000 draws a scale, seed 1, 20:13 UTC)
      - model
    * - ``plots/layout.png``, the drawn core
-     - ``build/gds/core.gds`` from ``make layout`` (08:54 UTC)
+     - ``build/gds/core.gds`` from ``make layout`` (19:43 UTC)
      - layout
 
-The model follows the transistors across the LO angle to within 0.3 dB:
+The model follows the transistors across the LO angle to within 0.3 dB away from 90 degrees:
 
 .. list-table::
    :header-rows: 1
@@ -839,35 +844,35 @@ The model follows the transistors across the LO angle to within 0.3 dB:
      - 96
      - 98
    * - L1 port, transistors (dB)
-     - 33.79
-     - 39.82
-     - 70.36
-     - 39.88
-     - 33.82
-     - 30.29
-     - 27.75
-   * - L1 port, model (dB)
-     - 33.59
-     - 39.58
-     - 68.68
+     - 33.78
      - 39.80
-     - 33.75
-     - 30.23
-     - 27.74
+     - 70.85
+     - 39.84
+     - 33.80
+     - 30.26
+     - 27.73
+   * - L1 port, model (dB)
+     - 33.81
+     - 39.79
+     - 67.70
+     - 40.02
+     - 33.97
+     - 30.45
+     - 27.95
    * - L2 port, transistors (dB)
-     - 34.29
-     - 40.09
-     - 57.11
-     - 40.90
-     - 34.70
-     - 31.12
-     - 28.55
+     - 34.03
+     - 39.80
+     - 56.90
+     - 40.68
+     - 34.48
+     - 30.88
+     - 28.32
    * - L2 port, model (dB)
-     - 34.15
-     - 39.87
-     - 57.15
-     - 40.77
-     - 34.55
+     - 34.12
+     - 39.83
+     - 57.23
+     - 40.80
+     - 34.56
      - 30.95
      - 28.39
 
@@ -880,11 +885,11 @@ Limits
 
 - The switches' least output-to-drain voltage over the tone window falls to 0.12 V at fast_cold,
   where the loads drop most (0.25 V at tt), and the transconductor's least V_DS is 0.19 V at
-  slow_cold (tones bench, RUNREF).
+  slow_cold (tones bench, CI run of 2026-12-20 on commit 44ffc10).
 - Image rejection is lowest at fast_cold, 36.5 dB in both channels, where the specification sets
   no row.
 - The worst of the ten mismatch runs at slow_cold reaches 26.95 dB against the 26 dB that the row
-  counts, and a second run 28.10 dB (RUNREF). Every run passes, so irr_mismatch holds at 1.0, but
+  counts, and a second run 28.10 dB (the same run). Every run passes, so irr_mismatch holds at 1.0, but
   with under 1 dB on its worst run.
 - The widened match misses -9 dB at one crossed corner, ss, 1.08 V, 85 C with fast passives
   (-8.62 dB), where the bias runs high and the LNA draws 6.3 mA. It is an open row of

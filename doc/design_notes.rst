@@ -135,13 +135,67 @@ own power-down. Each supply's current is in uA, and vdd_bias includes the sg13g2
 The vdd_lna and vdd_lo figures will change once the LNA's cascode gate is pulled low and each CML
 stack holds a second off device. The vdd_mix and vdd_bias figures do not depend on that work. The
 bias and the mixer take 3.1 uA at ff, 85 C, which leaves 6.9 uA of the 10 uA in pd_current for the
-LNA and both LO buffers. The tally must be taken again on the merged receiver.
+LNA and both LO buffers.
+
+The same tally on the merged receiver, with the LNA's cascode gate pulled low and the LO buffers'
+headers open, comes from the power_down bench in the CI run of 2026-12-20 on commit 44ffc10 (each
+supply read in its bond wire over the last 1 us of 10 us in power-down, core extracted), in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt
+     - ff, 1.32 V, 85 C, wcs
+     - Devices that dominate
+   * - vdd_lna
+     - 0.015
+     - 0.907
+     - xmin under a cascode at vss; the cascode-gate pull-up PMOS (about 0.3 uA at ff, 85 C)
+   * - vdd_mix
+     - 0.007
+     - 0.147
+     - the transconductor pair and the bleed pair, as before
+   * - vdd_lo
+     - 0.008
+     - 0.724
+     - the two PMOS headers, whose leakage the tails below them set (see LO buffer)
+   * - vdd_bias
+     - 0.106
+     - 2.758
+     - the beta-multiplier units and the bleed sink, as before
+   * - Total
+     - 0.136
+     - 4.537
+     -
+
+Both rows hold with margin: 0.136 uA against 1 uA at tt, and 4.54 uA against 10 uA at ff_hot. The
+bias now takes 61% of the leakage at ff_hot.
+
+Mode changes
+~~~~~~~~~~~~
+
+Three changes of mode were each run once:
+
+- pd held high through the 1 us supply ramp and released at 10 us (power_down bench): every block
+  is within 0.16% of its settled current 5 us later at every corner of ``signoff/modes.toml``
+  (wake_settle, CI run of 2026-12-20).
+- pd pulsed for 200 ns in the running receiver (the same bench, at 35 us): within 0.08% 5 us
+  after the pulse at every corner (restart_settle), so the loop restarts from zero.
+- pd toggled while the LO and both tones run (``make pd-toggle``, tt, schematic core, commit
+  59e2b45, before the LNA's bias shunt was added): pd_in high from 0.5 to 1.5 us. The four
+  supplies drew 10.47 mA before, about 0.1 uA in all while pd was high (vdd_lo took 51 nA back
+  from the running LO through the pads' diodes), and came back to within 0.01% of their first
+  values by 7.5 us. The run took 3695 s on one thread. Its IF swing measures failed, because meas
+  took a difference of nodes, and the bench was mended to measure a vector. It has not been run
+  again since.
 
 Results
 ~~~~~~~
 
-Figures come from ``signoff sim`` of ``signoff/modes.toml`` on 2026-12-20, with the core extracted
-and the other blocks as schematics. The ff_hot corner is ff, 1.32 V, 85 C with wcs passives.
+Figures come from ``signoff sim`` of ``signoff/modes.toml`` on 2026-12-20, before the LNA and the LO
+buffers had their own power-down, with the core extracted and the other blocks as schematics. The
+ff_hot corner is ff, 1.32 V, 85 C with wcs passives.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +225,7 @@ and the other blocks as schematics. The ff_hot corner is ff, 1.32 V, 85 C with w
      - 0.071
      - 0.024
 
-pd_current at ff_hot misses its 10 uA with today's LNA and LO buffers (vdd_lo 12.53 uA, vdd_lna
+pd_current at ff_hot missed its 10 uA with the LNA and LO buffers as they were before their own power-down (vdd_lo 12.53 uA, vdd_lna
 3.68 uA), as the tally predicts. pd_lo reads 0.561 uA at tt. Fault F4 (the start-up's power-down
 gating left out) raises pd_current to 22.2 uA at tt, 16.8 uA at slow_cold, 13.2 uA at slow_hot,
 36.0 uA at fast_cold and 42.9 uA at ff_hot, nearly all of it in vdd_bias, where xmstart pulls on
@@ -773,7 +827,7 @@ Integration
   core). The top level now carries 100 pF of thick-oxide MOS beside the core, damped as in the LNA,
   and the supply peaks at 6.6 ohm near 525 MHz.
 - The ten fixed-seed mismatch runs at slow_cold gave a worst run of 26.95 dB and a second of
-  28.10 dB (CI run of 2026-12-20, commit 507dc7f, core extracted), against 30.56 dB before the LO
+  28.10 dB (CI run of 2026-12-20, commit 44ffc10, core extracted), against 30.56 dB before the LO
   buffers, the LNA and the package changed. Every run still reaches 26 dB, so irr_mismatch holds,
   with under 1 dB on its worst run. The LO buffers now run their pairs at a fifth of their former
   width (12 and 28 um against 64 and 120 um), so their offsets are larger against the swing. We have
@@ -790,6 +844,10 @@ Measurement
   KLU they took 20, 16 and 5 s at tt against 148, 120 and 60 s, and gave the same figures to four
   digits (bias_settle 0.0082%, mu_min 1.0474, S11 -12.00 dB; ``signoff sim``, 2026-12-20).
   lna_noise keeps the default solver, because KLU breaks .noise.
+- The frequency plan's step parameter (``step`` in ``benches/lo_stimulus.sp``) was first shadowed
+  by the compression sweep's own ``step`` (its window spacing), because ngspice keeps a parameter's
+  last definition for every use. The sweep's LO then ran at 68 kHz and its plot showed compression
+  at -50 dBm. The sweep's spacing is now ``slot``.
 - signoff hands a row's condition over as a number, so the plan reached the tones bench's post
   script as ``3.0`` and the script first refused it. It now takes any whole number.
 - ``rusage totaltime`` prints nothing in ngspice-45, so the first sign-off runs of the tones bench

@@ -370,9 +370,9 @@ def draw_noise_figure():
 
 # LO AT THE SWITCH GATES
 def stimulus_angle():
-    values = angles((ROOT / "benches" / "tones_stimulus.sp").read_text())
+    values = angles((ROOT / "benches" / "lo_stimulus.sp").read_text())
     if not values:
-        raise PlotError("benches/tones_stimulus.sp sets no lo_q_deg")
+        raise PlotError("benches/lo_stimulus.sp sets no lo_q_deg")
     return values[0]
 
 

@@ -18,9 +18,9 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit 507dc7f), which ended SIGNOFF PASS for `signoff/duoband.toml`,
+2026-12-20, commit 44ffc10), which ended SIGNOFF PASS for `signoff/duoband.toml`,
 `signoff/core.toml` and `signoff/modes.toml`, and SIGNOFF OPEN for `signoff/crossings.toml`,
-whose one open row stands in `signoff/pending`. It took 32 minutes on 8 cores. Every bench places
+whose one open row stands in `signoff/pending`. It took 22.5 minutes on 8 cores. Every bench places
 the die in its package (`benches/package.sp`). The core (mixer, both filters and their dummy
 loads) is drawn and extracted in every run; the LNA, bias and LO buffers are schematics. signoff's
 own table labels the whole-receiver rows "met on the schematic", because the decks hold schematic
