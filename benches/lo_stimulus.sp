@@ -4,11 +4,11 @@
 * the LO, both tones and all their products. Each test tone sits one step above its band centre.
 .param plan=1
 .param f0=10.23meg
-.param step={plan == 3 ? f0/2 : f0}
+.param plan_step={plan == 3 ? f0/2 : f0}
 .param lo_steps={plan == 1 ? 137 : plan == 2 ? 136 : 269}
 .param upper_steps={plan == 3 ? 309 : 155}
 .param lower_steps={plan == 1 ? 121 : plan == 2 ? 119 : 231}
-.param tlo={1/(lo_steps*step)} tramp=90p
+.param tlo={1/(lo_steps*plan_step)} tramp=90p
 * The Q pair lags the I pair by lo_q_deg, 92 degrees for the specification's 2 degree quadrature error
 .param lo_q_deg=92
 

@@ -27,8 +27,8 @@ vpd pd_in 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0)
 
 * RF SOURCE AND TONES
 rsrc rf_emf rf_in 50
-vl1 rf_emf1 0 sin(0 {emf} {upper_steps*step})
-vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*step})
+vl1 rf_emf1 0 sin(0 {emf} {upper_steps*plan_step})
+vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*plan_step})
 
 * PACKAGE, CIRCUIT AND IF LOADS
 .include package.sp

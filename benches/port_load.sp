@@ -16,8 +16,8 @@
 .include tones_stimulus.sp
 
 * TONES
-vl1 rf_emf1 0 sin(0 {emf} {upper_steps*step})
-vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*step})
+vl1 rf_emf1 0 sin(0 {emf} {upper_steps*plan_step})
+vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*plan_step})
 
 * NEXT STAGE
 * A bench resistor across each port, beside if_load, stands for a next stage of lower input

@@ -18,8 +18,8 @@
 
 * TONES
 * one step above each band centre: 155 and 121 f0 in plan 1
-vl1 rf_emf1 0 sin(0 {emf} {upper_steps*step})
-vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*step})
+vl1 rf_emf1 0 sin(0 {emf} {upper_steps*plan_step})
+vl2 rf_emf rf_emf1 sin(0 {emf} {lower_steps*plan_step})
 
 * The plan is read back from an operating point, because ngspice's control language cannot see a
 * .param and plan 3's window is two f0 periods long.

@@ -847,7 +847,8 @@ Measurement
 - The frequency plan's step parameter (``step`` in ``benches/lo_stimulus.sp``) was first shadowed
   by the compression sweep's own ``step`` (its window spacing), because ngspice keeps a parameter's
   last definition for every use. The sweep's LO then ran at 68 kHz and its plot showed compression
-  at -50 dBm. The sweep's spacing is now ``slot``.
+  at -50 dBm. The sweep's spacing is now ``slot``, and the plan's step is ``plan_step``, a name that
+  no deck is likely to take for itself.
 - signoff hands a row's condition over as a number, so the plan reached the tones bench's post
   script as ``3.0`` and the script first refused it. It now takes any whole number.
 - ``rusage totaltime`` prints nothing in ngspice-45, so the first sign-off runs of the tones bench
