@@ -17,4 +17,13 @@ xppf_l2 i_p q_n i_n q_p if2_p l2_q if2_n l2_qb vss polyphase
 xdummy_l1 l1_q l1_qb vss if_load
 xdummy_l2 l2_q l2_qb vss if_load
 
+* SUPPLY DECOUPLING
+* Without it the mixer's supply on the die is the 1 nH bond alone, about 18 ohm at 2 f_LO and
+* 120 ohm at 10 GHz. 100 pF of thick-oxide MOS puts the resonance near 500 MHz, and four fifths of it
+* sit behind 3.5 ohm of rsil, about the resonance's characteristic impedance, so the supply peaks
+* near 6.6 ohm.
+xmdec vss vdd vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
+xrdamp vdd damp vss rsil w=20u l=10u
+xmdamp vss damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
+
 .ends core

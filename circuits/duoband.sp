@@ -44,16 +44,6 @@ xw_lo_qp lo_q_p vss cparasitic c=40f
 xw_lo_qn lo_q_n vss cparasitic c=40f
 xcore vdd_mix vss lna_out ib_mix ib_bleed lo_i_p lo_i_n lo_q_p lo_q_n if1_p if1_n if2_p if2_n core
 
-* MIXER SUPPLY DECOUPLING
-* The drawn core keeps its layout, so the mixer's decoupling stands beside it here until the core is
-* drawn again. Without it the mixer's supply on the die is the 1 nH bond alone, about 18 ohm at
-* 2 f_LO and 120 ohm at 10 GHz. 100 pF of thick-oxide MOS in 50 um2 single-finger units puts the
-* resonance near 500 MHz, and four fifths of it sit behind 3.5 ohm of rsil, about the resonance's
-* characteristic impedance, so the supply peaks at 6.6 ohm (.ac at tt, schematic).
-xmdec_mix vss vdd_mix vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
-xrdamp_mix vdd_mix mix_damp vss rsil w=20u l=10u
-xmdamp_mix vss mix_damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
-
 * BIAS
 xbias vdd_bias vss pd ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q bias
 .ends duoband

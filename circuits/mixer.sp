@@ -22,17 +22,36 @@ xmbleed_a drain_a ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.
 xmbleed_b drain_b ibleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
 xcvbp ibleed vdd cap_cmim w=20u l=20u         ; 0.6 pF, keeps LO ripple off the bleed gates
 
+* LO COUPLING AND GATE BIAS
+* The LO reaches the switch gates through cmims, and all eight gates take one DC level through equal
+* resistors, so mismatch in the LO buffers moves only the LO amplitude and timing at the gates, not
+* the crossings of adjacent phases.
+xcc_ip lo_ip sw_ip cap_cmim w=31.6u l=31.6u   ; 1.5 pF, ten times the gates and their wiring
+xcc_in lo_in sw_in cap_cmim w=31.6u l=31.6u
+xcc_qp lo_qp sw_qp cap_cmim w=31.6u l=31.6u
+xcc_qn lo_qn sw_qn cap_cmim w=31.6u l=31.6u
+xrg_ip sw_bias sw_ip vss rppd w=1u l=77.6u    ; 20 kohm, 5 MHz corner with the coupling cap, 35 ns to settle
+xrg_in sw_bias sw_in vss rppd w=1u l=77.6u
+xrg_qp sw_bias sw_qp vss rppd w=1u l=77.6u
+xrg_qn sw_bias sw_qn vss rppd w=1u l=77.6u
+
+* The gate level sits one I R drop under vdd. Its current is a copy of ib, which the bias block
+* clamps to vss in power-down, so the source then draws nothing.
+xmgb sw_bias ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; half of ib
+xrgb vdd sw_bias vss rppd w=1u l=59u          ; 15 kohm, 0.41 V at tt
+xcgb sw_bias vss cap_cmim w=25.8u l=25.8u     ; 1 pF, holds the level against the gates' LO currents
+
 * SWITCHING QUADS
 * 0.8 mA a side at 29 uA/um, gm/ID 9.5, V_GS 0.61 V, so the drains sit one V_GS under the LO high level.
 * Narrower switches pull the drains down far enough to put the transconductor in triode at a large tone's peak.
-xsa_ip i_p lo_ip drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsa_in i_n lo_in drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsa_qp q_p lo_qp drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsa_qn q_n lo_qn drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsb_ip i_n lo_ip drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsb_in i_p lo_in drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsb_qp q_n lo_qp drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
-xsb_qn q_p lo_qn drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_ip i_p sw_ip drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_in i_n sw_in drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_qp q_p sw_qp drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsa_qn q_n sw_qn drain_a vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_ip i_n sw_ip drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_in i_p sw_in drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_qp q_n sw_qp drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
+xsb_qn q_p sw_qn drain_b vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u
 
 * LOADS
 * 1 kohm at 0.4 mA average drops 0.4 V, so the switches stay saturated at 1.08 V. Both filters' inputs set
