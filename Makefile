@@ -5,10 +5,10 @@ SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout phase-caps two-tone port-load pd-toggle yield plots clean
+.PHONY: main install tables bench test signoff spiceinit layout extracted phase-caps two-tone port-load pd-toggle yield plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
-main: install spiceinit tables layout
+main: install spiceinit tables extracted
 	signoff sim signoff/duoband.toml tones --corner tt --samples 0
 
 # what the project imports, from one requirements file
@@ -34,6 +34,14 @@ $(SPICEINIT): Makefile
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/core.py --cell if_load
+
+# the core's extraction with the fingers of each device folded into one instance, which the receiver
+# configurations simulate; signoff extract prints FAIL on a mismatch but exits 0
+extracted: layout
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core | tee build/gds/extract.log
+	! grep -q FAIL build/gds/extract.log
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node
 phase-caps: layout
@@ -71,13 +79,13 @@ pd-toggle: spiceinit
 
 # the model's long curves at tt: one model bench run, then image rejection against LO quadrature
 # error and thousands of mismatch draws with a fixed seed, recorded in doc/yield.rst
-yield: spiceinit layout
+yield: spiceinit extracted
 	rm -rf build/signoff/duoband.sim.model
 	signoff sim signoff/duoband.toml model --corner tt --samples 0
 	$(PYTHON) -m duoband.yield_curves --doc
 
 # datasheet plots in doc/plots, from runs kept under build/plots
-plots: install spiceinit layout
+plots: install spiceinit extracted
 	$(PYTHON) -m duoband.plots
 
 signoff:

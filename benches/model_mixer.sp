@@ -15,11 +15,11 @@ vrf rf_emf 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
+save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_in) v(xdut.xcore.xmix_sw_qp) v(xdut.xcore.xmix_sw_qn)
 * 30 ns of settling, then one period of f0. reltol 1e-3 and a 20 ps limit keep the model bench
 * within its budget, and moved the rejection found from this run by under 0.2 dB against 1e-4 and 10 ps.
 tran 20p 127.76n 0 20p
-wrdata mixer.txt v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
+wrdata mixer.txt v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_in) v(xdut.xcore.xmix_sw_qp) v(xdut.xcore.xmix_sw_qn)
 rusage time
 .endc
 .end

@@ -1,10 +1,10 @@
 * model noise: output noise at both IF ports with the LO frozen in one quarter of its period
 
-* The LO buffers are AC coupled, so a DC level at the LO pins cannot freeze the switches. The model
-* command holds the four switch-gate nets instead, inside the top level, each through 50 ohm with
-* noisy=0 from a DC source: the driven pair at the mean plus and minus the gates' LO amplitude, the
-* other pair at the mean, as at one phase's peak. .noise sees no switching, so the mixer noise from
-* these runs is an estimate.
+* The switch gates are AC coupled, so a DC level at the LO pins cannot freeze the switches. The model
+* command holds the four switch-gate nets behind the coupling capacitors instead, inside the core,
+* each through 50 ohm with noisy=0 from a DC source: the driven pair at the mean plus and minus the
+* gates' LO amplitude, the other pair at the mean, as at one phase's peak. .noise sees no switching,
+* so the mixer noise from these runs is an estimate.
 
 * SUPPLIES, LO, CIRCUIT AND IF LOADS
 .include tones_stimulus.sp

@@ -41,6 +41,7 @@ rlo_qn lo_qn_emf lo_qn 50
 
 .control
 save l.xbond_lna.lwire#branch l.xbond_mix.lwire#branch l.xbond_lo.lwire#branch l.xbond_bias.lwire#branch @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
+save v(xdut.xcore.xmix_sw_bias) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_qp)
 tran 10n 40.5u 0 20n
 
 * SUPPLY CURRENTS
@@ -151,8 +152,42 @@ end
 echo block errors after wake (LNA, mixer, LO, bias, start-up): $&wake_errors
 echo block errors after restart: $&restart_errors
 
-let wake_settle_pct = vecmax(wake_errors)
-let restart_settle_pct = vecmax(restart_errors)
+* SWITCH GATES
+* The gates sit behind the LO coupling capacitors and settle through their bias resistors, which
+* the supply currents do not show while the transconductor stays saturated. The gate-bias node or
+* a gate more than 10 mV from its settled level, or an I-to-Q gate difference over 2 mV, counts
+* as 100%.
+let gate_bias = v(xdut.xcore.xmix_sw_bias)
+let gate_i = v(xdut.xcore.xmix_sw_ip)
+let gate_q = v(xdut.xcore.xmix_sw_qp)
+let gate_iq = gate_i - gate_q
+meas tran settled_gate_bias find gate_bias at=34.99u
+meas tran settled_gate_i find gate_i at=34.99u
+meas tran settled_gate_q find gate_q at=34.99u
+meas tran wake_gate_bias find gate_bias at=15u
+meas tran wake_gate_i find gate_i at=15u
+meas tran wake_gate_q find gate_q at=15u
+meas tran wake_gate_iq find gate_iq at=15u
+meas tran restart_gate_bias find gate_bias at=40.2u
+meas tran restart_gate_i find gate_i at=40.2u
+meas tran restart_gate_q find gate_q at=40.2u
+meas tran restart_gate_iq find gate_iq at=40.2u
+let wake_gate_error_mv = 1000 * max(abs(wake_gate_bias - settled_gate_bias), max(abs(wake_gate_i - settled_gate_i), abs(wake_gate_q - settled_gate_q)))
+let restart_gate_error_mv = 1000 * max(abs(restart_gate_bias - settled_gate_bias), max(abs(restart_gate_i - settled_gate_i), abs(restart_gate_q - settled_gate_q)))
+let wake_gate_iq_mv = 1000 * abs(wake_gate_iq)
+let restart_gate_iq_mv = 1000 * abs(restart_gate_iq)
+print wake_gate_error_mv wake_gate_iq_mv restart_gate_error_mv restart_gate_iq_mv
+let wake_gate_pct = 0
+let restart_gate_pct = 0
+if wake_gate_error_mv > 10 or wake_gate_iq_mv > 2
+  let wake_gate_pct = 100
+end
+if restart_gate_error_mv > 10 or restart_gate_iq_mv > 2
+  let restart_gate_pct = 100
+end
+
+let wake_settle_pct = max(vecmax(wake_errors), wake_gate_pct)
+let restart_settle_pct = max(vecmax(restart_errors), restart_gate_pct)
 print wake_settle_pct restart_settle_pct
 rusage time
 .endc

@@ -39,6 +39,7 @@ rlo_qn lo_qn_emf lo_qn 50
 save i(vlna) i(vmix) i(vlo) i(vbias) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
 save @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vdss]
+save v(xdut.xcore.xmix_sw_bias) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_qp)
 tran 10n 30u 0 20n
 
 * BLOCK CURRENTS AT 6 US
@@ -100,13 +101,36 @@ if branch_30us_ua >= 1
   let start_share_pct = 100 * start_30us_ua / branch_30us_ua
 end
 
+* SWITCH GATES
+* The gates sit behind the LO coupling capacitors and settle through their bias resistors, which
+* the supply currents do not show while the transconductor stays saturated. The gate-bias node or
+* a gate more than 10 mV from its level at 30 us, or an I-to-Q gate difference over 2 mV, at 6 us
+* counts as 100%.
+let gate_bias = v(xdut.xcore.xmix_sw_bias)
+let gate_i = v(xdut.xcore.xmix_sw_ip)
+let gate_q = v(xdut.xcore.xmix_sw_qp)
+let gate_iq = gate_i - gate_q
+meas tran gate_bias_6us find gate_bias at=6u
+meas tran gate_i_6us find gate_i at=6u
+meas tran gate_q_6us find gate_q at=6u
+meas tran gate_iq_6us find gate_iq at=6u
+let gate_error_mv = 1000 * max(abs(gate_bias_6us - gate_bias[last]), max(abs(gate_i_6us - gate_i[last]), abs(gate_q_6us - gate_q[last])))
+let gate_iq_mv = 1000 * abs(gate_iq_6us)
+let gate_bias_v = gate_bias[last]
+print gate_bias_v gate_error_mv gate_iq_mv
+let error_gate_pct = 0
+if gate_error_mv > 10 or gate_iq_mv > 2
+  let error_gate_pct = 100
+end
+
 * WORST OF ALL
-let errors = vector(5)
+let errors = vector(6)
 let errors[0] = error_lna_pct
 let errors[1] = error_mix_pct
 let errors[2] = error_lo_pct
 let errors[3] = error_bias_pct
 let errors[4] = start_share_pct
+let errors[5] = error_gate_pct
 let settle_error_pct = vecmax(errors)
 
 print idd_lna_6us_ma idd_lna_30us_ma idd_mix_6us_ma idd_mix_30us_ma idd_lo_6us_ma idd_lo_30us_ma idd_bias_6us_ma idd_bias_30us_ma

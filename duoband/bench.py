@@ -83,10 +83,34 @@ def body(path, replacements=None):
     return "\n".join(lines)
 
 
-def deck(bench_body, netlist_text, title, inside=()):
+def within(netlist_text, cell, lines):
+    """The netlist with lines put at the end of one subcircuit, for sources on that cell's inner nets."""
+    found, out = False, []
+    current = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            current = words[1].lower()
+        elif keyword == ".ends" and current == cell:
+            out += list(lines)
+            found = True
+        out.append(line)
+    if not found:
+        raise BenchError(f"the netlist has no .subckt {cell}")
+    return "\n".join(out)
+
+
+def deck(bench_body, netlist_text, title, inside=(), core_inside=()):
+    """A deck of the corner's header and cells, the top level and a bench body.
+
+    Lines in inside go into the top level, and lines in core_inside into the core, whose netlist is
+    then written into the deck instead of included.
+    """
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+    cells = within(netlist_text, "core", core_inside) if core_inside else f".include {netlist}"
+    return "\n".join([f"* {title}", f".include {header}", cells,
                       top_level(subcircuits(netlist_text), inside), bench_body, ""])
 
 

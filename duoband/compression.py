@@ -20,8 +20,9 @@ from duoband import bench, network, spectrum
 
 NAME = re.compile(r"tones_(-?\d+(?:\.\d+)?)dbm\.txt$")
 BODY = bench.ROOT / "benches" / "compression.sp"
-LO_NETS = {"lo_ip", "lo_in", "lo_qp", "lo_qn"}
-DRAINS = {"a": "xmix_drain_a", "b": "xmix_drain_b"}  # as the core flattens, schematic or extracted
+# as the core flattens, schematic or extracted; the gates sit behind the LO coupling capacitors
+GATE_NETS = {"xmix_sw_ip", "xmix_sw_in", "xmix_sw_qp", "xmix_sw_qn"}
+DRAINS = {"a": "xmix_drain_a", "b": "xmix_drain_b"}
 
 
 @dataclass
@@ -133,7 +134,7 @@ def sweep_table(folder, start):
 def switch_probes(netlist_text, core_path="xdut.xcore"):
     """{side: [device current vector]} of every switch finger on each transconductor drain.
 
-    A switch has its gate on an LO net and its source or drain on the drain net. The extraction
+    A switch has its gate on a switch-gate net and its source or drain on the drain net. The extraction
     writes some fingers with drain and source swapped, but PSP reports ids in its own forward frame,
     so every finger's ids is the current it carries into the drain net.
     """
@@ -142,7 +143,7 @@ def switch_probes(netlist_text, core_path="xdut.xcore"):
         raise spectrum.WaveformError("the netlist has no core")
     probes = {"a": [], "b": []}
     for element in network.flatten(library, "core"):
-        if element.model == "sg13_lv_nmos" and element.nodes[1] in LO_NETS:
+        if element.model == "sg13_lv_nmos" and element.nodes[1] in GATE_NETS:
             for side, drain in DRAINS.items():
                 if drain in (element.nodes[0], element.nodes[2]):
                     probes[side].append(f"@n.{core_path}.{element.path}.nsg13_lv_nmos[ids]")

@@ -30,7 +30,8 @@ TONE_GATE_VOLTS_PER_GAIN = 1e-3        # V_emf/2 of a -50 dBm tone, times the fr
 # signs of the I and Q pairs' switch gates in each quarter of the LO period, frozen where one phase
 # alone is the highest: the other pair sits at its mean, as at the peak of a near-sinusoidal LO
 LO_STATES = ((1, 0), (0, 1), (-1, 0), (0, -1))
-LO_GATES = {"i": ("lo_i_p", "lo_i_n"), "q": ("lo_q_p", "lo_q_n")}
+# the switch gates behind the LO coupling capacitors, as the extracted core names them
+LO_GATES = {"i": ("xmix_sw_ip", "xmix_sw_in"), "q": ("xmix_sw_qp", "xmix_sw_qn")}
 LO_BIN = 137
 # blocks whose transistors and resistors make the mixer's noise, by their path in the deck
 NOISE_BLOCKS = {"lo_buffer": ("xdut.xlo_i", "xdut.xlo_q"), "bias": ("xdut.xbias",)}
@@ -47,9 +48,9 @@ def complex_column(table, name):
 
 # DECKS
 
-def run_deck(name, body, netlist_text, folder, inside=(), replacements=None):
+def run_deck(name, body, netlist_text, folder, inside=(), replacements=None, core_inside=()):
     title = f"model {name} at {os.environ.get('SIGNOFF_CORNER', '?')}"
-    text = bench.deck(bench.body(BENCHES / body, replacements), netlist_text, title, inside)
+    text = bench.deck(bench.body(BENCHES / body, replacements), netlist_text, title, inside, core_inside)
     return bench.run(text, folder, name)
 
 
@@ -76,7 +77,7 @@ def mixer(netlist_text, folder, name, lo_q_deg, drive):
     log = run_deck(name, "model_mixer.sp", netlist_text, folder, inside=tones,
                    replacements={"* LO QUADRATURE": f".param lo_q_deg={lo_q_deg}"})
     uniform = spectrum.window(spectrum.read_waveform(folder / "mixer.txt"), MIXER_SETTLE_S)
-    gates = [spectrum.column(uniform, f"v(xdut.{net})") for pair in LO_GATES.values() for net in pair]
+    gates = [spectrum.column(uniform, f"v(xdut.xcore.{net})") for pair in LO_GATES.values() for net in pair]
     found = {"dc": float(np.mean([np.mean(spectrum.column(uniform, node)) for node in OUTPUTS])),
              "lo_mean": float(np.mean([np.mean(gate) for gate in gates])),
              "lo_amplitude": float(np.mean([abs(spectrum.phasor(gate, LO_BIN)) for gate in gates])),
@@ -167,7 +168,7 @@ def noise_lines(band, vectors, chunk=20):
 
 
 def freeze_lines(signs, mean, amplitude):
-    """Sources inside the top level that hold the switch gates in one quarter of the LO period."""
+    """Sources inside the core that hold the switch gates in one quarter of the LO period."""
     lines = []
     for (pair, (positive, negative)), sign in zip(LO_GATES.items(), signs):
         for net, level in ((positive, mean + sign * amplitude), (negative, mean - sign * amplitude)):
@@ -185,7 +186,7 @@ def frozen_noise(netlist_text, folder, net, core, library, lo_mean, lo_amplitude
         subfolder = Path(folder) / f"noise_{state}"
         subfolder.mkdir(exist_ok=True)
         run_deck("noise", "model_noise.sp", netlist_text, subfolder, replacements=replacements,
-                 inside=freeze_lines(signs, lo_mean, lo_amplitude))
+                 core_inside=freeze_lines(signs, lo_mean, lo_amplitude))
         for band in BANDS:
             table = {}
             for path in sorted(subfolder.glob(f"noise_{band}_*.txt")):

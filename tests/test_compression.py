@@ -143,7 +143,7 @@ def test_switches_of_an_extracted_core_either_way_round():
 
 
 def test_netlist_without_switches_fails():
-    text = (CASES / "core_extracted.spice").read_text().replace("lo_i", "gate_i")
+    text = (CASES / "core_extracted.spice").read_text().replace("xmix_sw_i", "lo_i")
     with pytest.raises(spectrum.WaveformError, match="no switch"):
         compression.switch_probes(text)
     with pytest.raises(spectrum.WaveformError, match="no core"):
