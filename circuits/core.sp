@@ -19,11 +19,12 @@ xdummy_l2 l2_q l2_qb vss if_load
 
 * SUPPLY DECOUPLING
 * Without it the mixer's supply on the die is the 1 nH bond alone, about 18 ohm at 2 f_LO and
-* 120 ohm at 10 GHz. 100 pF of thick-oxide MOS puts the resonance near 500 MHz, and four fifths of it
-* sit behind 3.5 ohm of rsil, about the resonance's characteristic impedance, so the supply peaks
-* near 6.6 ohm.
-xmdec vss vdd vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
-xrdamp vdd damp vss rsil w=20u l=10u
-xmdamp vss damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
+* 120 ohm at 10 GHz. 100 pF puts the resonance near 550 MHz, and four fifths of it sit behind about
+* 3.5 ohm, near the resonance's characteristic impedance, so the supply peaks near 6 ohm.
+* The model puts rgo = 35 ohm in series with every MOS instance, so the direct fifth is cmim over
+* the MOS array, and the rsil is shortened by the 1.3 ohm that the 90 MOS units add.
+xmdec vdd vss cap_cmim w=36.5u l=36.5u m=10   ; 20 pF
+xrdamp vdd damp vss rsil w=20u l=6.5u          ; 2.3 ohm
+xmdamp vss damp vss vss sg13_hv_nmos w=100u l=2u ng=1 m=90 as=19p ad=19p ps=0.38u pd=0.38u   ; 80 pF, 2 um keeps the channel's RC corner near 10 GHz
 
 .ends core

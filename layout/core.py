@@ -1,6 +1,7 @@
-"""Draws the core (the mixer, both polyphase filters and their dummy loads) into build/gds/core.gds.
+"""Draws the core (the mixer, both polyphase filters, their dummy loads and the mixer's supply
+decoupling) into build/gds/core.gds.
 
-python3 layout/core.py [--cell core|mixer|polyphase|if_load] [--out build/gds/CELL.gds]
+python3 layout/core.py [--cell core|mixer|polyphase|if_load|decoupling] [--out build/gds/CELL.gds]
 """
 
 import argparse
@@ -128,6 +129,7 @@ def label_pins(cell, pins):
 # MIXER
 MIXER_NETLIST = ROOT / "circuits" / "mixer.sp"
 SWITCH_ORDER = ["xsa_ip", "xsb_qn", "xsa_in", "xsb_qp", "xsa_qp", "xsb_in", "xsa_qn", "xsb_ip"]
+RISER_ORDER = ["xsa_ip", "xsa_qp", "xsa_in", "xsa_qn"]  # left to right in the LO channel
 LOAD_ORDER = ["xrl_ip", "xrl_qp", "xrl_qn", "xrl_in"]
 QUAD_ORDER = [["xcl_ip", "xcl_qp"], ["xcl_qn", "xcl_in"]]  # rows bottom to top, columns left to right
 
@@ -138,6 +140,11 @@ WIRE = 0.5       # Metal4 riser
 RAIL = 2.0
 ISLAND = 0.82    # half a TopMetal1 landing, the minimum TopMetal1 width
 UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+GATE_PITCH = 2.2  # gate resistor rows
+SHIFT = 12.5      # LO jog to the left, channel to coupling group
+STUB = 4.5        # Metal5 from each gate riser to its capacitor's tab
+DELTA = 0.6       # the outer risers stop this far under the group's axis, the inner ones this far over it
 
 Instance = namedtuple("Instance", "nodes model params")
 Mos = namedtuple("Mos", "drain gate source finger length count")
@@ -418,6 +425,7 @@ def draw_mixer(library):
     drains = [device.drain for device in pair]
     outputs = [parts[name].nodes[1] for name in ("xrl_ip", "xrl_qp", "xrl_qn", "xrl_in")]
     phases = [parts[name].nodes[1] for name in ("xsa_ip", "xsa_qp", "xsa_qn", "xsa_in")]
+    channel_phases = [parts[name].nodes[1] for name in RISER_ORDER]
 
     # ISLANDS
     gm_row = matched_row(library, "nmos", pair, vss)
@@ -604,9 +612,9 @@ def draw_mixer(library):
             straps.append(top)
 
     # LO CHANNEL
-    # Each LO riser climbs between two grounded risers to its pin on the top edge.
+    # Each switch-gate riser climbs between two grounded risers to the coupling capacitors over the rail.
     channel_x = max(switch_right, load_x + len(names) * pitch) + 1.0
-    channel = [key for i, phase in enumerate(phases) for key in (f"riser_shield_{i}", phase)]
+    channel = [key for i, phase in enumerate(channel_phases) for key in (f"riser_shield_{i}", phase)]
     channel.append(f"riser_shield_{len(phases)}")
     risers = {key: channel_x + WIRE / 2 + i * 1.0 for i, key in enumerate(channel)}
     for key in phase_keys:
@@ -657,17 +665,21 @@ def draw_mixer(library):
     for box in straps:
         rect(cell, METAL1, box[0], box[1], box[2], top_y + 0.1)
 
-    # PINS
+    # RISERS
+    # Every riser stops at its own line of the jog above the rail.
     top_edge = top_y + RAIL
+    jog_y = top_edge + 3.6 + 6 * GATE_PITCH
+    jog = {key: jog_y + i * PITCH for i, key in enumerate(channel)}
     for key, x in risers.items():
+        low = lines.bottom(key) if key in phases else lines.bottom(phase_keys[0])
+        rect(cell, METAL4, x - WIRE / 2, low, x + WIRE / 2, jog[key] + LINE / 2)
         if key in phases:
-            rect(cell, METAL4, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, top_edge)
             cuts(cell, VIA3, x - WIRE / 2, lines.bottom(key), x + WIRE / 2, lines.top(key))
-            pins[key] = (METAL4, x - WIRE / 2, top_edge - 1.0, x + WIRE / 2, top_edge)
         else:
-            rect(cell, METAL4, x - WIRE / 2, lines.bottom(phase_keys[0]), x + WIRE / 2, top_edge)
             for shield in phase_keys[::2] + output_keys[::2]:
                 cuts(cell, VIA3, x - WIRE / 2, lines.bottom(shield), x + WIRE / 2, lines.top(shield))
+    draw_lo_band(cell, library, parts, lines, risers, jog, top_y, left - 1.0, pins)
+
     x = left + WIRE / 2
     rect(cell, METAL4, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, top_edge)
     cuts(cell, VIA3, x - WIRE / 2, lines.bottom(ibleed), x + WIRE / 2, lines.top(ibleed))
@@ -686,6 +698,155 @@ def draw_mixer(library):
 
     lines.draw(cell)
     return cell, pins
+
+
+def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
+    """LO coupling, gate resistors and the gate-bias source over the mixer's upper rail."""
+    vss, vdd = parts["xmgm_p"].nodes[3], parts["xmbleed_a"].nodes[3]
+    bias = mos(parts["xmgb"])
+    sw_bias, ib = bias.drain, bias.gate
+    channel = list(risers)
+    phases = channel[1::2]
+    couplers = {parts[name].nodes[1]: name for name in parts if parts[name].model == "cap_cmim" and parts[name].nodes[1] in phases}
+    gate_resistors = {net: name for name in parts if parts[name].model == "rppd" and sw_bias in parts[name].nodes[:2]
+                      for net in parts[name].nodes[:2] if net in phases}
+    y0 = top_y + RAIL
+
+    # VSS AND IB UNDER THE BAND
+    vss_y, ib_y = y0 + 0.9, y0 + 1.8
+    rect(cell, METAL3, 0.0, vss_y - LINE / 2, risers[channel[0]] + WIRE / 2, vss_y + LINE / 2)
+    cuts(cell, VIA3, risers[channel[0]] - WIRE / 2, vss_y - LINE / 2, risers[channel[0]] + WIRE / 2, vss_y + LINE / 2)
+    rect(cell, METAL4, x_ib - WIRE / 2, lines.bottom(ib), x_ib + WIRE / 2, ib_y + WIRE / 2)
+    cuts(cell, VIA3, x_ib - WIRE / 2, lines.bottom(ib), x_ib + WIRE / 2, lines.top(ib))
+    lines.reach(ib, x_ib - WIRE / 2, x_ib + WIRE / 2)
+
+    # GATE RESISTORS
+    # One row of equal rppd turned a quarter, a dummy at each end, I and Q rows on the same mean
+    # height. The far heads tap the jog lines from below, the upper rows nearer the heads, so that
+    # no tap crosses another row's lead.
+    order = [None] + [channel[i] for i in (1, 3, 5, 7)] + [None]
+    part, body, low, high = resistor(library, parts[gate_resistors[phases[0]]])
+    row_x = risers[channel[0]] - 4.0 + body[1] - high[3]
+    row_ys = [y0 + 2.6 + i * GATE_PITCH for i in range(len(order))]
+    strap = None
+    for i, (phase, y) in enumerate(zip(order, row_ys)):
+        name = gate_resistors[phase] if phase else None
+        part, body, low, high = resistor(library, parts[name] if name else parts[gate_resistors[phases[0]]])
+        origin = (row_x - body[1], y + (body[0] + body[2]) / 2)
+        cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
+        near, far = [(origin[0] + box[1], origin[1] - box[2], origin[0] + box[3], origin[1] - box[0]) for box in (low, high)]
+        via(cell, 0, 1, *near)
+        via(cell, 0, 1, *far)
+        strap = strap or near
+        if phase is None:
+            rect(cell, METAL2, near[0], y - 0.15, far[2], y + 0.15)
+            continue
+        x = far[2] + 0.6 + (len(order) - 2 - i) * PITCH
+        rect(cell, METAL1, far[0], y - 0.25, x + HALF, y + 0.25)
+        via(cell, 0, 1, x - HALF, y - 0.25, x + HALF, y + 0.25)
+        rect(cell, METAL2, x - HALF, y - 0.25, x + HALF, jog[phase] + LINE / 2)
+        cuts(cell, VIA2, x - HALF, jog[phase] - LINE / 2, x + HALF, jog[phase] + LINE / 2)
+    bias_y = row_ys[-1] + 1.6
+    rect(cell, METAL2, strap[0], row_ys[0] - 0.5, strap[2], bias_y + LINE / 2)
+    cuts(cell, VIA2, strap[0], bias_y - LINE / 2, strap[2], bias_y + LINE / 2)
+    rect(cell, METAL3, 1.0, bias_y - LINE / 2, strap[2], bias_y + LINE / 2)
+
+    # JOG
+    # Each line turns left at its own height and up again at the same height, so every riser keeps
+    # its length and none crosses another.
+    for key in channel:
+        x, y = risers[key], jog[key]
+        rect(cell, METAL3, x - SHIFT - WIRE / 2, y - LINE / 2, x + WIRE / 2, y + LINE / 2)
+        for column in (x, x - SHIFT):
+            cuts(cell, VIA3, column - WIRE / 2, y - LINE / 2, column + WIRE / 2, y + LINE / 2)
+
+    # COUPLING CAPACITORS
+    # Two by two about the risers, I on one diagonal and Q on the other. The outer risers stop under
+    # the axis and feed the lower row, the inner ones over it and feed the upper row, each through a
+    # Metal5 stub of the same length. The lower row sits 2 DELTA lower, so that every gate net has
+    # the same length of riser and tab.
+    axis_x = risers[channel[4]] - SHIFT
+    side = microns(parts[couplers[phases[0]]].params["w"])
+    gap = 4.75
+    axis_y = jog[channel[-1]] + 1.2 + side + 0.6 + 1.2 + 2 * DELTA
+    plates = {}
+    for key in channel:
+        x = risers[key] - SHIFT
+        offset = round(x - axis_x)
+        if key not in phases:
+            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, axis_y - DELTA - 0.75)
+            continue
+        upper = abs(offset) == 1
+        sign = 1 if offset > 0 else -1
+        stub_y = axis_y + DELTA if upper else axis_y - DELTA
+        tab_x = axis_x + sign * (abs(offset) + STUB)
+        rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, stub_y + WIRE / 2)
+        cuts(cell, VIA4, x - WIRE / 2, stub_y - WIRE / 2, x + WIRE / 2, stub_y + WIRE / 2)
+        rect(cell, METAL5, x - sign * WIRE / 2, stub_y - WIRE / 2, tab_x, stub_y + WIRE / 2)
+        mim_x = axis_x + gap + 0.6 if sign > 0 else axis_x - gap - 0.6 - side
+        if upper:
+            plate_edge = axis_y + 1.2
+            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge + 0.6)
+            rect(cell, METAL5, tab_x - WIRE / 2, stub_y - WIRE / 2, tab_x + WIRE / 2, plate_edge + 0.3)
+        else:
+            plate_edge = axis_y - 1.2 - 2 * DELTA
+            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge - 0.6 - side)
+            rect(cell, METAL5, tab_x - WIRE / 2, plate_edge - 0.3, tab_x + WIRE / 2, stub_y + WIRE / 2)
+        plates[key] = box
+
+        # top plate out to its LO pin, the same length on every capacitor
+        lo = parts[couplers[key]].nodes[0]
+        y = (box[1] + box[3]) / 2
+        inner, outer = (box[0] + 2.0, box[2] + 4.0) if sign > 0 else (box[2] - 2.0, box[0] - 4.0)
+        rect(cell, TOPMETAL1, inner, y - ISLAND, outer, y + ISLAND)
+        pins[lo] = (TOPMETAL1, min(outer, outer - sign * 2 * ISLAND), y - ISLAND, max(outer, outer - sign * 2 * ISLAND), y + ISLAND)
+
+    # GATE BIAS SOURCE
+    # The resistor stands at the left end, its lower head on the rail. The capacitor's bottom plate
+    # drops onto the vss line, and the copy of ib sits beside the gate resistors' bias heads.
+    part, body, low, high = resistor(library, parts["xrgb"])
+    x = 0.6 - body[0]
+    cell.add(gdstk.Reference(part, (x, y0 + 2.6 - body[1])))
+    low = (x + low[0], y0 + 2.6 - body[1] + low[1], x + low[2], y0 + 2.6 - body[1] + low[3])
+    high = (x + high[0], y0 + 2.6 - body[1] + high[1], x + high[2], y0 + 2.6 - body[1] + high[3])
+    supply, level = (low, high) if parts["xrgb"].nodes[0] == vdd else (high, low)
+    rect(cell, METAL1, supply[0], top_y + 0.5, supply[2], supply[3])
+    rect(cell, METAL1, level[0], level[1], 2.5, level[3])
+    via(cell, 0, 1, 2.0, level[1], 2.5, level[3])
+    rect(cell, METAL2, 2.0, bias_y - LINE / 2, 2.5, level[3])
+    cuts(cell, VIA2, 2.0, bias_y - LINE / 2, 2.5, bias_y + LINE / 2)
+    top = high[3]
+
+    hold = mim(cell, library, parts["xcgb"], 4.6, bias_y + 2.0)
+    tab = (hold[0] + 2.0, hold[0] + 4.0)
+    rect(cell, METAL5, tab[0], vss_y - LINE / 2, tab[1], hold[1])
+    via(cell, 2, 3, tab[0], vss_y - LINE / 2, tab[1], vss_y + LINE / 2)
+    cuts(cell, VIA4, tab[0], vss_y - LINE / 2, tab[1], vss_y + LINE / 2)
+    x, y = hold[2] + 0.6 + 0.7 + ISLAND, hold[1] + ISLAND + 1.0
+    rect(cell, TOPMETAL1, (hold[0] + hold[2]) / 2, y - ISLAND, x, y + ISLAND)
+    landing(cell, x, y)
+    rect(cell, METAL4, x - WIRE / 2, bias_y - LINE / 2, x + WIRE / 2, y)
+    cuts(cell, VIA3, x - WIRE / 2, bias_y - LINE / 2, x + WIRE / 2, bias_y + LINE / 2)
+    top = max(top, hold[3] + 0.6)
+
+    source = single(library, "nmos", bias, bias.source, bias.drain)
+    source.place(cell, strap[0] - 6.0, ib_y + WIRE / 2 + 0.9).bars(cell, -1)
+    column = source.columns[0] - 0.8
+    y = source.gate_tap(cell, column)
+    rect(cell, METAL2, column - HALF, ib_y - WIRE / 2, column + HALF, y)
+    via(cell, 1, 3, column - WIRE / 2, ib_y - WIRE / 2, column + WIRE / 2, ib_y + WIRE / 2)
+    rect(cell, METAL4, column - WIRE / 2, ib_y - WIRE / 2, x_ib + WIRE / 2, ib_y + WIRE / 2)
+    for column, net in zip(source.columns, source.strips):
+        if net == vss:
+            rect(cell, METAL2, column - HALF, vss_y - LINE / 2, column + HALF, source.leave(cell, column, -1) + 0.9)
+            cuts(cell, VIA2, column - HALF, vss_y - LINE / 2, column + HALF, vss_y + LINE / 2)
+        else:
+            rect(cell, METAL2, column - HALF, source.leave(cell, column, +1) - 0.9, column + HALF, bias_y + LINE / 2)
+            cuts(cell, VIA2, column - HALF, bias_y - LINE / 2, column + HALF, bias_y + LINE / 2)
+    metal = strip_tie(cell, library, "ptap1", source.x1 + 1.0, source.x1 + 3.0, source.y0)
+    rect(cell, METAL1, source.x1 + 1.5, vss_y - LINE / 2, source.x1 + 2.5, metal[1])
+    via(cell, 0, 2, source.x1 + 1.5, vss_y - LINE / 2, source.x1 + 2.5, vss_y + LINE / 2)
+    return max(top, max(box[3] for box in plates.values()) + 0.6)
 
 
 # POLYPHASE UNITS
@@ -1003,6 +1164,106 @@ def draw_polyphase(library):
     return cell, pins
 
 
+# DECOUPLING
+CORE_NETLIST = ROOT / "circuits" / "core.sp"
+THICK_OXIDE = (44, 0)
+DECAP_ROWS = 2
+
+
+def draw_decoupling(library):
+    """(cell, pins): the mixer's supply decoupling, pins as {net: (metal layer, x0, y0, x1, y1)}."""
+    parts = read_subckt(CORE_NETLIST, "core")
+    cell = gdstk.Cell("decoupling")
+    library.add(cell)
+    unit, damp, direct = parts["xmdamp"], parts["xrdamp"], parts["xmdec"]
+    vss, gate = unit.nodes[0], unit.nodes[1]
+    vdd = next(net for net in damp.nodes[:2] if net != gate)
+    count = int(unit.params["m"])
+    if int(unit.params.get("ng", "1")) != 1 or count % DECAP_ROWS:
+        sys.exit("layout: the decoupling units must be one-finger and split evenly over the rows")
+    finger, length = microns(unit.params["w"]), microns(unit.params["l"])
+    per_row = count // DECAP_ROWS
+    part = device(library, "nmosHV", w=size(finger * per_row), l=size(length), ng=str(per_row))
+    active = biggest(part, ACTIV)
+    polys = sorted({(box[0] - active[0], box[2] - active[0]) for box in boxes(part, GATPOLY)})
+    strips = sorted({round((box[0] + box[2]) / 2 - active[0], 4) for box in boxes(part, METAL1)})
+    width = active[2] - active[0]
+
+    # MOS ROWS
+    # Every row has a gate bar at both ends, so that each finger's poly is fed from both sides. The
+    # strips carry vss on Metal2 across the bars into the substrate-tie rails between the rows.
+    left = 3.0
+    right = left + width
+    pitch = finger + 4.6
+    rails = [i * pitch for i in range(DECAP_ROWS + 1)]
+    bars = []
+    for rail in rails:
+        rect(cell, METAL2, 0.5, rail, right + 0.3, rail + 1.0)
+        metal = strip_tie(cell, library, "ptap1", left - 1.0, right, rail)
+        cuts(cell, VIA1, left - 0.5, metal[0], right - 0.5, metal[1])
+        via(cell, 1, 4, 0.5, rail, 2.5, rail + 1.0)
+    for rail in rails[:-1]:
+        y = rail + 2.8
+        cell.add(gdstk.Reference(part, (left - active[0], y - active[1])))
+        rect(cell, THICK_OXIDE, left - 0.27, y - 0.8, right + 0.27, y + finger + 0.8)
+        for edge, side in ((y, -1), (y + finger, 1)):
+            rect(cell, GATPOLY, left + polys[0][0], edge + side * 0.14, left + polys[-1][1], edge + side * 0.53)
+            for x0, x1 in polys:
+                for middle in ((x0 + x1) / 2 - 0.6, (x0 + x1) / 2, (x0 + x1) / 2 + 0.6):
+                    rect(cell, CONT, left + middle - 0.08, edge + side * 0.295, left + middle + 0.08, edge + side * 0.455)
+            bar = sorted((edge + side * 0.22, edge + side * 0.53))
+            rect(cell, METAL1, left + polys[0][0], bar[0], right + 1.8, bar[1])
+            via(cell, 0, 2, right + 1.0, bar[0], right + 1.8, bar[1])
+            bars.append(bar)
+        for x in strips:
+            x += left
+            rect(cell, METAL1, x - 0.15, y + 0.2, x + 0.15, y + finger - 0.2)
+            rect(cell, METAL2, x - 0.15, rail, x + 0.15, rail + pitch + 1.0)
+            for step in range(int((finger - 1.0) // 2.0) + 1):
+                cuts(cell, VIA1, x - 0.15, y + 0.5 + 2.0 * step, x + 0.15, y + 0.8 + 2.0 * step)
+    rect(cell, METAL3, right + 1.0, bars[0][0], right + 1.8, bars[-1][1])
+
+    # DIRECT CAPACITORS
+    # cmim units over the MOS rows, bottom plates on one Metal5 plane tied down to the rails at the
+    # left end, top plates joined on TopMetal1.
+    side = microns(direct.params["w"])
+    units = int(direct.params.get("m", "1"))
+    columns = 2
+    step = side + 1.8
+    grid_y = (rails[-1] + 1.0 - (units // columns) * step) / 2 + 0.9
+    top_plates = []
+    for i in range(units):
+        column, row = i % columns, i // columns
+        top_plates.append(mim(cell, library, direct, left - 2.4 + 0.6 + column * step, grid_y + row * step))
+    plane = (0.0, 0.0, max(box[2] for box in top_plates) + 0.6, rails[-1] + 1.0)
+    rect(cell, METAL5, *plane)
+    spine = (plane[2] - 3.6, top_plates[0][1], plane[2] - 0.65, top_plates[-1][3])
+    rect(cell, TOPMETAL1, *spine)
+    for box in top_plates[::columns]:
+        middle = (box[1] + box[3]) / 2
+        rect(cell, TOPMETAL1, box[2] - 2.0, middle - 3.0, box[2] + 4.0, middle + 3.0)
+
+    # DAMPING RESISTOR
+    # Beside the gate column, its lower head on the gates and its upper head on the TopMetal1 spine.
+    resistor_part = device(library, "rsil", w=size(microns(damp.params["w"])), l=size(microns(damp.params["l"])))
+    heads = boxes(resistor_part, METAL1)
+    low, high = heads[0], heads[-1]
+    x = right + 3.0
+    y = spine[3] - 3.0 - high[3]
+    cell.add(gdstk.Reference(resistor_part, (x, y)))
+    pad = (x + low[0], y + low[1] - 0.6, x + low[2], y + low[3])
+    rect(cell, METAL1, *pad)
+    via(cell, 0, 2, pad[0], pad[1], pad[0] + 2.0, pad[3])
+    rect(cell, METAL3, right + 1.0, pad[1], pad[0] + 2.0, pad[3])
+    supply = (x + high[0], y + high[1], x + high[2], y + high[1] + 0.9)
+    via(cell, 0, 3, *supply)
+    for middle in (supply[0] + 2.0, (supply[0] + supply[2]) / 2, supply[2] - 2.0):
+        landing(cell, middle, (supply[1] + supply[3]) / 2)
+    middle = (supply[1] + supply[3]) / 2
+    rect(cell, TOPMETAL1, spine[0], middle - ISLAND, supply[2], middle + ISLAND)
+    return cell, {vdd: (TOPMETAL1, *spine), vss: (METAL5, *plane)}
+
+
 # CORE
 FILTER_INPUTS = {"l1": ("i_p", "q_p", "i_n", "q_n"), "l2": ("i_p", "q_n", "i_n", "q_p")}   # onto a, b, c, d
 FILTER_PORTS = {"l1": ("if1_p", "if1_n"), "l2": ("if2_p", "if2_n")}                        # oa, oc
@@ -1037,6 +1298,7 @@ def draw_core(library):
     pins = {CORE_NAMES.get(net, net): (layer, *moved(to_core, box))
             for net, (layer, *box) in mixer_pins.items() if net not in outputs}
     lines = {net: moved(to_core, mixer_pins[net][1:]) for net in outputs}
+    mixer_left = -mixer.bounding_box()[1][0]
 
     # filters above and below the axis, L2 the mirror image of L1
     reach = max(max(abs(box[1]), abs(box[3])) for box in lines.values())
@@ -1132,12 +1394,30 @@ def draw_core(library):
     via(cell, min(layer, 1), max(layer, 1), 0.6, rail_y0, 1.6, rail_y1)
     rect(cell, METAL2, 0.6, rail_y0, rail_x0 + 0.5, rail_y1)
     rect(cell, METAL2, filter_x + spine, rail_y0, filter_x + spine + 1.2, pins["vss"][4])
+
+    # DECOUPLING
+    # Left of the mixer, joined to the mixer's rails at their left ends: vdd on TopMetal1, vss on Metal5.
+    decoupling, supply_pins = draw_decoupling(library)
+    (block_left, block_bottom), (block_right, _) = decoupling.bounding_box()
+    to_block = place(cell, decoupling, mixer_left - 6.0 - block_right, -filter_y - top - block_bottom)
+    _, vdd_x0, vdd_y0, _, vdd_y1 = pins["vdd"]
+    x, y = vdd_x0 + 1.0, (vdd_y0 + vdd_y1) / 2
+    landing(cell, x, y)
+    cuts(cell, VIA3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    spine = moved(to_block, supply_pins["vdd"][1:])
+    rect(cell, TOPMETAL1, spine[0], y - ISLAND, x, y + ISLAND)
+    vss_x0, vss_y0, _, vss_y1 = moved(to_core, mixer_pins["vss"][1:])
+    plane = moved(to_block, supply_pins["vss"][1:])
+    via(cell, 2, 4, vss_x0 + 0.2, vss_y0 + 0.3, vss_x0 + 1.8, vss_y1 - 0.3)
+    rect(cell, METAL5, plane[2] - 1.0, vss_y0 + 0.3, vss_x0 + 1.8, vss_y1 - 0.3)
+
     for net, (layer, *box) in pins.items():
         rect(cell, layer, *box)
     return cell, pins
 
 
-CELLS = {"core": draw_core, "mixer": draw_mixer, "polyphase": draw_polyphase, "if_load": draw_if_load}
+CELLS = {"core": draw_core, "mixer": draw_mixer, "polyphase": draw_polyphase, "if_load": draw_if_load,
+         "decoupling": draw_decoupling}
 
 
 def main(argv=None):

@@ -14,6 +14,7 @@ NODES = [
     ("l2 stage 1", tuple(f"xppf_l2_s1{phase}" for phase in "abcd")),
     ("l2 stage 2", tuple(f"xppf_l2_s2{phase}" for phase in "abcd")),
     ("l2 outputs", ("if2_p", "l2_q", "if2_n", "l2_qb")),
+    ("switch gates", ("xmix_sw_ip", "xmix_sw_qp", "xmix_sw_in", "xmix_sw_qn")),
 ]
 
 # The L2 filter's inputs are the mixer outputs in the order i_p, q_n, i_n, q_p, so its first node is
