@@ -7,23 +7,34 @@ xcblock pad gate cap_cmim w=82u l=82u
 * 40 kohm gate feed, adds under 0.05 dB of noise
 xrbias gate ib vss rppd w=0.5u l=77.6u
 
-* BIAS DIODE AND SUPPLY SHUNT
+* BIAS DIODE AND SHUNTS
 * The input device sees V_DS = vdd - V_GS(cascode) and the diode V_DS = V_GS, so through DIBL the
-* mirror ratio fell from 1:81 at tt to 1:64 at ss, 1.08 V and rose to 1:101 at ff, 1.32 V. xmshunt
-* takes a supply- and process-dependent share of ib away from the diode to even that out. Its gate
-* sits at 0.52 vdd, near the device's zero-temperature-coefficient point, so it follows the supply
-* and V_th but hardly the temperature. It takes 26 uA of 57 at tt, 13 uA at ss 1.08 V and 50 uA at
-* ff 1.32 V -20 C. The divider hangs from casc, so it carries nothing in power-down, and the bias
-* block clamps ib to vss there.
-xmbias ib ib vss vss sg13_lv_nmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u ; 31 uA at tt, sets 4.57 mA in the cascode
-xmshunt ib shunt_gate vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; V_GS 0.62 V at tt, saturated down to 0.33 V of ib
-xrshunt_top casc shunt_gate vss rhigh w=0.5u l=96u ; ratio sets the gate, 2.2 uA from vdd at tt
-xrshunt_bot shunt_gate vss vss rhigh w=0.5u l=104u
+* mirror ratio falls at 1.08 V and rises at 1.32 V. xmshunt takes a supply- and process-dependent
+* share of ib away from the diode to even that out. Its gate sits at 0.52 vdd at tt, near the
+* device's zero-temperature-coefficient point, so it follows the supply and V_th but hardly the
+* temperature. The divider hangs from casc, so it carries nothing in power-down, and the bias block
+* clamps ib to vss there.
+*
+* ib rises 1.42 times from wcs to bcs passives at ss, 1.08 V, 85 C, steeper than 1/R, so a shunt of
+* the reference's own resistor types would only take a fixed share of it. Both shunts lean on rhigh
+* instead, which moves twice as far with the corner. With the divider's lower leg in rppd the shunt
+* gate rises 80 mV with bcs passives, and xrtrack's V_GS/R grows with bcs passives and at 85 C,
+* where the reference is highest. The diode then carries 17 to 18 uA at tt, at both slow corners and
+* at that crossing, and 10 uA at ff 1.32 V -20 C.
+*
+* The diode carries under a third of ib, so an error in ib reaches the cascode current about three
+* times larger. Over 10 mismatch samples at the crossing the cascode current spreads by 0.36 mA
+* (sigma), against 0.29 mA with the supply shunt alone.
+xmbias ib ib vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u ; 17 uA of 57 at tt, sets 4.54 mA in the cascode
+xmshunt ib shunt_gate vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 17 uA at tt, 8 at ss 1.08 V 85 C, 13 there with bcs passives, 36 at ff 1.32 V -20 C
+xrshunt_top casc shunt_gate vss rhigh w=0.5u l=96u ; 2 uA from casc at tt
+xrshunt_bot shunt_gate vss vss rppd w=0.5u l=660u ; equal to the upper leg at tt
+xrtrack ib vss vss rhigh w=1u l=13u ; 23 uA at tt, 22 at ss 1.08 V 85 C, 37 there with bcs passives
 
 * CASCODE
 * The input loop holds about 1.27 pF with pad and ESD (input Q 1.8 from the reactance slope).
-* With the supply shunt the cascode carries 3.5 to 4.5 mA at the slow corners and 3.8 to 4.0 mA at
-* ff 1.32 V, against 4.57 mA at tt, so the fast corners no longer set the cascode headroom.
+* The cascode carries 3.9 to 4.2 mA at the slow corners and at ss 1.08 V 85 C with bcs passives, and
+* 3.5 to 4.8 mA at ff 1.32 V, against 4.54 mA at tt. ff 1.32 V 85 C keeps the least cascode margin.
 xmin mid gate src vss sg13_lv_nmos w=1000u l=0.13u ng=80 as=193.75p ad=190p ps=1056u pd=1030.4u ; gm/ID 16.5, 4.6 uA/um, fT 8.4 GHz, V_GS 0.45 V at tt (gm/ID 21, V_GS 0.52 V at ss -20 C)
 xmcas out casc mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps=798.4u pd=772.8u ; gm/ID 15.5, 6.1 uA/um, V_GS 0.49 V at tt (0.53 V at ss -20 C), leaves 0.5 V on xmin
 

@@ -443,6 +443,184 @@ and 0.02 dB.
 - A 1.5 um shunt with a 7.3 um diode left only 2.29 mA at fast_cold and 17.28 dB of LNA gain at
   L1 there, so 1.2 um was kept.
 
+Current over the resistor corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.08 V, 85 C with bcs passives (x_slowmos_fastrc_hot) the reference gives 67.7 uA on
+ib_lna, against 47.8 uA with wcs passives at slow_hot. That is 1.42 times for a resistor about 22%
+lower, steeper than 1/R. The supply shunt took 12.6 uA at both, so the LNA drew 6.28 mA there and
+the widened match reached -8.62 dB at 1176.45 MHz.
+
+- The input impedance at 1176.45 MHz was 52.0 - j40.6 ohm at the crossing against 48.5 - j32.2 ohm
+  at slow_hot (hand-run copies of the lna_ac deck, schematic core). The resistance rose with the
+  current, but most of the miss is reactance. Less current alone brought the crossing to -9.11 dB
+  at 4.34 mA (a 12 um diode) and -9.22 dB at 2.66 mA (a 4 um shunt). The current therefore sets at
+  most about 0.6 dB of it, and the rest follows the cap corner of the DC block and the pad.
+- A shunt built from the reference's own resistor types takes a fixed share of ib at every corner,
+  and ib moves more steeply than 1/R, so such a shunt cannot hold the current. Only rhigh moves
+  further with the corner (+-25%, against +-14% for rsil and +-10% for rppd), so every attempt
+  below leans on it.
+
+We made three attempts, each run with ``signoff sim`` of ``lna_ac`` (schematic LNA, 2026-12-20)
+at the corners of ``signoff/modes.toml`` and ``signoff/crossings.toml``:
+
+1. The divider's lower leg was changed from rhigh to rppd (0.5 x 660 um, the same ratio at tt), so
+   the shunt gate rises about 80 mV with bcs passives. The shunt is small and took only 20 uA there.
+2. The original divider was kept, and a rhigh resistor (0.5 x 6 um, xrtrack) was added from ib to
+   vss. It takes V_GS/R, which grows with bcs passives and at 85 C. The shunt was narrowed to 0.9 um
+   and the diode to 5 um to hold tt.
+3. Both were combined: the rppd lower leg, xrtrack at 1 x 13 um, the shunt at 0.8 um and the diode
+   at 5.5 um. This is the present cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Crossing current (mA)
+     - Crossing wide S11 (dB)
+     - slow_hot current (mA)
+     - fast_cold current (mA)
+     - ff_hot cascode margin (V)
+   * - before
+     - 6.28
+     - -8.62
+     - 4.47
+     - 3.78
+     - 0.074
+   * - attempt 1
+     - 5.62
+     - -8.78
+     - 4.45
+     - 3.19
+     - 0.077
+   * - attempt 2
+     - 5.22
+     - -8.88
+     - 4.36
+     - 3.61
+     - 0.047
+   * - attempt 3
+     - 4.20
+     - -9.14
+     - 4.10
+     - 3.49
+     - 0.041
+
+The sizes of attempt 3 came from a sweep of the shunt width and the xrtrack length on hand-run
+copies of the lna_ac deck. A wider shunt (2.4 um), or a shorter xrtrack beside the 1.2 um shunt,
+took fast_cold under 2 mA, because fast_cold has bcs passives too and its shunt already takes half
+of ib at 1.32 V. A shorter xrtrack with a 4.5 um diode reached -9.21 dB at the crossing but left
+the diode only 6 uA at fast_cold.
+
+The diode now carries 17 to 18 uA at tt, slow_cold, slow_hot and the crossing, 14 uA at ff_hot and
+10 uA at fast_cold, under a third of ib. An error in ib therefore reaches the LNA current about
+three times larger. Over 10 mismatch samples of lna_ac the LNA current spreads by 0.36 mA (sigma)
+at the crossing and 0.35 mA at fast_cold, against 0.29 and 0.25 mA before. The widened match at
+the crossing stayed between -9.22 and -9.05 dB over those samples.
+
+The figures of the present cell are below. LNA current, S11, the cascode margin, NF and stability
+come from ``signoff sim`` with the schematic LNA. Conversion gain, front-end tilt and receiver
+current come from ``tones`` on the schematic core, through a scratch copy of the deck and
+configuration with the core's hierarchical net names, because the drawn core does not yet carry
+the LO ports of the coupled switch gates and cannot be extracted. Runs are of 2026-12-20 and 21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - ff_hot
+     - crossing
+   * - LNA current (mA), before / after
+     - 4.57 / 4.54
+     - 3.54 / 3.93
+     - 4.47 / 4.10
+     - 3.78 / 3.49
+     - 4.02 / 4.79
+     - 6.28 / 4.20
+   * - S11 (dB)
+     - -11.96
+     - -12.66
+     - -12.32
+     - -12.35
+     - -13.27
+     - -10.93
+   * - Wide S11 (dB)
+     - -10.02
+     - -10.57
+     - -10.22
+     - -10.28
+     - -11.05
+     - -9.14
+   * - Cascode margin (V)
+     - 0.156
+     - 0.247
+     - 0.160
+     - 0.206
+     - 0.041
+     - 0.187
+   * - NF at L1 / L2 (dB)
+     - 1.22 / 1.07
+     - 1.12 / 0.93
+     - 1.51 / 1.31
+     - 1.14 / 0.99
+     -
+     -
+   * - ``mu_min``
+     - 1.053
+     - 1.044
+     - 1.051
+     - 1.050
+     -
+     -
+   * - ``kick_decay``
+     - 6.0e-5
+     - 3.5e-5
+     - 4.8e-6
+     - 1.6e-4
+     -
+     -
+   * - Gain L1 / L2 (dB), before
+     - 19.95 / 20.21
+     - 19.04 / 19.51
+     - 18.55 / 19.06
+     - 20.70 / 20.80
+     -
+     -
+   * - Gain L1 / L2 (dB), after
+     - 19.93 / 20.19
+     - 19.34 / 19.78
+     - 18.32 / 18.85
+     - 20.48 / 20.60
+     -
+     -
+   * - Front-end tilt (dB), before / after
+     - +0.22 / +0.22
+     - +0.02 / +0.06
+     - -0.06 / -0.08
+     - +0.46 / +0.43
+     -
+     -
+   * - Receiver current (mA), before / after
+     - 10.49 / 10.46
+     - 8.31 / 8.70
+     - 9.59 / 9.22
+     - 10.80 / 10.51
+     -
+     -
+
+- NF at L1 at slow_hot rose from 1.46 to 1.51 dB with 0.37 mA less current there, just over the
+  1.5 dB aim.
+- The schematic core gives 2.26 dB more conversion gain at slow_hot than the 16.29 dB of the
+  extracted core above. With attempt 3 costing 0.23 dB there, the extracted figure is expected
+  near 16.1 dB. It was not run.
+- The LNA settles within 0.10% at slow_cold, 0.011% at tt and 0.002% at the crossing (startup,
+  schematic). Fault F5 still fails lna_stability, with ``mu_min`` at 0.60 at tt and 0.80 at
+  slow_hot (schematic, patch applied to a copy).
+
 LO buffer
 ---------
 
