@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from duoband import model
+
 F0_HZ = 10.23e6
 SAMPLES = 16384
 
@@ -180,6 +182,22 @@ def front_end(uniform, node, tones=Tones()):
     return {"fe_gain_l1_db": gains[0], "fe_gain_l2_db": gains[1], "fe_tilt_db": gains[0] - gains[1]}
 
 
+def quadrature(uniform, outputs, tones=Tones()):
+    """Q/I amplitude ratio and phase error of each tone at the mixer outputs (i_p, i_n, q_p, q_n)."""
+    if len(outputs) != 4:
+        raise WaveformError(f"the mixer has four outputs, i_p, i_n, q_p and q_n; {len(outputs)} were given")
+    i_p, i_n, q_p, q_n = (column(uniform, name) for name in outputs)
+    found = {}
+    for band, bin_ in (("l1", tones.l1_if_bin), ("l2", tones.l2_if_bin)):
+        i, q = phasor(i_p - i_n, bin_), phasor(q_p - q_n, bin_)
+        if i == 0 or q == 0:
+            raise WaveformError(f"the mixer outputs carry no {band} tone")
+        gain_db, phase_deg = model.quadrature_error(i, q, band)
+        found[f"iq_ratio_{band}"] = 10 ** (gain_db / 20)
+        found[f"iq_phase_error_{band}_deg"] = phase_deg
+    return found
+
+
 def least_gap(uniform, highs, lows):
     """Least over the window of the lowest of highs less the highest of lows, in V."""
     high = np.min([column(uniform, name) for name in highs], axis=0)
@@ -218,6 +236,8 @@ def main(argv=None):
             values |= front_end(uniform, args.front_end.lower(), tones)
         if args.vds:
             values["gm_vds_min_v"] = min(float(np.min(column(uniform, name.lower()))) for name in args.vds)
+        if args.outputs:
+            values |= quadrature(uniform, [name.lower() for name in args.outputs], tones)
         if args.outputs and args.vds:
             values["switch_vds_min_v"] = least_gap(uniform, [name.lower() for name in args.outputs],
                                                    [name.lower() for name in args.vds])

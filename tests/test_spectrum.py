@@ -139,6 +139,40 @@ def test_least_switch_vds_takes_the_lowest_output_over_the_highest_drain(tmp_pat
     assert spectrum.least_gap(uniform, ["v(out_b)"], ["v(drain_b)"]) == pytest.approx(0.5, abs=1e-9)
 
 
+def mixer_outputs(l1_ratio, l1_phase_deg, l2_ratio, l2_phase_deg):
+    """i_p, i_n, q_p, q_n carrying both tones, Q at +90 degrees from I for L1 and -90 for L2, plus errors."""
+    def pair(amplitude, harmonic, angle_deg):
+        return (lambda time: 0.9 + tone(time, amplitude / 2, harmonic, math.radians(angle_deg)),
+                lambda time: 0.9 - tone(time, amplitude / 2, harmonic, math.radians(angle_deg)))
+
+    i_l1, i_l2 = pair(10e-3, 18, 20.0), pair(8e-3, 16, -35.0)
+    q_l1, q_l2 = pair(10e-3 * l1_ratio, 18, 20.0 + 90 + l1_phase_deg), pair(8e-3 * l2_ratio, 16, -35.0 - 90 + l2_phase_deg)
+    return {"v(i_p)": lambda time: i_l1[0](time) + i_l2[0](time) - 0.9,
+            "v(i_n)": lambda time: i_l1[1](time) + i_l2[1](time) - 0.9,
+            "v(q_p)": lambda time: q_l1[0](time) + q_l2[0](time) - 0.9,
+            "v(q_n)": lambda time: q_l1[1](time) + q_l2[1](time) - 0.9}
+
+
+@pytest.mark.parametrize("ratios", [(1.04, 0.97), (0.97, 1.04)])
+def test_iq_ratio_and_phase_error_of_each_tone(tmp_path, ratios):
+    columns = channels(20.0, 35.0, 20.0, 35.0) | mixer_outputs(ratios[0], 1.5, ratios[1], -0.8)
+    uniform = spectrum.window(spectrum.read_waveform(write(tmp_path / "tones.txt", columns)), START)
+    values = spectrum.quadrature(uniform, ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+    assert values["iq_ratio_l1"] == pytest.approx(ratios[0], abs=2e-3)
+    assert values["iq_ratio_l2"] == pytest.approx(ratios[1], abs=2e-3)
+    assert values["iq_phase_error_l1_deg"] == pytest.approx(1.5, abs=0.05)
+    assert values["iq_phase_error_l2_deg"] == pytest.approx(-0.8, abs=0.05)
+
+
+def test_swapped_quadrature_outputs_read_as_a_half_turn(tmp_path):
+    columns = channels(20.0, 35.0, 20.0, 35.0) | mixer_outputs(1.0, 0.0, 1.0, 0.0)
+    uniform = spectrum.window(spectrum.read_waveform(write(tmp_path / "tones.txt", columns)), START)
+    values = spectrum.quadrature(uniform, ["v(i_p)", "v(i_n)", "v(q_n)", "v(q_p)"])
+    assert abs(values["iq_phase_error_l1_deg"]) == pytest.approx(180.0, abs=0.05)
+    with pytest.raises(spectrum.WaveformError, match="four outputs"):
+        spectrum.quadrature(uniform, ["v(i_p)", "v(i_n)", "v(q_p)"])
+
+
 # BAD INPUT MUST FAIL
 
 def test_truncated_waveform_fails(tmp_path):
