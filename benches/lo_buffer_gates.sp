@@ -1,4 +1,4 @@
-lo_buffer_gates: LO fundamental and HD3 at the switch gates, and the LO buffers' supply current
+lo_buffer_gates: LO fundamental, HD3, I/Q amplitude ratio and DC level at the switch gates, and the LO path's supply current
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -21,7 +21,8 @@ vrf rf_emf 0 0
 
 .control
 set wr_singlescale
-save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n) i(vlo)
+* The gates sit behind the coupling capacitors inside the extracted core, so they take its flat names.
+save v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_in) v(xdut.xcore.xmix_sw_qp) v(xdut.xcore.xmix_sw_qn) i(vlo) i(vbias)
 * 30 ns of settling, then exactly 20 LO periods on a uniform 5 ps grid; the last point closes the
 * window and is dropped
 let flo = 137 * 10.23e6
@@ -32,8 +33,12 @@ let count = length(t) - 1
 let w = 2 * pi * flo
 
 * DFT AT f_LO AND 3 f_LO
-let idiff = v(xdut.lo_i_p)[0, count - 1] - v(xdut.lo_i_n)[0, count - 1]
-let qdiff = v(xdut.lo_q_p)[0, count - 1] - v(xdut.lo_q_n)[0, count - 1]
+let gate_ip = v(xdut.xcore.xmix_sw_ip)[0, count - 1]
+let gate_in = v(xdut.xcore.xmix_sw_in)[0, count - 1]
+let gate_qp = v(xdut.xcore.xmix_sw_qp)[0, count - 1]
+let gate_qn = v(xdut.xcore.xmix_sw_qn)[0, count - 1]
+let idiff = gate_ip - gate_in
+let qdiff = gate_qp - gate_qn
 let tk = t[0, count - 1]
 let c1 = cos(w * tk)
 let s1 = sin(w * tk)
@@ -49,9 +54,12 @@ let lo_fund_i_v = i1
 let lo_fund_q_v = q1
 let lo_hd3_i_db = 20 * log10(i3 / i1)
 let lo_hd3_q_db = 20 * log10(q3 / q1)
-let lo_gate_mean_v = mean(v(xdut.lo_i_p)[0, count - 1] + v(xdut.lo_i_n)[0, count - 1]) / 2
+let lo_iq_ratio = q1 / i1
+let lo_gate_mean_v = mean(gate_ip + gate_in + gate_qp + gate_qn) / 4
 let idd_lo_ma = -1000 * mean(i(vlo)[0, count - 1])
-print lo_fund_i_v lo_fund_q_v lo_hd3_i_db lo_hd3_q_db lo_gate_mean_v idd_lo_ma
+* The LO tail reference runs from vdd_bias, so the LO path's current is read there too.
+let idd_bias_ma = -1000 * mean(i(vbias)[0, count - 1])
+print lo_fund_i_v lo_fund_q_v lo_iq_ratio lo_hd3_i_db lo_hd3_q_db lo_gate_mean_v idd_lo_ma idd_bias_ma
 rusage time
 .endc
 .end

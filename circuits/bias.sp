@@ -1,4 +1,4 @@
-.subckt bias vdd vss pd ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q
+.subckt bias vdd vss pd ib_lna ib_mix ib_bleed ib_lo
 
 * BETA MULTIPLIER
 * Sized at slow_cold (ss -20 C table, 42 uA a branch), where the PMOS and NMOS gate drives must
@@ -37,8 +37,20 @@ xmstart gate_p sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p p
 * copies of xmp_diode, within 3% from 0.4 to 0.7 V at the load and saturated down to 0.38 V of V_DS
 xmp_lna ib_lna gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_mix ib_mix gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-xmp_lo_i ib_lo_i gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-xmp_lo_q ib_lo_q gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xmp_lo ib_lo gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+
+* LO TAIL REFERENCE
+* One loop sets the tails of both LO buffers, so its own mismatch moves both amplitudes together.
+* It puts V_GS of xmlo_sense at the xmp_lo current across a replica of the buffers' load rppd, so
+* the tails follow 1/R of the loads and the swing holds over the resistor corners. ib_lo is the
+* tails' gate line.
+xmlo_sense ib_lo lo_sense vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 14 uA/um, V_GS 0.54 V (tt)
+xmlo_unit lo_mirror ib_lo vss vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u    ; one tail unit, 1.75 uA/um, V_DSsat 0.17 V
+xmlo_diode lo_mirror lo_mirror vdd vdd sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u   ; V_SG 0.66 V puts the unit's drain near the tails'
+xmlo_replica lo_sense lo_mirror vdd vdd sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
+xrlo_replica lo_sense vss vss rppd w=2u l=150u  ; 19.5 kohm, 28 uA at tt
+* The tail gates of both buffers and this cap make ib_lo the loop's dominant pole.
+xclo_loop ib_lo vss cap_cmim w=60u l=60u        ; 5.4 pF
 
 * NMOS BLEED OUTPUT
 * The NMOS gm/gds is only 30 to 40 even at L = 2 um, so the bleed sink is cascoded. A replica
@@ -76,8 +88,7 @@ xmoff_gate_n gate_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * holds its line within 0.1 mV of the rail.
 xmoff_lna ib_lna pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff_mix ib_mix pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff_lo_i ib_lo_i pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff_lo_q ib_lo_q pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_lo ib_lo pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff_bleed ib_bleed pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bleed replica and cascode branch
@@ -87,6 +98,5 @@ xmoff_mirror_n mirror_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xw_lna ib_lna vss cparasitic c=20f
 xw_mix ib_mix vss cparasitic c=20f
 xw_bleed ib_bleed vss cparasitic c=20f
-xw_lo_i ib_lo_i vss cparasitic c=20f
-xw_lo_q ib_lo_q vss cparasitic c=20f
+xw_lo ib_lo vss cparasitic c=40f                ; runs to both buffers
 .ends bias

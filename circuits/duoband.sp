@@ -33,8 +33,8 @@ xesd_qn_p vdd_lo lo_qn vss diodevdd_2kv
 xesd_qn_n vdd_lo lo_qn vss diodevss_2kv
 
 * LO BUFFERS
-xlo_i vdd_lo vss lo_ip lo_in lo_i_p lo_i_n ib_lo_i pd lo_buffer
-xlo_q vdd_lo vss lo_qp lo_qn lo_q_p lo_q_n ib_lo_q pd lo_buffer
+xlo_i vdd_lo vss lo_ip lo_in lo_i_p lo_i_n ib_lo pd lo_buffer
+xlo_q vdd_lo vss lo_qp lo_qn lo_q_p lo_q_n ib_lo pd lo_buffer
 
 * CORE
 * LO lines from the buffers to the switch quads
@@ -45,5 +45,5 @@ xw_lo_qn lo_q_n vss cparasitic c=40f
 xcore vdd_mix vss lna_out ib_mix ib_bleed lo_i_p lo_i_n lo_q_p lo_q_n if1_p if1_n if2_p if2_n core
 
 * BIAS
-xbias vdd_bias vss pd ib_lna ib_mix ib_bleed ib_lo_i ib_lo_q bias
+xbias vdd_bias vss pd ib_lna ib_mix ib_bleed ib_lo bias
 .ends duoband

@@ -26,11 +26,11 @@ xcvbp ibleed vdd cap_cmim w=20u l=20u         ; 0.6 pF, keeps LO ripple off the 
 * The LO reaches the switch gates through cmims, and all eight gates take one DC level through equal
 * resistors, so mismatch in the LO buffers moves only the LO amplitude and timing at the gates, not
 * the crossings of adjacent phases.
-xcc_ip lo_ip sw_ip cap_cmim w=31.6u l=31.6u   ; 1.5 pF, ten times the gates and their wiring
-xcc_in lo_in sw_in cap_cmim w=31.6u l=31.6u
-xcc_qp lo_qp sw_qp cap_cmim w=31.6u l=31.6u
-xcc_qn lo_qn sw_qn cap_cmim w=31.6u l=31.6u
-xrg_ip sw_bias sw_ip vss rppd w=1u l=77.6u    ; 20 kohm, 5 MHz corner with the coupling cap, 35 ns to settle
+xcc_ip lo_ip sw_ip cap_cmim w=36.5u l=36.5u   ; 2 pF, 4% divider loss against the gates and their wiring
+xcc_in lo_in sw_in cap_cmim w=36.5u l=36.5u
+xcc_qp lo_qp sw_qp cap_cmim w=36.5u l=36.5u
+xcc_qn lo_qn sw_qn cap_cmim w=36.5u l=36.5u
+xrg_ip sw_bias sw_ip vss rppd w=1u l=77.6u    ; 20 kohm, 4 MHz corner with the coupling cap, 45 ns to settle
 xrg_in sw_bias sw_in vss rppd w=1u l=77.6u
 xrg_qp sw_bias sw_qp vss rppd w=1u l=77.6u
 xrg_qn sw_bias sw_qn vss rppd w=1u l=77.6u
