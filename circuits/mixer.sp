@@ -30,7 +30,7 @@ xcc_ip lo_ip sw_ip cap_cmim w=36.5u l=36.5u   ; 2 pF, 4% divider loss against th
 xcc_in lo_in sw_in cap_cmim w=36.5u l=36.5u
 xcc_qp lo_qp sw_qp cap_cmim w=36.5u l=36.5u
 xcc_qn lo_qn sw_qn cap_cmim w=36.5u l=36.5u
-xrg_ip sw_bias sw_ip vss rppd w=1u l=77.6u    ; 20 kohm, 4 MHz corner with the coupling cap, 45 ns to settle
+xrg_ip sw_bias sw_ip vss rppd w=1u l=77.6u    ; 20 kohm, 4 MHz corner and 40 ns time constant with the coupling cap
 xrg_in sw_bias sw_in vss rppd w=1u l=77.6u
 xrg_qp sw_bias sw_qp vss rppd w=1u l=77.6u
 xrg_qn sw_bias sw_qn vss rppd w=1u l=77.6u
