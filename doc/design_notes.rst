@@ -624,24 +624,25 @@ the LO ports of the coupled switch gates and cannot be extracted. Runs are of 20
 LO buffer
 ---------
 
-Each buffer is two CML stages on a PMOS header. The first stage (0.34 mA at tt, 1.4 kohm loads and
-90 fF per side, pole near 0.7 f_LO) gives the second a rounded triangle. The second (0.83 mA,
-930 ohm loads) drives the switch gates directly, and its output pole (about 0.13 pF of gates and
-wiring) sits near 0.9 f_LO. The tails mirror a reference that holds V_GS of an L = 1 um device at
-ib across a replica of the load rppd, so the tail currents follow 1/R of the loads. The gate swing
-holds within 4% over the locked corners, though not at every crossing (below). ib is also the tails' gate line, which the bias block
-clamps to vss in power-down. pd opens the header, which is the second off device of every stack,
-and whose on-resistance (about 17 ohm) damps the 1 nH bond wire against the 20 pF of sg13_hv_nmos
-decoupling behind it. pd drives the header's gate directly, so no inverter is needed.
+Each buffer is two CML stages on a PMOS header. The first stage (0.33 mA at tt, 1.4 kohm loads and
+90 fF per side, pole near 0.7 f_LO) gives the second a rounded triangle. The second (0.96 mA,
+930 ohm loads) drives the switch gates through the mixer's 2 pF coupling capacitors, and its output
+pole sits near 0.9 f_LO. Both buffers take their tails from one reference in the bias block, which
+holds V_GS of an L = 1 um device across a replica of the load rppd, so the tail currents follow 1/R
+of the loads. Its output, ib_lo, is the tails' gate line of both buffers, which the bias block
+clamps to vss in power-down. Each tail is a row of the reference's 16 um by 2 um unit (13 units in
+the first stage, 37 in the second). pd opens the header, which is the second off device of every
+stack, and whose on-resistance (about 17 ohm) damps the 1 nH bond wire against the 20 pF of
+sg13_hv_nmos decoupling behind it. pd drives the header's gate directly, so no inverter is needed.
 
-The figures below come from ``signoff sim`` runs on 2026-12-20 with the core extracted and the
-other blocks as schematics. The gate fundamental is the 137 f0 line of lo_i_p minus lo_i_n (the
-Q pair agrees within 0.1%), from the testbench ``benches/lo_buffer_gates.sp``, which settles for
-30 ns and takes the DFT over 20 LO periods. Through ``signoff sim`` with the core extracted it
-takes about 90 s at tt. It also runs by hand from the benches folder after ``make spiceinit``, on
-the schematic core (0.562 V at tt in 35 s, because the schematic core lacks the LO wiring). The
-model bench's figure (``lo_gate_amplitude_v``) is
-the mean single-ended amplitude of the four gates.
+The table and the notes that follow it describe the buffers as they were before the LO coupling
+(each with its own reference, driving the gates directly, commit 9a825a0). The present buffers'
+figures are in the section LO coupling and I/Q gain match. The figures below come from ``signoff
+sim`` runs on 2026-12-20 with the core extracted and the other blocks as schematics. The gate
+fundamental is the 137 f0 line of lo_i_p minus lo_i_n (the Q pair agrees within 0.1%), from the
+testbench ``benches/lo_buffer_gates.sp``, which settles for 30 ns and takes the DFT over 20 LO
+periods. Through ``signoff sim`` with the core extracted it takes about 90 s at tt. The model
+bench's figure (``lo_gate_amplitude_v``) is the mean single-ended amplitude of the four gates.
 
 .. list-table::
    :header-rows: 1
