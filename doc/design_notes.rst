@@ -187,8 +187,13 @@ Three changes of mode were each run once:
   supplies drew 10.47 mA before, about 0.1 uA in all while pd was high (vdd_lo took 51 nA back
   from the running LO through the pads' diodes), and came back to within 0.01% of their first
   values by 7.5 us. The run took 3695 s on one thread. Its IF swing measures failed, because meas
-  took a difference of nodes, and the bench was mended to measure a vector. It has not been run
-  again since.
+  took a difference of nodes, and the bench was mended to measure a vector.
+- The mended bench was run once on commit 9a825a0 (the receiver in its package before the LO
+  coupling, tt, schematic core, 3519 s on one thread). The supplies drew 4.573, 3.022, 2.488 and
+  0.399 mA (LNA, mixer, LO, bias) before pd rose. With pd high the LNA drew 41 nA, the mixer
+  1.6 nA and the bias 112 nA, and vdd_lo took 51 nA back from the running LO. The if1 port swung
+  31.42 mV peak to peak before, 0.19 nV with pd high and 31.43 mV at 7.5 us, and every supply was
+  back within 0.01% of its first value. This run has not been repeated on the coupled LO path.
 
 Results
 ~~~~~~~

@@ -527,3 +527,118 @@ circuits were changed.
      - goal missed by arithmetic
      - Both LO buffers at most 2.8 mA with any replica branch, and the bias at 0.4 mA.
      - row ``supply_current_goal``
+
+Review of the receiver in its package
+-------------------------------------
+
+The landed receiver (commit 9a825a0) was reviewed from a clean-clone CI run, a schematic rerun of
+the ten mismatch samples at slow_cold with the switch-gate nets saved, and the crossing and
+power-down records. The last column names the row, run or note that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The worst mismatch sample fell from 30.56 to 26.95 dB. The LO buffers drove the switch
+       gates directly, so mismatch in their tails, replica loops and loads moved each gate's DC
+       level (the I and Q common modes differed by -9.9 to +20.4 mV), and the Q/I gain ratio at
+       the mixer outputs spanned 0.924 to 1.039.
+     - the main figure's yield, under 1 dB from its limit
+     - The LO is coupled into the switch gates through cmims, all eight gates take one DC level
+       from one node in the mixer, and both LO buffers take their tails from one reference (PD4).
+     - rows ``irr_mismatch`` and ``irr_mismatch_worst`` (every sample at least 33 dB) at
+       slow_cold; ``doc/design_notes.rst``, LO coupling and I/Q gain match
+   * - R4.2
+     - CI ran 32.9 minutes on a clean clone with 8 cores.
+     - CI budget
+     - The receiver configurations simulate the core's extraction with its fingers folded (PD1).
+     - README's CI time and each configuration's time
+   * - R4.3
+     - At ss, 1.08 V, 85 C with bcs passives the LNA drew 6.28 mA and the widened match reached
+       -8.62 dB.
+     - a crossing row unmet
+     - An rhigh shunt on the LNA's bias line and an rppd leg under the supply shunt's gate hold
+       the LNA's current over the resistor corners (third recorded attempt).
+     - row ``s11_wide_crossed`` in ``signoff/crossings.toml``; ``doc/design_notes.rst``, Current
+       over the resistor corners
+   * - R4.4
+     - The LO swing moved -25% and +31% at the crossings where transistor and resistor corners go
+       opposite ways.
+     - margin at crossings
+     - Not mended. With one reference and the gates coupled, the swing still moves -24% and +28%
+       there, because the bias block's own resistor sets the reference current. No row fails at
+       those crossings.
+     - ``lo_buffer_gates`` at the six crossings, ``doc/design_notes.rst``, LO coupling and I/Q
+       gain match
+   * - R4.5
+     - The pd toggle with the LO running had been run once, before its bench was mended.
+     - mode change unshown
+     - Run once on commit 9a825a0 and recorded.
+     - ``make pd-toggle``; ``doc/design_notes.rst``, Mode changes
+
+Review of the LO coupling and drawing plan
+------------------------------------------
+
+The plan for the LO coupling and for drawing every block was read by one reviewer who had no part
+in it, with the specification, the circuits, benches and configurations. The reviewer worked the
+cases by hand and with two scratch runs (445 single-finger thick-oxide units against one instance
+with m = 445, and the LO buffer bench at slow_cold with eight seeds of its own). The plan was fixed
+for every finding. PD2 and PD3 concern blocks that are still schematics, and stay open until those
+blocks are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PD1
+     - Extraction writes one device a finger and a unit, so an all-extracted tones run would grow by
+       about 1,150 s and plan 3's past signoff's 30-minute limit.
+     - every receiver row times out
+     - Decoupling in few large units, and the receiver configurations simulate the core's
+       extraction with parallel fingers folded into one instance (``make extracted``,
+       ``layout/merge_fingers.py``), given to signoff through the cell's extracted key.
+     - ``tests/test_merge_fingers.py``; tones run times in ``doc/design_notes.rst``, Extracted
+       core; README's CI time
+   * - PD2
+     - Benches that probe devices by name break once blocks are extracted, and the compression
+       bench found the switches by a gate on the LO lines, which now sit behind the coupling
+       capacitors.
+     - voids locked rows
+     - The compression bench finds the switches by their gate nets (xmix_sw_*). The probes of
+       the bias and the LNA by device name stay until those blocks are drawn.
+     - ``tests/test_compression.py``; open for the LNA, LO buffer and bias
+       (``blocks_drawn`` in ``signoff/pending``)
+   * - PD3
+     - F1, F4 and F5 patch circuit files of blocks that will be drawn, and would no longer reach
+       the simulation through an unchanged layout.
+     - three planted faults lost
+     - Each patch will make the same slip in the block's layout script, with build = "make
+       layout", when the block is drawn. Today those blocks are schematics, so the patches reach
+       the simulation as they are.
+     - F1, F4 and F5 failing their rows in CI; open for the drawn blocks (``blocks_drawn``)
+   * - PD4
+     - AC coupling alone leaves an I/Q gain error of the same origin, because in the shared quads
+       the I/Q gain ratio follows the ratio of the LO amplitudes at the gates.
+     - blocks irr_mismatch_worst
+     - One tail reference for both LO buffers, tail units of four times the area and larger loads,
+       so that the Q/I amplitude ratio at the gates stays within 1% over the ten samples.
+     - ``lo_buffer_gates`` (``lo_iq_ratio``) over the ten samples at slow_cold;
+       row ``irr_mismatch_worst``
+   * - PD5
+     - wake_settle could not see the coupled gates settle, because the supply currents do not move
+       while the transconductor stays saturated.
+     - a slow wake passes
+     - power_down and startup read the gate-bias node and one gate of each pair, and count a gate
+       more than 10 mV from its settled level, or an I-to-Q gate difference over 2 mV, as 100%.
+     - rows ``wake_settle``, ``restart_settle`` and ``bias_settle``
