@@ -32,15 +32,16 @@ Block diagram
                                      2 pF |                  |
                       +--------------------||----------------+
                       |
-            [core: transconductor pair, PMOS bleed, I and Q quads, 1 kohm loads]
+            [core: transconductor pair, PMOS bleed, I and Q quads, 1 kohm loads, LO coupling]
                  |  i_p i_n q_p q_n                            |
                  +--[polyphase, 3 stages]--> if1_p, if1_n      |
                  +--[polyphase, 3 stages, Q swapped]--> if2_p, if2_n
                  (dummy IF loads on each filter's 90 and 270 degree outputs)
 
-    lo_ip, lo_in --[lo_buffer I: 50 ohm, AC coupling, two CML stages on a pd header]--> I quad gates
-    lo_qp, lo_qn --[lo_buffer Q]------------------------------------------------------> Q quad gates
-    [bias: beta multiplier with start-up] --> ib_lna, ib_mix, ib_bleed, ib_lo_i, ib_lo_q
+    lo_ip, lo_in --[lo_buffer I: 50 ohm, AC coupling, two CML stages on a pd header]--2 pF--> I quad gates
+    lo_qp, lo_qn --[lo_buffer Q]------------------------------------------------2 pF--> Q quad gates
+                   (all eight gates biased from one node, sw_bias, through 20 kohm each)
+    [bias: beta multiplier with start-up, LO tail reference] --> ib_lna, ib_mix, ib_bleed, ib_lo
     pd --> bias (every reference line clamped), lna (cascode gate pulled low), lo_buffer (header off)
 
 Ports
@@ -105,12 +106,13 @@ every figure in this datasheet includes it:
   loop, so Lg must be refitted for another package;
 - the IF ports stay on the die and drive the next stage there, on the die's vss.
 
-Each block carries its own decoupling on the die, of thick-oxide MOS (sg13_hv_nmos) in 50 um2
-single-finger units, because thin-oxide MOS draws gate current in power-down and a many-finger
-instance carries about 35 ohm in series in the kit's model. A fifth of each 100 pF sits directly on
-the supply, and the rest behind 3.5 ohm of rsil, which damps the resonance with the bond wire near
-500 MHz. The mixer's decoupling stands beside the drawn core in the top level until the core is
-drawn again.
+Each block carries its own decoupling on the die, of thick-oxide MOS (sg13_hv_nmos) in
+single-finger units or cmim, because thin-oxide MOS draws gate current in power-down and a
+many-finger instance carries about 35 ohm in series in the kit's model. A fifth of each 100 pF sits
+directly on the supply, and the rest behind a few ohms of rsil, which damps the resonance with the
+bond wire near 500 MHz. The mixer's decoupling is drawn inside the core: 20 pF of cmim directly on
+vdd_mix over 80 pF of sg13_hv_nmos (90 units of 100 um by 2 um) behind 2.3 ohm of rsil. Its supply
+impedance on the die peaks at 5.96 ohm near 550 MHz (.ac at tt, schematic core, in the package).
 
 ESD
 ~~~
@@ -415,7 +417,7 @@ Power-down
 
 pd high powers the receiver down. The bias block holds its beta multiplier at zero current with
 the start-up disabled, and clamps every reference line where it leaves the block (ib_lna, ib_mix,
-ib_lo_i and ib_lo_q to vss, ib_bleed to vdd), so no mirror drains slowly through its own diode.
+ib_lo to vss, ib_bleed to vdd), so no mirror drains slowly through its own diode.
 The LNA's cascode gate is pulled to vss, so its stack holds two off devices. Each LO buffer's PMOS
 header opens, which is the second off device of every CML stack. The mixer's transconductor and
 bleed are off through their reference lines, and the IF ports rise to vdd_mix through the mixer
@@ -779,7 +781,9 @@ At 1.08 V each of these was changed, for the reason given.
 - One reference for the bleed and the transconductor. Both currents are mirrored from the bias
   block's reference, so their difference, the quad current, tracks over the corners.
 - Saturated switches. The transconductor drains sit one switch V_GS under the LO high level, which
-  leaves the transconductor its V_DS at the low point of each LO crossing. The switches are 28 um
+  leaves the transconductor its V_DS at the low point of each LO crossing. The gates' DC level is
+  set once, for all eight gates, one I R drop under vdd_mix (sw_bias, 0.79 V at tt), so the LO
+  buffers' own output level does not enter the headroom. The switches are 28 um
   wide, so that doubling their current kept their current density and V_GS; with 16 um the drains
   fell far enough to put the transconductor in triode at a large tone's peak.
 - A band-limited LO. The second CML stage of each LO buffer has its output pole near f_LO, so the
@@ -788,6 +792,11 @@ At 1.08 V each of these was changed, for the reason given.
   compensation of the shared quads.
 - AC coupling. The LNA output reaches the transconductor gate through 2 pF, and the gate is biased
   through 20 kohm from a mirror of ib_mix, so the LNA and the mixer set their own DC levels.
+- An AC-coupled LO with one gate level. In the shared quads a switch gate's DC level moves its
+  crossings with the neighbouring phases, so a DC difference between the I and Q gates widens one
+  window and narrows the other (about 0.37% of I/Q gain error per mV). Each LO line therefore
+  reaches its two gates through a 2 pF cmim, every gate takes sw_bias through 20 kohm, and both LO
+  buffers take their tails from one reference, so that their amplitudes match within 1%.
 - One mixer for both bands. Both filters take the same four mixer outputs, the L2 filter in swapped
   quadrature order, so the mixer's I/Q errors reach both ports, and dummy IF loads keep each
   filter's four outputs equally loaded.
