@@ -88,12 +88,12 @@ by this work.
 
 | Cell | File | Contents |
 |---|---|---|
-| duoband | circuits/duoband.sp | top level, Ls and Lload, pads with the 2 kV ESD pairs, the mixer's supply decoupling |
-| bias | circuits/bias.sp | beta multiplier with start-up, output mirrors, power-down clamps on every reference line |
+| duoband | circuits/duoband.sp | top level, Ls and Lload, pads with the 2 kV ESD pairs |
+| bias | circuits/bias.sp | beta multiplier with start-up, output mirrors, the LO buffers' shared tail reference, power-down clamps on every reference line |
 | lna | circuits/lna.sp | DC block, inductively degenerated cascode, de-Q resistor in series with Lload, damped supply decoupling, cascode gate switched by pd |
-| lo_buffer | circuits/lo_buffer.sp | 50 ohm termination, AC coupling, two CML stages on a pd header, tails that follow 1/R of the loads, damped decoupling |
-| core | circuits/core.sp | the mixer, both polyphase filters and their dummy loads |
-| mixer | circuits/mixer.sp | pseudo-differential transconductor, PMOS bleed, two shared switching quads |
+| lo_buffer | circuits/lo_buffer.sp | 50 ohm termination, AC coupling, two CML stages on a pd header, tails on the bias block's shared reference, damped decoupling |
+| core | circuits/core.sp | the mixer, both polyphase filters and their dummy loads, the mixer's damped supply decoupling |
+| mixer | circuits/mixer.sp | pseudo-differential transconductor, PMOS bleed, LO coupling capacitors and one gate bias for all eight switches, two shared switching quads |
 | polyphase | circuits/polyphase.sp | three RC stages of rsil and cmim, one instance per drawn segment and unit |
 | if_load | circuits/if_load.sp | the next mixer's input, as a load on each IF port |
 | lumped_inductor | circuits/inductor.sp | L with its Q as a series resistor |
@@ -121,11 +121,23 @@ there reaches the drawing.
 - The two filters are mirrored about the mixer outputs and fed over wires of equal length; the L2
   filter's reordering is made where each feed drops onto its output line, so every phase crosses
   every other phase twice.
+- The four LO coupling capacitors form a 2 x 2 group over the mixer, I on one diagonal and Q on the
+  other, with the four gate resistors in one row between dummies and the gate-bias source beside
+  them. Each switch-gate riser climbs between grounded risers.
+- The supply decoupling sits beside the mixer: 90 thick-oxide units in two rows under a grid of
+  cmim, with the rsil damping resistor beside them.
 
 `signoff/core.toml` checks the core alone: DRC with the kit's KLayout deck, LVS by Magic and netgen
-against `circuits/core.sp`, the capacitance-only extraction, and the row core_irr on the extracted
-core. `make phase-caps` prints the extracted capacitance of the four phase nets at the mixer outputs
-and at each filter node, with the I-to-Q difference (a + c) - (b + d).
+against `circuits/core.sp`, the capacitance-only extraction, and the row core_irr on Magic's
+extracted core. `make phase-caps` prints the extracted capacitance of the four phase nets at the
+mixer outputs, at each filter node and at the switch gates, with the I-to-Q difference
+(a + c) - (b + d).
+
+The receiver configurations simulate the core's extraction with the fingers of each device folded
+into one instance of summed width and finger count, and the identical decoupling units into one
+instance with m (`make extracted`, `layout/merge_fingers.py`, given to signoff through the core's
+`extracted` key). Magic writes one device a finger, and the folded netlist ran a plan 1 tones
+transient in 143 s against 310 s for Magic's (tt, one thread, 2026-12-21).
 
 ## Model
 
