@@ -868,6 +868,140 @@ Slow transistors ran at 1.08 V and fast ones at 1.32 V unless the name says othe
        - 0.319
        - 11.40
 
+LO coupling and I/Q gain match
+------------------------------
+
+The LO buffers drove the switch gates directly, so each gate's DC level was vdd_lo less its
+load's drop, and mismatch of the tails, the replica loops and the loads moved it. In the shared
+quads a gate's DC level moves its crossings with the neighbouring phases, so the I and Q windows
+change width. Over the ten mismatch samples at slow_cold the worst channel fell to 26.95 dB (CI run
+on commit 9a825a0), with the Q/I gain ratio at the mixer outputs between 0.924 and 1.039 and the
+phase error at 0.6 to 1.3 degrees. Gain error, not phase error, was what mismatch added.
+
+Each LO line now reaches its two switch gates through a cmim coupling capacitor in the mixer, and
+all eight gates take one DC level (sw_bias) through equal rppd resistors. sw_bias is one I R drop
+under vdd, from a copy of the mixer's reference current, which the bias block clamps to vss in
+power-down, so the source then draws nothing.
+
+Two slopes size the rest. Both come from hand-run copies of the tones deck at tt on the schematic
+core (the provisional coupling of commit b86ae4a, 1.5 pF and 20 kohm, with the LO buffers as they
+were), 2026-12-20, one change a copy:
+
+- A smaller Q coupling capacitor (1.2 pF against 1.5 pF) lowered the Q/I amplitude ratio at the
+  gates to 0.9917 and the Q/I gain ratio at the mixer outputs by 0.55% for the L1 tone and 0.48%
+  for the L2 tone, a slope of 0.57 to 0.66. The gate phase moved by 0.18 degrees with it.
+- A 10 mV source in series with the gate of one switch (xsa_ip), which acts as a 10 mV higher
+  threshold, raised the Q/I gain ratio by 2.50% (L1) and 2.38% (L2), about 0.25% per mV at
+  0.262 V of single-ended gate amplitude.
+
+The kit gives sg13_lv_nmos a threshold sigma of 3.9 mV um over the square root of the area, which
+is 2.04 mV for a 28 um by 0.13 um switch. With eight switches at 0.25% per mV, the switches alone
+spread the I/Q gain ratio by about 1.4% at one sigma.
+
+Shared LO reference
+~~~~~~~~~~~~~~~~~~~
+
+The buffers' tails now mirror one reference in the bias block, so the loop's own mismatch moves both
+buffers alike. With that alone and the old 8 um by 1 um tail units, the Q/I amplitude ratio at the
+gates still spanned 0.996 to 1.015 over the ten samples at slow_cold (``lo_buffer_gates``, schematic
+core, 2026-12-20). Four times the load area changed nothing (1.014 in the worst sample). The error
+came from the first stage's amplitude and passed through one for one, and tail units of four times
+the area (16 um by 2 um) brought the ratio to 0.995 to 1.009. A wider pair, a longer pair or larger
+loads in the first stage each left it unchanged. The ten samples of the present buffers give 1.0096,
+0.9989, 0.9922, 1.0044, 0.9980, 1.0009, 1.0024, 0.9974, 1.0039 and 0.9978 (same bench and core,
+2026-12-21), which is within 1% in every sample, but only by 0.04% in the first.
+
+- A larger second-stage load bought little swing (+1.2% with 1.1 kohm) and a wider second pair lost
+  2%, because at the low peak the conducting device sits at the edge of triode (tail node 0.34 V,
+  output minimum 0.48 V at tt). The tail current sets the swing, so the second stage has 37 units
+  (0.96 mA) against 32. With 38 units the LO took 2.797 mA, at the limit of 2.8 mA.
+- A 60 fF first-stage capacitor gave 8% more amplitude, but HD3 rose to -21.2 dB and the residual
+  phase error to 1.34 degrees. A stronger first stage (16 and 34 units at the same current) gave 9%
+  more amplitude and -25 dB of HD3, but 1.31 degrees of phase error, and was not taken.
+- vdd_bias has no header, so with the reference on it the leakage of vdd_bias at ff_hot rose from
+  2.76 to 3.36 uA.
+- xmgb is 1 um by 0.13 um, so sw_bias spreads by 34 mV at one sigma over the ten samples (gate mean
+  0.708 to 0.810 V, schematic core). The spread is common to all eight gates and moves no crossing,
+  and the transconductor and switches kept their headroom in every sample.
+
+Both buffers draw 2.64 mA from vdd_lo at tt, and the reference 0.11 mA from vdd_bias, 2.75 mA
+in all. The gate fundamental (I pair, differential, ``lo_buffer_gates``, schematic core,
+2026-12-21) over the locked corners and the six crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fundamental (V)
+     - Change from tt
+     - HD3 (dB)
+     - Gate mean (V)
+     - vdd_lo (mA)
+   * - tt
+     - 0.5695
+     -
+     - -23.0
+     - 0.792
+     - 2.638
+   * - slow_cold
+     - 0.5797
+     - +1.8%
+     - -24.2
+     - 0.771
+     - 2.382
+   * - slow_hot
+     - 0.5528
+     - -2.9%
+     - -25.6
+     - 0.720
+     - 2.497
+   * - fast_cold
+     - 0.5851
+     - +2.7%
+     - -21.3
+     - 0.848
+     - 2.800
+   * - ss, -20 C, 1.32 V, wcs
+     - 0.5880
+     - +3.3%
+     - -23.9
+     - 0.947
+     - 2.445
+   * - ff, 85 C, 1.08 V, bcs
+     - 0.5499
+     - -3.5%
+     - -20.3
+     - 0.625
+     - 3.036
+   * - ss, -20 C, bcs
+     - 0.7303
+     - **+28.2%**
+     - -21.4
+     - 0.731
+     - 3.084
+   * - ss, 85 C, bcs
+     - 0.7072
+     - **+24.2%**
+     - -20.9
+     - 0.680
+     - 3.173
+   * - ff, -20 C, wcs
+     - 0.4480
+     - **-21.3%**
+     - -23.7
+     - 0.893
+     - 2.082
+   * - ff, 85 C, wcs
+     - 0.4338
+     - **-23.8%**
+     - -24.7
+     - 0.840
+     - 2.248
+
+The locked corners hold within 3.5%. The crossings where transistor and resistor corners go
+opposite ways still move by +28% and -24% (R4.4), because the bias block's own resistor sets the
+reference current, and that is not mended. No row fails there.
+
 Mixer
 -----
 
