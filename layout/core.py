@@ -142,9 +142,10 @@ ISLAND = 0.82    # half a TopMetal1 landing, the minimum TopMetal1 width
 UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 GATE_PITCH = 2.2  # gate resistor rows
+LEAD = 0.3        # Metal3 from each gate resistor to its riser, and the grounded lines between
 SHIFT = 12.5      # LO jog to the left, channel to coupling group
-STUB = 4.5        # Metal5 from each gate riser to its capacitor's tab
-DELTA = 0.6       # the outer risers stop this far under the group's axis, the inner ones this far over it
+ROW_GAP = 5.2     # between the coupling rows, a TopMetal1 strip and its spacing each side
+STRIP = 1.64      # vss strips between the coupling capacitors
 
 Instance = namedtuple("Instance", "nodes model params")
 Mos = namedtuple("Mos", "drain gate source finger length count")
@@ -722,12 +723,14 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
 
     # GATE RESISTORS
     # One row of equal rppd turned a quarter, a dummy at each end, I and Q rows on the same mean
-    # height. The far heads tap the jog lines from below, the upper rows nearer the heads, so that
-    # no tap crosses another row's lead.
+    # height. Each far head leads on Metal3 under every gate riser to the channel's far side, between
+    # grounded lines, and drops onto its own riser, so that every lead has the same length and
+    # crosses each other gate net once.
     order = [None] + [channel[i] for i in (1, 3, 5, 7)] + [None]
     part, body, low, high = resistor(library, parts[gate_resistors[phases[0]]])
-    row_x = risers[channel[0]] - 4.0 + body[1] - high[3]
+    row_x = risers[channel[0]] - 1.5 + body[1] - high[3]
     row_ys = [y0 + 2.6 + i * GATE_PITCH for i in range(len(order))]
+    end = risers[channel[-1]] + WIRE / 2
     strap = None
     for i, (phase, y) in enumerate(zip(order, row_ys)):
         name = gate_resistors[phase] if phase else None
@@ -736,16 +739,19 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
         near, far = [(origin[0] + box[1], origin[1] - box[2], origin[0] + box[3], origin[1] - box[0]) for box in (low, high)]
         via(cell, 0, 1, *near)
-        via(cell, 0, 1, *far)
         strap = strap or near
         if phase is None:
+            via(cell, 0, 1, *far)
             rect(cell, METAL2, near[0], y - 0.15, far[2], y + 0.15)
             continue
-        x = far[2] + 0.6 + (len(order) - 2 - i) * PITCH
-        rect(cell, METAL1, far[0], y - 0.25, x + HALF, y + 0.25)
-        via(cell, 0, 1, x - HALF, y - 0.25, x + HALF, y + 0.25)
-        rect(cell, METAL2, x - HALF, y - 0.25, x + HALF, jog[phase] + LINE / 2)
-        cuts(cell, VIA2, x - HALF, jog[phase] - LINE / 2, x + HALF, jog[phase] + LINE / 2)
+        via(cell, 0, 2, *far)
+        rect(cell, METAL3, far[0], y - LEAD / 2, end, y + LEAD / 2)
+        cuts(cell, VIA3, risers[phase] - WIRE / 2, y - LEAD / 2, risers[phase] + WIRE / 2, y + LEAD / 2)
+    for j in range(len(phases) + 1):
+        y = row_ys[1] + (j - 0.5) * GATE_PITCH
+        rect(cell, METAL3, far[0], y - LEAD / 2, end, y + LEAD / 2)
+        for key in channel[::2]:
+            cuts(cell, VIA3, risers[key] - WIRE / 2, y - LEAD / 2, risers[key] + WIRE / 2, y + LEAD / 2)
     bias_y = row_ys[-1] + 1.6
     rect(cell, METAL2, strap[0], row_ys[0] - 0.5, strap[2], bias_y + LINE / 2)
     cuts(cell, VIA2, strap[0], bias_y - LINE / 2, strap[2], bias_y + LINE / 2)
@@ -761,37 +767,32 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
             cuts(cell, VIA3, column - WIRE / 2, y - LINE / 2, column + WIRE / 2, y + LINE / 2)
 
     # COUPLING CAPACITORS
-    # Two by two about the risers, I on one diagonal and Q on the other. The outer risers stop under
-    # the axis and feed the lower row, the inner ones over it and feed the upper row, each through a
-    # Metal5 stub of the same length. The lower row sits 2 DELTA lower, so that every gate net has
-    # the same length of riser and tab.
+    # Two by two about the risers, I on one diagonal and Q on the other, with a vss strip on Metal5
+    # and TopMetal1 between the rows and one on Metal5 down the axis. The outer risers feed the
+    # lower row and the inner ones the upper row, each through a Metal5 tab onto its plate's inner
+    # edge, and every riser keeps a grounded riser on each side up to the tabs.
     axis_x = risers[channel[4]] - SHIFT
     side = microns(parts[couplers[phases[0]]].params["w"])
     gap = 4.75
-    axis_y = jog[channel[-1]] + 1.2 + side + 0.6 + 1.2 + 2 * DELTA
+    lower_top = jog[channel[-1]] + LINE / 2 + 1.8 + side
+    axis_y = lower_top + ROW_GAP / 2
+    upper_bottom = axis_y + ROW_GAP / 2
     plates = {}
     for key in channel:
         x = risers[key] - SHIFT
         offset = round(x - axis_x)
         if key not in phases:
-            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, axis_y - DELTA - 0.75)
+            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, upper_bottom - 0.1)
+            cuts(cell, VIA4, x - WIRE / 2, axis_y - STRIP / 2, x + WIRE / 2, axis_y + STRIP / 2)
             continue
         upper = abs(offset) == 1
         sign = 1 if offset > 0 else -1
-        stub_y = axis_y + DELTA if upper else axis_y - DELTA
-        tab_x = axis_x + sign * (abs(offset) + STUB)
-        rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, stub_y + WIRE / 2)
-        cuts(cell, VIA4, x - WIRE / 2, stub_y - WIRE / 2, x + WIRE / 2, stub_y + WIRE / 2)
-        rect(cell, METAL5, x - sign * WIRE / 2, stub_y - WIRE / 2, tab_x, stub_y + WIRE / 2)
+        tab = (upper_bottom - 0.6, upper_bottom - 0.1) if upper else (lower_top + 0.1, lower_top + 0.6)
+        rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, tab[1])
+        cuts(cell, VIA4, x - WIRE / 2, tab[0], x + WIRE / 2, tab[1])
+        rect(cell, METAL5, x - sign * WIRE / 2, tab[0], axis_x + sign * (gap + 0.5), tab[1])
         mim_x = axis_x + gap + 0.6 if sign > 0 else axis_x - gap - 0.6 - side
-        if upper:
-            plate_edge = axis_y + 1.2
-            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge + 0.6)
-            rect(cell, METAL5, tab_x - WIRE / 2, stub_y - WIRE / 2, tab_x + WIRE / 2, plate_edge + 0.3)
-        else:
-            plate_edge = axis_y - 1.2 - 2 * DELTA
-            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge - 0.6 - side)
-            rect(cell, METAL5, tab_x - WIRE / 2, plate_edge - 0.3, tab_x + WIRE / 2, stub_y + WIRE / 2)
+        box = mim(cell, library, parts[couplers[key]], mim_x, upper_bottom if upper else lower_top - side)
         plates[key] = box
 
         # top plate out to its LO pin, the same length on every capacitor
@@ -800,6 +801,17 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         inner, outer = (box[0] + 2.0, box[2] + 4.0) if sign > 0 else (box[2] - 2.0, box[0] - 4.0)
         rect(cell, TOPMETAL1, inner, y - ISLAND, outer, y + ISLAND)
         pins[lo] = (TOPMETAL1, min(outer, outer - sign * 2 * ISLAND), y - ISLAND, max(outer, outer - sign * 2 * ISLAND), y + ISLAND)
+
+    # vss strips, tied to every grounded riser under them
+    left, right = min(box[0] for box in plates.values()) - 0.6, max(box[2] for box in plates.values()) + 0.6
+    for layer in (METAL5, TOPMETAL1):
+        rect(cell, layer, left, axis_y - STRIP / 2, right, axis_y + STRIP / 2)
+    cuts(cell, TOPVIA1, left, axis_y - STRIP / 2, right, axis_y + STRIP / 2)
+    rect(cell, METAL5, axis_x - WIRE / 2, lower_top - side, axis_x + WIRE / 2, upper_bottom + side)
+
+    # The inner risers pass the lower plates, and the lower top plates' fringe reached them with
+    # 0.06 to 0.08 fF of I-to-Q coupling, so Metal5 covers them along the lower row.
+    rect(cell, METAL5, axis_x - 1.5, lower_top - side, axis_x + 1.5, lower_top)
 
     # GATE BIAS SOURCE
     # The resistor stands at the left end, its lower head on the rail. The capacitor's bottom plate

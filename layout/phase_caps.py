@@ -4,6 +4,7 @@ from collections import defaultdict
 from pathlib import Path
 
 LIMIT_FF = 1.0
+BALANCE_LIMIT_FF = 0.1
 
 # phase nets as a, b, c, d of each node: I is a + c and Q is b + d
 NODES = [
@@ -16,6 +17,10 @@ NODES = [
     ("l2 outputs", ("if2_p", "l2_q", "if2_n", "l2_qb")),
     ("switch gates", ("xmix_sw_ip", "xmix_sw_qp", "xmix_sw_in", "xmix_sw_qn")),
 ]
+
+# LO path as ip, in, qp, qn: the LO ports and the switch gates behind the coupling capacitors
+LO_NETS = {"lo": ("lo_ip", "lo_in", "lo_qp", "lo_qn"),
+           "sw": ("xmix_sw_ip", "xmix_sw_in", "xmix_sw_qp", "xmix_sw_qn")}
 
 # The L2 filter's inputs are the mixer outputs in the order i_p, q_n, i_n, q_p, so its first node is
 # the mixer node again and is not listed twice.
@@ -32,6 +37,15 @@ def farads(text):
 def net_capacitance(path):
     """Total wiring capacitance on every net of an extracted netlist, in fF."""
     totals = defaultdict(float)
+    for (first, second), capacitance in pair_capacitance(path).items():
+        totals[first] += capacitance
+        totals[second] += capacitance
+    return totals
+
+
+def pair_capacitance(path):
+    """Capacitance between every pair of nets of an extracted netlist, in fF, keyed by the sorted pair."""
+    pairs = defaultdict(float)
     found = False
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -40,18 +54,61 @@ def net_capacitance(path):
         if len(words) < 4:
             raise ValueError(f"{path}: capacitor line without a value: {line}")
         capacitance = farads(words[3].split("=")[-1])
-        for net in words[1:3]:
-            totals[net.lower()] += capacitance * 1e15
+        pairs[tuple(sorted(net.lower() for net in words[1:3]))] += capacitance * 1e15
         found = True
     if not found:
         raise ValueError(f"{path}: no capacitor in the netlist")
-    return totals
+    return pairs
+
+
+def coupling(pairs, first, second):
+    return pairs.get(tuple(sorted((first, second))), 0.0)
+
+
+def lo_balance(pairs):
+    """Rows of (nets, ip-qp, in-qn, ip-qn, in-qp, balance) for the LO path in fF, with both
+    directions summed between lo and sw."""
+    # A coupling between an I net and a Q net feeds each a quadrature share of the other, and the
+    # shares cancel in amplitude only when every I net couples to qp and qn alike.
+    rows = []
+    for i_group, q_group in (("lo", "lo"), ("sw", "sw"), ("lo", "sw")):
+        def both(i_phase, q_phase):
+            total = coupling(pairs, LO_NETS[i_group][i_phase], LO_NETS[q_group][q_phase])
+            if i_group != q_group:
+                total += coupling(pairs, LO_NETS[q_group][i_phase], LO_NETS[i_group][q_phase])
+            return total
+        values = [both(0, 2), both(1, 3), both(0, 3), both(1, 2)]
+        rows.append((f"{i_group}-{q_group}", *values, values[0] + values[1] - values[2] - values[3]))
+    return rows
+
+
+def print_lo_balance(path):
+    pairs = pair_capacitance(path)
+    nets = {net for pair in pairs for net in pair}
+    missing = [net for group in LO_NETS.values() for net in group if net not in nets]
+    if missing:
+        raise ValueError(f"no net {' '.join(missing)} in {path}")
+    print(f"{'nets':<6} {'ip-qp':>8} {'in-qn':>8} {'ip-qn':>8} {'in-qp':>8} {'balance':>8}   fF")
+    worst = 0.0
+    for name, *values in lo_balance(pairs):
+        worst = max(worst, abs(values[-1]))
+        print(f"{name:<6}" + "".join(f" {value:8.3f}" for value in values))
+    print(f"largest I-to-Q coupling balance {worst:.3f} fF (limit {BALANCE_LIMIT_FF:g} fF)")
+    return worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 layout/phase_caps.py")
     parser.add_argument("netlist", help="extracted core, such as build/extracted/core.spice")
+    parser.add_argument("--lo", action="store_true", help="the I-to-Q coupling of the LO path instead")
     args = parser.parse_args(argv)
+    if args.lo:
+        try:
+            worst = print_lo_balance(args.netlist)
+        except (OSError, ValueError) as error:
+            print(f"phase_caps: {error}", file=sys.stderr)
+            return 2
+        return 0 if worst < BALANCE_LIMIT_FF else 1
     try:
         totals = net_capacitance(args.netlist)
     except (OSError, ValueError) as error:
