@@ -144,8 +144,9 @@ UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 GATE_PITCH = 2.2  # gate resistor rows
 LEAD = 0.3        # Metal3 from each gate resistor to its riser, and the grounded lines between
 SHIFT = 12.5      # LO jog to the left, channel to coupling group
-ROW_GAP = 5.2     # between the coupling rows, a TopMetal1 strip and its spacing each side
-STRIP = 1.64      # vss strips between the coupling capacitors
+STUB = 4.5        # Metal5 from each gate riser to its capacitor's tab
+DELTA = 0.8       # the outer risers stop this far under the group's axis, the inner ones this far over it
+EDGE = 2.0        # upper plates over the axis, room for the TopMetal1 shield and its spacing
 
 Instance = namedtuple("Instance", "nodes model params")
 Mos = namedtuple("Mos", "drain gate source finger length count")
@@ -767,32 +768,39 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
             cuts(cell, VIA3, column - WIRE / 2, y - LINE / 2, column + WIRE / 2, y + LINE / 2)
 
     # COUPLING CAPACITORS
-    # Two by two about the risers, I on one diagonal and Q on the other, with a vss strip on Metal5
-    # and TopMetal1 between the rows and one on Metal5 down the axis. The outer risers feed the
-    # lower row and the inner ones the upper row, each through a Metal5 tab onto its plate's inner
-    # edge, and every riser keeps a grounded riser on each side up to the tabs.
+    # Two by two about the risers, I on one diagonal and Q on the other. The outer risers stop under
+    # the axis and feed the lower row, the inner ones over it and feed the upper row, each through a
+    # Metal5 stub of the same length. The lower row sits 2 DELTA lower, so that every gate net has
+    # the same length of riser and tab.
     axis_x = risers[channel[4]] - SHIFT
     side = microns(parts[couplers[phases[0]]].params["w"])
     gap = 4.75
     lower_top = jog[channel[-1]] + LINE / 2 + 1.8 + side
-    axis_y = lower_top + ROW_GAP / 2
-    upper_bottom = axis_y + ROW_GAP / 2
+    axis_y = lower_top + 0.6 + EDGE + 2 * DELTA
     plates = {}
     for key in channel:
         x = risers[key] - SHIFT
         offset = round(x - axis_x)
         if key not in phases:
-            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, upper_bottom - 0.1)
-            cuts(cell, VIA4, x - WIRE / 2, axis_y - STRIP / 2, x + WIRE / 2, axis_y + STRIP / 2)
+            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, axis_y + DELTA + WIRE / 2)
+            cuts(cell, VIA4, x - WIRE / 2, axis_y - WIRE / 2, x + WIRE / 2, axis_y + WIRE / 2)
             continue
         upper = abs(offset) == 1
         sign = 1 if offset > 0 else -1
-        tab = (upper_bottom - 0.6, upper_bottom - 0.1) if upper else (lower_top + 0.1, lower_top + 0.6)
-        rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, tab[1])
-        cuts(cell, VIA4, x - WIRE / 2, tab[0], x + WIRE / 2, tab[1])
-        rect(cell, METAL5, x - sign * WIRE / 2, tab[0], axis_x + sign * (gap + 0.5), tab[1])
+        stub_y = axis_y + DELTA if upper else axis_y - DELTA
+        tab_x = axis_x + sign * (abs(offset) + STUB)
+        rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, stub_y + WIRE / 2)
+        cuts(cell, VIA4, x - WIRE / 2, stub_y - WIRE / 2, x + WIRE / 2, stub_y + WIRE / 2)
+        rect(cell, METAL5, x - sign * WIRE / 2, stub_y - WIRE / 2, tab_x, stub_y + WIRE / 2)
         mim_x = axis_x + gap + 0.6 if sign > 0 else axis_x - gap - 0.6 - side
-        box = mim(cell, library, parts[couplers[key]], mim_x, upper_bottom if upper else lower_top - side)
+        if upper:
+            plate_edge = axis_y + EDGE
+            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge + 0.6)
+            rect(cell, METAL5, tab_x - WIRE / 2, stub_y - WIRE / 2, tab_x + WIRE / 2, plate_edge + 0.3)
+        else:
+            plate_edge = axis_y - EDGE - 2 * DELTA
+            box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge - 0.6 - side)
+            rect(cell, METAL5, tab_x - WIRE / 2, plate_edge - 0.3, tab_x + WIRE / 2, stub_y + WIRE / 2)
         plates[key] = box
 
         # top plate out to its LO pin, the same length on every capacitor
@@ -802,16 +810,20 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         rect(cell, TOPMETAL1, inner, y - ISLAND, outer, y + ISLAND)
         pins[lo] = (TOPMETAL1, min(outer, outer - sign * 2 * ISLAND), y - ISLAND, max(outer, outer - sign * 2 * ISLAND), y + ISLAND)
 
-    # vss strips, tied to every grounded riser under them
+    # SHIELDS
+    # Unshielded, the rows' facing plates and the stubs coupled every I net to one Q net only, by
+    # 1.2 to 2.1 fF, which cost 1.2% of Q amplitude at the gates. A vss line runs on Metal5 between
+    # the stub levels and on TopMetal1 between the top plates, joined at both ends, with one more on
+    # Metal5 down the axis between the inner stubs. The inner risers pass the lower plates, whose
+    # top plates then reached them by 0.06 to 0.08 fF, so Metal5 covers every riser along the lower
+    # row and all four keep the same load.
     left, right = min(box[0] for box in plates.values()) - 0.6, max(box[2] for box in plates.values()) + 0.6
-    for layer in (METAL5, TOPMETAL1):
-        rect(cell, layer, left, axis_y - STRIP / 2, right, axis_y + STRIP / 2)
-    cuts(cell, TOPVIA1, left, axis_y - STRIP / 2, right, axis_y + STRIP / 2)
-    rect(cell, METAL5, axis_x - WIRE / 2, lower_top - side, axis_x + WIRE / 2, upper_bottom + side)
-
-    # The inner risers pass the lower plates, and the lower top plates' fringe reached them with
-    # 0.06 to 0.08 fF of I-to-Q coupling, so Metal5 covers them along the lower row.
-    rect(cell, METAL5, axis_x - 1.5, lower_top - side, axis_x + 1.5, lower_top)
+    rect(cell, METAL5, left, axis_y - WIRE / 2, right, axis_y + WIRE / 2)
+    rect(cell, TOPMETAL1, left, axis_y - ISLAND, right, axis_y + ISLAND)
+    for x0, x1 in ((left, left + 4.0), (right - 4.0, right)):
+        via(cell, 4, 5, x0, axis_y - ISLAND, x1, axis_y + ISLAND)
+    rect(cell, METAL5, axis_x - WIRE / 2, lower_top - side, axis_x + WIRE / 2, axis_y + EDGE + 0.6 + side)
+    rect(cell, METAL5, axis_x - 3.5, lower_top - side, axis_x + 3.5, lower_top + 0.6)
 
     # GATE BIAS SOURCE
     # The resistor stands at the left end, its lower head on the rail. The capacitor's bottom plate
