@@ -142,9 +142,11 @@ ISLAND = 0.82    # half a TopMetal1 landing, the minimum TopMetal1 width
 UNITS = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 GATE_PITCH = 2.2  # gate resistor rows
+LEAD = 0.3        # Metal3 from each gate resistor to its riser, and the grounded lines between
 SHIFT = 12.5      # LO jog to the left, channel to coupling group
 STUB = 4.5        # Metal5 from each gate riser to its capacitor's tab
-DELTA = 0.6       # the outer risers stop this far under the group's axis, the inner ones this far over it
+DELTA = 0.8       # the outer risers stop this far under the group's axis, the inner ones this far over it
+EDGE = 2.0        # upper plates over the axis, room for the TopMetal1 shield and its spacing
 
 Instance = namedtuple("Instance", "nodes model params")
 Mos = namedtuple("Mos", "drain gate source finger length count")
@@ -722,12 +724,14 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
 
     # GATE RESISTORS
     # One row of equal rppd turned a quarter, a dummy at each end, I and Q rows on the same mean
-    # height. The far heads tap the jog lines from below, the upper rows nearer the heads, so that
-    # no tap crosses another row's lead.
+    # height. Each far head leads on Metal3 under every gate riser to the channel's far side, between
+    # grounded lines, and drops onto its own riser, so that every lead has the same length and
+    # crosses each other gate net once.
     order = [None] + [channel[i] for i in (1, 3, 5, 7)] + [None]
     part, body, low, high = resistor(library, parts[gate_resistors[phases[0]]])
-    row_x = risers[channel[0]] - 4.0 + body[1] - high[3]
+    row_x = risers[channel[0]] - 1.5 + body[1] - high[3]
     row_ys = [y0 + 2.6 + i * GATE_PITCH for i in range(len(order))]
+    end = risers[channel[-1]] + WIRE / 2
     strap = None
     for i, (phase, y) in enumerate(zip(order, row_ys)):
         name = gate_resistors[phase] if phase else None
@@ -736,16 +740,19 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
         near, far = [(origin[0] + box[1], origin[1] - box[2], origin[0] + box[3], origin[1] - box[0]) for box in (low, high)]
         via(cell, 0, 1, *near)
-        via(cell, 0, 1, *far)
         strap = strap or near
         if phase is None:
+            via(cell, 0, 1, *far)
             rect(cell, METAL2, near[0], y - 0.15, far[2], y + 0.15)
             continue
-        x = far[2] + 0.6 + (len(order) - 2 - i) * PITCH
-        rect(cell, METAL1, far[0], y - 0.25, x + HALF, y + 0.25)
-        via(cell, 0, 1, x - HALF, y - 0.25, x + HALF, y + 0.25)
-        rect(cell, METAL2, x - HALF, y - 0.25, x + HALF, jog[phase] + LINE / 2)
-        cuts(cell, VIA2, x - HALF, jog[phase] - LINE / 2, x + HALF, jog[phase] + LINE / 2)
+        via(cell, 0, 2, *far)
+        rect(cell, METAL3, far[0], y - LEAD / 2, end, y + LEAD / 2)
+        cuts(cell, VIA3, risers[phase] - WIRE / 2, y - LEAD / 2, risers[phase] + WIRE / 2, y + LEAD / 2)
+    for j in range(len(phases) + 1):
+        y = row_ys[1] + (j - 0.5) * GATE_PITCH
+        rect(cell, METAL3, far[0], y - LEAD / 2, end, y + LEAD / 2)
+        for key in channel[::2]:
+            cuts(cell, VIA3, risers[key] - WIRE / 2, y - LEAD / 2, risers[key] + WIRE / 2, y + LEAD / 2)
     bias_y = row_ys[-1] + 1.6
     rect(cell, METAL2, strap[0], row_ys[0] - 0.5, strap[2], bias_y + LINE / 2)
     cuts(cell, VIA2, strap[0], bias_y - LINE / 2, strap[2], bias_y + LINE / 2)
@@ -768,13 +775,15 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
     axis_x = risers[channel[4]] - SHIFT
     side = microns(parts[couplers[phases[0]]].params["w"])
     gap = 4.75
-    axis_y = jog[channel[-1]] + 1.2 + side + 0.6 + 1.2 + 2 * DELTA
+    lower_top = jog[channel[-1]] + LINE / 2 + 1.8 + side
+    axis_y = lower_top + 0.6 + EDGE + 2 * DELTA
     plates = {}
     for key in channel:
         x = risers[key] - SHIFT
         offset = round(x - axis_x)
         if key not in phases:
-            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, axis_y - DELTA - 0.75)
+            rect(cell, METAL4, x - WIRE / 2, jog[key] - LINE / 2, x + WIRE / 2, axis_y + DELTA + WIRE / 2)
+            cuts(cell, VIA4, x - WIRE / 2, axis_y - WIRE / 2, x + WIRE / 2, axis_y + WIRE / 2)
             continue
         upper = abs(offset) == 1
         sign = 1 if offset > 0 else -1
@@ -785,11 +794,11 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         rect(cell, METAL5, x - sign * WIRE / 2, stub_y - WIRE / 2, tab_x, stub_y + WIRE / 2)
         mim_x = axis_x + gap + 0.6 if sign > 0 else axis_x - gap - 0.6 - side
         if upper:
-            plate_edge = axis_y + 1.2
+            plate_edge = axis_y + EDGE
             box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge + 0.6)
             rect(cell, METAL5, tab_x - WIRE / 2, stub_y - WIRE / 2, tab_x + WIRE / 2, plate_edge + 0.3)
         else:
-            plate_edge = axis_y - 1.2 - 2 * DELTA
+            plate_edge = axis_y - EDGE - 2 * DELTA
             box = mim(cell, library, parts[couplers[key]], mim_x, plate_edge - 0.6 - side)
             rect(cell, METAL5, tab_x - WIRE / 2, plate_edge - 0.3, tab_x + WIRE / 2, stub_y + WIRE / 2)
         plates[key] = box
@@ -800,6 +809,21 @@ def draw_lo_band(cell, library, parts, lines, risers, jog, top_y, x_ib, pins):
         inner, outer = (box[0] + 2.0, box[2] + 4.0) if sign > 0 else (box[2] - 2.0, box[0] - 4.0)
         rect(cell, TOPMETAL1, inner, y - ISLAND, outer, y + ISLAND)
         pins[lo] = (TOPMETAL1, min(outer, outer - sign * 2 * ISLAND), y - ISLAND, max(outer, outer - sign * 2 * ISLAND), y + ISLAND)
+
+    # SHIELDS
+    # Unshielded, the rows' facing plates and the stubs coupled every I net to one Q net only, by
+    # 1.2 to 2.1 fF, which cost 1.2% of Q amplitude at the gates. A vss line runs on Metal5 between
+    # the stub levels and on TopMetal1 between the top plates, joined at both ends, with one more on
+    # Metal5 down the axis between the inner stubs. The inner risers pass the lower plates, whose
+    # top plates then reached them by 0.06 to 0.08 fF, so Metal5 covers every riser along the lower
+    # row and all four keep the same load.
+    left, right = min(box[0] for box in plates.values()) - 0.6, max(box[2] for box in plates.values()) + 0.6
+    rect(cell, METAL5, left, axis_y - WIRE / 2, right, axis_y + WIRE / 2)
+    rect(cell, TOPMETAL1, left, axis_y - ISLAND, right, axis_y + ISLAND)
+    for x0, x1 in ((left, left + 4.0), (right - 4.0, right)):
+        via(cell, 4, 5, x0, axis_y - ISLAND, x1, axis_y + ISLAND)
+    rect(cell, METAL5, axis_x - WIRE / 2, lower_top - side, axis_x + WIRE / 2, axis_y + EDGE + 0.6 + side)
+    rect(cell, METAL5, axis_x - 3.5, lower_top - side, axis_x + 3.5, lower_top + 0.6)
 
     # GATE BIAS SOURCE
     # The resistor stands at the left end, its lower head on the rail. The capacitor's bottom plate
