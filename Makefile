@@ -43,11 +43,13 @@ extracted: layout
 	! grep -q FAIL build/gds/extract.log
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
-# wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node
+# wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node,
+# and the I-to-Q coupling balance of the LO path
 phase-caps: layout
 	rm -f build/extracted/core.spice
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/phase_caps.py build/extracted/core.spice
+	$(PYTHON) layout/phase_caps.py --lo build/extracted/core.spice
 
 # one bench at one corner, through signoff, without the mismatch samples unless asked
 bench:
