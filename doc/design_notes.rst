@@ -898,6 +898,73 @@ The kit gives sg13_lv_nmos a threshold sigma of 3.9 mV um over the square root o
 is 2.04 mV for a 28 um by 0.13 um switch. With eight switches at 0.25% per mV, the switches alone
 spread the I/Q gain ratio by about 1.4% at one sigma.
 
+Image rejection over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row irr_mismatch_worst holds every one of the ten samples at slow_cold to 33 dB. It shares the
+tones runs of the locked irr_mismatch, so the receiver's configuration runs 14 tones transients (four
+corners and ten samples), as before. Every figure below comes from ``signoff sim`` of the tones bench
+at slow_cold with the ten fixed seeds, on the core's folded extraction (2026-12-21). The mismatch
+draws follow the instances of the extracted netlist, so a sample of the extracted core is not the
+same draw as the sample of the same number on the schematic.
+
+- Attempt 1, the shared LO reference, the 2 pF coupling and the first drawing of the coupling group.
+  On the schematic core every sample reached at least 37.05 dB (37.05 to 42.97 dB). On the extracted
+  core nine samples gave 41.37 to 51.73 dB and sample 10 gave 31.48 dB, with a Q/I gain ratio of
+  0.953 at the mixer outputs and 0.73 degrees of phase error. At the nominal point the extracted
+  core had a Q/I amplitude ratio of 0.9877 at the gates (1.0001 on the schematic).
+- Attempt 2, the coupling group redrawn so that every I net couples to qp and qn alike (shields in
+  the group, equal Metal3 leads from the gate resistors). The extracted I-to-Q coupling of the LO
+  lines fell from 2.32 fF to zero and that of the gates from 2.58 fF to 0.02 fF in balance, and the
+  gates' amplitude ratio at tt came to 0.9996. The unbalanced coupling had also turned the LO phase
+  by about half a degree against the bench's 2 degree error, so the residual phase error at tt rose
+  from 0.65 to 1.16 degrees, as the model bench found before the coupling (1.14 degrees). Nine
+  samples gave 38.74 to 42.61 dB and sample 10 gave 32.14 dB (Q/I gain ratio 0.963, 1.19 degrees).
+  This is the design as built.
+- Attempt 3, five more units in each buffer's second tail (42 against 37, 1.09 mA), for more LO
+  amplitude. The gate fundamental at tt rose by only 2.6% (0.513 against 0.500 V) and the LO
+  buffers drew 2.88 mA from vdd_lo, 2.99 mA with the reference, over the 2.8 mA budget. The phase
+  error fell (1.06 degrees in sample 10), but the gain error of sample 10 stayed at 3.7% (Q/I
+  0.963), and the sample gave 32.36 dB, with the other nine at 39.07 to 43.85 dB. It was not kept.
+
+The row therefore stays unmet, at 32.14 dB in one sample of ten, and stands in ``signoff/pending``.
+The locked irr_mismatch (nine of ten at 26 dB) holds in every attempt with all ten samples.
+
+The budget of I/Q gain error comes from the same ten samples of attempt 1 with the mismatch of one
+group of devices turned off in a scratch copy of the extracted netlist (mm_ok = 0 on those
+instances):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left out
+     - Worst sample (dB)
+     - Spread of the Q/I gain ratio (L1)
+   * - none
+     - 31.48
+     - 0.953 to 1.010
+   * - the eight switches
+     - 38.95
+     - 0.985 to 0.995
+   * - the four mixer loads
+     - 30.98
+     - 0.953 to 1.010
+   * - both filters' rsil and cmim units
+     - 31.18
+     - 0.953 to 1.009
+
+The switches' thresholds set the spread. Without their mismatch the Q/I gain ratio stays within
+0.5% of its nominal value, and sample 10's 4.7% falls to 1.3%. The loads, the filters and the LO
+amplitude ratio (within 1% over the samples, slope 0.6) add little. The switches' share follows the
+slope above (0.25% per mV of one switch's threshold at 0.26 V of gate amplitude) and the kit's
+2.04 mV of threshold sigma. It scales with the threshold sigma over the gate amplitude, and the gate
+amplitude follows the LO buffers' current over the gate capacitance, of which the switches are
+about three fifths and the wiring two fifths. A larger switch therefore gains little: twice the
+area halves the variance but, at the same LO current, lowers the amplitude by about a fifth (a
+hand estimate from the buffer's output pole, not simulated).
+Reaching 33 dB in a sample with 1.2 degrees of phase error needs the Q/I gain error under 3.9%,
+which the switches alone exceed in one sample of ten at about 1.4% at one sigma.
+
 Shared LO reference
 ~~~~~~~~~~~~~~~~~~~
 
