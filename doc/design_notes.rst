@@ -1294,6 +1294,49 @@ Extracted core
   (18.89 to 16.89 dB), mostly from about 120 fF of wiring on each mixer output and 70 fF on each
   filter node. The flatter bias reference had raised the schematic gain enough that 2.89 dB of
   margin remains at slow_cold.
+- Magic writes one device a finger and one a decoupling unit, and the core with its own decoupling
+  came out with 438 devices. ``layout/merge_fingers.py`` folds the fingers of each transistor back
+  into one instance of summed width with ng set to the finger count, as the schematic writes it,
+  and the identical decoupling units into one instance with m, which leaves 276 devices (most of
+  them rsil segments and cmim units, which keep one instance a unit). One tones transient at tt,
+  plan 1, on one thread took 310 s on Magic's netlist and 143 s on the folded one; plan 3, whose
+  window is twice as long, took 260 s on the folded one (``signoff sim``, 2026-12-21, with other
+  runs sharing the machine). The folded netlist gave 0.31 dB more conversion gain at L1 (18.19
+  against 17.88 dB) and the same image rejection within 0.5 dB. The kit's MOS model takes the
+  fingers' count into its geometry terms, so a device written with ng is not the same as ng
+  devices written alone. The folded form is the one the schematic uses.
+
+Core drawn with its LO coupling
+-------------------------------
+
+The coupling capacitors sit in a 2 x 2 group over the mixer's upper rail, I on one diagonal and Q
+on the other, each switch-gate riser climbing between grounded risers to its capacitor over a Metal5
+stub of the same length. The gate resistors form one row with a dummy at each end, and the
+gate-bias source sits beside them. The decoupling cell sits left of the mixer, two rows of 45
+thick-oxide fingers with gate bars at both ends under a grid of cmim. The core measures 119,640 um2
+(LVS run of ``signoff/core.toml``, 2026-12-21), against an aim of 0.13 mm2.
+
+- A fifth of the decoupling was first kept as MOS units on the supply. The model puts about 35 ohm
+  in series with every MOS instance, so with about 18 units that branch would have kept 2 to 6 ohm
+  in series at 1 to 3 GHz (hand estimate). The direct fifth is 20 pF of cmim instead, over the MOS
+  array. With the rsil left at 3.5 ohm, the 90 MOS units' own 1.3 ohm over-damped the branch, and
+  the peak moved to 662 MHz (6.08 ohm). An rsil of 6.5 um (2.3 ohm) restored the curve: 5.96 ohm
+  at 550 MHz against 6.07 ohm for the old network in the same scratch .ac deck (tt, schematic core,
+  in the package).
+- DRC: one large via stack at the rsil's supply pad made arrays of more than three by three cuts
+  (V1.b1 to V4.b1), the gate-riser stubs began at the riser centre and left the Via4 without an end
+  cap (M5.c1), and the Via1 row of the decoupling's tie rail ran to the end of its Metal1 (V1.c1).
+  Each was redrawn.
+- The first coupling group left 2.32 fF between the I and Q LO lines and 2.58 fF of unbalanced
+  coupling between the gates, which put the Q gates' LO amplitude 1.2% under the I gates' at tt.
+  The group was redrawn with vss lines between the stub levels and between the rows of plates, a
+  Metal5 cover over the risers along the lower row, and the gate resistors' leads as Metal3 lines
+  of equal length between grounded lines. A first redraw fed the rows through tabs on the plates'
+  inner edges, which balanced the coupling but left the upper row's nets 2.5 to 3.7 fF heavier.
+  Grounded Metal2 columns between the resistors' taps cut their coupling but added 2 to 5 fF to each
+  gate and took the phase-caps difference at the gates to 1.41 fF, so the leads were moved to
+  Metal3. Metal5 lines beside the plates' edges did not shield the inner risers from the lower
+  plates in Magic's model, so the cover was added. ``make phase-caps`` prints the balance.
 
 Model
 -----
