@@ -556,7 +556,7 @@ def draw_layout(path=GDS):
                   ha="center", va="bottom", fontsize=8)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
     width, height = x1 - x0, y1 - y0
-    axes.set_title(f"Core layout (mixer, both polyphase filters, IF dummies), {width:.0f} x {height:.0f} um",
+    axes.set_title(f"Core layout (mixer, LO coupling, decoupling, filters, IF dummies), {width:.0f} x {height:.0f} um",
                    fontsize=10)
     print(f"core_bounding_box_um = {width:.1f} x {height:.1f}")
     record = {"source": f"{shown(Path(path))} from make layout", "date": modified(path)}
