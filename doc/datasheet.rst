@@ -754,12 +754,15 @@ IP has.
 Area and layout
 ---------------
 
-The core measures 77908 um2 (0.078 mm2, ``core.area_um2`` from the LVS run of ``signoff/core.toml``).
-It is drawn by ``layout/core.py`` from the kit's PCells: the transconductor pair in one common-centroid
-row, the eight switches interleaved in mirror order with end dummies, the load resistors
-interdigitated and the load capacitors in a 2 x 2 quad, and each filter stage's rsil segments and
-cmim units interleaved by phase with dummies, every phase wire between vss shields. DRC finds no
-error and LVS matches. The LNA, LO buffers and bias are schematics, and Lg, Ls and Lload are lumped.
+The core measures 119,640 um2 (0.12 mm2, ``core.area_um2`` from the LVS run of ``signoff/core.toml``,
+2026-12-21). It is drawn by ``layout/core.py`` from the kit's PCells: the transconductor pair in one
+common-centroid row, the eight switches interleaved in mirror order with end dummies, the load
+resistors interdigitated and the load capacitors in a 2 x 2 quad, the four LO coupling capacitors
+in a 2 x 2 group (I on one diagonal, Q on the other) with shields that balance every I-to-Q
+coupling of the LO path, the gate resistors in one row with dummies, the supply decoupling beside
+the mixer, and each filter stage's rsil segments and cmim units interleaved by phase with dummies,
+every phase wire between vss shields. DRC finds no error and LVS matches. The LNA, LO buffers and
+bias are schematics, and Lg, Ls and Lload are lumped.
 
 Changes made to fit the shared-transconductor mixer to 1.2 V
 ------------------------------------------------------------
