@@ -18,11 +18,16 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-20, commit 44ffc10), which ended SIGNOFF PASS for `signoff/duoband.toml`,
-`signoff/core.toml` and `signoff/modes.toml`, and SIGNOFF OPEN for `signoff/crossings.toml`,
-whose one open row stands in `signoff/pending`. It took 22.5 minutes on 8 cores. Every bench places
-the die in its package (`benches/package.sp`). The core (mixer, both filters and their dummy
-loads) is drawn and extracted in every run; the LNA, bias and LO buffers are schematics. signoff's
+2026-12-21, commit f8352c1), which ended SIGNOFF PASS for `signoff/core.toml`, `signoff/modes.toml`
+and `signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/duoband.toml`, whose one unmet row,
+irr_mismatch_worst, stands in `signoff/pending`. It took 26.5 minutes on 8 cores. After about
+3.5 minutes of set-up, build and tests, the four configurations ran side by side, and signoff
+reported these check times (a configuration's checks overlap): the receiver's rows 1182 s and its
+faults 284 s, the modes' rows 1219 s and faults 47 s, the core's DRC 662 s, LVS 54 s, extraction
+56 s and core_irr 1266 s, and the crossings' rows 329 s. Every bench places the die in
+its package (`benches/package.sp`). The core (mixer with its LO coupling, both filters, their dummy
+loads and the mixer's decoupling) is drawn and extracted in every run, with each device's fingers
+folded into one instance (`make extracted`); the LNA, bias and LO buffers are schematics. signoff's
 own table labels the whole-receiver rows "met on the schematic", because the decks hold schematic
 blocks beside the extracted core; the column Netlist below says which netlist each figure comes
 from, and "model" marks the model's figure.
@@ -32,55 +37,66 @@ fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go w
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 18.41 | 16.92 | 16.29 | 18.77 | extracted |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.83 | 17.55 | 16.97 | 19.24 | extracted |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 39.84 | 41.79 | 39.57 | 36.53 | extracted |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.68 | 43.02 | 40.82 | 36.51 | extracted |
-| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.79 |  |  |  | extracted |
-| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 26.95 dB) |  |  | extracted |
-| s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -12.00 | -13.08 | -12.26 | -12.17 | schematic LNA |
-| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.22 | 1.17 | 1.46 | 1.10 | schematic |
-| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.06 | 0.97 | 1.27 | 0.96 | schematic |
-| bias_settle: worst current error after start-up (%) | at most 5 | 0.0082 | 0.0882 | 0.0665 | 0.0006 | schematic |
-| supply_current (mA) | at most 16 at tt | 10.47 | 8.16 | 9.45 | 10.90 | extracted |
-| supply_current_all (mA) | at most 16 | 10.47 | 8.16 | 9.45 | 10.90 | extracted |
-| supply_current_goal (mA) | at most 11 at tt | 10.47 |  |  |  | extracted |
-| lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.047 | 1.038 | 1.046 | 1.046 | schematic LNA |
-| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000040 | 0.000016 | 0.000003 | 0.000127 | schematic LNA |
-| model_agreement (dB) | at most 2 | 0.15 | 0.32 | 0.17 | 0.41 | model |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 39.84 |  |  |  | extracted |
-| p1db: input 1 dB compression, one tone (dBm), stretch | at least -28 at tt | -26.03 |  |  |  | extracted |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 18.40 | 17.79 | 16.46 | 19.16 | extracted |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.77 | 18.33 | 17.10 | 19.36 | extracted |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 40.00 | 41.74 | 39.28 | 39.04 | extracted |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.32 | 42.08 | 39.71 | 38.98 | extracted |
+| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.32 |  |  |  | extracted (Magic's netlist) |
+| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 32.14 dB) |  |  | extracted |
+| irr_mismatch_worst: worse channel in every run (dB) | at least 33 at slow_cold |  | **32.14** (unmet, pending) |  |  | extracted |
+| s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -11.94 | -12.66 | -12.28 | -12.31 | schematic LNA |
+| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.22 | 1.12 | 1.50 | 1.14 | schematic |
+| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.06 | 0.93 | 1.31 | 0.99 | schematic |
+| bias_settle: worst current or gate error after start-up (%) | at most 5 | 0.0105 | 0.0997 | 0.0832 | 0.0008 | extracted |
+| supply_current (mA) | at most 16 at tt | 10.60 | 8.82 | 9.33 | 10.66 | extracted |
+| supply_current_all (mA) | at most 16 | 10.60 | 8.82 | 9.33 | 10.66 | extracted |
+| supply_current_goal (mA) | at most 11 at tt | 10.60 |  |  |  | extracted |
+| lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.046 | 1.038 | 1.045 | 1.044 | schematic LNA |
+| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000057 | 0.000039 | 0.000004 | 0.000116 | schematic LNA |
+| model_agreement (dB) | at most 2 | 0.18 | 0.41 | 0.23 | 0.12 | model |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 40.00 |  |  |  | extracted |
+| p1db: input 1 dB compression, one tone (dBm), stretch | at least -28 at tt | -26 (not reached) |  |  |  | extracted |
+
+The compression staircase stops at -26 dBm, where the gain had fallen by just under 1 dB, so p1db
+reads -26 dBm with ip1db_reached = 0: the point lies at or above -26 dBm.
 
 The rows of `signoff/modes.toml` (power-down, the widened match and the other two frequency plans)
 add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| pd_current_tt: current in power-down (uA) | at most 1 at tt | 0.136 |  |  |  |  | extracted |
-| pd_current: current in power-down (uA) | at most 10 | 0.136 | 0.003 | 0.377 | 0.098 | 4.537 | extracted |
-| wake_settle: worst block error 5 us after pd falls (%) | at most 5 | 0.020 | 0.152 | 0.130 | 0.002 | 0.089 | extracted |
-| restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.010 | 0.072 | 0.063 | 0.001 | 0.038 | extracted |
-| pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.129 |  |  |  |  | extracted |
-| s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.03 | -10.83 | -10.18 | -10.15 | -11.10 | schematic LNA |
-| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.23 |  | 16.13 |  |  | extracted |
-| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.07 |  | 16.01 |  |  | extracted |
-| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 39.75 |  |  |  |  | extracted |
-| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 39.60 |  |  |  |  | extracted |
+| pd_current_tt: current in power-down (uA) | at most 1 at tt | 0.244 |  |  |  |  | extracted |
+| pd_current: current in power-down (uA) | at most 10 | 0.244 | 0.009 | 0.501 | 0.191 | 5.315 | extracted |
+| wake_settle: worst block or gate error 5 us after pd falls (%) | at most 5 | 0.025 | 0.167 | 0.157 | 0.003 | 0.095 | extracted |
+| restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.012 | 0.076 | 0.078 | 0.002 | 0.040 | extracted |
+| pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.169 |  |  |  |  | extracted |
+| s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -9.98 | -10.55 | -10.17 | -10.23 | -11.02 | schematic LNA |
+| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.22 |  | 16.30 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.05 |  | 16.18 |  |  | extracted |
+| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 39.93 |  |  |  |  | extracted |
+| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 39.79 |  |  |  |  | extracted |
 
-The ten mismatch runs at slow_cold gave 37.27, 28.10, 39.69, 33.93, 34.41, 33.96, 42.63, 40.59, 39.41, 26.95 dB in the worse channel. Faults F1 to F5
-fail their rows in the same run: F1 (start-up held on) bias_settle, F2 (a stage-1 resistor with the
-third stage's segment count) irr_l1, F3 (a capacitor unit wired to its neighbouring phase) LVS in
-`signoff/core.toml`, F4 (the start-up's power-down gating left out) pd_current, and F5 (the LNA's
-decoupling left out) lna_stability.
+The ten mismatch runs at slow_cold gave 42.61, 42.57, 39.51, 41.98, 41.91, 40.16, 41.59, 38.74,
+41.84 and 32.14 dB in the worse channel. In the tenth the Q/I gain ratio at the mixer outputs is
+0.963, which the switches' threshold mismatch sets (`doc/design_notes.rst`, Image rejection over
+mismatch, with three recorded attempts). The Q/I amplitude ratio of the LO at the switch gates stays
+within 1% in every sample (1.0096 in the worst, `lo_buffer_gates` on the schematic core), and
+0.9996 at tt on the extracted core. At tt the model bench gives 1.12 degrees of residual I/Q phase
+error for the L1 tone from the 2 degree LO error, and 0.248 V of LO amplitude at the gates.
 
-The crossed corners of `signoff/crossings.toml` hold their rows except one: the widened match at
-ss, 1.08 V, 85 C with bcs passives, where the LNA draws more current than its match was fitted for
-(`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives the current of each block, the
-power-down current of each supply, the three frequency plans and the IF port's output impedance.
+Faults F1 to F5 fail their rows in the same run: F1 (start-up held on) bias_settle, F2 (a stage-1
+resistor with the third stage's segment count) irr_l1, F3 (a capacitor unit wired to its
+neighbouring phase) LVS in `signoff/core.toml`, F4 (the start-up's power-down gating left out)
+pd_current, and F5 (the LNA's decoupling left out) lna_stability.
 
-The core measures 77908 um2 (core.area_um2 from the LVS run of `signoff/core.toml` in the
-same run), against an aim of 40000 um2. DRC finds no error, LVS matches and the layout is unchanged
-by this work.
+The crossed corners of `signoff/crossings.toml` hold every row, the widened match at ss, 1.08 V,
+85 C with bcs passives at -9.11 dB. The datasheet (`doc/datasheet.rst`) gives the current of each
+block, the power-down current of each supply, the three frequency plans and the IF port's output
+impedance.
+
+The core measures 119640 um2 (core.area_um2 from the LVS run of `signoff/core.toml` in the same
+run), against an aim of 130000 um2 with its decoupling and LO coupling. DRC finds no error and LVS
+matches.
 
 `signoff/pending` lists what is not met or not built yet.
 
