@@ -127,7 +127,9 @@ and the ESD rating rests on the kit's cells alone.
 Supplies and current
 --------------------
 
-Mean current of each supply over the tone window of the tones bench (extracted core, the CI run of 2026-12-20).
+Mean current of each supply over the tone window of the tones bench (extracted core, the CI run of
+2026-12-21 on commit f8352c1). The LO buffers' shared tail reference draws about 0.11 mA of the
+bias block's current at tt.
 
 .. list-table::
    :header-rows: 1
@@ -138,30 +140,30 @@ Mean current of each supply over the tone window of the tones bench (extracted c
      - slow_hot (mA)
      - fast_cold (mA)
    * - LNA (vdd_lna)
-     - 4.57
-     - 3.54
-     - 4.47
-     - 3.78
+     - 4.54
+     - 3.93
+     - 4.10
+     - 3.49
    * - Mixer, bleed included (vdd_mix)
-     - 3.01
-     - 2.06
-     - 2.26
-     - 3.99
+     - 3.02
+     - 2.20
+     - 2.39
+     - 3.89
    * - Both LO buffers (vdd_lo)
-     - 2.49
-     - 2.26
-     - 2.38
      - 2.64
-   * - Bias (vdd_bias)
+     - 2.39
+     - 2.50
+     - 2.80
+   * - Bias, with the LO tail reference (vdd_bias)
      - 0.40
-     - 0.30
-     - 0.33
-     - 0.49
+     - 0.31
+     - 0.34
+     - 0.48
    * - Total
-     - 10.47
-     - 8.16
-     - 9.45
-     - 10.90
+     - 10.60
+     - 8.82
+     - 9.33
+     - 10.66
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them. The
@@ -171,11 +173,12 @@ and 16 mA at every corner.
 Results
 -------
 
-All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone with an empty HOME, commit 44ffc10),
-which ended SIGNOFF PASS for the whole receiver, the drawn core and the modes, and SIGNOFF OPEN for
-the crossed corners, whose one open row is listed in ``signoff/pending``. Every bench places the
-die in its package. "Extracted" rows simulate the extracted core with the other blocks as
-schematics; "schematic" rows have no drawn block in their path.
+All figures are from the CI run of 2026-12-21 (``.ci/run`` on a clean clone with an empty HOME,
+commit f8352c1), which ended SIGNOFF PASS for the drawn core, the modes and the crossed corners, and
+SIGNOFF OPEN for the whole receiver, whose one unmet row (irr_mismatch_worst) is listed in
+``signoff/pending``. The run took 26.5 minutes on 8 cores. Every bench places the die in its
+package. "Extracted" rows simulate the extracted core with the other blocks as schematics;
+"schematic" rows have no drawn block in their path.
 
 .. list-table::
    :header-rows: 1
@@ -190,136 +193,143 @@ schematics; "schematic" rows have no drawn block in their path.
      - Netlist
    * - gain_l1: conversion gain to the L1 port (dB)
      - at least 14
-     - 18.41
-     - 16.92
-     - 16.29
-     - 18.77
+     - 18.40
+     - 17.79
+     - 16.46
+     - 19.16
      - extracted
    * - gain_l2: conversion gain to the L2 port (dB)
      - at least 14
-     - 18.83
-     - 17.55
-     - 16.97
-     - 19.24
+     - 18.77
+     - 18.33
+     - 17.10
+     - 19.36
      - extracted
    * - irr_l1: image rejection at the L1 port (dB)
      - at least 30 at tt
-     - 39.84
-     - 41.79
-     - 39.57
-     - 36.53
+     - 40.00
+     - 41.74
+     - 39.28
+     - 39.04
      - extracted
    * - irr_l2: image rejection at the L2 port (dB)
      - at least 30 at tt
-     - 40.68
-     - 43.02
-     - 40.82
-     - 36.51
+     - 40.32
+     - 42.08
+     - 39.71
+     - 38.98
      - extracted
    * - core_irr: worse channel, core configuration (dB)
      - at least 30 at tt
-     - 39.79
-     - 
-     - 
-     - 
-     - extracted
+     - 39.32
+     -
+     -
+     -
+     - extracted (Magic's netlist)
    * - irr_mismatch: share of 10 runs at 26 dB or more
      - at least 0.9 at slow_cold
-     - 
-     - 1.0 (worst 26.95 dB)
-     - 
-     - 
+     -
+     - 1.0 (worst 32.14 dB)
+     -
+     -
+     - extracted
+   * - irr_mismatch_worst: worse channel in every run (dB)
+     - at least 33 at slow_cold
+     -
+     - 32.14 (unmet, pending)
+     -
+     -
      - extracted
    * - s11: worst over 1227.6 to 1575.42 MHz (dB)
      - at most -9
-     - -12.00
-     - -13.08
-     - -12.26
-     - -12.17
+     - -11.94
+     - -12.66
+     - -12.28
+     - -12.31
      - schematic LNA
    * - nf_l1: LNA noise figure at L1 (dB)
      - at most 5
      - 1.22
-     - 1.17
-     - 1.46
-     - 1.10
+     - 1.12
+     - 1.50
+     - 1.14
      - schematic
    * - nf_l2: LNA noise figure at L2 (dB)
      - at most 5
      - 1.06
-     - 0.97
-     - 1.27
-     - 0.96
+     - 0.93
+     - 1.31
+     - 0.99
      - schematic
-   * - bias_settle: worst current error after start-up (%)
+   * - bias_settle: worst current or gate error after start-up (%)
      - at most 5
-     - 0.0082
-     - 0.0882
-     - 0.0665
-     - 0.0006
-     - schematic
+     - 0.0105
+     - 0.0997
+     - 0.0832
+     - 0.0008
+     - extracted
    * - supply_current (mA)
      - at most 16 at tt
-     - 10.47
-     - 8.16
-     - 9.45
-     - 10.90
+     - 10.60
+     - 8.82
+     - 9.33
+     - 10.66
      - extracted
    * - supply_current_all (mA)
      - at most 16
-     - 10.47
-     - 8.16
-     - 9.45
-     - 10.90
+     - 10.60
+     - 8.82
+     - 9.33
+     - 10.66
      - extracted
    * - supply_current_goal (mA)
      - at most 11 at tt
-     - 10.47
-     - 
-     - 
-     - 
+     - 10.60
+     -
+     -
+     -
      - extracted
    * - lna_stability: least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.047
+     - 1.046
      - 1.038
-     - 1.046
-     - 1.046
+     - 1.045
+     - 1.044
      - schematic LNA
    * - lna_kick: ring, tenth cycle over first
      - at most 0.1
-     - 0.000040
-     - 0.000016
-     - 0.000003
-     - 0.000127
+     - 0.000057
+     - 0.000039
+     - 0.000004
+     - 0.000116
      - schematic LNA
    * - model_agreement (dB)
      - at most 2
-     - 0.15
-     - 0.32
-     - 0.17
+     - 0.18
      - 0.41
+     - 0.23
+     - 0.12
      - model
    * - irr_stretch: worse channel (dB), stretch
      - at least 33 at tt
-     - 39.84
-     - 
-     - 
-     - 
+     - 40.00
+     -
+     -
+     -
      - extracted
    * - p1db: input 1 dB compression, one tone (dBm), stretch
      - at least -28 at tt
-     - -26.03
-     - 
-     - 
-     - 
+     - -26 (not reached)
+     -
+     -
+     -
      - extracted
 
 The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives) as a fifth corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 8 9 9 9 8 9
+   :widths: 30 14 8 8 8 8 8 16
 
    * - Row
      - Limit
@@ -331,86 +341,95 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - Netlist
    * - pd_current_tt: current in power-down (uA)
      - at most 1 at tt
-     - 0.136
-     - 
-     - 
-     - 
-     - 
+     - 0.244
+     -
+     -
+     -
+     -
      - extracted
    * - pd_current: current in power-down (uA)
      - at most 10
-     - 0.136
-     - 0.003
-     - 0.377
-     - 0.098
-     - 4.537
+     - 0.244
+     - 0.009
+     - 0.501
+     - 0.191
+     - 5.315
      - extracted
-   * - wake_settle: worst block error 5 us after pd falls (%)
+   * - wake_settle: worst block or gate error 5 us after pd falls (%)
      - at most 5
-     - 0.020
-     - 0.152
-     - 0.130
-     - 0.002
-     - 0.089
+     - 0.025
+     - 0.167
+     - 0.157
+     - 0.003
+     - 0.095
      - extracted
    * - restart_settle: the same after a 200 ns pd pulse (%)
      - at most 5
-     - 0.010
-     - 0.072
-     - 0.063
-     - 0.001
-     - 0.038
+     - 0.012
+     - 0.076
+     - 0.078
+     - 0.002
+     - 0.040
      - extracted
    * - pd_lo_current: power-down with the LO running (uA)
      - at most 10 at tt
-     - 0.129
-     - 
-     - 
-     - 
-     - 
+     - 0.169
+     -
+     -
+     -
+     -
      - extracted
    * - s11_wide: worst over 1176.45 to 1575.42 MHz (dB)
      - at most -9
-     - -10.03
-     - -10.83
-     - -10.18
-     - -10.15
-     - -11.10
+     - -9.98
+     - -10.55
+     - -10.17
+     - -10.23
+     - -11.02
      - schematic LNA
    * - gain_plan2: plan 2, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 18.23
-     - 
-     - 16.13
-     - 
-     - 
+     - 18.22
+     -
+     - 16.30
+     -
+     -
      - extracted
    * - gain_plan3: plan 3, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 18.07
-     - 
-     - 16.01
-     - 
-     - 
+     - 18.05
+     -
+     - 16.18
+     -
+     -
      - extracted
    * - irr_plan2: plan 2, worse port image rejection (dB)
      - at least 30 at tt
-     - 39.75
-     - 
-     - 
-     - 
-     - 
+     - 39.93
+     -
+     -
+     -
+     -
      - extracted
    * - irr_plan3: plan 3, worse port image rejection (dB)
      - at least 30 at tt
-     - 39.60
-     - 
-     - 
-     - 
-     - 
+     - 39.79
+     -
+     -
+     -
+     -
      - extracted
 
-The ten mismatch runs at slow_cold gave 37.27, 28.10, 39.69, 33.93, 34.41, 33.96, 42.63, 40.59, 39.41, 26.95 dB in the worse channel. Image rejection and the current outside tt are printed but are not rows of the specification. The faults planted in the same run were caught: F1 (start-up held on) fails bias_settle, F2 (a stage-1 resistor with the third stage's segment count) fails irr_l1, F3 (a capacitor unit wired to its neighbouring phase) fails LVS, F4 (the start-up's power-down gating left out) fails pd_current, and F5 (the LNA's decoupling left out) fails lna_stability.
+The ten mismatch runs at slow_cold gave 42.61, 42.57, 39.51, 41.98, 41.91, 40.16, 41.59, 38.74,
+41.84 and 32.14 dB in the worse channel. The tenth misses the project's 33 dB row
+(irr_mismatch_worst): its Q/I gain ratio at the mixer outputs is 0.963, set by the switches'
+threshold mismatch, while the LO amplitude ratio at the gates stays within 1% in every sample. The
+locked row (nine of ten at 26 dB) holds. Image rejection and the current outside tt are printed but
+are not rows of the specification. The faults planted in the same run were caught: F1 (start-up
+held on) fails bias_settle, F2 (a stage-1 resistor with the third stage's segment count) fails
+irr_l1, F3 (a capacitor unit wired to its neighbouring phase) fails LVS, F4 (the start-up's
+power-down gating left out) fails pd_current, and F5 (the LNA's decoupling left out) fails
+lna_stability.
 
 Power-down
 ----------

@@ -831,7 +831,7 @@ Slow transistors ran at 1.08 V and fast ones at 1.32 V unless the name says othe
   with fast transistors and slow passives. Two effects add there. The bias block's ib follows
   1/R of its own beta-multiplier resistor (60 uA at ss, -20 C, bcs against 43 uA at slow_cold),
   and V_GS of the sense device rises with it (0.586 against 0.543 V). And the output pole moves
-  with the load rppd, so I times |Z| at f_LO goes as R to about the 0.5 power, where 1/R tails
+  with the load rppd, so I times the magnitude of Z at f_LO goes as R to about the 0.5 power, where 1/R tails
   hold only I times R. This is not mended. The candidate is a sense device fed from its own
   tail current (a self-biased V_GS over R loop, with ib kept for start-up and the pd clamp),
   which takes the bias block's resistor out of the swing.
