@@ -11,9 +11,9 @@ moving the LO, the same chain serves Galileo E1/E5b and GPS L1/L5 (see Frequency
 The mixer's I and Q switching quads share one transconductor, the technique of "CMOS Front-End
 Circuits of Dual-Band GPS Receiver" (Utsurogi et al., section 2.2). Each transconductor drain
 current goes to whichever of its four switches has the highest gate, so a quadrature error of the
-LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.14
-degrees of I/Q phase error at the mixer for the L1 tone and 1.09 degrees for the L2 tone (model
-bench, the CI run of 2026-12-20).
+LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.12
+degrees of I/Q phase error at the mixer for the L1 tone and 1.12 degrees for the L2 tone (model
+bench, the CI run of 2026-12-21 on commit f8352c1).
 
 Every figure below names its run and its netlist. "Extracted" means that the core (mixer, both
 filters and their dummy loads) is the capacitance extraction of its layout and the other blocks are
@@ -444,7 +444,7 @@ loads. When pd falls, the start-up restarts the loop from zero as at power-up. T
 running at its pins in power-down.
 
 Current of each supply in power-down, averaged over the last 1 us of 10 us with pd held high since
-the supply ramp (``power_down`` bench, CI run of 2026-12-20, extracted core). The ff_hot corner is ff,
+the supply ramp (``power_down`` bench, CI run of 2026-12-20 on commit 44ffc10, before the LO coupling, extracted core). The ff_hot corner is ff,
 1.32 V, 85 C with wcs passives, where the devices leak most.
 
 .. list-table::
@@ -530,7 +530,7 @@ about its LO. The polyphase filters' poles at 0.66, 1 and 1.5 times 173.91 MHz s
 
 The upper band leaves at the if1 port and the lower band at the if2 port in every plan. The tones
 bench takes the plan as a parameter and puts each test tone one step above its band centre (f0 for
-plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-20 (extracted core):
+plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-20 on commit 44ffc10, before the LO coupling (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +599,7 @@ circuit with the RF port quiet and the two tones injected at the LNA output. The
 errors set the L1 port's rejection and the L1 tone's set the L2 port's, because an LO-side phase
 error changes sign between a tone above the LO and one below it.
 
-Model bench at every corner in the CI run of 2026-12-20 (commit 44ffc10, extracted core). The transistors' figure
+Model bench at every corner in the CI run of 2026-12-20 (commit 44ffc10, before the LO coupling, extracted core). The transistors' figure
 is the same bench's own tones transient, with 40 ns of settling and reltol 1e-3, which reads
 up to 0.2 dB under the tones bench (39.84 and 40.68 dB at tt).
 
@@ -711,7 +711,7 @@ analysis, so this is an estimate), and the mixer loads, filters and IF loads fro
 of their resistors through the model's network. Only the LNA's noise figure is a row of the
 specification (at most 5 dB, from ``lna_noise``).
 
-Model bench runs at every corner in the CI run of 2026-12-20 (extracted core, with the switch gates held as
+Model bench runs at every corner in the CI run of 2026-12-20 on commit 44ffc10, before the LO coupling (extracted core, with the switch gates held as
 described). Excess noise factors are referred to the antenna. The conversion gain of the tones
 bench in the same run is 18.41, 16.92, 16.29, 18.77 dB at L1.
 
