@@ -20,9 +20,7 @@ from duoband import bench, network, spectrum
 
 NAME = re.compile(r"tones_(-?\d+(?:\.\d+)?)dbm\.txt$")
 BODY = bench.ROOT / "benches" / "compression.sp"
-# as the core flattens, schematic or extracted; the gates sit behind the LO coupling capacitors
-GATE_NETS = {"xmix_sw_ip", "xmix_sw_in", "xmix_sw_qp", "xmix_sw_qn"}
-DRAINS = {"a": "xmix_drain_a", "b": "xmix_drain_b"}
+DRAINS = {"a": "xmix_drain_a", "b": "xmix_drain_b"}  # as the core flattens, schematic or extracted
 
 
 @dataclass
@@ -143,7 +141,7 @@ def switch_probes(netlist_text, core_path="xdut.xcore"):
         raise spectrum.WaveformError("the netlist has no core")
     probes = {"a": [], "b": []}
     for element in network.flatten(library, "core"):
-        if element.model == "sg13_lv_nmos" and element.nodes[1] in GATE_NETS:
+        if element.model == "sg13_lv_nmos" and element.nodes[1] in network.SWITCH_GATES:
             for side, drain in DRAINS.items():
                 if drain in (element.nodes[0], element.nodes[2]):
                     probes[side].append(f"@n.{core_path}.{element.path}.nsg13_lv_nmos[ids]")

@@ -30,8 +30,7 @@ TONE_GATE_VOLTS_PER_GAIN = 1e-3        # V_emf/2 of a -50 dBm tone, times the fr
 # signs of the I and Q pairs' switch gates in each quarter of the LO period, frozen where one phase
 # alone is the highest: the other pair sits at its mean, as at the peak of a near-sinusoidal LO
 LO_STATES = ((1, 0), (0, 1), (-1, 0), (0, -1))
-# the switch gates behind the LO coupling capacitors, as the extracted core names them
-LO_GATES = {"i": ("xmix_sw_ip", "xmix_sw_in"), "q": ("xmix_sw_qp", "xmix_sw_qn")}
+LO_GATES = {"i": network.SWITCH_GATES[:2], "q": network.SWITCH_GATES[2:]}
 LO_BIN = 137
 # blocks whose transistors and resistors make the mixer's noise, by their path in the deck
 NOISE_BLOCKS = {"lo_buffer": ("xdut.xlo_i", "xdut.xlo_q"), "bias": ("xdut.xbias",)}

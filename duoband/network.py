@@ -10,6 +10,8 @@ import re
 from dataclasses import dataclass, field
 
 MIXER_OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+# switch gates behind the LO coupling capacitors, as the core flattens, schematic or extracted
+SWITCH_GATES = ("xmix_sw_ip", "xmix_sw_in", "xmix_sw_qp", "xmix_sw_qn")
 GROUNDS = {"0", "vss", "vdd", "gnd"}
 RESISTORS = {"rsil", "rppd", "rhigh"}
 CAPACITORS = {"cap_cmim"}
