@@ -13,8 +13,13 @@ xmn_unit4 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p
 * 1.69 kohm sets 55 uA at tt. Three quarters of it is rsil, whose +3100 ppm/K takes out most of
 * the PTAT rise, so every block gets 42 uA at slow_cold and 47 uA at slow_hot (33 and 51 uA with
 * rppd alone). The cold corners set the gain and S11 margins, the hot ones had current to spare.
+* Drawn as one rppd segment and four rsil segments of 21.89 um, 1243 ohm with their own heads
+* (one 91 um segment before).
 xr_ref degen ref_mid vss rppd w=2u l=2.99u
-xr_ref_sil ref_mid vss vss rsil w=0.5u l=91u
+xr_ref_sil1 ref_mid ref_sil1 vss rsil w=0.5u l=21.89u
+xr_ref_sil2 ref_sil1 ref_sil2 vss rsil w=0.5u l=21.89u
+xr_ref_sil3 ref_sil2 ref_sil3 vss rsil w=0.5u l=21.89u
+xr_ref_sil4 ref_sil3 vss vss rsil w=0.5u l=21.89u
 * gm/ID 23, 0.18 uA/um at V_GS 0.46 V
 xmp_diode gate_p gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
@@ -26,7 +31,7 @@ xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6
 * zero current sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
 * 0.3 to 1 uA from slow_hot to fast_cold. Its gate is pd, so it carries nothing in power-down,
 * and sense is held at vss there. Left enabled, xmstart would fight the gate_p clamp below.
-xmpullup sense pd vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpullup sense pd vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the kit's PCell draws no contact on a narrower finger
 xmsense_off sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, sense carries under 1 uA
 * one eighth of the diode, 5 to 8.5 uA when saturated
 xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -48,7 +53,13 @@ xmlo_sense ib_lo lo_sense vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p 
 xmlo_unit lo_mirror ib_lo vss vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u    ; one tail unit, 1.75 uA/um, V_DSsat 0.17 V
 xmlo_diode lo_mirror lo_mirror vdd vdd sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u   ; V_SG 0.66 V puts the unit's drain near the tails'
 xmlo_replica lo_sense lo_mirror vdd vdd sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.9u pd=13.9u
-xrlo_replica lo_sense vss vss rppd w=2u l=150u  ; 19.5 kohm, 28 uA at tt
+* 19.4 kohm in six segments of 24.77 um, heads included, 28 uA at tt
+xrlo_replica1 lo_sense lo_rep1 vss rppd w=2u l=24.77u
+xrlo_replica2 lo_rep1 lo_rep2 vss rppd w=2u l=24.77u
+xrlo_replica3 lo_rep2 lo_rep3 vss rppd w=2u l=24.77u
+xrlo_replica4 lo_rep3 lo_rep4 vss rppd w=2u l=24.77u
+xrlo_replica5 lo_rep4 lo_rep5 vss rppd w=2u l=24.77u
+xrlo_replica6 lo_rep5 vss vss rppd w=2u l=24.77u
 * The tail gates of both buffers and this cap make ib_lo the loop's dominant pole.
 xclo_loop ib_lo vss cap_cmim w=60u l=60u        ; 5.4 pF
 
@@ -94,9 +105,4 @@ xmoff_bleed ib_bleed pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 * bleed replica and cascode branch
 xmoff_mirror_n mirror_n pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode_n follows through xr_cascode
 
-* WIRE LOADS
-xw_lna ib_lna vss cparasitic c=20f
-xw_mix ib_mix vss cparasitic c=20f
-xw_bleed ib_bleed vss cparasitic c=20f
-xw_lo ib_lo vss cparasitic c=40f                ; runs to both buffers
 .ends bias

@@ -46,4 +46,9 @@ xcore vdd_mix vss lna_out ib_mix ib_bleed lo_i_p lo_i_n lo_q_p lo_q_n if1_p if1_
 
 * BIAS
 xbias vdd_bias vss pd ib_lna ib_mix ib_bleed ib_lo bias
+* lines from the bias block to the blocks
+xw_ib_lna ib_lna vss cparasitic c=20f
+xw_ib_mix ib_mix vss cparasitic c=20f
+xw_ib_bleed ib_bleed vss cparasitic c=20f
+xw_ib_lo ib_lo vss cparasitic c=40f             ; runs to both buffers
 .ends duoband
