@@ -1,5 +1,8 @@
 LNA input match and front-end gain, whole circuit with the LO held static
 
+* Devices inside drawn blocks are found by their nets: each '* probe' line is expanded by
+* python3 -m duoband.probes, which runs this deck under signoff.
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -43,7 +46,7 @@ let idd_lna = -i(vlna)*1e3
 echo "idd_lna_ma = $&idd_lna"
 
 * cascode headroom: its V_DS is its V_GS less the load's DC drop, whatever the supply
-let cascode_margin = @n.xdut.xlna.xmcas.nsg13_lv_nmos[vds] - @n.xdut.xlna.xmcas.nsg13_lv_nmos[vdss]
+* probe cascode_margin margin lna xdut.xlna sg13_lv_nmos out casc mid
 echo "lna_cascode_margin_v = $&cascode_margin"
 
 * S11 = 2 V(rf_in)/V_emf - 1 over both bands

@@ -1,5 +1,8 @@
 * power_down: leakage in power-down, wake from power-down, and restart after a short pd pulse
 
+* Devices inside drawn blocks are found by their nets: each '* probe' line is expanded by
+* python3 -m duoband.probes, which runs this deck under signoff.
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -40,7 +43,8 @@ rlo_qn lo_qn_emf lo_qn 50
 .options method=gear klu
 
 .control
-save l.xbond_lna.lwire#branch l.xbond_mix.lwire#branch l.xbond_lo.lwire#branch l.xbond_bias.lwire#branch @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
+save l.xbond_lna.lwire#branch l.xbond_mix.lwire#branch l.xbond_lo.lwire#branch l.xbond_bias.lwire#branch
+* save probes
 save v(xdut.xcore.xmix_sw_bias) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_qp)
 tran 10n 40.5u 0 20n
 
@@ -53,6 +57,10 @@ let idd_mix = l.xbond_mix.lwire#branch
 let idd_lo = l.xbond_lo.lwire#branch
 let idd_bias = l.xbond_bias.lwire#branch
 let idd_all = idd_lna + idd_mix + idd_lo + idd_bias
+
+* START-UP AND DIODE BRANCH
+* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p sense vss
+* probe branch_ids ids bias xdut.xbias sg13_lv_pmos gate_p gate_p vdd
 
 * LEAKAGE IN POWER-DOWN
 meas tran pd_all avg idd_all from=9u to=10u
@@ -75,14 +83,14 @@ meas tran wake_lna find idd_lna at=15u
 meas tran wake_mix find idd_mix at=15u
 meas tran wake_lo find idd_lo at=15u
 meas tran wake_bias find idd_bias at=15u
-meas tran wake_start find @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] at=15u
-meas tran wake_branch find @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids] at=15u
+meas tran wake_start find start_ids at=15u
+meas tran wake_branch find branch_ids at=15u
 meas tran restart_lna find idd_lna at=40.2u
 meas tran restart_mix find idd_mix at=40.2u
 meas tran restart_lo find idd_lo at=40.2u
 meas tran restart_bias find idd_bias at=40.2u
-meas tran restart_start find @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] at=40.2u
-meas tran restart_branch find @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids] at=40.2u
+meas tran restart_start find start_ids at=40.2u
+meas tran restart_branch find branch_ids at=40.2u
 meas tran settled_lna find idd_lna at=34.99u
 meas tran settled_mix find idd_mix at=34.99u
 meas tran settled_lo find idd_lo at=34.99u

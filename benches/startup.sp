@@ -1,5 +1,8 @@
 * startup: bias start-up and block currents after a 1 us ramp of every supply
 
+* Devices inside drawn blocks are found by their nets: each '* probe' line is expanded by
+* python3 -m duoband.probes, which runs this deck under signoff.
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -36,9 +39,8 @@ rlo_qn lo_qn_emf lo_qn 50
 .options method=gear klu
 
 .control
-save i(vlna) i(vmix) i(vlo) i(vbias) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vdss]
+save i(vlna) i(vmix) i(vlo) i(vbias)
+* save probes
 save v(xdut.xcore.xmix_sw_bias) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_qp)
 tran 10n 30u 0 20n
 
@@ -55,10 +57,16 @@ let idd_lna_30us = i(vlna)[last]
 let idd_mix_30us = i(vmix)[last]
 let idd_lo_30us = i(vlo)[last]
 let idd_bias_30us = i(vbias)[last]
-let start_30us = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids][last]
-let branch_30us = @n.xdut.xbias.xmp_diode.nsg13_lv_pmos[ids][last]
-let bleed_cascode_margin_v = @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vds][last] - @n.xdut.xbias.xmn_bleed_cascode.nsg13_lv_nmos[vdss][last]
-let bleed_mirror_margin_v = @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vds][last] - @n.xdut.xbias.xmn_bleed.nsg13_lv_nmos[vdss][last]
+
+* START-UP, DIODE BRANCH AND BLEED SINK
+* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p sense vss
+* probe branch_ids ids bias xdut.xbias sg13_lv_pmos gate_p gate_p vdd
+* probe bleed_cascode_margin margin bias xdut.xbias sg13_lv_nmos ib_bleed cascode_n bleed_mid
+* probe bleed_mirror_margin margin bias xdut.xbias sg13_lv_nmos bleed_mid mirror_n vss
+let start_30us = start_ids[last]
+let branch_30us = branch_ids[last]
+let bleed_cascode_margin_v = bleed_cascode_margin[last]
+let bleed_mirror_margin_v = bleed_mirror_margin[last]
 
 * SUPPLY CURRENTS IN MA
 * The sources report current into their positive node, so a load reads negative.

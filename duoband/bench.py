@@ -61,14 +61,16 @@ def kit_file(name):
     raise BenchError(f"{name} is neither beside the bench nor in the kit under $PDK_ROOT")
 
 
-def body(path, replacements=None):
+def body(path, replacements=None, text=None):
     """A bench body with its relative includes made absolute and each marker line replaced.
+
+    text, where given, stands for the file's own text (a bench already rewritten).
 
     The kit's models are loaded by $SIGNOFF_HEADER, so only the kit's standard-cell netlist is looked
     up in the kit. Includes of the bench files are read in, since a bench file may include the kit's.
     """
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in (Path(path).read_text() if text is None else text).splitlines():
         match = INCLUDE.match(line)
         if match and not Path(match[1]).is_absolute():
             local = (Path(path).parent / match[1]).resolve()
