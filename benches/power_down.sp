@@ -59,7 +59,8 @@ let idd_bias = l.xbond_bias.lwire#branch
 let idd_all = idd_lna + idd_mix + idd_lo + idd_bias
 
 * START-UP AND DIODE BRANCH
-* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p sense vss
+* the start-up device is the one NMOS from gate_p to vss, whatever drives its gate
+* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p * vss
 * probe branch_ids ids bias xdut.xbias sg13_lv_pmos gate_p gate_p vdd
 
 * LEAKAGE IN POWER-DOWN

@@ -59,7 +59,8 @@ let idd_lo_30us = i(vlo)[last]
 let idd_bias_30us = i(vbias)[last]
 
 * START-UP, DIODE BRANCH AND BLEED SINK
-* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p sense vss
+* the start-up device is the one NMOS from gate_p to vss, whatever drives its gate
+* probe start_ids ids bias xdut.xbias sg13_lv_nmos gate_p * vss
 * probe branch_ids ids bias xdut.xbias sg13_lv_pmos gate_p gate_p vdd
 * probe bleed_cascode_margin margin bias xdut.xbias sg13_lv_nmos ib_bleed cascode_n bleed_mid
 * probe bleed_mirror_margin margin bias xdut.xbias sg13_lv_nmos bleed_mid mirror_n vss

@@ -6,7 +6,8 @@ once the bias is drawn. Such a bench marks each device probe with a comment line
     * probe NAME QUANTITY CELL INSTANCE MODEL DRAIN GATE SOURCE
 
 which is replaced by ngspice lines over every device of MODEL in CELL (the block that INSTANCE
-places) whose gate is on GATE and whose channel joins DRAIN and SOURCE, either way round:
+places) whose gate is on GATE (any gate for '*') and whose channel joins DRAIN and SOURCE,
+either way round:
 
 - ids: NAME is the sum of their drain currents, a vector over the analysis;
 - margin: NAME is the least V_DS less V_DSsat over them, point by point.
@@ -44,7 +45,7 @@ class Probe:
     def find(self, library):
         """Paths of the matching devices in the block; a probe that finds none is an error."""
         self.devices = [element.path for element in network.flatten(library, self.cell)
-                        if element.model == self.model and element.nodes[1] == self.gate
+                        if element.model == self.model and self.gate in ("*", element.nodes[1])
                         and {element.nodes[0], element.nodes[2]} == {self.drain, self.source}]
         if not self.devices:
             raise bench.BenchError(f"probe {self.name}: no {self.model} in {self.cell} with gate {self.gate} "

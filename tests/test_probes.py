@@ -90,3 +90,10 @@ def test_a_malformed_probe_stops_the_bench():
 def test_figures_take_the_first_number_of_each_printed_line():
     log = "Circuit: x\nidd_lna_ma = 4.537\nwake_start          =  1.25e-06 at= 1.5e-05\nNote: no = sign here\n"
     assert probes.figures(log) == {"idd_lna_ma": "4.537", "wake_start": "1.25e-06"}
+
+
+def test_a_wildcard_gate_finds_a_device_by_its_channel_alone():
+    held = SCHEMATIC.replace("xmstart gate_p sense vss", "xmstart gate_p vdd vss")
+    lines = probes.expand(BENCH.replace("sg13_lv_nmos gate_p sense vss", "sg13_lv_nmos gate_p * vss"),
+                          network.subcircuits(held)).splitlines()
+    assert "let start = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]" in lines
