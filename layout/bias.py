@@ -170,6 +170,7 @@ def draw_bias(library):
     beta.islands = [dummy[0], halves[0], single(library, "nmos", diode, diode.source, diode.drain), halves[1], dummy[1]]
 
     # BLEED SINK
+    # The cascodes stand at the end of the beta multiplier's row.
     bleed = Row("nmos", vss)
     sinks = [mos(parts[name]) for name in ("xmn_bleed", "xmn_replica")]
     if sinks[0][3:] != sinks[1][3:] or sinks[0].count % 2 or sinks[0].source != vss or sinks[1].source != vss:
@@ -178,15 +179,7 @@ def draw_bias(library):
     cascodes = [mos(parts[name]) for name in ("xmn_replica_cascode", "xmn_bleed_cascode")]
     same_size(cascodes, "the bleed cascodes")
     for cascode in cascodes:
-        bleed.islands.append(single(library, "nmos", cascode, cascode.source, cascode.drain))
-
-    # SMALL PMOS
-    small_p = Row("pmos", vdd)
-    loop = [mos(parts[name]) for name in ("xmlo_diode", "xmlo_replica")]
-    same_size(loop, "the LO loop's PMOS pair")
-    for name in ("xmlo_diode", "xmlo_replica", "xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"):
-        device_ = mos(parts[name])
-        small_p.islands.append(single(library, "pmos", device_, device_.source, device_.drain))
+        beta.islands.append(single(library, "nmos", cascode, cascode.source, cascode.drain))
 
     # PMOS OUTPUTS
     # Two equal rows of drain-sharing finger pairs in the order ABCDEF FEDCBA, so that every copy has
@@ -210,7 +203,17 @@ def draw_bias(library):
         row.islands.append(Island(library, "pmos", outputs[0].finger, outputs[0].length, gates, strips))
         output_rows.append(row)
 
-    rows = [small_n, beta, bleed, small_p] + output_rows
+
+    # SMALL PMOS
+    # The LO loop's pair ends the lower output row, the start-up and power-down devices the upper one.
+    loop = [mos(parts[name]) for name in ("xmlo_diode", "xmlo_replica")]
+    same_size(loop, "the LO loop's PMOS pair")
+    for k, names in enumerate((("xmlo_diode", "xmlo_replica"), ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"))):
+        for name in names:
+            device_ = mos(parts[name])
+            output_rows[k].islands.append(single(library, "pmos", device_, device_.source, device_.drain))
+
+    rows = [small_n, beta, bleed] + output_rows
 
     # BANDS
     # Band k lies under row k: the nets rising from row k - 1 take its lower lines and the nets
