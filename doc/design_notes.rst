@@ -1419,3 +1419,75 @@ extracted core. Figures below come from ``signoff sim`` runs on 2026-12-20 and n
 - The wider switches load each LO buffer's band-limiting output pole with 24 fF more gate, and the
   residual I/Q phase error of the 2 degree LO error rose from 0.94 to 1.15 degrees at tt (model
   bench), which accounts for the 1.6 dB of image rejection given up.
+
+Bias block drawn
+----------------
+
+``layout/bias.py`` draws the block in five rows of islands, each with its gate bars below it. Supply
+strips and gate taps drop to Metal3 lines in the band under the row, and every other strip rises to
+the band over it. In each band the rising lines lie below the dropping ones, so no riser from one
+row meets a riser from the next. Every line runs right to a Metal4 column of its own net, and the
+ports are labelled on those columns at the top edge. From the bottom up the rows are:
+
+- the small NMOS (the LO reference unit and sense device, the start-up devices and the power-down
+  clamps), followed by the resistors: ``xr_ref``, the four rsil segments of ``xr_ref_sil`` and the
+  six rppd segments of ``xrlo_replica``, each chain with a shorted dummy segment at both ends, then
+  ``xr_cascode``;
+- the beta multiplier: a two-finger shorted dummy, eight unit fingers, the four diode fingers,
+  eight unit fingers and another dummy, all 8 um by 2 um, so the units' centroid is the diode's.
+  The two bleed cascodes end the row;
+- the bleed sink and its replica, finger pairs sharing a drain in the order ABBA with a shorted
+  dummy finger at each end;
+- two PMOS output rows, each with 36 finger pairs sharing a drain in the order diode, mirror, LNA,
+  mixer, LO, replica and back, three times, with a shorted dummy finger at each end. Every copy has
+  six pairs in each row, centred on the row. The LO loop's PMOS pair ends the lower row, and the
+  start-up pull-up and the power-down PMOS end the upper one.
+
+The LO reference unit ``xmlo_unit`` is one 16 um by 2 um finger with its gate along y, as the kit's
+PCell draws it. Each row has a substrate or well tie at its left end and a tie strip along its top.
+The 5.4 pF loop capacitor ``xclo_loop`` lies over the lower NMOS rows on Metal5 and TopMetal1, and
+its top plate lands on the ib_lo column.
+
+The circuit file is written as drawn. The four rsil segments are 21.89 um long, because one 91 um
+segment gives 1243 ohm and four 22.6 um segments 1289 ohm (7.7 ohm a head, hand-run .op at tt,
+2026-12-21). The six rppd segments are 24.77 um for the same 19.4 kohm. The pull-up ``xmpullup``
+went from 0.15 um by 10 um to 0.3 um by 20 um (same W/L). The kit's PCell draws a finger under
+0.3 um with contact heads wider than the channel, and the gate bar would then sit 0.065 um from the
+active. The beta multiplier's branch carries 55.17 uA at tt on the schematic (``bias_settle``,
+2026-12-21). The wire loads of the block's outputs moved to ``circuits/duoband.sp`` as
+``xw_ib_lna``, ``xw_ib_mix``, ``xw_ib_bleed`` and ``xw_ib_lo``, on the same nets with the same values.
+
+Layout failures that we met, each with its fix:
+
+- LVS shorted ib_lo to every column to its right. The cap's landing sat beyond the bus and was
+  joined to the ib_lo column on Metal4 across the others. The landing now sits on the ib_lo column.
+- DRC M1.d. The Via1 landing on a 0.3 um wide device left 0.087 um2 of Metal1, so the strip's Metal1
+  is widened to 0.32 um over such devices.
+- DRC LU.a and LU.b. With a tie only at each row's left end, diffusion lay up to 60 um from a tie. A
+  tie strip now runs along the top of every row.
+- DRC M2.b. A net that rose from one row and dropped to the next first shared one line, so risers
+  of the two rows met on it 0.17 um apart. Rising and dropping lines are now separate and join at
+  the bus.
+
+The block measures 19,853 um2 (LVS run of ``signoff/bias.toml``, 2026-12-21), which is 32% over the
+0.015 mm2 aim. The bleed row (50 fingers of 2 um) sets the width at about 120 um, and the bands of
+lines take about a third of the height. Magic's netlist has 288 devices, which
+``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and the end dummies
+fold into one shorted device of each type.
+
+The block's own row, ``bias_settle`` in ``signoff/bias.toml``, runs ``benches/bias_settle.sp``. The
+bench holds the bias block alone with a 1 us supply ramp and pd low. Each output drives a voltage
+source at the level its block gives it in the receiver at tt (ib_lna 0.447 V, ib_mix 0.629 V,
+ib_bleed 0.578 V, from a schematic ``startup`` run), and ib_lo drives both buffers' tails as one
+1600 um by 2 um device with its drain at 0.3 V. The worst output current error at 6 us against
+30 us was 0.00015% at tt on the extracted block (``signoff run``, 2026-12-21), against a limit of
+5%. The start-up device carried 0.08 nA.
+
+The planted faults F1 and F4 were shown on patched scratch copies, each drawn with ``make layout``
+and extracted with LVS matching (2026-12-21):
+
+- F1 (start-up gate on vdd) raised ``bias_settle`` from 0.00015% to 22.5% at tt on the extracted
+  block. The start-up device carried 20.8 uA of the diode branch's 92.5 uA.
+- F4 (start-up gating left out) raised the bias block's own supply current in power-down from
+  0.099 uA to 21.8 uA at tt on the extracted block (a hand-run deck with pd high, averaged over 9 to
+  10 us).
