@@ -9,7 +9,7 @@ import gdstk
 
 from kit import (
     HALF, ISLAND, Island, LINE, Lines, METAL1, METAL2, METAL4, METAL5, NWELL, PITCH, ROOT, TOPMETAL1,
-    VIA1, VIA3, VIA4, WIRE, boxes, cuts, device, landing, matched_row, microns, mim, mos, read_subckt, rect,
+    VIA3, VIA4, WIRE, boxes, cuts, device, landing, matched_row, microns, mim, mos, read_subckt, rect,
     single, size, strip_tie, via, write
 )
 
@@ -24,6 +24,15 @@ PORTS = ["vdd", "vss", "pd", "ib_lna", "ib_mix", "ib_bleed", "ib_lo"]
 
 def stop(message):
     sys.exit(f"layout/bias.py: {message}")
+
+
+def transistor(parts, name):
+    """The instance's sizes, stopping on a finger that the kit's PCell cannot contact."""
+    device_ = mos(parts[name])
+    if device_.finger < 0.3 or abs(device_.finger * 100 - round(device_.finger * 100)) > 1e-6:
+        stop(f"{name}: the kit's PCell draws no plain contact on a {device_.finger} um finger "
+             "(under 0.3 um or off the 10 nm grid)")
+    return device_
 
 
 def same_size(devices, what):
@@ -145,7 +154,7 @@ def draw_bias(library):
     small_n = Row("nmos", vss)
     for name in ("xmlo_unit", "xmlo_sense", "xmsense", "xmstart", "xmsense_off", "xmoff_gate_n", "xmoff_lna",
                  "xmoff_mix", "xmoff_lo", "xmoff_mirror_n", "xmpd_inv_n"):
-        device_ = mos(parts[name])
+        device_ = transistor(parts, name)
         small_n.islands.append(single(library, "nmos", device_, device_.source, device_.drain))
     reference = [name for name in parts if name.startswith("xr_ref_sil")]
     replica = [name for name in parts if name.startswith("xrlo_replica")]
@@ -155,8 +164,8 @@ def draw_bias(library):
     # BETA MULTIPLIER
     # The diode sits between two halves of the units, a shorted dummy island at each end.
     beta = Row("nmos", vss)
-    diode = mos(parts["xmn_diode"])
-    units = [mos(parts[f"xmn_unit{i}"]) for i in range(1, 5)]
+    diode = transistor(parts, "xmn_diode")
+    units = [transistor(parts, f"xmn_unit{i}") for i in range(1, 5)]
     same_size([diode] + units, "the beta multiplier's diode and units")
     if len({(unit.drain, unit.gate, unit.source) for unit in units}) != 1:
         stop("the beta multiplier's units must be parallel")
@@ -172,11 +181,11 @@ def draw_bias(library):
     # BLEED SINK
     # The cascodes stand at the end of the beta multiplier's row.
     bleed = Row("nmos", vss)
-    sinks = [mos(parts[name]) for name in ("xmn_bleed", "xmn_replica")]
+    sinks = [transistor(parts, name) for name in ("xmn_bleed", "xmn_replica")]
     if sinks[0][3:] != sinks[1][3:] or sinks[0].count % 2 or sinks[0].source != vss or sinks[1].source != vss:
         stop("the bleed sink and its replica need equal sizes, an even finger count and their sources on vss")
     bleed.islands.append(matched_row(library, "nmos", sinks, vss))
-    cascodes = [mos(parts[name]) for name in ("xmn_replica_cascode", "xmn_bleed_cascode")]
+    cascodes = [transistor(parts, name) for name in ("xmn_replica_cascode", "xmn_bleed_cascode")]
     same_size(cascodes, "the bleed cascodes")
     for cascode in cascodes:
         beta.islands.append(single(library, "nmos", cascode, cascode.source, cascode.drain))
@@ -184,7 +193,7 @@ def draw_bias(library):
     # PMOS OUTPUTS
     # Two equal rows of drain-sharing finger pairs in the order ABCDEF FEDCBA, so that every copy has
     # its centroid at the middle of each row. A shorted dummy finger ends each row.
-    outputs = [mos(parts[name]) for name in OUTPUT_ORDER]
+    outputs = [transistor(parts, name) for name in OUTPUT_ORDER]
     same_size(outputs, "the PMOS outputs")
     if len({device_.count for device_ in outputs}) != 1 or outputs[0].count % 8:
         stop("the PMOS outputs need equal finger counts that are a multiple of eight")
@@ -206,11 +215,11 @@ def draw_bias(library):
 
     # SMALL PMOS
     # The LO loop's pair ends the lower output row, the start-up and power-down devices the upper one.
-    loop = [mos(parts[name]) for name in ("xmlo_diode", "xmlo_replica")]
+    loop = [transistor(parts, name) for name in ("xmlo_diode", "xmlo_replica")]
     same_size(loop, "the LO loop's PMOS pair")
     for k, names in enumerate((("xmlo_diode", "xmlo_replica"), ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"))):
         for name in names:
-            device_ = mos(parts[name])
+            device_ = transistor(parts, name)
             output_rows[k].islands.append(single(library, "pmos", device_, device_.source, device_.drain))
 
     rows = [small_n, beta, bleed] + output_rows
