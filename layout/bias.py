@@ -272,12 +272,16 @@ def draw_bias(library):
 
     # LOOP CAPACITOR
     # Over the NMOS rows on Metal5 and TopMetal1, its bottom plate to the vss bus on Metal5 and its top
-    # plate to the ib_lo bus through a landing beside the bus.
-    nets = sorted({key[0] for key in lines.lines}, key=lambda net: (net not in PORTS, net))
-    bus = {net: right + 1.0 + i * BUS for i, net in enumerate(nets)}
+    # plate to the ib_lo bus through a landing on the bus.
     capacitor = parts["xclo_loop"]
     top_net, bottom_net = capacitor.nodes[:2]
     cap = mim(cell, library, capacitor, 3.0, row_y[0])
+
+    # The Metal4 bus stands over the right end of the rows, which use no Metal4, and clear of the
+    # capacitor's plate.
+    nets = sorted({key[0] for key in lines.lines}, key=lambda net: (net not in PORTS, net))
+    left = max(right - len(nets) * BUS, cap[2] + 1.0 + ISLAND + 0.6)
+    bus = {net: left + i * BUS for i, net in enumerate(nets)}
     reach = {net: [] for net in nets}
     plate_y = cap[1] + 0.4
     rect(cell, METAL5, cap[2], plate_y, bus[bottom_net] + WIRE / 2, plate_y + 2.0)
@@ -293,7 +297,7 @@ def draw_bias(library):
     for key, (line_y, _, _) in lines.lines.items():
         net = key[0]
         x = bus[net]
-        lines.reach(key, x + WIRE / 2)
+        lines.reach(key, x - WIRE / 2, x + WIRE / 2)
         cuts(cell, VIA3, x - WIRE / 2, line_y - LINE / 2, x + WIRE / 2, line_y + LINE / 2)
         reach[net] += [line_y - LINE / 2, line_y + LINE / 2]
     top = max(y for values in reach.values() for y in values)
