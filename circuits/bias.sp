@@ -13,13 +13,13 @@ xmn_unit4 gate_p gate_n degen vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p
 * 1.69 kohm sets 55 uA at tt. Three quarters of it is rsil, whose +3100 ppm/K takes out most of
 * the PTAT rise, so every block gets 42 uA at slow_cold and 47 uA at slow_hot (33 and 51 uA with
 * rppd alone). The cold corners set the gain and S11 margins, the hot ones had current to spare.
-* Drawn as one rppd segment and four rsil segments of 21.89 um, 1243 ohm with their own heads
-* (one 91 um segment before).
+* The rsil is drawn as four 21.75 um segments, which give 1243 ohm at tt with their own heads,
+* as one 91 um segment did.
 xr_ref degen ref_mid vss rppd w=2u l=2.99u
-xr_ref_sil1 ref_mid ref_sil1 vss rsil w=0.5u l=21.89u
-xr_ref_sil2 ref_sil1 ref_sil2 vss rsil w=0.5u l=21.89u
-xr_ref_sil3 ref_sil2 ref_sil3 vss rsil w=0.5u l=21.89u
-xr_ref_sil4 ref_sil3 vss vss rsil w=0.5u l=21.89u
+xr_ref_sil1 ref_mid ref_sil1 vss rsil w=0.5u l=21.75u
+xr_ref_sil2 ref_sil1 ref_sil2 vss rsil w=0.5u l=21.75u
+xr_ref_sil3 ref_sil2 ref_sil3 vss rsil w=0.5u l=21.75u
+xr_ref_sil4 ref_sil3 vss vss rsil w=0.5u l=21.75u
 * gm/ID 23, 0.18 uA/um at V_GS 0.46 V
 xmp_diode gate_p gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
@@ -31,7 +31,7 @@ xmp_mirror gate_n gate_p vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6
 * zero current sense sits at vdd and xmstart pulls gate_p down until the loop takes over.
 * 0.3 to 1 uA from slow_hot to fast_cold. Its gate is pd, so it carries nothing in power-down,
 * and sense is held at vss there. Left enabled, xmstart would fight the gate_p clamp below.
-xmpullup sense pd vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the kit's PCell draws no contact on a narrower finger
+xmpullup sense pd vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; W/L of 0.15 um by 10 um at the narrowest finger that the kit's PCell contacts plainly
 xmsense_off sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, sense carries under 1 uA
 * one eighth of the diode, 5 to 8.5 uA when saturated
 xmsense sense gate_n vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

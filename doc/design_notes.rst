@@ -1426,8 +1426,9 @@ Bias block drawn
 ``layout/bias.py`` draws the block in five rows of islands, each with its gate bars below it. Supply
 strips and gate taps drop to Metal3 lines in the band under the row, and every other strip rises to
 the band over it. In each band the rising lines lie below the dropping ones, so no riser from one
-row meets a riser from the next. Every line runs right to a Metal4 column of its own net, and the
-ports are labelled on those columns at the top edge. From the bottom up the rows are:
+row meets a riser from the next. Every line runs right to a Metal4 column of its own net. The
+columns stand over the right end of the rows, which use no Metal4, and the ports are labelled on
+them at the top edge. From the bottom up the rows are:
 
 - the small NMOS (the LO reference unit and sense device, the start-up devices and the power-down
   clamps), followed by the resistors: ``xr_ref``, the four rsil segments of ``xr_ref_sil`` and the
@@ -1469,9 +1470,11 @@ Layout failures that we met, each with its fix:
   of the two rows met on it 0.17 um apart. Rising and dropping lines are now separate and join at
   the bus.
 
-The block measures 19,853 um2 (LVS run of ``signoff/bias.toml``, 2026-12-21), which is 32% over the
-0.015 mm2 aim. The bleed row (50 fingers of 2 um) sets the width at about 120 um, and the bands of
-lines take about a third of the height. Magic's netlist has 288 devices, which
+The block measures 17,267 um2, 133 um by 130 um (LVS run of ``signoff/bias.toml``, 2026-12-21),
+which is 15% over the 0.015 mm2 aim. The upper output row, with the 20 um pull-up at its end, sets
+the width, and the bleed row (50 fingers of 2 um) is nearly as wide. The bands of lines take about a
+third of the height. The first floorplan had the small PMOS in a row of their own, the cascodes in
+the bleed row and the bus right of the rows, and measured 26,719 um2. Magic's netlist has 288 devices, which
 ``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and the end dummies
 fold into one shorted device of each type.
 
