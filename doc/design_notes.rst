@@ -1449,13 +1449,15 @@ PCell draws it. Each row has a substrate or well tie at its left end and a tie s
 The 5.4 pF loop capacitor ``xclo_loop`` lies over the lower NMOS rows on Metal5 and TopMetal1, and
 its top plate lands on the ib_lo column.
 
-The circuit file is written as drawn. The four rsil segments are 21.89 um long, because one 91 um
-segment gives 1243 ohm and four 22.6 um segments 1289 ohm (7.7 ohm a head, hand-run .op at tt,
-2026-12-21). The six rppd segments are 24.77 um for the same 19.4 kohm. The pull-up ``xmpullup``
+The circuit file is written as drawn. The four rsil segments are 21.75 um long, because one 91 um
+segment gives 1243 ohm and four 22.6 um segments 1289 ohm, about 9 ohm a head (hand-run .op at tt,
+2026-12-21). The six rppd segments are 24.77 um for the same 19.4 kohm. The first cut took 7.7 ohm
+a head from a comparison of unequal total lengths, and its 21.89 um segments lowered the beta
+multiplier's branch from 55.52 to 55.17 uA (``bias_settle``, tt, schematic, 2026-12-21). The
+21.75 um segments give 55.51 uA, and the LO tails 2.579 mA against 2.578 mA before. The pull-up ``xmpullup``
 went from 0.15 um by 10 um to 0.3 um by 20 um (same W/L). The kit's PCell draws a finger under
 0.3 um with contact heads wider than the channel, and the gate bar would then sit 0.065 um from the
-active. The beta multiplier's branch carries 55.17 uA at tt on the schematic (``bias_settle``,
-2026-12-21). The wire loads of the block's outputs moved to ``circuits/duoband.sp`` as
+active. The wire loads of the block's outputs moved to ``circuits/duoband.sp`` as
 ``xw_ib_lna``, ``xw_ib_mix``, ``xw_ib_bleed`` and ``xw_ib_lo``, on the same nets with the same values.
 
 Layout failures that we met, each with its fix:
@@ -1483,14 +1485,33 @@ bench holds the bias block alone with a 1 us supply ramp and pd low. Each output
 source at the level its block gives it in the receiver at tt (ib_lna 0.447 V, ib_mix 0.629 V,
 ib_bleed 0.578 V, from a schematic ``startup`` run), and ib_lo drives both buffers' tails as one
 1600 um by 2 um device with its drain at 0.3 V. The worst output current error at 6 us against
-30 us was 0.00015% at tt on the extracted block (``signoff run``, 2026-12-21), against a limit of
-5%. The start-up device carried 0.08 nA.
+30 us was 0.00015% at tt on the extracted block, against a limit of 5%, and the start-up device
+carried 0.08 nA. ``signoff run signoff/bias.toml -j 2`` ended SIGNOFF PASS in 32 s (2026-12-21).
+
+The receiver's rows that the block bears on held with the final circuit file (``signoff sim``, core
+extracted, 2026-12-21):
+
+- tones at tt with the bias on its schematic gave 18.40 and 18.77 dB of gain, 40.00 and 40.32 dB of
+  image rejection and 10.60 mA. At slow_cold it gave 17.83 and 18.37 dB, 41.74 and 42.07 dB and
+  8.87 mA.
+- tones at tt with the bias extracted (a scratch copy of ``signoff/duoband.toml`` with the block's
+  merged extraction) gave the same figures within 0.001 dB and 0.01 mA. Its transient took 266 s on
+  one thread against 269 s with the bias on its schematic.
+- With the bias extracted at tt, ``startup`` gave a settling error of 0.015% and 88 mV of bleed sink
+  margin, and ``power_down`` gave 0.243 uA in power-down, 0.033% for wake_settle and 0.021% for
+  restart_settle.
+- bleed_sink_headroom at x_slowmos_fastrc_hot is 38.9 mV with the bias on its schematic and on its
+  extraction, against 36.0 mV for the circuit file before it was drawn.
 
 The planted faults F1 and F4 were shown on patched scratch copies, each drawn with ``make layout``
 and extracted with LVS matching (2026-12-21):
 
-- F1 (start-up gate on vdd) raised ``bias_settle`` from 0.00015% to 22.5% at tt on the extracted
-  block. The start-up device carried 20.8 uA of the diode branch's 92.5 uA.
+- F1 (start-up gate on vdd) raised ``bias_settle`` from 0.00015% to 22.4% at tt on the extracted
+  block. The start-up device carried 20.8 uA of the diode branch's 92.8 uA. In the receiver with
+  the patched block extracted, the ``startup`` bench's figure was 22.4%.
 - F4 (start-up gating left out) raised the bias block's own supply current in power-down from
   0.099 uA to 21.8 uA at tt on the extracted block (a hand-run deck with pd high, averaged over 9 to
-  10 us).
+  10 us). In the receiver with the patched block extracted, pd_current was 21.9 uA.
+
+F1's patch changes only ``circuits/bias.sp``, because ``layout/bias.py`` takes every net as well as
+every size from that file. F4's patch also takes the clamp out of the script's device list.
