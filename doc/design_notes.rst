@@ -1454,10 +1454,10 @@ segment gives 1243 ohm and four 22.6 um segments 1289 ohm, about 9 ohm a head (h
 2026-12-21). The six rppd segments are 24.77 um for the same 19.4 kohm. The first cut took 7.7 ohm
 a head from a comparison of unequal total lengths, and its 21.89 um segments lowered the beta
 multiplier's branch from 55.52 to 55.17 uA (``bias_settle``, tt, schematic, 2026-12-21). The
-21.75 um segments give 55.51 uA, and the LO tails 2.579 mA against 2.578 mA before. The pull-up ``xmpullup``
-went from 0.15 um by 10 um to 0.3 um by 20 um (same W/L). The kit's PCell draws a finger under
-0.3 um with contact heads wider than the channel, and the gate bar would then sit 0.065 um from the
-active. The wire loads of the block's outputs moved to ``circuits/duoband.sp`` as
+21.75 um segments give 55.51 uA, and the LO tails 2.579 mA against 2.578 mA before. The pull-up
+``xmpullup`` went from 0.15 um by 10 um to 0.3 um by 20 um (same W/L). The kit's PCell draws a
+finger under 0.3 um with contact heads wider than the channel, and the gate bar would then sit
+0.065 um from the active. The wire loads of the block's outputs moved to ``circuits/duoband.sp`` as
 ``xw_ib_lna``, ``xw_ib_mix``, ``xw_ib_bleed`` and ``xw_ib_lo``, on the same nets with the same values.
 
 Layout failures that we met, each with its fix:
@@ -1476,9 +1476,9 @@ The block measures 17,267 um2, 133 um by 130 um (LVS run of ``signoff/bias.toml`
 which is 15% over the 0.015 mm2 aim. The upper output row, with the 20 um pull-up at its end, sets
 the width, and the bleed row (50 fingers of 2 um) is nearly as wide. The bands of lines take about a
 third of the height. The first floorplan had the small PMOS in a row of their own, the cascodes in
-the bleed row and the bus right of the rows, and measured 26,719 um2. Magic's netlist has 288 devices, which
-``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and the end dummies
-fold into one shorted device of each type.
+the bleed row and the bus right of the rows, and measured 26,719 um2. Magic's netlist has 288
+devices, which ``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and
+the end dummies fold into one shorted device of each type.
 
 The block's own row, ``bias_settle`` in ``signoff/bias.toml``, runs ``benches/bias_settle.sp``. The
 bench holds the bias block alone with a 1 us supply ramp and pd low. Each output drives a voltage
