@@ -1426,9 +1426,9 @@ Bias block drawn
 ``layout/bias.py`` draws the block in five rows of islands, each with its gate bars below it. Supply
 strips and gate taps drop to Metal3 lines in the band under the row, and every other strip rises to
 the band over it. In each band the rising lines lie below the dropping ones, so no riser from one
-row meets a riser from the next. Every line runs right to a Metal4 column of its own net. The
-columns stand over the right end of the rows, which use no Metal4, and the ports are labelled on
-them at the top edge. From the bottom up the rows are:
+row meets a riser from the next. Every line reaches a Metal4 column of its own net. The columns
+stand over the right end of the rows, which use no Metal4, and the ports are labelled on them at
+the top edge. From the bottom up the rows are:
 
 - the small NMOS (the LO reference unit and sense device, the start-up devices and the power-down
   clamps), followed by the resistors: ``xr_ref``, the four rsil segments of ``xr_ref_sil`` and the

@@ -212,12 +212,12 @@ def draw_bias(library):
         row.islands.append(Island(library, "pmos", outputs[0].finger, outputs[0].length, gates, strips))
         output_rows.append(row)
 
-
     # SMALL PMOS
     # The LO loop's pair ends the lower output row, the start-up and power-down devices the upper one.
     loop = [transistor(parts, name) for name in ("xmlo_diode", "xmlo_replica")]
     same_size(loop, "the LO loop's PMOS pair")
-    for k, names in enumerate((("xmlo_diode", "xmlo_replica"), ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"))):
+    ends = (("xmlo_diode", "xmlo_replica"), ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"))
+    for k, names in enumerate(ends):
         for name in names:
             device_ = transistor(parts, name)
             output_rows[k].islands.append(single(library, "pmos", device_, device_.source, device_.drain))
@@ -293,7 +293,7 @@ def draw_bias(library):
     reach[top_net] += [landing_y - 0.4, landing_y + 0.4]
 
     # BUS
-    # Every line runs right to its net's Metal4 column.
+    # Every line reaches its net's Metal4 column.
     for key, (line_y, _, _) in lines.lines.items():
         net = key[0]
         x = bus[net]
