@@ -33,7 +33,7 @@ PLOTS = ROOT / "doc" / "plots"
 LIMITS = ROOT / "signoff" / "duoband.limits.toml"
 CONFIG = ROOT / "signoff" / "duoband.toml"
 SPICE_INIT = ROOT / "build" / "spice"
-GDS = ROOT / "build" / "gds" / "core.gds"
+GDS = ROOT / "build" / "gds"
 YIELD = ROOT / "build" / "yield"
 
 ANGLES_DEG = (86, 88, 90, 92, 94, 96, 98)
@@ -525,21 +525,31 @@ LAYOUT_LAYERS = {  # (layer, datatype): (name, colour)
 }
 
 
-def draw_layout(path=GDS):
-    if not Path(path).is_file():
+# drawn blocks, their titles, and the plot each goes to
+DRAWN = {
+    "core": ("Core layout (mixer, LO coupling, decoupling, filters, IF dummies)", "layout"),
+    "lna": ("LNA layout", "layout_lna"),
+    "lo_buffer": ("LO buffer layout", "layout_lo_buffer"),
+    "bias": ("Bias layout", "layout_bias"),
+}
+
+
+def draw_layout(name="core", folder=GDS):
+    path = Path(folder) / f"{name}.gds"
+    if not path.is_file():
         raise PlotError(f"{path}: no layout; run 'make layout' first")
     library = gdstk.read_gds(str(path))
     tops = library.top_level()
-    cell = next((top for top in tops if top.name == "core"), tops[0])
+    cell = next((top for top in tops if top.name == name), tops[0])
     (x0, y0), (x1, y1) = cell.bounding_box()
     figure, axes = new_figure()
     axes.grid(False)
-    for (layer, datatype), (name, colour) in LAYOUT_LAYERS.items():
+    for (layer, datatype), (label, colour) in LAYOUT_LAYERS.items():
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
         if not polygons:
             continue
         collection = PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
-                                    edgecolors="none", alpha=0.55, label=name, rasterized=True)
+                                    edgecolors="none", alpha=0.55, label=label, rasterized=True)
         axes.add_collection(collection)
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
@@ -556,15 +566,20 @@ def draw_layout(path=GDS):
                   ha="center", va="bottom", fontsize=8)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
     width, height = x1 - x0, y1 - y0
-    axes.set_title(f"Core layout (mixer, LO coupling, decoupling, filters, IF dummies), {width:.0f} x {height:.0f} um",
-                   fontsize=10)
-    print(f"core_bounding_box_um = {width:.1f} x {height:.1f}")
-    record = {"source": f"{shown(Path(path))} from make layout", "date": modified(path)}
-    save(figure, "layout", [record], [shown(Path(path))])
+    title, plot = DRAWN[name]
+    axes.set_title(f"{title}, {width:.0f} x {height:.0f} um", fontsize=10)
+    print(f"{name}_bounding_box_um = {width:.1f} x {height:.1f}")
+    record = {"source": f"{shown(path)} from make layout", "date": modified(path)}
+    save(figure, plot, [record], [shown(path)])
+
+
+def draw_layouts():
+    for name in DRAWN:
+        draw_layout(name)
 
 
 def draw_all():
-    for draw in (draw_s11, draw_noise_figure, draw_lo_gates, draw_compression, draw_quadrature, draw_yield, draw_layout):
+    for draw in (draw_s11, draw_noise_figure, draw_lo_gates, draw_compression, draw_quadrature, draw_yield, draw_layouts):
         draw()
 
 
@@ -577,6 +592,7 @@ def main(argv=None):
                       choices=["quadrature", "compression", "lo", "lna"])
     runs.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at a time")
     commands.add_parser("draw", help="the plots from the runs already under build/plots")
+    commands.add_parser("layouts", help="the plots of the drawn blocks from build/gds")
     everything = commands.add_parser("all", help="the runs, then the plots")
     everything.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at a time")
     args = parser.parse_args(argv)
@@ -588,6 +604,8 @@ def main(argv=None):
             run_all(getattr(args, "jobs", 3), {"quadrature", "compression", "lo", "lna"})
         if command in ("draw", "all"):
             draw_all()
+        elif command == "layouts":
+            draw_layouts()
     except (PlotError, spectrum.WaveformError, bench.BenchError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
