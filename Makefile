@@ -30,10 +30,11 @@ $(SPICEINIT): Makefile
 	echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )" >> $@
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
-# the drawn core and the IF load that the benches put on its ports, under build/gds
+# the drawn core, the IF load that the benches put on its ports and the LNA, under build/gds
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/core.py --cell if_load
+	$(PYTHON) layout/lna.py
 
 # the core's extraction with the fingers of each device folded into one instance, which the receiver
 # configurations simulate; signoff extract prints FAIL on a mismatch but exits 0
@@ -42,6 +43,10 @@ extracted: layout
 	signoff extract signoff/core.toml core | tee build/gds/extract.log
 	! grep -q FAIL build/gds/extract.log
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	rm -f build/extracted/lna.spice
+	signoff extract signoff/lna.toml lna | tee build/gds/extract_lna.log
+	! grep -q FAIL build/gds/extract_lna.log
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna.spice build/extracted/lna_merged.spice
 
 # wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node,
 # and the I-to-Q coupling balance of the LO path

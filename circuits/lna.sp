@@ -3,7 +3,9 @@
 * INPUT
 * DC block, 10 pF (11 ohm at 1.39 GHz, absorbed in Lg). Its reactance moves by 10% with the cap
 * corner and shifts the match centre with it, so it is kept near a tenth of the 105 ohm loop reactance.
-xcblock pad gate cap_cmim w=82u l=82u
+* two units, because the kit allows 5625 um2 a MIM
+xcblock1 pad gate cap_cmim w=58u l=58u
+xcblock2 pad gate cap_cmim w=58u l=58u
 * 40 kohm gate feed, adds under 0.05 dB of noise
 xrbias gate ib vss rppd w=0.5u l=77.6u
 
@@ -28,7 +30,13 @@ xrbias gate ib vss rppd w=0.5u l=77.6u
 xmbias ib ib vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u ; 17 uA of 57 at tt, sets 4.54 mA in the cascode
 xmshunt ib shunt_gate vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 17 uA at tt, 8 at ss 1.08 V 85 C, 13 there with bcs passives, 36 at ff 1.32 V -20 C
 xrshunt_top casc shunt_gate vss rhigh w=0.5u l=96u ; 2 uA from casc at tt
-xrshunt_bot shunt_gate vss vss rppd w=0.5u l=660u ; equal to the upper leg at tt
+* the lower leg in six drawn segments of 110 um
+xrshunt_bot1 shunt_gate shunt_1 vss rppd w=0.5u l=110u ; six together equal the upper leg at tt
+xrshunt_bot2 shunt_1 shunt_2 vss rppd w=0.5u l=110u
+xrshunt_bot3 shunt_2 shunt_3 vss rppd w=0.5u l=110u
+xrshunt_bot4 shunt_3 shunt_4 vss rppd w=0.5u l=110u
+xrshunt_bot5 shunt_4 shunt_5 vss rppd w=0.5u l=110u
+xrshunt_bot6 shunt_5 vss vss rppd w=0.5u l=110u
 xrtrack ib vss vss rhigh w=1u l=13u ; 23 uA at tt, 22 at ss 1.08 V 85 C, 37 there with bcs passives
 
 * CASCODE
@@ -44,7 +52,7 @@ xmcas out casc mid vss sg13_lv_nmos w=750u l=0.13u ng=60 as=146.25p ad=142.5p ps
 * RF: a 100 um pull-up took S11 at tt from -11.3 to -7.9 dB.
 xmcas_up casc pd vdd vdd sg13_lv_pmos w=300u l=0.13u ng=12 as=59.5p ad=51p ps=354.8u pd=304.1u ; 3 nA off at tt, 0.3 uA at ff 1.32 V 85 C
 xmcas_down casc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcas_dec vss casc vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
+xmcas_dec vss casc vss vss sg13_hv_nmos w=100u l=3u ng=1 m=15 as=19p ad=19p ps=0.38u pd=0.38u ; 19 pF
 
 * LOAD
 * The drain is the out port and the de-Q resistor is in series with Lload, so the load is a low-Q
@@ -53,10 +61,12 @@ xmcas_dec vss casc vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u 
 xrdeq tank out vss rppd w=10u l=1.5u ; 46 ohm, 0.21 V at 4.6 mA, 0.46 mA/um
 
 * SUPPLY DECOUPLING
-* 100 pF of thick-oxide MOS, 50 um2 units of one finger each: a many-finger instance carries about
-* 35 ohm in series in the model. Against the supply and ground bonds it resonates near 420 MHz with
-* 3.5 ohm of characteristic impedance, so four fifths of it sit behind 3.5 ohm of rsil to damp it.
-xmdec vss vdd vss vss sg13_hv_nmos w=10u l=5u ng=1 m=89 as=5p ad=5p ps=21u pd=21u
-xrdamp vdd damp vss rsil w=20u l=10u
-xmdamp vss damp vss vss sg13_hv_nmos w=10u l=5u ng=1 m=356 as=5p ad=5p ps=21u pd=21u
+* 100 pF of thick-oxide MOS in 300 um2 units of one finger each, written with m, because a
+* many-finger instance carries about 35 ohm in series in the model. 3 um keeps the channel's
+* series resistance under today's 5 um units for the same area. Against the supply and ground bonds
+* the decoupling resonates near 420 MHz with 3.5 ohm of characteristic impedance, so four fifths of
+* it sit behind 3.5 ohm of rsil to damp it.
+xmdec vss vdd vss vss sg13_hv_nmos w=100u l=3u ng=1 m=15 as=19p ad=19p ps=0.38u pd=0.38u ; 19 pF
+xrdamp vdd damp vss rsil w=20u l=10u ; 3.5 ohm
+xmdamp vss damp vss vss sg13_hv_nmos w=100u l=3u ng=1 m=60 as=19p ad=19p ps=0.38u pd=0.38u ; 76 pF
 .ends lna
