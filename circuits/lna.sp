@@ -1,11 +1,13 @@
 .subckt lna vdd vss pad src tank out ib pd
 
 * INPUT
-* DC block, 10 pF (11 ohm at 1.39 GHz, absorbed in Lg). Its reactance moves by 10% with the cap
-* corner and shifts the match centre with it, so it is kept near a tenth of the 105 ohm loop reactance.
-* two units, because the kit allows 5625 um2 a MIM
-xcblock1 pad gate cap_cmim w=58u l=58u
-xcblock2 pad gate cap_cmim w=58u l=58u
+* DC block, 7.5 pF (15 ohm at 1.39 GHz, absorbed in Lg), in two units because the kit allows
+* 5625 um2 a MIM. The drawn gate line and the units' bottom plates hold 0.1 pF to vss, which with
+* 10 pF left the drawn LNA alone at -8.4 dB of S11 at 1575 MHz; 7.5 pF gives -9.2 dB there and costs
+* the schematic's widened match 0.8 dB. Its reactance moves by 10% with the cap corner, which moves
+* the match centre by under 1%.
+xcblock1 pad gate cap_cmim w=50u l=50u
+xcblock2 pad gate cap_cmim w=50u l=50u
 * 40 kohm gate feed, adds under 0.05 dB of noise
 xrbias gate ib vss rppd w=0.5u l=77.6u
 
