@@ -1419,3 +1419,175 @@ extracted core. Figures below come from ``signoff sim`` runs on 2026-12-20 and n
 - The wider switches load each LO buffer's band-limiting output pole with 24 fF more gate, and the
   residual I/Q phase error of the 2 degree LO error rose from 0.94 to 1.15 degrees at tt (model
   bench), which accounts for the 1.6 dB of image rejection given up.
+
+Layout of the LNA
+-----------------
+
+``layout/lna.py`` reads every size from ``circuits/lna.sp`` and writes ``build/gds/lna.gds``. Ls,
+Lload, the pad and the ESD pair stay in the top level.
+
+- The input device (80 fingers of 12.5 um) and the cascode (60 fingers) are one row each, the
+  cascode centred over the input device. Every finger is fed from a poly bar above and below its row,
+  each bar under 1.2 um of Metal1 with via stacks at both its ends, and the two ends of the input
+  device's bars are joined on Metal3 columns. The left column is the gate line. It runs down to the
+  gate feed resistor and over to the DC block on about 8 um of Metal5.
+- The input device's sources drop onto a Metal2 and Metal3 strap under the row (the ``src`` port,
+  which leaves the block to Ls), its drains and the cascode's sources meet on a Metal2 strap between
+  the rows, and the cascode's drains rise onto the ``out`` strap. The de-Q resistor stands on that
+  strap with its upper head as ``tank``. A substrate tie runs under the mid strap.
+- The bias diode stands in the input device's row, in its orientation and at the same height, right
+  of the row's gate column, with xmshunt and xrtrack beside it. The divider (the 96 um rhigh upper
+  leg and six 110 um rppd segments joined head to head, written as drawn) stands at the right edge.
+  The pull-up (12 fingers of 25 um) sits over the bias devices in its own well with ties above and
+  below, the pull-down beside it, and both share the ``pd`` bar.
+- The DC block is two 50 um cmim units one over the other, because the kit allows 5625 um2 a MIM.
+  Their bottom plates are the gate and their top plates the pad.
+- The decoupling is three arrays of 300 um2 one-finger sg13_hv_nmos units (100 um by 3 um) over a
+  ptap rail each, gate bars at both ends: the damped 60 units in two rows on the left, the cascode
+  gate's 15 and the supply's 15 one over the other on the right. The damping rsil stands under them.
+
+Gate resistance of the fingers. The extraction holds capacitance only, so it is estimated by hand.
+The kit's silicided poly is 7 ohm/sq, and a 12.5 um by 0.13 um finger is 96 squares, 673 ohm end to
+end. Fed at both ends, a distributed finger acts as a twelfth of that, 56 ohm, and the 80 fingers
+of the input device in parallel give R_g = 0.70 ohm (contacts not counted). R_g sits in series with
+the source in the matched loop, so it adds 4kT R_g against the 4kT 50 ohm of the source, and F
+rises by R_g / 50 = 0.014.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, tt
+     - With R_g
+     - Schematic, slow_hot
+     - With R_g (0.83 ohm at 85 C)
+   * - nf_l1 (at most 5 dB)
+     - 1.215 dB
+     - 1.261 dB
+     - 1.505 dB
+     - 1.556 dB
+   * - nf_l2 (at most 5 dB)
+     - 1.075 dB
+     - 1.122 dB
+     - 1.321 dB
+     - 1.374 dB
+
+The NF figures come from ``signoff sim`` of lna_noise on the schematic LNA, 2026-12-21. The
+cascode's 60 fingers give 0.93 ohm on a gate held to vss by 19 pF, which adds nothing to note.
+
+Decoupling in larger units. The 534 units of 50 um2 became 90 units of 300 um2 (15 on the cascode
+gate, 15 direct, 60 damped). The model puts more resistance in series with a 100 um finger: the
+cascode gate's 15 units measure 6.0 ohm in series against 0.44 ohm for the 89 old units, with
+5.8 ohm of reactance at 1.4 GHz (hand-run deck, tt). The rows that the decoupling is for still hold,
+and a little better, because the extra loss damps the supply loop (``signoff sim``, schematic LNA in
+the package, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Old units, tt
+     - New units, four corners
+     - New units, drawn LNA, four corners
+   * - lna_stability (at least 1)
+     - 1.0525
+     - 1.0829 to 1.0904
+     - 1.0323 to 1.0461
+   * - lna_kick (at most 0.1)
+     - 6.1e-5
+     - 1.9e-6 to 5.4e-5
+     - 5.5e-6 to 2.4e-5
+
+The drawn-LNA column simulates the merged extraction through a scratch copy of
+``signoff/duoband.toml`` with the LNA listed as a drawn cell, with the extracted core.
+
+Layout failures met:
+
+- DRC first gave V2.b1, V3.b1 and V4.b1 on the straps and the gate line's via stacks: a cut array of
+  more than three rows and three columns needs wider spacing. ``stack`` in ``layout/lna.py`` keeps
+  every array within three rows or three columns and draws the metals over the whole box.
+- MIM.g: the 82 um square DC block is over the kit's 5625 um2 a MIM. It is two units, written as
+  drawn.
+- LU.a: the pull-up's 25 um fingers had a well tie at one end only, 26 um from the far end. It now
+  has ties above and below. LU.b: the cascode row and the pull-down were over 20 um from a substrate
+  tie. A ptap strip now runs under the mid strap and another beside the pull-down.
+- V1.c1: the outer source columns of the pull-up put Via1 at the end of the well tie's Metal1, which
+  is now widened over the tie.
+
+Match on the drawn LNA. With the 10 pF DC block of the schematic, the block's own row read
+-8.40 dB at tt (lna_match, Magic's netlist, 2026-12-21), against -10.97 dB on the schematic. The
+gate holds 99 fF to vss in the extraction (about half of it the DC block's bottom plates, the rest
+the bars and the gate line), and Magic's 80 single fingers carry 1.13 pF of gate capacitance against
+1.07 pF for the one 80-finger instance of the schematic (hand-run deck, tt, V_GS 0.45 V). The match
+centre of the LNA alone moved from 1.44 to 1.31 GHz.
+
+- Turning the DC block round, with its top plates on the gate, moved the bottom plates' 50 fF to the
+  pad and gave -8.23 dB. Dropped.
+- The DC block is now 7.5 pF (two 50 um units). The block's row reads -9.16 dB, and in the package
+  the receiver's s11 and s11_wide rows hold on both netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (four corners)
+     - Schematic LNA, 10 pF
+     - Schematic LNA, 7.5 pF
+     - Drawn LNA, 7.5 pF
+   * - s11 (at most -9 dB)
+     - -12.09 to -12.68 dB
+     - -11.01 to -11.63 dB
+     - -10.61 to -11.40 dB
+   * - s11_wide (at most -9 dB)
+     - -10.10 to -10.58 dB
+     - -9.25 to -9.76 dB
+     - -10.14 to -10.71 dB
+
+The package figures come from ``signoff sim`` of lna_ac on 2026-12-21, the drawn LNA through a
+scratch copy of the bench without the cascode-headroom probe, which names a device inside the LNA.
+
+Merged extraction. ``make extracted`` folds Magic's 258 devices of the LNA into 26. The first fold
+kept Magic's ``pre_layout=0`` on the folded instance, and with ng set the model then drops gate
+fringe that Magic gives only through its single-finger devices: the input device fell to 0.74 pF
+of gate capacitance, and in the package S11 reached -6.88 dB at tt with 1.0 dB of tilt between the
+tones (lna_ac, merged LNA, 10 pF, 2026-12-21). A folded instance of several fingers now takes the
+model's default, as the schematic does, which gives 1.07 pF, and a single finger keeps Magic's
+value. The change reaches the core's merged netlist as well (438 devices into 276).
+
+The receiver's tones rows hold with the new LNA, on the extracted core with the new fold
+(``signoff sim`` of tones, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic LNA, tt
+     - Schematic LNA, slow_cold
+     - Drawn LNA, tt
+   * - gain_l1_db, gain_l2_db
+     - 18.24, 18.53
+     - 17.67, 18.12
+     - 18.05, 18.56
+   * - irr_min_db
+     - 42.20
+     - 41.94
+     - 41.99
+   * - idd_ma
+     - 10.58
+     - 8.81
+     - 10.58
+
+With the drawn LNA the tones run took 278 s of transient on one thread, against 257 s with the
+schematic LNA.
+
+The block's own configuration, ``signoff/lna.toml``, ends SIGNOFF PASS: DRC clean, LVS matched,
+and lna_s11 (the worst S11 from 1227.6 to 1575.42 MHz of the drawn LNA alone, with Lg and its bond
+wire, Ls, Lload, the pad and the ESD pair, ideal supplies and 57.1 uA into ``ib``, the bias block's
+output at tt in a schematic run of the receiver) at -9.16 dB against -9 dB (tt, Magic's netlist,
+2026-12-21). The run takes 42 s with -j 2. The LNA measures 57,910 um2 in the LVS run, 16% over
+the 0.05 mm2 aim. The three decoupling arrays take about 0.035 mm2 of it.
+
+Under F5 (``tests/faults/f5_lna_decoupling_left_out.patch``), which leaves the three arrays and the
+damping resistor out of both ``circuits/lna.sp`` and ``layout/lna.py``, the patched copy draws
+cleanly, LVS matches at 16,936 um2, and lna_stability's ``mu_min`` falls to 0.594 at tt and 0.700 at
+slow_cold on the schematic LNA, and to 0.622 and 0.723 on the drawn LNA (``signoff sim``,
+2026-12-21).

@@ -9,7 +9,7 @@ import sys
 import gdstk
 
 from kit import (
-    CONT, GATPOLY, HALF, METAL1, METAL2, METAL3, METAL4, METAL5, METALS, NWELL, ROOT, TOPMETAL1, VIA1, VIA2, VIAS,
+    CONT, GATPOLY, HALF, METAL1, METAL2, METAL3, METAL4, METAL5, METALS, NWELL, ROOT, TOPMETAL1, VIA1, VIA2, VIA3, VIAS,
     biggest, boxes, cuts, decap_rows, device, microns, mim, mos, rail, read_subckt, rect, single, size,
     strip_tie, write
 )
@@ -133,8 +133,6 @@ def draw_lna(library):
     ib, pd = diode.drain, pull_up.gate
     pad_net = parts["xcblock1"].nodes[0]
     tank = next(net for net in parts["xrdeq"].nodes[:2] if net != out)
-    shunt_gate = shunt.gate
-    damp = parts["xmdamp"].nodes[1]
     if diode.gate != ib or diode.source != vss or mid != cascode.source or parts["xcblock1"].nodes[:2] != parts["xcblock2"].nodes[:2] or parts["xcblock1"].nodes[1] != gate:
         fail("the drawing expects the bias diode on ib, the cascode on mid and the DC block into the gate")
     pins = {}
@@ -230,10 +228,9 @@ def draw_lna(library):
 
     # ib from the feed resistor's upper head on Metal5, down onto the ib line
     pad(cell, feed_high, 1, 4)
-    ib_drop = ib_x - 0.0
-    rect(cell, METAL5, feed_high[0], feed_high[3], ib_drop + 0.8, feed_high[3] + 0.3 + 0.8)
-    rect(cell, METAL5, ib_drop, ib_line[1], ib_drop + 0.8, feed_high[3] + 1.1)
-    stack(cell, 2, 4, ib_drop, ib_line[1], ib_drop + 0.8, ib_line[3])
+    rect(cell, METAL5, feed_high[0], feed_high[3], ib_x + 0.8, feed_high[3] + 1.1)
+    rect(cell, METAL5, ib_x, ib_line[1], ib_x + 0.8, feed_high[3] + 1.1)
+    stack(cell, 2, 4, ib_x, ib_line[1], ib_x + 0.8, ib_line[3])
 
     # SHUNT DIVIDER
     # Upper leg in rhigh from casc, lower leg in six rppd segments joined head to head.
@@ -303,14 +300,14 @@ def draw_lna(library):
     rect(cell, METAL3, column[0], casc_line[1], column[2], column[3])
     bridge = (column[0], casc_line[1], casc_line[0] + 1.0, casc_line[3])
     rect(cell, METAL4, *bridge)
-    cuts(cell, (49, 0), column[0], casc_line[1], column[2], casc_line[3])
-    cuts(cell, (49, 0), casc_line[0], casc_line[1], casc_line[0] + 1.0, casc_line[3])
+    cuts(cell, VIA3, column[0], casc_line[1], column[2], casc_line[3])
+    cuts(cell, VIA3, casc_line[0], casc_line[1], casc_line[0] + 1.0, casc_line[3])
 
     # casc riser on Metal4 beside the pull-up, to the divider's top and the cascode's decoupling
     riser_x = up_island.x1 + 1.2
     if riser_x + 1.0 > down_island.x0 - 1.3:
         riser_x = (up_island.x1 + down_island.x0) / 2 - 0.5
-    cuts(cell, (49, 0), riser_x, casc_line[1], riser_x + 1.0, casc_line[3])
+    cuts(cell, VIA3, riser_x, casc_line[1], riser_x + 1.0, casc_line[3])
     top_pad = pad(cell, top_high, 1, 3)
     rect(cell, METAL4, riser_x, top_pad[1], top_pad[2], top_pad[3])
 
@@ -353,7 +350,7 @@ def draw_lna(library):
     casc_column = second_x + casc_right + 1.0
     rect(cell, METAL4, riser_x, casc_line[1], riser_x + 1.0, TOP + 6.0)
     rect(cell, METAL4, riser_x, TOP + 5.0, casc_column + 0.8, TOP + 6.0)
-    cuts(cell, (49, 0), casc_column, TOP + 5.0, casc_column + 0.8, TOP + 6.0)
+    cuts(cell, VIA3, casc_column, TOP + 5.0, casc_column + 0.8, TOP + 6.0)
 
     supply_column = casc_column
     vdd_x = supply_column + 2.0
