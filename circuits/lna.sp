@@ -64,10 +64,11 @@ xrdeq tank out vss rppd w=10u l=1.5u ; 46 ohm, 0.21 V at 4.6 mA, 0.46 mA/um
 
 * SUPPLY DECOUPLING
 * 100 pF of thick-oxide MOS in 300 um2 units of one finger each, written with m, because a
-* many-finger instance carries about 35 ohm in series in the model. 3 um keeps the channel's
-* series resistance under today's 5 um units for the same area. Against the supply and ground bonds
-* the decoupling resonates near 420 MHz with 3.5 ohm of characteristic impedance, so four fifths of
-* it sit behind 3.5 ohm of rsil to damp it.
+* many-finger instance carries about 35 ohm in series in the model. The model gives a 100 um finger
+* more series resistance than the old 10 um units (6 ohm for the cascode gate's 15 units against
+* 0.4 ohm for 89 of 50 um2), which the supply loop takes as damping. Against the supply and ground
+* bonds the decoupling resonates near 420 MHz with 3.5 ohm of characteristic impedance, so four
+* fifths of it sit behind 3.5 ohm of rsil to damp it.
 xmdec vss vdd vss vss sg13_hv_nmos w=100u l=3u ng=1 m=15 as=19p ad=19p ps=0.38u pd=0.38u ; 19 pF
 xrdamp vdd damp vss rsil w=20u l=10u ; 3.5 ohm
 xmdamp vss damp vss vss sg13_hv_nmos w=100u l=3u ng=1 m=60 as=19p ad=19p ps=0.38u pd=0.38u ; 76 pF

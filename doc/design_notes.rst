@@ -1576,8 +1576,8 @@ The receiver's tones rows hold with the new LNA, on the extracted core with the 
      - 8.81
      - 10.58
 
-With the drawn LNA the tones run took 278 s of transient on one thread, against 257 s with the
-schematic LNA.
+With the drawn LNA the tones run at tt took 278 s of transient on one thread, against 261 s with
+the schematic LNA.
 
 The block's own configuration, ``signoff/lna.toml``, ends SIGNOFF PASS: DRC clean, LVS matched,
 and lna_s11 (the worst S11 from 1227.6 to 1575.42 MHz of the drawn LNA alone, with Lg and its bond
