@@ -197,7 +197,7 @@ def draw_lna(library):
     pins[tank] = (METAL3, *deq_high)
 
     # BIAS DIODE, SHUNT AND TRACKING RESISTOR
-    # The diode stands in the input row's rows and orientation, right of the row's gate stack.
+    # The diode stands in the input row, in its orientation, right of the row's gate stack.
     right = gate_columns[1]
     ib_x = right[2] + 1.0
     diode_x = ib_x + 2.0
