@@ -1563,21 +1563,25 @@ The receiver's tones rows hold with the new LNA, on the extracted core with the 
      - Schematic LNA, tt
      - Schematic LNA, slow_cold
      - Drawn LNA, tt
+     - Drawn LNA, slow_cold
    * - gain_l1_db, gain_l2_db
      - 18.24, 18.53
      - 17.67, 18.12
      - 18.05, 18.56
+     - 17.48, 18.16
    * - irr_min_db
      - 42.20
      - 41.94
      - 41.99
+     - 41.72
    * - idd_ma
      - 10.58
      - 8.81
      - 10.58
+     - 8.81
 
-With the drawn LNA the tones run at tt took 278 s of transient on one thread, against 261 s with
-the schematic LNA.
+With the drawn LNA the tones run took 278 s of transient at tt and 258 s at slow_cold on one
+thread, against 261 s and 257 s with the schematic LNA.
 
 The block's own configuration, ``signoff/lna.toml``, ends SIGNOFF PASS: DRC clean, LVS matched,
 and lna_s11 (the worst S11 from 1227.6 to 1575.42 MHz of the drawn LNA alone, with Lg and its bond
