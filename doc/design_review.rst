@@ -589,8 +589,7 @@ The plan for the LO coupling and for drawing every block was read by one reviewe
 in it, with the specification, the circuits, benches and configurations. The reviewer worked the
 cases by hand and with two scratch runs (445 single-finger thick-oxide units against one instance
 with m = 445, and the LO buffer bench at slow_cold with eight seeds of its own). The plan was fixed
-for every finding. PD2 and PD3 concern blocks that are still schematics, and stay open until those
-blocks are drawn.
+for every finding. PD2 and PD3 were closed when the LNA, the LO buffer and the bias were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -615,18 +614,25 @@ blocks are drawn.
        bench found the switches by a gate on the LO lines, which now sit behind the coupling
        capacitors.
      - voids locked rows
-     - The compression bench finds the switches by their gate nets (xmix_sw_*). The probes of
-       the bias and the LNA by device name stay until those blocks are drawn.
-     - ``tests/test_compression.py``; open for the LNA, LO buffer and bias
-       (``blocks_drawn`` in ``signoff/pending``)
+     - The compression bench finds the switches by their gate nets (xmix_sw_*). The start-up,
+       power-down and LNA benches mark each device probe with a ``* probe`` line, and
+       ``duoband/probes.py`` finds the devices in the netlist that signoff hands over by their
+       nets, summing drain currents or taking the least V_DS - V_DSsat over fingers. The start-up
+       device is found by its channel alone (the one NMOS from gate_p to vss), so a fault on its
+       gate still reaches the probe. A probe that finds no device stops its run.
+     - ``tests/test_compression.py``, ``tests/test_probes.py``; ``startup``, ``power_down``,
+       ``lna_ac`` and ``bias_settle`` on the extracted blocks by ``signoff sim`` at tt and in CI
    * - PD3
-     - F1, F4 and F5 patch circuit files of blocks that will be drawn, and would no longer reach
-       the simulation through an unchanged layout.
+     - F1, F4 and F5 patch circuit files of blocks that are drawn, and would no longer reach the
+       simulation through an unchanged layout.
      - three planted faults lost
-     - Each patch will make the same slip in the block's layout script, with build = "make
-       layout", when the block is drawn. Today those blocks are schematics, so the patches reach
-       the simulation as they are.
-     - F1, F4 and F5 failing their rows in CI; open for the drawn blocks (``blocks_drawn``)
+     - F4 and F5 make the same slip in the circuit file and in the block's layout script. F1
+       changes the start-up device's gate net in ``circuits/bias.sp`` only, because
+       ``layout/bias.py`` draws every device on the nets that file gives it, so the drawn block
+       carries the slip without a change to the script. Each fault's build is ``make
+       extracted``, which draws every block (``make layout``) and folds its extraction, because
+       the receiver configurations simulate the folded netlists.
+     - F1, F4 and F5 failing their rows in CI on the extracted blocks, each with LVS matching
    * - PD4
      - AC coupling alone leaves an I/Q gain error of the same origin, because in the shared quads
        the I/Q gain ratio follows the ratio of the LO amplitudes at the gates.
