@@ -34,6 +34,7 @@ $(SPICEINIT): Makefile
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/core.py --cell if_load
+	$(PYTHON) layout/lo_buffer.py
 
 # the core's extraction with the fingers of each device folded into one instance, which the receiver
 # configurations simulate; signoff extract prints FAIL on a mismatch but exits 0
@@ -42,6 +43,10 @@ extracted: layout
 	signoff extract signoff/core.toml core | tee build/gds/extract.log
 	! grep -q FAIL build/gds/extract.log
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	rm -f build/extracted/lo_buffer.spice
+	signoff extract signoff/lo_buffer.toml lo_buffer | tee build/gds/extract_lo_buffer.log
+	! grep -q FAIL build/gds/extract_lo_buffer.log
+	$(PYTHON) layout/merge_fingers.py build/extracted/lo_buffer.spice build/extracted/lo_buffer_merged.spice
 
 # wiring capacitance of the phase nets in the extracted core, with the I-to-Q difference of each node,
 # and the I-to-Q coupling balance of the LO path

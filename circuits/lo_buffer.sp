@@ -30,8 +30,8 @@ xmtail2 tail2 ib vss vss sg13_lv_nmos w=592u l=2u ng=37 as=115p ad=115p ps=622u 
 
 * LIMITING STAGE
 * The load pole sits near 0.7 f_LO, so the second stage sees a rounded triangle.
-xm1p mid_n gate_p tail1 vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u   ; gm/ID 12
-xm1n mid_p gate_n tail1 vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u   ; gm/ID 12
+xm1p mid_n gate_p tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   ; gm/ID 12, even fingers for the common-centroid row
+xm1n mid_p gate_n tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   ; gm/ID 12, even fingers for the common-centroid row
 xrload1_p rail mid_p vss rppd w=2u l=10.5u      ; 1.4 kohm, 0.45 V swing
 xrload1_n rail mid_n vss rppd w=2u l=10.5u      ; 1.4 kohm, 0.45 V swing
 xcmid_p mid_p vss cap_cmim w=7.75u l=7.75u      ; 90 fF, HD3 at the gates against their swing
@@ -42,8 +42,8 @@ xcmid_n mid_n vss cap_cmim w=7.75u l=7.75u      ; 90 fF, HD3 at the gates agains
 * wiring, about 0.13 pF) put the output pole near 0.9 f_LO, so the mixer switch size is part of the
 * LO waveform. At the low peak the on device sits near the triode edge, so a larger load buys little
 * swing, and the tail current sets it.
-xm2p out_n mid_p tail2 vss sg13_lv_nmos w=28u l=0.13u ng=7 as=5.92p ad=5.92p ps=35u pd=35u    ; gm/ID 11 at balance
-xm2n out_p mid_n tail2 vss sg13_lv_nmos w=28u l=0.13u ng=7 as=5.92p ad=5.92p ps=35u pd=35u    ; gm/ID 11 at balance
+xm2p out_n mid_p tail2 vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.6u pd=31u    ; gm/ID 11 at balance, even fingers
+xm2n out_p mid_n tail2 vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.6u pd=31u    ; gm/ID 11 at balance, even fingers
 xrload2_p rail out_p vss rppd w=4u l=14u        ; 930 ohm, common mode 0.45 V under vdd
 xrload2_n rail out_n vss rppd w=4u l=14u        ; 930 ohm, common mode 0.45 V under vdd
 .ends lo_buffer

@@ -1,0 +1,343 @@
+"""Draws one LO buffer into build/gds/lo_buffer.gds.
+
+python3 layout/lo_buffer.py [--out build/gds/lo_buffer.gds]
+"""
+
+import math
+import sys
+
+import gdstk
+
+from kit import (
+    HALF, ISLAND, Island, LINE, Lines, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PITCH, RAIL, ROOT,
+    TOPMETAL1, VIA1, VIA3, VIA4, WIRE, cuts, decap_rows, landing, matched_row, microns, mim, mos, rail,
+    read_subckt, rect, resistor, shielded, single, strip_tie, via, write
+)
+
+NETLIST = ROOT / "circuits" / "lo_buffer.sp"
+SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge, where the decoupling cell meets it
+DECAP_ROWS = 2
+TAIL_LEFT = 46.0          # tail row, with the pairs and loads over it
+CAP_LEFT = 4.0            # input coupling column
+COLUMN_LEFT = 36.0        # cm and bias resistors
+
+
+def tail_row(library, first, second, vss):
+    """Both tails in one row of the reference's unit, drains at the ends and spread about the middle.
+
+    Strips alternate drain and vss from an end drain, so each inner drain strip serves two fingers of
+    one tail and an odd count takes one end. A shorted dummy finger stands outside each end."""
+    if first[3:5] != second[3:5] or first.gate != second.gate or first.source != vss:
+        sys.exit("layout: both tails must be the same unit on one gate line")
+    inner = (first.count + second.count) // 2 - 1
+    share = (first.count - 1) // 2
+    if first.count % 2 == 0 or second.count % 2 == 0 or share > inner // 2:
+        sys.exit("layout: the tails need odd unit counts, the first the smaller")
+
+    # the first tail's inner drains, placed symmetrically about the row's middle
+    half = [round((k + 1) * (inner + 1) / (share + 1) / 2) for k in range(share // 2)]
+    picks = set(half) | {inner + 1 - k for k in half}
+    if share % 2:
+        picks.add(inner // 2)
+    if len(picks) != share:
+        sys.exit("layout: the first tail's drains do not spread over the row")
+    drains = [first.drain] + [first.drain if k in picks else second.drain for k in range(1, inner + 1)] + [second.drain]
+    strips = [first.drain]
+    for i, drain in enumerate(drains):
+        strips += [drain] if i == 0 else [vss, drain]
+    strips.append(second.drain)
+    gates = [first.drain] + [first.gate] * (first.count + second.count) + [second.drain]
+    return Island(library, "nmos", first.finger, first.length, gates, strips)
+
+
+def place_resistor(cell, library, instance, x, y, turn=False):
+    """An rppd with its body's lower left corner at (x, y), upright or turned a quarter clockwise;
+    returns its lower (left) and upper (right) head boxes."""
+    part, body, low, high = resistor(library, instance)
+    if not turn:
+        origin = (x - body[0], y - body[1])
+        cell.add(gdstk.Reference(part, origin))
+        return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in (low, high)]
+    # turned: (px, py) goes to (origin_x + py, origin_y - px)
+    origin = (x - body[1], y + body[2])
+    cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
+    return [(origin[0] + b[1], origin[1] - b[2], origin[0] + b[3], origin[1] - b[0]) for b in (low, high)]
+
+
+def middle(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def pair_row(library, parts, names, tail):
+    pair = [mos(parts[name]) for name in names]
+    if pair[0][3:] != pair[1][3:] or pair[0].count % 2 or pair[0].source != tail:
+        sys.exit(f"layout: {names} need equal sizes, an even finger count and the tail as source")
+    return matched_row(library, "nmos", pair, tail), pair
+
+
+def draw_lo_buffer(library):
+    parts = read_subckt(NETLIST, "lo_buffer")
+    cell = library.new_cell("lo_buffer")
+    lines = Lines()
+    pins = {}
+
+    # NETS AND SIZES
+    header = mos(parts["xmheader"])
+    vdd, rail_net, pd = header.source, header.drain, header.gate
+    tails = [mos(parts[name]) for name in ("xmtail1", "xmtail2")]
+    vss, ib = tails[0].source, tails[0].gate
+    tail1, tail2 = tails[0].drain, tails[1].drain
+    first, first_pair = pair_row(library, parts, ("xm1p", "xm1n"), tail1)
+    second, second_pair = pair_row(library, parts, ("xm2p", "xm2n"), tail2)
+    gate_p, gate_n = first_pair[0].gate, first_pair[1].gate
+    mid_p, mid_n = second_pair[0].gate, second_pair[1].gate
+    out_n, out_p = second_pair[0].drain, second_pair[1].drain
+    in_p, in_n = parts["xccouple_p"].nodes[0], parts["xccouple_n"].nodes[0]
+    mid_cm = parts["xrcm_p"].nodes[1]
+    if parts["xccouple_p"].nodes[1] != gate_p or parts["xccouple_n"].nodes[1] != gate_n:
+        sys.exit("layout: the coupling caps must feed the first pair's gates")
+
+    # LEVELS
+    # Tail drains land on the lower tail lines and the pairs' sources on the upper ones, so that no
+    # riser from below meets one from above. The outputs run between vss shields.
+    lines.add(ib, RAIL + 0.75)
+    row = tail_row(library, tails[0], tails[1], vss)
+    row_y = lines.top(ib) + 1.3
+    ys = iter(row_y + row.height + 1.0 + i * PITCH for i in range(8))
+    for key in ("tail1_lo", "tail2_lo", gate_n, gate_p, mid_p, mid_n, "tail1_up", "tail2_up"):
+        lines.add(key, next(ys))
+    pair_y = lines.top("tail2_up") + 3.0
+    output_keys = shielded([out_p, out_n], "out")
+    ys = iter(pair_y + second.height + 1.0 + i * PITCH for i in range(2 + len(output_keys)))
+    for key in ("mid_p_up", "mid_n_up", *output_keys):
+        lines.add(key, next(ys))
+    upper_y = lines.top(output_keys[-1])   # devices over the lines start above this
+
+    # TAIL ROW
+    row.place(cell, TAIL_LEFT, row_y).bars(cell, -1)
+    row.tie(cell, 0)
+    row.tie(cell, len(row.strips) - 1)
+    keys = {tail1: "tail1_lo", tail2: "tail2_lo"}
+    for column, net in zip(row.columns, row.strips):
+        if net == vss:
+            rect(cell, METAL2, column - HALF, RAIL - 0.1, column + HALF, row.leave(cell, column, -1))
+        else:
+            lines.land(cell, keys[net], column, row.leave(cell, column, +1))
+    for gate, x0, x1 in row.runs:
+        if gate == ib:
+            for column, net in zip(row.columns, row.strips):
+                if net != vss and x0 < column < x1:
+                    lines.land(cell, ib, column, row.gate_tap(cell, column))
+    metal = strip_tie(cell, library, "ptap1", row.x0, row.x1, RAIL / 2 - 0.5)
+    right = row.x1 + 1.0
+
+    # PAIRS
+    # The first pair on the left, the second beside it, each under its own loads.
+    first_x = TAIL_LEFT + 14.0
+    second_x = first_x + 22.0
+    for island, x, tail in ((first, first_x, "tail1_up"), (second, second_x, "tail2_up")):
+        island.place(cell, x, pair_y).bars(cell, -1)
+        island.tie(cell, 0)
+        island.tie(cell, len(island.strips) - 1)
+        source = island.strips[0]
+        for column, net in zip(island.columns, island.strips):
+            if net == source:
+                lines.land(cell, tail, column, island.leave(cell, column, -1))
+            else:
+                key = net + "_up" if island is first else net
+                lines.land(cell, key, column, island.leave(cell, column, +1))
+        for gate, x0, x1 in island.runs:
+            if gate == source:
+                continue
+            column = next(c for c, net in zip(island.columns, island.strips) if net != source and x0 < c < x1)
+            lines.land(cell, gate, column, island.gate_tap(cell, column))
+
+    # Substrate ties under the pairs, which stand too far from the rail's, reach the lower output
+    # shield on Metal4 at one side.
+    for island, x in ((first, first.x0 - 2.0), (second, second.x1 + 2.0)):
+        y = lines.top("tail2_up") + 0.6
+        metal = strip_tie(cell, library, "ptap1", min(island.x0, x - 0.5), max(island.x1, x + 0.5), y)
+        via(cell, 0, 3, x - 0.4, metal[0], x + 0.4, metal[1])
+        rect(cell, METAL4, x - WIRE / 2, metal[0], x + WIRE / 2, lines.top(output_keys[0]))
+        cuts(cell, VIA3, x - WIRE / 2, lines.bottom(output_keys[0]), x + WIRE / 2, lines.top(output_keys[0]))
+        lines.reach(output_keys[0], x - WIRE / 2, x + WIRE / 2)
+
+    # tail lines joined on Metal4 beside the rows, mid lines between the pairs
+    for key, x in (("tail1", TAIL_LEFT + 2.0), ("tail2", TAIL_LEFT + 3.5)):
+        lines.jumper(cell, key + "_lo", key + "_up", x)
+    for net, x in ((mid_p, second_x - 3.0), (mid_n, second_x - 1.5)):
+        lines.jumper(cell, net, net + "_up", x)
+
+    # LOADS
+    # Each pair's loads stand over it between two dummies, outputs dropping on Metal4 and the rail
+    # heads rising on Metal1 to the rail strip.
+    load_y = upper_y + 1.2
+    tops = []
+    for names, centre in ((("xrload1_p", "xrload1_n"), first_x + first.width / 2),
+                          (("xrload2_p", "xrload2_n"), second_x + second.width / 2)):
+        width = microns(parts[names[0]].params["w"])
+        pitch = width + 1.4
+        x = centre - 2 * pitch + 0.7
+        for i, name in enumerate((None, *names, None)):
+            low, high = place_resistor(cell, library, parts[name or names[0]], x + i * pitch, load_y + 0.43)
+            tops.append(high)
+            if name is None:
+                via(cell, 0, 1, *low)
+                via(cell, 0, 1, *high)
+                rect(cell, METAL2, middle(low)[0] - HALF, low[1], middle(low)[0] + HALF, high[3])
+                continue
+            output = next(net for net in parts[name].nodes[:2] if net != rail_net)
+            via(cell, 0, 3, *low)
+            key = output + "_up" if output in (mid_p, mid_n) else output
+            lines.land(cell, key, middle(low)[0], low[1], METAL4)
+
+    # FIRST-STAGE CAPACITORS
+    # Over the lines right of the loads, top plates dropping onto the mid lines, bottom plates on the
+    # upper shield.
+    cap_x = second_x + second.width / 2 + 14.0
+    for name, net in (("xcmid_p", mid_p), ("xcmid_n", mid_n)):
+        box = mim(cell, library, parts[name], cap_x, upper_y + 3.0)
+        x, y = box[0] - 0.6 - 0.7 - ISLAND, (box[1] + box[3]) / 2
+        rect(cell, TOPMETAL1, x, y - ISLAND, middle(box)[0], y + ISLAND)
+        landing(cell, x, y)
+        lines.land(cell, net + "_up", x, y, METAL4)
+        tab = (box[0] + 1.0, box[2] - 1.0)
+        rect(cell, METAL5, tab[0], lines.bottom(output_keys[-1]), tab[1], box[1])
+        rect(cell, METAL4, tab[0], lines.bottom(output_keys[-1]), tab[1], lines.top(output_keys[-1]))
+        for layer in (VIA3, VIA4):
+            cuts(cell, layer, tab[0], lines.bottom(output_keys[-1]), tab[1], lines.top(output_keys[-1]))
+        lines.reach(output_keys[-1], tab[0], tab[1])
+        cap_x = box[2] + 5.0
+    cap_top = box[3]
+
+    # HEADER
+    # Drains rise to the rail strip over the well tie, sources drop to the vdd line, pd reaches the
+    # gate bar from below.
+    switch = single(library, "pmos", header, vdd, rail_net)
+    lines.add(pd, upper_y + 0.3 + LINE / 2)
+    lines.add(vdd, lines.top(pd) + 0.3 + LINE / 2)
+    header_y = lines.top(vdd) + 1.3
+    header_x = cap_x + 2.0
+    switch.place(cell, header_x, header_y).bars(cell, -1)
+    tie_y = switch.y1 + 0.9
+    well = (switch.x0 - 0.31, switch.y0 - 0.31, switch.x1 + 0.31, tie_y + 1.0 + 0.24)
+    rect(cell, NWELL, *well)
+    tie = strip_tie(cell, library, "ntap1", well[0] + 0.3, well[2] - 0.3, tie_y)
+    rail_y = max(tie[1], max(box[3] for box in tops), cap_top) + 1.2
+    for column, net in zip(switch.columns, switch.strips):
+        if net == vdd:
+            lines.land(cell, vdd, column, switch.leave(cell, column, -1))
+            rect(cell, METAL2, column - HALF, switch.leave(cell, column, +1), column + HALF, tie[1])
+            rect(cell, METAL1, column - HALF, tie[0], column + HALF, tie[1])
+            cuts(cell, VIA1, column - HALF, tie[0], column + HALF, tie[1])
+        else:
+            rect(cell, METAL2, column - HALF, switch.leave(cell, column, +1), column + HALF, rail_y + 0.1)
+            lines.land(cell, pd, column, switch.gate_tap(cell, column))
+    right = max(right, well[2] + 1.0)
+
+    # RAIL STRIP
+    for box in tops:
+        rect(cell, METAL1, box[0], box[1], box[2], rail_y + 0.1)
+
+    # CM AND BIAS RESISTORS
+    # Upright beside the tail row, the mid_cm heads joined at the bottom, the others rising on
+    # Metal4 to their lines.
+    x = COLUMN_LEFT
+    base = RAIL + 1.2 + 0.43
+    feet = []
+    for name in ("xrcm_p", "xrbias_p", "xrbias_n", "xrcm_n"):
+        low, high = place_resistor(cell, library, parts[name], x, base)
+        via(cell, 0, 1, *low)
+        feet.append(low)
+        net = next(net for net in parts[name].nodes[:2] if net != mid_cm)
+        via(cell, 0, 3, *high)
+        lines.land(cell, net, middle(high)[0], high[3] if lines.y(net) > high[3] else high[1], METAL4)
+        x = high[2] + 1.6
+    rect(cell, METAL2, feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
+
+    # INPUT COLUMN
+    # The n coupling cap at the bottom, the terminations between, the p cap above. Each bottom
+    # plate reaches its gate line on Metal5, each termination's lower-left head takes vss from the
+    # spine on Metal4, and the other head rises to its cap's top plate on TopMetal1.
+    side = microns(parts["xccouple_n"].params["w"])
+    low_cap = mim(cell, library, parts["xccouple_n"], CAP_LEFT, RAIL + 1.2)
+    term_y = low_cap[3] + 4.6
+    terms = {}
+    for name, x in (("xrterm_n", CAP_LEFT + 0.6), ("xrterm_p", CAP_LEFT + side / 2 + 1.0)):
+        terms[name] = place_resistor(cell, library, parts[name], x, term_y)
+    high_cap = mim(cell, library, parts["xccouple_p"], CAP_LEFT, term_y + 6.5)
+
+    # terminations: rterm_n's vss at its top head, rterm_p's at its bottom head
+    for name, vss_head, signal_head, step in (("xrterm_n", 1, 0, -1), ("xrterm_p", 0, 1, 1)):
+        heads = terms[name]
+        box = heads[vss_head]
+        via(cell, 0, 3, *box)
+        y = middle(box)[1]
+        rect(cell, METAL4, SPINE[0], box[1], box[2], box[3])
+        box = heads[signal_head]
+        x, y = middle(box)[0], middle(box)[1] + step * 2.0
+        rect(cell, METAL1, box[0], min(box[1], y - ISLAND), box[2], max(box[3], y + ISLAND))
+        via(cell, 0, 3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        landing(cell, x, y)
+        cap = high_cap if step > 0 else low_cap
+        rect(cell, TOPMETAL1, x - ISLAND, min(y, middle(cap)[1]), x + ISLAND, max(y, middle(cap)[1]))
+
+    # bottom plates onto the gate lines
+    strip = (low_cap[2] + 1.0, low_cap[2] + 2.0)
+    rect(cell, METAL5, high_cap[2] - 1.0, high_cap[1] + 1.0, strip[1], high_cap[1] + 3.0)
+    rect(cell, METAL5, strip[0], lines.bottom(gate_p), strip[1], high_cap[1] + 3.0)
+    pad = (strip[0], lines.bottom(gate_p), strip[1], lines.top(gate_p))
+    rect(cell, METAL4, *pad)
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, *pad)
+    lines.reach(gate_p, strip[0])
+    pad = (strip[1] + 0.8, lines.bottom(gate_n), strip[1] + 1.8, lines.top(gate_n))
+    rect(cell, METAL5, low_cap[2] - 1.0, pad[1], pad[2], pad[3])
+    rect(cell, METAL4, *pad)
+    for layer in (VIA3, VIA4):
+        cuts(cell, layer, *pad)
+    lines.reach(gate_n, pad[0])
+    for net, cap in ((in_p, high_cap), (in_n, low_cap)):
+        pins[net] = (TOPMETAL1, cap[0] + 2.0, cap[1] + 2.0, cap[2] - 2.0, cap[3] - 2.0)
+
+    # RAILS
+    decap = library.new_cell("lo_buffer_decoupling")
+    decap_right, rails, bars = decap_rows(decap, library, parts["xcdecouple"], DECAP_ROWS, 3.0)
+    right = max(right, decap_right + 2.5) + 3.0
+    rail(cell, COLUMN_LEFT - 1.0, rail_y, right, rail_y + RAIL)
+    rail(cell, 0.0, 0.0, right, RAIL)
+    top = max(rail_y + RAIL, high_cap[3] + 1.0)
+
+    # DECOUPLING
+    # Its own cell over the rail strip, vss on the spine, its gate column dropped into the strip.
+    decap_y = top + 1.2
+    cell.add(gdstk.Reference(decap, (0.0, decap_y)))
+    rect(cell, METAL3, decap_right + 1.0, rail_y + 0.3, decap_right + 1.8, decap_y + bars[0][1])
+    top = decap_y + rails[-1] + 1.0
+
+    # VSS SPINES AND SHIELDS
+    # The left spine meets the decoupling cell, the right one holds the output shields.
+    rect(cell, METAL4, SPINE[0], 0.0, SPINE[1], top)
+    cuts(cell, VIA3, SPINE[0], RAIL / 2 - 0.45, SPINE[1], RAIL / 2 + 0.45)
+    spine = (right - 2.5, right - 0.5)
+    rect(cell, METAL4, spine[0], 0.0, spine[1], lines.top(output_keys[-1]))
+    cuts(cell, VIA3, spine[0], RAIL / 2 - 0.45, spine[1], RAIL / 2 + 0.45)
+    for key in output_keys[::2]:
+        lines.reach(key, first_x - 2.0, right)
+        cuts(cell, VIA3, spine[0], lines.bottom(key), spine[1], lines.top(key))
+
+    # PINS
+    for net in (out_p, out_n, pd, vdd, ib):
+        lines.reach(net, right)
+        x0, y0, x1, y1 = lines.box(net)
+        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
+    pins[vss] = (METAL3, 0.0, 0.0, right, RAIL)
+
+    lines.draw(cell)
+    return cell, pins
+
+
+CELLS = {"lo_buffer": draw_lo_buffer}
+
+if __name__ == "__main__":
+    sys.exit(write(CELLS, "python3 layout/lo_buffer.py", "lo_buffer"))
