@@ -34,8 +34,8 @@ xm1p mid_n gate_p tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps
 xm1n mid_p gate_n tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   ; gm/ID 12, even fingers for the common-centroid row
 xrload1_p rail mid_p vss rppd w=2u l=10.5u      ; 1.4 kohm, 0.45 V swing
 xrload1_n rail mid_n vss rppd w=2u l=10.5u      ; 1.4 kohm, 0.45 V swing
-xcmid_p mid_p vss cap_cmim w=7.75u l=7.75u      ; 90 fF, HD3 at the gates against their swing
-xcmid_n mid_n vss cap_cmim w=7.75u l=7.75u      ; 90 fF, HD3 at the gates against their swing
+xcmid_p mid_p vss cap_cmim w=6.3u l=6.3u        ; 60 fF, with about 30 fF of drawn wiring the 90 fF that sets HD3 at the gates
+xcmid_n mid_n vss cap_cmim w=6.3u l=6.3u        ; 60 fF, with about 30 fF of drawn wiring the 90 fF that sets HD3 at the gates
 
 * BAND-LIMITED OUTPUT STAGE
 * The loads and the switch gates (two W 28 um gates behind 2 pF, 40 fF of line and the core's

@@ -17,9 +17,8 @@ from kit import (
 NETLIST = ROOT / "circuits" / "lo_buffer.sp"
 SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge, where the decoupling cell meets it
 DECAP_ROWS = 2
-TAIL_LEFT = 46.0          # tail row, with the pairs and loads over it
+TAIL_LEFT = 36.0          # tail row, with the pairs and loads over its right end
 CAP_LEFT = 4.0            # input coupling column
-COLUMN_LEFT = 36.0        # cm and bias resistors
 
 
 def tail_row(library, first, second, vss):
@@ -132,9 +131,10 @@ def draw_lo_buffer(library):
     right = row.x1 + 1.0
 
     # PAIRS
-    # The first pair on the left, the second beside it, each under its own loads.
-    first_x = TAIL_LEFT + 14.0
-    second_x = first_x + 22.0
+    # Both pairs and their loads stand at the right end, beside the cm resistors and the output
+    # pins, so that the mid and output lines stay short.
+    second_x = row.x1 - 11.0 - second.width / 2
+    first_x = second_x - 22.0
     for island, x, tail in ((first, first_x, "tail1_up"), (second, second_x, "tail2_up")):
         island.place(cell, x, pair_y).bars(cell, -1)
         island.tie(cell, 0)
@@ -163,7 +163,7 @@ def draw_lo_buffer(library):
         lines.reach(output_keys[0], x - WIRE / 2, x + WIRE / 2)
 
     # tail lines joined on Metal4 beside the rows, mid lines between the pairs
-    for key, x in (("tail1", TAIL_LEFT + 2.0), ("tail2", TAIL_LEFT + 3.5)):
+    for key, x in (("tail1", first_x - 5.0), ("tail2", first_x - 3.5)):
         lines.jumper(cell, key + "_lo", key + "_up", x)
     for net, x in ((mid_p, second_x - 3.0), (mid_n, second_x - 1.5)):
         lines.jumper(cell, net, net + "_up", x)
@@ -194,7 +194,7 @@ def draw_lo_buffer(library):
     # FIRST-STAGE CAPACITORS
     # Over the lines right of the loads, top plates dropping onto the mid lines, bottom plates on the
     # upper shield.
-    cap_x = second_x + second.width / 2 + 14.0
+    cap_x = first_x - 30.0
     for name, net in (("xcmid_p", mid_p), ("xcmid_n", mid_n)):
         box = mim(cell, library, parts[name], cap_x, upper_y + 3.0)
         x, y = box[0] - 0.6 - 0.7 - ISLAND, (box[1] + box[3]) / 2
@@ -217,7 +217,7 @@ def draw_lo_buffer(library):
     lines.add(pd, upper_y + 0.3 + LINE / 2)
     lines.add(vdd, lines.top(pd) + 0.3 + LINE / 2)
     header_y = lines.top(vdd) + 1.3
-    header_x = cap_x + 2.0
+    header_x = first_x - 45.0
     switch.place(cell, header_x, header_y).bars(cell, -1)
     tie_y = switch.y1 + 0.9
     well = (switch.x0 - 0.31, switch.y0 - 0.31, switch.x1 + 0.31, tie_y + 1.0 + 0.24)
@@ -242,7 +242,8 @@ def draw_lo_buffer(library):
     # CM AND BIAS RESISTORS
     # Upright beside the tail row, the mid_cm heads joined at the bottom, the others rising on
     # Metal4 to their lines.
-    x = COLUMN_LEFT
+    column_left = row.x1 + 2.0
+    x = column_left
     base = RAIL + 1.2 + 0.43
     feet = []
     for name in ("xrcm_p", "xrbias_p", "xrbias_n", "xrcm_n"):
@@ -254,6 +255,7 @@ def draw_lo_buffer(library):
         lines.land(cell, net, middle(high)[0], high[3] if lines.y(net) > high[3] else high[1], METAL4)
         x = high[2] + 1.6
     rect(cell, METAL2, feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
+    right = max(right, x + 3.5)
 
     # INPUT COLUMN
     # The n coupling cap at the bottom, the terminations between, the p cap above. Each bottom
@@ -304,7 +306,7 @@ def draw_lo_buffer(library):
     decap = library.new_cell("lo_buffer_decoupling")
     decap_right, rails, bars = decap_rows(decap, library, parts["xcdecouple"], DECAP_ROWS, 3.0)
     right = max(right, decap_right + 2.5) + 3.0
-    rail(cell, COLUMN_LEFT - 1.0, rail_y, right, rail_y + RAIL)
+    rail(cell, TAIL_LEFT - 1.0, rail_y, right, rail_y + RAIL)
     rail(cell, 0.0, 0.0, right, RAIL)
     top = max(rail_y + RAIL, high_cap[3] + 1.0)
 
@@ -327,10 +329,14 @@ def draw_lo_buffer(library):
         cuts(cell, VIA3, spine[0], lines.bottom(key), spine[1], lines.top(key))
 
     # PINS
-    for net in (out_p, out_n, pd, vdd, ib):
+    for net in (out_p, out_n, ib):
         lines.reach(net, right)
         x0, y0, x1, y1 = lines.box(net)
         pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
+    for net in (pd, vdd):
+        lines.reach(net, TAIL_LEFT)
+        x0, y0, x1, y1 = lines.box(net)
+        pins[net] = (METAL3, x0, y0, x0 + 1.0, y1)
     pins[vss] = (METAL3, 0.0, 0.0, right, RAIL)
 
     lines.draw(cell)
