@@ -10,13 +10,13 @@ lo_buffer_drive: LO fundamental of one LO buffer at the switch gates that the co
 
 * SUPPLY AND BIAS
 * The tail gate and the switch terminals sit at their levels from lo_buffer_gates at tt on the
-* schematic receiver (ib_lo 0.318 V, sw_bias 0.792 V, drain_a 0.377 V, i_p 0.685 V).
+* schematic receiver (ib_lo 0.318 V, sw_bias 0.792 V, drain_a 0.390 V, i_p 0.678 V).
 vlo vdd 0 {vdd}
 vpd pd 0 0
 vib ib 0 0.318
 vgate_bias sw_bias 0 0.792
-vswitch_source drain_a 0 0.377
-vswitch_drain drain_i 0 0.685
+vswitch_source drain_a 0 0.390
+vswitch_drain drain_i 0 0.678
 
 * LO SOURCES
 * The I pair of plan 1, as lo_stimulus.sp drives it

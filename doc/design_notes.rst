@@ -1419,3 +1419,140 @@ extracted core. Figures below come from ``signoff sim`` runs on 2026-12-20 and n
 - The wider switches load each LO buffer's band-limiting output pole with 24 fF more gate, and the
   residual I/Q phase error of the 2 degree LO error rose from 0.94 to 1.15 degrees at tt (model
   bench), which accounts for the 1.6 dB of image rejection given up.
+
+LO buffer drawn
+---------------
+
+The buffer is one cell, ``layout/lo_buffer.py``, placed twice in the top level. Every size comes
+from ``circuits/lo_buffer.sp``. The cell measures 21,238 um2 (LVS run of ``signoff/lo_buffer.toml``,
+2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling (two rows of 27 thick-oxide
+fingers, 123 um by 50 um) and the input column with its two 1 pF coupling caps, which sets the
+height under the decoupling.
+
+Floorplan and matching, from the bottom up:
+
+- Both tails share one row of 50 fingers of the reference's 16 um by 2 um unit, in the same
+  orientation as the reference in the bias block, with a shorted dummy finger at each end. The
+  strips alternate drain and vss from a drain at each end, so every inner drain strip serves two
+  fingers of one tail and each odd count takes one end strip. xmtail1's six inner drain strips are
+  placed symmetrically about the middle of the row (strips 2, 4, 5, 20, 21 and 23 of the 24 inner
+  ones). The gates take ib from a bar under the row, tapped at every inner drain, and the vss
+  strips drop to the tied rail below.
+- Each pair is one row of finger pairs that share a drain, in the order A B B A, with a dummy
+  finger on the tail net at each end. The first pair has 4 + 4 fingers of 3 um and the second
+  8 + 8 of 3.5 um. The circuit went from 3 and 7 fingers to 4 and 8 at the same W and L, because
+  two devices in one common-centroid row need an even count each. The gates are fed from bars under
+  the rows, the tails reach the pairs' sources on their own lines, and substrate ties under each
+  pair hold LU.b.
+- Each pair's two loads stand over it between two dummies tied to the rail. The cm and bias
+  resistors stand in one column right of the tail row, in the order rcm_p, rbias_p, rbias_n,
+  rcm_n, with the mid_cm heads joined at the bottom.
+- The pairs, loads and cm resistors sit at the right end, beside the out_p and out_n pins, which
+  leave on Metal3 between vss shields. The outputs' drawn wiring is 18 fF a side.
+- The input column on the left holds the n coupling cap, the two terminations and the p cap. The
+  in_p and in_n pins are the caps' TopMetal1 plates, and the bottom plates reach the gate lines on
+  Metal5, so the inputs stay on the far side of the cell from the outputs.
+- The header stands left of the first-stage caps in its own well. The rail strip runs over all of
+  them, and the decoupling cell sits over it, its gates on a Metal3 column dropped into the strip
+  and its vss on the Metal4 spine along the left edge.
+
+Layout failures met:
+
+- DRC: the termination pads' via stacks and the spines' Via3 over the rail made arrays of more than
+  three by three cuts (V1.b1 to V3.b1), the well tie's Via1 ran to the end of its Metal1 (V1.c1),
+  and the pair rows stood more than 20 um from a substrate tie (LU.b). The stacks were cut to two by
+  two, each tie column got its own Metal1, and a ptap strip was placed under each pair, tied on
+  Metal4 to the lower output shield.
+- The first drawing put the pairs in the middle of the tail row and the output pins at the far
+  right. The mid nets carried 37 to 41 fF of wiring and the outputs 35 fF, and the gate fundamental
+  fell from 0.511 to 0.441 V (``lo_buffer_gates`` at tt with the buffer extracted, against the
+  same run on the buffer's schematic, both with an older extraction of the core). The pairs, loads
+  and cm resistors were moved next to the output pins, which brought the wiring to 30 to 32 fF on
+  the mid nets and 18 fF on the outputs, and the fundamental to 0.464 V against 0.501 V.
+- The rest of the loss was the first stage's pole. xcmid was 90 fF, so with the mid nets' wiring it
+  was cut to 60 fF, which keeps about 90 fF on each mid node in the drawn buffer. The extracted
+  buffer then gives 0.501 V, the schematic buffer's figure before the change, with HD3 at
+  -25.7 dB. The schematic alone now reads 0.618 V and -20.8 dB, because it lacks that wiring.
+- The build/ copy of the core's extraction predated the core's second coupling group (I-to-Q
+  balance 2.58 fF against 0.02 fF), which put the Q/I ratio at 0.988. ``make extracted`` was rerun
+  before any figure below.
+
+The decoupling keeps its 54 one-finger units, and the folded extraction keeps them as one-finger
+units with m (three instances of m = 51, 2 and 1, which differ in the diffusion areas that Magic
+gives the edge units). ``layout/merge_fingers.py`` folds the buffer's 164 extracted devices into
+32 without a change.
+
+The buffer's own row, ``lo_drive`` in ``signoff/lo_buffer.toml``, drives one buffer from ideal
+50 ohm LO sources as in plan 1, with ideal supplies, ib at the bias block's typical 0.318 V, and on
+each output 49 fF of line, the 2 pF coupling cap, 61 fF of the core's gate wiring, two 28 um by
+0.13 um switch gates with their sources and drains held at their typical levels, and the 20 kohm
+gate resistor to 0.792 V (``benches/lo_buffer_drive.sp``). Holding the switches' sources still
+makes the load heavier than in the receiver, where the shared source follows the LO, so the bench
+reads 0.906 times the receiver at tt. The receiver has no limit on the LO amplitude, so the row
+takes the least amplitude that keeps gain_l1 and gain_l2 at 14 dB at slow_cold. With the second
+tail cut to 15 and 11 units in scratch copies (``tones`` and ``lo_buffer_gates`` at slow_cold,
+extracted core, 2026-12-21), the gain follows the gate fundamental as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second tail
+     - Gate fundamental (mV)
+     - gain_l1 / gain_l2 (dB)
+   * - 37 units
+     - 539.4
+     - 17.99 / 18.54
+   * - 15 units
+     - 271.1
+     - 15.20 / 15.69
+   * - 11 units
+     - 207.5
+     - 13.63 / 14.09
+
+gain_l1 reaches 14 dB at 221 mV, interpolated in dB between the last two points (slope 0.68 dB
+of gain per dB of amplitude there, against 0.47 between the first two). The drawn buffer's
+amplitude at slow_cold is 0.994 times its tt figure in the receiver, so the row's limit is 202 mV
+in the bench at tt. ``signoff run signoff/lo_buffer.toml`` ends SIGNOFF PASS with the row at
+454.3 mV (518.7 mV on the buffer's schematic).
+
+The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic receiver
+     - tt, core and buffer extracted
+     - slow_cold, core and buffer extracted
+   * - Gate fundamental I / Q (V)
+     - 0.6180 / 0.6180
+     - 0.5012 / 0.5010
+     - 0.4981 / 0.4979
+   * - Q/I amplitude ratio
+     - 1.0000
+     - 0.9996
+     - 0.9995
+   * - HD3 at the gates, I pair (dB)
+     - -20.8
+     - -25.7
+     - -26.1
+   * - Gate mean (V)
+     - 0.792
+     - 0.791
+     - 0.769
+   * - Both buffers' current (mA)
+     - 2.636
+     - 2.639
+     - 2.386
+   * - Conversion gain L1 / L2 (dB)
+     -
+     - 18.31 / 18.68
+     - 17.70 / 18.24
+   * - Image rejection L1 / L2 (dB)
+     -
+     - 39.66 / 39.97
+     - 41.22 / 41.53
+
+With the core extracted and the buffer as a schematic, ``tones`` gives 18.60 and 18.99 dB of gain
+and 40.16 and 40.40 dB of image rejection at tt, and 17.99 and 18.54 dB and 41.96 and 42.28 dB at
+slow_cold. Every row of the tones bench is met in all four runs.
