@@ -1424,10 +1424,11 @@ LO buffer drawn
 ---------------
 
 The buffer is one cell, ``layout/lo_buffer.py``, placed twice in the top level. Every size comes
-from ``circuits/lo_buffer.sp``. The cell measures 21,238 um2 (LVS run of ``signoff/lo_buffer.toml``,
-2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling (two rows of 27 thick-oxide
-fingers, 123 um by 50 um) and the input column with its two 1 pF coupling caps, which sets the
-height under the decoupling.
+from ``circuits/lo_buffer.sp``. The cell measures 19,747 um2, 179 um by 110 um (LVS run of
+``signoff/lo_buffer.toml``, 2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling
+(two rows of 27 thick-oxide fingers, 123 um by 50 um), the tail row (124 um by 16 um) and the input
+column with its two 1 pF coupling caps, and the band between the tail row and the decoupling is
+only partly filled.
 
 Floorplan and matching, from the bottom up:
 
@@ -1453,8 +1454,9 @@ Floorplan and matching, from the bottom up:
   in_p and in_n pins are the caps' TopMetal1 plates, and the bottom plates reach the gate lines on
   Metal5, so the inputs stay on the far side of the cell from the outputs.
 - The header stands left of the first-stage caps in its own well. The rail strip runs over all of
-  them, and the decoupling cell sits over it, its gates on a Metal3 column dropped into the strip
-  and its vss on the Metal4 spine along the left edge.
+  them, and the decoupling cell sits over it, right of the input column, with its gates on a Metal3
+  column dropped into the strip and its vss on a Metal4 column down to the lower rail. It first sat
+  over the input column as well, which made the cell 21,238 um2.
 
 Layout failures met:
 
@@ -1513,7 +1515,7 @@ extracted core, 2026-12-21), the gain follows the gate fundamental as below.
 gain_l1 reaches 14 dB at 221 mV, interpolated in dB between the last two points (slope 0.68 dB
 of gain per dB of amplitude there, against 0.47 between the first two). The drawn buffer's
 amplitude at slow_cold is 0.994 times its tt figure in the receiver, so the row's limit is 202 mV
-in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 67 s with the
+in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 47 s with the
 row at 454.3 mV (518.7 mV on the buffer's schematic).
 
 The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21):

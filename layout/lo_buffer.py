@@ -15,7 +15,7 @@ from kit import (
 )
 
 NETLIST = ROOT / "circuits" / "lo_buffer.sp"
-SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge, where the decoupling cell meets it
+SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge
 DECAP_ROWS = 2
 TAIL_LEFT = 36.0          # tail row, with the pairs and loads over its right end
 CAP_LEFT = 4.0            # input coupling column
@@ -293,7 +293,7 @@ def draw_lo_buffer(library):
     for layer in (VIA3, VIA4):
         cuts(cell, layer, *pad)
     lines.reach(gate_p, strip[0])
-    pad = (strip[1] + 0.8, lines.bottom(gate_n), strip[1] + 1.8, lines.top(gate_n))
+    pad = (strip[1] + 0.3, lines.bottom(gate_n), strip[1] + 1.3, lines.top(gate_n))
     rect(cell, METAL5, low_cap[2] - 1.0, pad[1], pad[2], pad[3])
     rect(cell, METAL4, *pad)
     for layer in (VIA3, VIA4):
@@ -305,21 +305,25 @@ def draw_lo_buffer(library):
     # RAILS
     decap = library.new_cell("lo_buffer_decoupling")
     decap_right, rails, bars = decap_rows(decap, library, parts["xcdecouple"], DECAP_ROWS, 3.0)
-    right = max(right, decap_right + 2.5) + 3.0
+    decap_x = strip[1] + 1.8
+    right = max(right, decap_x + decap_right + 2.5) + 3.0
     rail(cell, TAIL_LEFT - 1.0, rail_y, right, rail_y + RAIL)
     rail(cell, 0.0, 0.0, right, RAIL)
-    top = max(rail_y + RAIL, high_cap[3] + 1.0)
 
     # DECOUPLING
-    # Its own cell over the rail strip, vss on the spine, its gate column dropped into the strip.
-    decap_y = top + 1.2
-    cell.add(gdstk.Reference(decap, (0.0, decap_y)))
-    rect(cell, METAL3, decap_right + 1.0, rail_y + 0.3, decap_right + 1.8, decap_y + bars[0][1])
-    top = decap_y + rails[-1] + 1.0
+    # Its own cell over the rail strip, right of the input column, its gate column dropped into
+    # the strip and its vss on its own Metal4 column down to the lower rail.
+    decap_y = rail_y + RAIL + 1.2
+    cell.add(gdstk.Reference(decap, (decap_x, decap_y)))
+    column = decap_x + decap_right
+    rect(cell, METAL3, column + 1.0, rail_y + 0.3, column + 1.8, decap_y + bars[0][1])
+    rect(cell, METAL4, decap_x + 0.5, 0.0, decap_x + 2.5, decap_y + 1.0)
+    cuts(cell, VIA3, decap_x + 0.5, RAIL / 2 - 0.45, decap_x + 2.5, RAIL / 2 + 0.45)
+    top = max(decap_y + rails[-1] + 1.0, high_cap[3] + 1.0)
 
     # VSS SPINES AND SHIELDS
-    # The left spine meets the decoupling cell, the right one holds the output shields.
-    rect(cell, METAL4, SPINE[0], 0.0, SPINE[1], top)
+    # The left spine holds the terminations, the right one the output shields.
+    rect(cell, METAL4, SPINE[0], 0.0, SPINE[1], high_cap[3])
     cuts(cell, VIA3, SPINE[0], RAIL / 2 - 0.45, SPINE[1], RAIL / 2 + 0.45)
     spine = (right - 2.5, right - 0.5)
     rect(cell, METAL4, spine[0], 0.0, spine[1], lines.top(output_keys[-1]))
@@ -334,7 +338,7 @@ def draw_lo_buffer(library):
         x0, y0, x1, y1 = lines.box(net)
         pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
     for net in (pd, vdd):
-        lines.reach(net, TAIL_LEFT)
+        lines.reach(net, TAIL_LEFT + 1.0)
         x0, y0, x1, y1 = lines.box(net)
         pins[net] = (METAL3, x0, y0, x0 + 1.0, y1)
     pins[vss] = (METAL3, 0.0, 0.0, right, RAIL)
