@@ -3,7 +3,6 @@
 python3 layout/lo_buffer.py [--out build/gds/lo_buffer.gds]
 """
 
-import math
 import sys
 
 import gdstk
@@ -49,18 +48,12 @@ def tail_row(library, first, second, vss):
     return Island(library, "nmos", first.finger, first.length, gates, strips)
 
 
-def place_resistor(cell, library, instance, x, y, turn=False):
-    """An rppd with its body's lower left corner at (x, y), upright or turned a quarter clockwise;
-    returns its lower (left) and upper (right) head boxes."""
+def place_resistor(cell, library, instance, x, y):
+    """An upright rppd with its body's lower left corner at (x, y); returns its lower and upper head boxes."""
     part, body, low, high = resistor(library, instance)
-    if not turn:
-        origin = (x - body[0], y - body[1])
-        cell.add(gdstk.Reference(part, origin))
-        return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in (low, high)]
-    # turned: (px, py) goes to (origin_x + py, origin_y - px)
-    origin = (x - body[1], y + body[2])
-    cell.add(gdstk.Reference(part, origin, rotation=-math.pi / 2))
-    return [(origin[0] + b[1], origin[1] - b[2], origin[0] + b[3], origin[1] - b[0]) for b in (low, high)]
+    origin = (x - body[0], y - body[1])
+    cell.add(gdstk.Reference(part, origin))
+    return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in (low, high)]
 
 
 def middle(box):
@@ -127,7 +120,7 @@ def draw_lo_buffer(library):
             for column, net in zip(row.columns, row.strips):
                 if net != vss and x0 < column < x1:
                     lines.land(cell, ib, column, row.gate_tap(cell, column))
-    metal = strip_tie(cell, library, "ptap1", row.x0, row.x1, RAIL / 2 - 0.5)
+    strip_tie(cell, library, "ptap1", row.x0, row.x1, RAIL / 2 - 0.5)
     right = row.x1 + 1.0
 
     # PAIRS
@@ -192,8 +185,8 @@ def draw_lo_buffer(library):
             lines.land(cell, key, middle(low)[0], low[1], METAL4)
 
     # FIRST-STAGE CAPACITORS
-    # Over the lines right of the loads, top plates dropping onto the mid lines, bottom plates on the
-    # upper shield.
+    # Over the lines left of the first pair's loads, top plates dropping onto the mid lines, bottom
+    # plates on the upper shield.
     cap_x = first_x - 30.0
     for name, net in (("xcmid_p", mid_p), ("xcmid_n", mid_n)):
         box = mim(cell, library, parts[name], cap_x, upper_y + 3.0)
@@ -319,7 +312,6 @@ def draw_lo_buffer(library):
     rect(cell, METAL3, column + 1.0, rail_y + 0.3, column + 1.8, decap_y + bars[0][1])
     rect(cell, METAL4, decap_x + 0.5, 0.0, decap_x + 2.5, decap_y + 1.0)
     cuts(cell, VIA3, decap_x + 0.5, RAIL / 2 - 0.45, decap_x + 2.5, RAIL / 2 + 0.45)
-    top = max(decap_y + rails[-1] + 1.0, high_cap[3] + 1.0)
 
     # VSS SPINES AND SHIELDS
     # The left spine holds the terminations, the right one the output shields.
