@@ -1432,8 +1432,9 @@ only partly filled.
 
 Floorplan and matching, from the bottom up:
 
-- Both tails share one row of 50 fingers of the reference's 16 um by 2 um unit, in the same
-  orientation as the reference in the bias block, with a shorted dummy finger at each end. The
+- Both tails share one row of 50 fingers of the reference's 16 um by 2 um unit, upright (W along
+  y), which is the orientation the reference's unit in the bias block must share, with a shorted
+  dummy finger at each end. The
   strips alternate drain and vss from a drain at each end, so every inner drain strip serves two
   fingers of one tail and each odd count takes one end strip. xmtail1's six inner drain strips are
   placed symmetrically about the middle of the row (strips 2, 4, 5, 20, 21 and 23 of the 24 inner
@@ -1482,19 +1483,20 @@ Layout failures met:
 The decoupling keeps its 54 one-finger units, and the folded extraction keeps them as one-finger
 units with m (three instances of m = 51, 2 and 1, which differ in the diffusion areas that Magic
 gives the edge units). A hand-run .ac deck of the 54 units with their gates at 1.2 V (tt) gives
-18.6 pF with 0.81 ohm in series, flat from 0.1 to 10 GHz, against 6 ohm of reactance at f_LO. ``layout/merge_fingers.py`` folds the buffer's 164 extracted devices into
-32 without a change.
+18.6 pF with 0.81 ohm in series, flat from 0.1 to 10 GHz, against 6 ohm of reactance at f_LO.
+``layout/merge_fingers.py`` folds the buffer's 164 extracted devices into 32 without a change.
 
 The buffer's own row, ``lo_drive`` in ``signoff/lo_buffer.toml``, drives one buffer from ideal
 50 ohm LO sources as in plan 1, with ideal supplies, ib at the bias block's typical 0.318 V, and on
 each output 49 fF of line, the 2 pF coupling cap, 61 fF of the core's gate wiring, two 28 um by
 0.13 um switch gates with their sources and drains held at their typical levels, and the 20 kohm
-gate resistor to 0.792 V (``benches/lo_buffer_drive.sp``). Holding the switches' sources still
-makes the load heavier than in the receiver, where the shared source follows the LO, so the bench
-reads 0.906 times the receiver at tt. The receiver has no limit on the LO amplitude, so the row
+gate resistor to 0.792 V (``benches/lo_buffer_drive.sp``). The bench reads 0.906 times the
+receiver at tt, most likely because it holds the switches' sources still, where in the receiver
+the shared sources follow the LO (not checked). The receiver has no limit on the LO amplitude, so the row
 takes the least amplitude that keeps gain_l1 and gain_l2 at 14 dB at slow_cold. With the second
 tail cut to 15 and 11 units in scratch copies (``tones`` and ``lo_buffer_gates`` at slow_cold,
-extracted core, 2026-12-21), the gain follows the gate fundamental as below.
+extracted core, the buffer as a schematic, 2026-12-21), the gain follows the gate fundamental as
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1518,7 +1520,10 @@ amplitude at slow_cold is 0.994 times its tt figure in the receiver, so the row'
 in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 47 s with the
 row at 454.3 mV (518.7 mV on the buffer's schematic).
 
-The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21):
+The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21) follow. The
+schematic receiver ran ``lo_buffer_gates`` from a scratch copy with the gates' hierarchical names,
+because the bench probes the extracted core's flat names, and the extracted runs add the buffer's
+folded extraction to a scratch copy of ``signoff/duoband.toml``.
 
 .. list-table::
    :header-rows: 1
