@@ -1424,7 +1424,7 @@ LO buffer drawn
 ---------------
 
 The buffer is one cell, ``layout/lo_buffer.py``, placed twice in the top level. Every size comes
-from ``circuits/lo_buffer.sp``. The cell measures 19,747 um2, 179 um by 110 um (LVS run of
+from ``circuits/lo_buffer.sp``. The cell measures 20,104 um2, 179 um by 112 um (LVS run of
 ``signoff/lo_buffer.toml``, 2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling
 (two rows of 27 thick-oxide fingers, 123 um by 50 um), the tail row (124 um by 16 um) and the input
 column with its two 1 pF coupling caps, and the band between the tail row and the decoupling is
@@ -1449,15 +1449,17 @@ Floorplan and matching, from the bottom up:
 - Each pair's two loads stand over it between two dummies tied to the rail. The cm and bias
   resistors stand in one column right of the tail row, in the order rcm_p, rbias_p, rbias_n,
   rcm_n, with the mid_cm heads joined at the bottom.
-- The pairs, loads and cm resistors sit at the right end, beside the out_p and out_n pins, which
-  leave on Metal3 between vss shields. The outputs' drawn wiring is 18 fF a side.
+- The pairs, loads and cm resistors sit at the right end, beside the out_p and out_n pins. The
+  outputs leave on 1 um Metal3 lines between vss shields, 0.55 um away, and carry 14 to 15 fF of
+  drawn wiring a side.
 - The input column on the left holds the n coupling cap, the two terminations and the p cap. The
   in_p and in_n pins are the caps' TopMetal1 plates, and the bottom plates reach the gate lines on
   Metal5, so the inputs stay on the far side of the cell from the outputs.
 - The header stands left of the first-stage caps in its own well. The rail strip runs over all of
   them, and the decoupling cell sits over it, right of the input column, with its gates on a Metal3
   column dropped into the strip and its vss on a Metal4 column down to the lower rail. It first sat
-  over the input column as well, which made the cell 21,238 um2.
+  over the input column as well, which made the cell 21,238 um2 against 19,747 um2 beside it, before
+  the output lines were widened.
 
 Layout failures met:
 
@@ -1476,6 +1478,10 @@ Layout failures met:
   was cut to 60 fF, which keeps about 90 fF on each mid node in the drawn buffer. The extracted
   buffer then gives 0.501 V, the schematic buffer's figure before the change, with HD3 at
   -25.7 dB. The schematic alone now reads 0.618 V and -20.8 dB, because it lacks that wiring.
+- Last, the outputs were widened from 0.5 um lines 0.3 um from their shields to 1 um lines 0.55 um
+  from them, which took their wiring from 18 to 14 and 15 fF. The wider group raised the top
+  shield into the Metal3 of the cm resistors' upper heads (M3.b), so the resistor column now
+  starts high enough for those heads to clear it.
 - The build/ copy of the core's extraction predated the core's second coupling group (I-to-Q
   balance 2.58 fF against 0.02 fF), which put the Q/I ratio at 0.988. ``make extracted`` was rerun
   before any figure below.
@@ -1516,9 +1522,9 @@ below.
 
 gain_l1 reaches 14 dB at 221 mV, interpolated in dB between the last two points (slope 0.68 dB
 of gain per dB of amplitude there, against 0.47 between the first two). The drawn buffer's
-amplitude at slow_cold is 0.994 times its tt figure in the receiver, so the row's limit is 202 mV
-in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 47 s with the
-row at 454.3 mV (518.7 mV on the buffer's schematic).
+amplitude at slow_cold is 0.995 times its tt figure in the receiver, so the row's limit is 202 mV
+in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 64 s with the
+row at 457.3 mV (518.7 mV on the buffer's schematic).
 
 The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21) follow. The
 schematic receiver ran ``lo_buffer_gates`` from a scratch copy with the gates' hierarchical names,
@@ -1534,15 +1540,15 @@ folded extraction to a scratch copy of ``signoff/duoband.toml``.
      - slow_cold, core and buffer extracted
    * - Gate fundamental I / Q (V)
      - 0.6180 / 0.6180
-     - 0.5012 / 0.5010
-     - 0.4981 / 0.4979
+     - 0.5047 / 0.5045
+     - 0.5024 / 0.5022
    * - Q/I amplitude ratio
      - 1.0000
      - 0.9996
      - 0.9995
    * - HD3 at the gates, I pair (dB)
      - -20.8
-     - -25.7
+     - -25.6
      - -26.1
    * - Gate mean (V)
      - 0.792
@@ -1551,15 +1557,15 @@ folded extraction to a scratch copy of ``signoff/duoband.toml``.
    * - Both buffers' current (mA)
      - 2.636
      - 2.639
-     - 2.386
+     - 2.385
    * - Conversion gain L1 / L2 (dB)
      -
-     - 18.31 / 18.68
-     - 17.70 / 18.24
+     - 18.33 / 18.70
+     - 17.72 / 18.26
    * - Image rejection L1 / L2 (dB)
      -
-     - 39.66 / 39.97
-     - 41.22 / 41.53
+     - 39.70 / 40.00
+     - 41.28 / 41.58
 
 With the core extracted and the buffer as a schematic, ``tones`` gives 18.60 and 18.99 dB of gain
 and 40.16 and 40.40 dB of image rejection at tt, and 17.99 and 18.54 dB and 41.96 and 42.28 dB at

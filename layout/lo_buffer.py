@@ -18,6 +18,8 @@ SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge
 DECAP_ROWS = 2
 TAIL_LEFT = 36.0          # tail row, with the pairs and loads over its right end
 CAP_LEFT = 4.0            # input coupling column
+OUT_WIDTH = 1.0           # output lines, between shields at OUT_PITCH
+OUT_PITCH = 1.3
 
 
 def tail_row(library, first, second, vss):
@@ -100,9 +102,10 @@ def draw_lo_buffer(library):
         lines.add(key, next(ys))
     pair_y = lines.top("tail2_up") + 3.0
     output_keys = shielded([out_p, out_n], "out")
-    ys = iter(pair_y + second.height + 1.0 + i * PITCH for i in range(2 + len(output_keys)))
-    for key in ("mid_p_up", "mid_n_up", *output_keys):
-        lines.add(key, next(ys))
+    for i, key in enumerate(("mid_p_up", "mid_n_up")):
+        lines.add(key, pair_y + second.height + 1.0 + i * PITCH)
+    for i, key in enumerate(output_keys):
+        lines.add(key, lines.y("mid_n_up") + PITCH + i * OUT_PITCH)
     upper_y = lines.top(output_keys[-1])   # devices over the lines start above this
 
     # TAIL ROW
@@ -237,7 +240,8 @@ def draw_lo_buffer(library):
     # Metal4 to their lines.
     column_left = row.x1 + 2.0
     x = column_left
-    base = RAIL + 1.2 + 0.43
+    length = max(microns(parts[name].params["l"]) for name in ("xrcm_p", "xrcm_n"))
+    base = max(RAIL + 1.2 + 0.43, upper_y + 0.5 - 0.13 - length)   # upper heads clear the top shield
     feet = []
     for name in ("xrcm_p", "xrbias_p", "xrbias_n", "xrcm_n"):
         low, high = place_resistor(cell, library, parts[name], x, base)
@@ -325,10 +329,15 @@ def draw_lo_buffer(library):
         cuts(cell, VIA3, spine[0], lines.bottom(key), spine[1], lines.top(key))
 
     # PINS
-    for net in (out_p, out_n, ib):
+    for net in (out_p, out_n):
         lines.reach(net, right)
-        x0, y0, x1, y1 = lines.box(net)
-        pins[net] = (METAL3, x1 - 1.0, y0, x1, y1)
+        x0, _, x1, _ = lines.box(net)
+        y = lines.y(net)
+        rect(cell, METAL3, x0, y - OUT_WIDTH / 2, x1, y + OUT_WIDTH / 2)
+        pins[net] = (METAL3, x1 - 1.0, y - OUT_WIDTH / 2, x1, y + OUT_WIDTH / 2)
+    lines.reach(ib, right)
+    x0, y0, x1, y1 = lines.box(ib)
+    pins[ib] = (METAL3, x1 - 1.0, y0, x1, y1)
     for net in (pd, vdd):
         lines.reach(net, TAIL_LEFT + 1.0)
         x0, y0, x1, y1 = lines.box(net)
