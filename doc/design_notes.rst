@@ -1492,17 +1492,16 @@ gives the edge units). A hand-run .ac deck of the 54 units with their gates at 1
 18.6 pF with 0.81 ohm in series, flat from 0.1 to 10 GHz, against 6 ohm of reactance at f_LO.
 ``layout/merge_fingers.py`` folds the buffer's 164 extracted devices into 32 without a change.
 
-The buffer's own row, ``lo_drive`` in ``signoff/lo_buffer.toml``, drives one buffer from ideal
-50 ohm LO sources as in plan 1, with ideal supplies, ib at the bias block's typical 0.318 V, and on
-each output 49 fF of line, the 2 pF coupling cap, 61 fF of the core's gate wiring, two 28 um by
-0.13 um switch gates with their sources and drains held at their typical levels, and the 20 kohm
-gate resistor to 0.792 V (``benches/lo_buffer_drive.sp``). The bench reads 0.906 times the
-receiver at tt, most likely because it holds the switches' sources still, where in the receiver
-the shared sources follow the LO (not checked). The receiver has no limit on the LO amplitude, so the row
-takes the least amplitude that keeps gain_l1 and gain_l2 at 14 dB at slow_cold. With the second
-tail cut to 15 and 11 units in scratch copies (``tones`` and ``lo_buffer_gates`` at slow_cold,
-extracted core, the buffer as a schematic, 2026-12-21), the gain follows the gate fundamental as
-below.
+The buffer's own row, ``lo_drive`` in ``signoff/lo_buffer.toml``, drives one buffer from ideal 50
+ohm LO sources as in plan 1, with ideal supplies, ib at the bias block's typical 0.318 V, and on
+each output 49 fF of line, the 2 pF coupling cap, 61 fF of the core's gate wiring, two 28 um by 0.13
+um switch gates with their sources and drains held at their typical levels, and the 20 kohm gate
+resistor to 0.792 V (``benches/lo_buffer_drive.sp``). The bench reads 0.906 times the receiver at
+tt, most likely because it holds the switches' sources still, where in the receiver the shared
+sources follow the LO (not checked). The receiver has no limit on the LO amplitude, so the row takes
+the least amplitude that keeps gain_l1 and gain_l2 at 14 dB at slow_cold. With the second tail cut
+to 15 and 11 units in scratch copies (``tones`` and ``lo_buffer_gates`` at slow_cold, extracted
+core, the buffer as a schematic, 2026-12-21), the gain follows the gate fundamental as below.
 
 .. list-table::
    :header-rows: 1
