@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= tones
 SAMPLES ?= 0
 SPICEINIT := build/spice/.spiceinit
-DRAWN := core lna bias
+DRAWN := core lna lo_buffer bias
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
 .PHONY: main install tables bench test signoff spiceinit layout extracted phase-caps two-tone port-load pd-toggle yield plots clean
@@ -36,6 +36,7 @@ layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/core.py --cell if_load
 	$(PYTHON) layout/lna.py
+	$(PYTHON) layout/lo_buffer.py
 	$(PYTHON) layout/bias.py
 
 # each drawn block's extraction with the fingers of each device folded into one instance, which the

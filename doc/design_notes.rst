@@ -1691,3 +1691,153 @@ damping resistor out of both ``circuits/lna.sp`` and ``layout/lna.py``, the patc
 cleanly, LVS matches at 16,936 um2, and lna_stability's ``mu_min`` falls to 0.594 at tt and 0.700 at
 slow_cold on the schematic LNA, and to 0.622 and 0.723 on the drawn LNA (``signoff sim``,
 2026-12-21).
+
+LO buffer drawn
+---------------
+
+The buffer is one cell, ``layout/lo_buffer.py``, placed twice in the top level. Every size comes
+from ``circuits/lo_buffer.sp``. The cell measures 20,104 um2, 179 um by 112 um (LVS run of
+``signoff/lo_buffer.toml``, 2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling
+(two rows of 27 thick-oxide fingers, 123 um by 50 um), the tail row (124 um by 16 um) and the input
+column with its two 1 pF coupling caps, and the band between the tail row and the decoupling is
+only partly filled.
+
+Floorplan and matching, from the bottom up:
+
+- Both tails share one row of 50 fingers of the reference's 16 um by 2 um unit, upright (W along
+  y), which is the orientation the reference's unit in the bias block must share, with a shorted
+  dummy finger at each end. The
+  strips alternate drain and vss from a drain at each end, so every inner drain strip serves two
+  fingers of one tail and each odd count takes one end strip. xmtail1's six inner drain strips are
+  placed symmetrically about the middle of the row (strips 2, 4, 5, 20, 21 and 23 of the 24 inner
+  ones). The gates take ib from a bar under the row, tapped at every inner drain, and the vss
+  strips drop to the tied rail below.
+- Each pair is one row of finger pairs that share a drain, in the order A B B A, with a dummy
+  finger on the tail net at each end. The first pair has 4 + 4 fingers of 3 um and the second
+  8 + 8 of 3.5 um. The circuit went from 3 and 7 fingers to 4 and 8 at the same W and L, because
+  two devices in one common-centroid row need an even count each. The gates are fed from bars under
+  the rows, the tails reach the pairs' sources on their own lines, and substrate ties under each
+  pair hold LU.b.
+- Each pair's two loads stand over it between two dummies tied to the rail. The cm and bias
+  resistors stand in one column right of the tail row, in the order rcm_p, rbias_p, rbias_n,
+  rcm_n, with the mid_cm heads joined at the bottom.
+- The pairs, loads and cm resistors sit at the right end, beside the out_p and out_n pins. The
+  outputs leave on 1 um Metal3 lines between vss shields, 0.55 um away, and carry 14 to 15 fF of
+  drawn wiring a side.
+- The input column on the left holds the n coupling cap, the two terminations and the p cap. The
+  in_p and in_n pins are the caps' TopMetal1 plates, and the bottom plates reach the gate lines on
+  Metal5, so the inputs stay on the far side of the cell from the outputs.
+- The header stands left of the first-stage caps in its own well. The rail strip runs over all of
+  them, and the decoupling cell sits over it, right of the input column, with its gates on a Metal3
+  column dropped into the strip and its vss on a Metal4 column down to the lower rail. It first sat
+  over the input column as well, which made the cell 21,238 um2 against 19,747 um2 beside it, before
+  the output lines were widened.
+
+Layout failures met:
+
+- DRC: the termination pads' via stacks and the spines' Via3 over the rail made arrays of more than
+  three by three cuts (V1.b1 to V3.b1), the well tie's Via1 ran to the end of its Metal1 (V1.c1),
+  and the pair rows stood more than 20 um from a substrate tie (LU.b). The stacks were cut to two by
+  two, each tie column got its own Metal1, and a ptap strip was placed under each pair, tied on
+  Metal4 to the lower output shield.
+- The first drawing put the pairs in the middle of the tail row and the output pins at the far
+  right. The mid nets carried 37 to 41 fF of wiring and the outputs 35 fF, and the gate fundamental
+  fell from 0.511 to 0.441 V (``lo_buffer_gates`` at tt with the buffer extracted, against the
+  same run on the buffer's schematic, both with an older extraction of the core). The pairs, loads
+  and cm resistors were moved next to the output pins, which brought the wiring to 30 to 32 fF on
+  the mid nets and 18 fF on the outputs, and the fundamental to 0.464 V against 0.501 V.
+- The rest of the loss was the first stage's pole. xcmid was 90 fF, so with the mid nets' wiring it
+  was cut to 60 fF, which keeps about 90 fF on each mid node in the drawn buffer. The extracted
+  buffer then gives 0.501 V, the schematic buffer's figure before the change, with HD3 at
+  -25.7 dB. The schematic alone now reads 0.618 V and -20.8 dB, because it lacks that wiring.
+- Last, the outputs were widened from 0.5 um lines 0.3 um from their shields to 1 um lines 0.55 um
+  from them, which took their wiring from 18 to 14 and 15 fF. The wider group raised the top
+  shield into the Metal3 of the cm resistors' upper heads (M3.b), so the resistor column now
+  starts high enough for those heads to clear it.
+- The build/ copy of the core's extraction predated the core's second coupling group (I-to-Q
+  balance 2.58 fF against 0.02 fF), which put the Q/I ratio at 0.988. ``make extracted`` was rerun
+  before any figure below.
+
+The decoupling keeps its 54 one-finger units, and the folded extraction keeps them as one-finger
+units with m (three instances of m = 51, 2 and 1, which differ in the diffusion areas that Magic
+gives the edge units). A hand-run .ac deck of the 54 units with their gates at 1.2 V (tt) gives
+18.6 pF with 0.81 ohm in series, flat from 0.1 to 10 GHz, against 6 ohm of reactance at f_LO.
+``layout/merge_fingers.py`` folds the buffer's 164 extracted devices into 32 without a change.
+
+The buffer's own row, ``lo_drive`` in ``signoff/lo_buffer.toml``, drives one buffer from ideal 50
+ohm LO sources as in plan 1, with ideal supplies, ib at the bias block's typical 0.318 V, and on
+each output 49 fF of line, the 2 pF coupling cap, 61 fF of the core's gate wiring, two 28 um by 0.13
+um switch gates with their sources and drains held at their typical levels, and the 20 kohm gate
+resistor to 0.792 V (``benches/lo_buffer_drive.sp``). The bench reads 0.906 times the receiver at
+tt, most likely because it holds the switches' sources still, where in the receiver the shared
+sources follow the LO (not checked). The receiver has no limit on the LO amplitude, so the row takes
+the least amplitude that keeps gain_l1 and gain_l2 at 14 dB at slow_cold. With the second tail cut
+to 15 and 11 units in scratch copies (``tones`` and ``lo_buffer_gates`` at slow_cold, extracted
+core, the buffer as a schematic, 2026-12-21), the gain follows the gate fundamental as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second tail
+     - Gate fundamental (mV)
+     - gain_l1 / gain_l2 (dB)
+   * - 37 units
+     - 539.4
+     - 17.99 / 18.54
+   * - 15 units
+     - 271.1
+     - 15.20 / 15.69
+   * - 11 units
+     - 207.5
+     - 13.63 / 14.09
+
+gain_l1 reaches 14 dB at 221 mV, interpolated in dB between the last two points (slope 0.68 dB
+of gain per dB of amplitude there, against 0.47 between the first two). The drawn buffer's
+amplitude at slow_cold is 0.995 times its tt figure in the receiver, so the row's limit is 202 mV
+in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 64 s with the
+row at 457.3 mV (518.7 mV on the buffer's schematic).
+
+The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21) follow. The
+schematic receiver ran ``lo_buffer_gates`` from a scratch copy with the gates' hierarchical names,
+because the bench probes the extracted core's flat names, and the extracted runs add the buffer's
+folded extraction to a scratch copy of ``signoff/duoband.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic receiver
+     - tt, core and buffer extracted
+     - slow_cold, core and buffer extracted
+   * - Gate fundamental I / Q (V)
+     - 0.6180 / 0.6180
+     - 0.5047 / 0.5045
+     - 0.5024 / 0.5022
+   * - Q/I amplitude ratio
+     - 1.0000
+     - 0.9996
+     - 0.9995
+   * - HD3 at the gates, I pair (dB)
+     - -20.8
+     - -25.6
+     - -26.1
+   * - Gate mean (V)
+     - 0.792
+     - 0.791
+     - 0.769
+   * - Both buffers' current (mA)
+     - 2.636
+     - 2.639
+     - 2.385
+   * - Conversion gain L1 / L2 (dB)
+     -
+     - 18.33 / 18.70
+     - 17.72 / 18.26
+   * - Image rejection L1 / L2 (dB)
+     -
+     - 39.70 / 40.00
+     - 41.28 / 41.58
+
+With the core extracted and the buffer as a schematic, ``tones`` gives 18.60 and 18.99 dB of gain
+and 40.16 and 40.40 dB of image rejection at tt, and 17.99 and 18.54 dB and 41.96 and 42.28 dB at
+slow_cold. Every row of the tones bench is met in all four runs.
