@@ -46,20 +46,27 @@ class Row:
 
     def __init__(self, kind, supply):
         self.kind, self.supply = kind, supply
-        self.islands, self.resistors = [], []
+        self.islands, self.resistors, self.well = [], [], []
+
+    def groups(self):
+        return [(self.islands, self.supply), (self.well, "vdd")]
 
     def down(self):
-        nets = {self.supply}
-        for island in self.islands:
-            nets |= {gate for gate in island.gates if gate != self.supply}
+        nets = set()
+        for islands, supply in self.groups():
+            nets |= {supply} if islands else set()
+            for island in islands:
+                nets |= {gate for gate in island.gates if gate != supply}
         for chain in self.resistors:
             nets |= set(chain.terminals())
-        return nets
+        return nets | {self.supply}
 
     def up(self):
-        nets = {self.supply} if self.islands else set()
-        for island in self.islands:
-            nets |= {net for net in island.strips if net != self.supply and net not in island.gates}
+        nets = set()
+        for islands, supply in self.groups():
+            nets |= {supply} if islands else set()
+            for island in islands:
+                nets |= {net for net in island.strips if net != supply and net not in island.gates}
         return nets
 
 
@@ -213,14 +220,18 @@ def draw_bias(library):
         output_rows.append(row)
 
     # SMALL PMOS
-    # The LO loop's pair ends the lower output row, the start-up and power-down devices the upper one.
-    loop = [transistor(parts, name) for name in ("xmlo_diode", "xmlo_replica")]
+    # The LO loop's pair ends the lower output row. The start-up and power-down devices stand in a
+    # well of their own after the resistors, where the small NMOS row has room to spare, because the
+    # 20 um pull-up would otherwise make the upper output row the widest.
+    loop_names = ("xmlo_diode", "xmlo_replica")
+    loop = [transistor(parts, name) for name in loop_names]
     same_size(loop, "the LO loop's PMOS pair")
-    ends = (("xmlo_diode", "xmlo_replica"), ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"))
-    for k, names in enumerate(ends):
-        for name in names:
-            device_ = transistor(parts, name)
-            output_rows[k].islands.append(single(library, "pmos", device_, device_.source, device_.drain))
+    for name in loop_names:
+        device_ = transistor(parts, name)
+        output_rows[0].islands.append(single(library, "pmos", device_, device_.source, device_.drain))
+    for name in ("xmpullup", "xmpd_inv_p", "xmoff_gate_p", "xmoff_bleed"):
+        device_ = transistor(parts, name)
+        small_n.well.append(single(library, "pmos", device_, device_.source, device_.drain))
 
     rows = [small_n, beta, bleed] + output_rows
 
@@ -239,7 +250,7 @@ def draw_bias(library):
         y += CLEAR - PITCH + LINE
         if k < len(rows):
             row_y.append(y + 0.53)
-            top = max([island.height + TIE for island in rows[k].islands] +
+            top = max([island.height + TIE for island in rows[k].islands + rows[k].well] +
                       [chain.high[3] - chain.low[1] for chain in rows[k].resistors])
             y = row_y[-1] + top
 
@@ -268,6 +279,8 @@ def draw_bias(library):
             x += 0.5
             chain.place(cell, lines, x, y - 0.53 + 0.3, k)
             x += chain.width
+        if row.well:
+            x = place_well(cell, library, lines, row.well, x + GAP + 0.5, y, k)
         right = max(right, x)
 
     # LOOP CAPACITOR
@@ -309,6 +322,22 @@ def draw_bias(library):
             pins[net] = (METAL4, x - WIRE / 2, top - 1.0, x + WIRE / 2, top)
     lines.draw(cell)
     return cell, pins
+
+
+def place_well(cell, library, lines, islands, left, y, k):
+    """PMOS islands in their own n-well inside an NMOS row, with an n-tap strip along their top that
+    joins vdd in the band over the row. Returns the well's right edge."""
+    x = left + 2.0
+    for island in islands:
+        island.place(cell, x, y).bars(cell, -1)
+        wire(cell, lines, island, "vdd", k)
+        x = island.x1 + GAP
+    tie_y = y + max(island.height for island in islands) + TIE - 1.0
+    metal = strip_tie(cell, library, "ntap1", left, islands[-1].x1, tie_y)
+    via(cell, 0, 1, left + 1.0 - HALF, metal[0], left + 1.0 + HALF, metal[1])
+    lines.land(cell, ("vdd", k + 1, "up"), left + 1.0, metal[1])
+    rect(cell, NWELL, left - 0.31, y - 0.31, islands[-1].x1 + 0.31, tie_y + 1.0 + 0.31)
+    return islands[-1].x1 + 0.31
 
 
 def wire(cell, lines, island, supply, k):
