@@ -64,7 +64,6 @@ class Row:
     def up(self):
         nets = set()
         for islands, supply in self.groups():
-            nets |= {supply} if islands else set()
             for island in islands:
                 nets |= {net for net in island.strips if net != supply and net not in island.gates}
         return nets
@@ -259,20 +258,16 @@ def draw_bias(library):
     for k, row in enumerate(rows):
         y = row_y[k]
         tie = "ptap1" if row.kind == "nmos" else "ntap1"
-        metal = strip_tie(cell, library, tie, 0.5, 2.5, y)
-        via(cell, 0, 1, 1.5 - HALF, metal[0], 1.5 + HALF, metal[1])
-        lines.land(cell, (row.supply, k, "down"), 1.5, metal[0])
-        x = 3.5
+        x = 0.5
         for island in row.islands:
             island.place(cell, x, y).bars(cell, -1)
             wire(cell, lines, island, row.supply, k)
             x = island.x1 + GAP
 
-        # A second tie runs along the top of the row, so that no diffusion is over 20 um from a tie.
+        # The tie runs along the top of the row, so that no diffusion is over 20 um from it.
         tie_y = y + max(island.height for island in row.islands) + TIE - 1.0
         metal = strip_tie(cell, library, tie, 0.5, row.islands[-1].x1, tie_y)
-        via(cell, 0, 1, 1.5 - HALF, metal[0], 1.5 + HALF, metal[1])
-        lines.land(cell, (row.supply, k + 1, "up"), 1.5, metal[1])
+        tie_down(cell, row.islands[0], row.supply, metal)
         if row.kind == "pmos":
             rect(cell, NWELL, 0.5 - 0.31, y - 0.31, row.islands[-1].x1 + 0.31, tie_y + 1.0 + 0.31)
         for chain in row.resistors:
@@ -325,19 +320,27 @@ def draw_bias(library):
 
 
 def place_well(cell, library, lines, islands, left, y, k):
-    """PMOS islands in their own n-well inside an NMOS row, with an n-tap strip along their top that
-    joins vdd in the band over the row. Returns the well's right edge."""
-    x = left + 2.0
+    """PMOS islands in their own n-well inside an NMOS row, with an n-tap strip along their top.
+    Returns the well's right edge."""
+    x = left
     for island in islands:
         island.place(cell, x, y).bars(cell, -1)
         wire(cell, lines, island, "vdd", k)
         x = island.x1 + GAP
     tie_y = y + max(island.height for island in islands) + TIE - 1.0
     metal = strip_tie(cell, library, "ntap1", left, islands[-1].x1, tie_y)
-    via(cell, 0, 1, left + 1.0 - HALF, metal[0], left + 1.0 + HALF, metal[1])
-    lines.land(cell, ("vdd", k + 1, "up"), left + 1.0, metal[1])
+    tie_down(cell, islands[0], "vdd", metal)
     rect(cell, NWELL, left - 0.31, y - 0.31, islands[-1].x1 + 0.31, tie_y + 1.0 + 0.31)
     return islands[-1].x1 + 0.31
+
+
+def tie_down(cell, island, supply, metal):
+    """Joins a top tie to the first strip of the island below it on Metal1, so that the tie takes the
+    supply from the band under the row and the band over it needs no supply line."""
+    if island.strips[0] != supply:
+        stop(f"a row's first strip must be on {supply} to carry its tie")
+    column = island.columns[0]
+    rect(cell, METAL1, column - 0.16, island.y1 - 0.3, column + 0.16, metal[0] + 0.3)
 
 
 def wire(cell, lines, island, supply, k):
