@@ -1433,7 +1433,8 @@ the top edge. From the bottom up the rows are:
 - the small NMOS (the LO reference unit and sense device, the start-up devices and the power-down
   clamps), followed by the resistors: ``xr_ref``, the four rsil segments of ``xr_ref_sil`` and the
   six rppd segments of ``xrlo_replica``, each chain with a shorted dummy segment at both ends, then
-  ``xr_cascode``;
+  ``xr_cascode``. The start-up pull-up and the power-down PMOS end the row in an n-well of their
+  own;
 - the beta multiplier: a two-finger shorted dummy, eight unit fingers, the four diode fingers,
   eight unit fingers and another dummy, all 8 um by 2 um, so the units' centroid is the diode's.
   The two bleed cascodes end the row;
@@ -1441,13 +1442,13 @@ the top edge. From the bottom up the rows are:
   dummy finger at each end;
 - two PMOS output rows, each with 36 finger pairs sharing a drain in the order diode, mirror, LNA,
   mixer, LO, replica and back, three times, with a shorted dummy finger at each end. Every copy has
-  six pairs in each row, centred on the row. The LO loop's PMOS pair ends the lower row, and the
-  start-up pull-up and the power-down PMOS end the upper one.
+  six pairs in each row, centred on the row. The LO loop's PMOS pair ends the lower row.
 
 The LO reference unit ``xmlo_unit`` is one 16 um by 2 um finger with its gate along y, as the kit's
-PCell draws it. Each row has a substrate or well tie at its left end and a tie strip along its top.
-The 5.4 pF loop capacitor ``xclo_loop`` lies over the lower NMOS rows on Metal5 and TopMetal1, and
-its top plate lands on the ib_lo column.
+PCell draws it. A tie strip runs along the top of each row and of the small PMOS well. It is joined
+on Metal1 to the first strip of the row, which is on the row's supply and drops to the band below,
+so the bands carry no supply line for the ties. The 5.4 pF loop capacitor ``xclo_loop`` lies over
+the lower NMOS rows on Metal5 and TopMetal1, and its top plate lands on the ib_lo column.
 
 The circuit file is written as drawn. The four rsil segments are 21.75 um long, because one 91 um
 segment gives 1243 ohm and four 22.6 um segments 1289 ohm, about 9 ohm a head (hand-run .op at tt,
@@ -1472,13 +1473,35 @@ Layout failures that we met, each with its fix:
   of the two rows met on it 0.17 um apart. Rising and dropping lines are now separate and join at
   the bus.
 
-The block measures 17,267 um2, 133 um by 130 um (LVS run of ``signoff/bias.toml``, 2026-12-21),
-which is 15% over the 0.015 mm2 aim. The upper output row, with the 20 um pull-up at its end, sets
-the width, and the bleed row (50 fingers of 2 um) is nearly as wide. The bands of lines take about a
-third of the height. The first floorplan had the small PMOS in a row of their own, the cascodes in
-the bleed row and the bus right of the rows, and measured 26,719 um2. Magic's netlist has 288
-devices, which ``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and
-the end dummies fold into one shorted device of each type.
+The block measures 14,776 um2, 119.9 um by 123.3 um (LVS run of ``signoff/bias.toml``,
+2026-12-21), which is 1.5% under the 0.015 mm2 aim. The bleed row (50 fingers of 2 um) sets the
+width, and the bands of lines take about a third of the height. Magic's netlist has 288 devices,
+which ``layout/merge_fingers.py`` folds into 48. The four units fold into one device, and the end
+dummies fold into one shorted device of each type.
+
+The area came down in steps, each ending SIGNOFF PASS with the same devices, matching and row
+figure (``signoff run signoff/bias.toml -j 2``, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan
+     - Area (um2)
+   * - Small PMOS in a row of their own, cascodes in the bleed row, bus right of the rows
+     - 26,719
+   * - Start-up and power-down PMOS at the end of the upper output row, a tie at each row's left
+       end, top ties to a supply line in the band over the row
+     - 17,267
+   * - Start-up and power-down PMOS moved into their own well in the small NMOS row
+     - 15,736
+   * - Left ties dropped, since the top strips already hold every diffusion within 20 um of a tie
+     - 15,352
+   * - Top ties joined to the row's first strip on Metal1, taking one supply line out of five bands
+     - 14,776
+
+In the 17,267 um2 floorplan the 20 um pull-up made the upper output row 133 um wide, against
+123 um for the bleed row. A narrower block would need the bleed row split in two, with a row and a
+band more, which was not tried.
 
 The block's own row, ``bias_settle`` in ``signoff/bias.toml``, runs ``benches/bias_settle.sp``. The
 bench holds the bias block alone with a 1 us supply ramp and pd low. Each output drives a voltage
@@ -1486,7 +1509,8 @@ source at the level its block gives it in the receiver at tt (ib_lna 0.447 V, ib
 ib_bleed 0.578 V, from a schematic ``startup`` run), and ib_lo drives both buffers' tails as one
 1600 um by 2 um device with its drain at 0.3 V. The worst output current error at 6 us against
 30 us was 0.00015% at tt on the extracted block, against a limit of 5%, and the start-up device
-carried 0.08 nA. ``signoff run signoff/bias.toml -j 2`` ended SIGNOFF PASS in 32 s (2026-12-21).
+carried 0.08 nA. ``signoff run signoff/bias.toml -j 2`` ended SIGNOFF PASS in 32 s (2026-12-21),
+and in 34 s on the 14,776 um2 floorplan with the same figure.
 
 The receiver's rows that the block bears on held with the final circuit file (``signoff sim``, core
 extracted, 2026-12-21):
@@ -1503,6 +1527,12 @@ extracted, 2026-12-21):
 - bleed_sink_headroom at x_slowmos_fastrc_hot is 38.9 mV with the bias on its schematic and on its
   extraction, against 36.0 mV for the circuit file before it was drawn.
 
+On the 14,776 um2 floorplan we ran the receiver with every block extracted (``signoff sim`` of
+``signoff/duoband.toml``, tt, one thread, 2026-12-21). ``tones`` met every row with the same figures
+as on the 17,267 um2 floorplan: 17.76 and 18.25 dB of gain, 38.34 and 39.74 dB of image rejection
+and 10.56 mA. ``startup`` gave a settling error of 0.00074% (0.00083% before) and 88.0 mV of bleed
+sink margin, as before.
+
 The planted faults F1 and F4 were shown on patched scratch copies, each drawn with ``make layout``
 and extracted with LVS matching (2026-12-21):
 
@@ -1514,7 +1544,10 @@ and extracted with LVS matching (2026-12-21):
   10 us). In the receiver with the patched block extracted, pd_current was 21.9 uA.
 
 F1's patch changes only ``circuits/bias.sp``, because ``layout/bias.py`` takes every net as well as
-every size from that file. F4's patch also takes the clamp out of the script's device list.
+every size from that file. F4's patch also takes the clamp out of the script's device list. Both
+patches still apply to the 14,776 um2 floorplan. On patched copies of it, F1 raised ``bias_settle``
+to 22.44%, and the block under F4 passed DRC and LVS (``signoff run signoff/bias.toml``,
+2026-12-21). F4's power-down current was not measured again.
 
 Layout of the LNA
 -----------------
