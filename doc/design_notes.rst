@@ -1540,7 +1540,8 @@ Lload, the pad and the ESD pair stay in the top level.
   Their bottom plates are the gate and their top plates the pad.
 - The decoupling is three arrays of 300 um2 one-finger sg13_hv_nmos units (100 um by 3 um) over a
   ptap rail each, gate bars at both ends: the damped 60 units in two rows on the left, the cascode
-  gate's 15 and the supply's 15 one over the other on the right. The damping rsil stands under them.
+  gate's 15 and the supply's 15 one over the other on the right. The damping rsil stands over the
+  cascode row, above the ib line, and vdd rises on Metal5 over the right-hand arrays' gate columns.
 
 Gate resistance of the fingers. The extraction holds capacitance only, so it is estimated by hand.
 The kit's silicided poly is 7 ohm/sq, and a 12.5 um by 0.13 um finger is 96 squares, 673 ohm end to
@@ -1683,14 +1684,49 @@ The block's own configuration, ``signoff/lna.toml``, ends SIGNOFF PASS: DRC clea
 and lna_s11 (the worst S11 from 1227.6 to 1575.42 MHz of the drawn LNA alone, with Lg and its bond
 wire, Ls, Lload, the pad and the ESD pair, ideal supplies and 57.1 uA into ``ib``, the bias block's
 output at tt in a schematic run of the receiver) at -9.16 dB against -9 dB (tt, Magic's netlist,
-2026-12-21). The run takes 42 s with -j 2. The LNA measures 57,910 um2 in the LVS run, 16% over
-the 0.05 mm2 aim. The three decoupling arrays take about 0.035 mm2 of it.
+2026-12-21). The run takes 42 s with -j 2. The LNA measures 54,504 um2 in the LVS run (164.8 um by
+330.7 um), 9% over the 0.05 mm2 aim. The three decoupling arrays take about 0.034 mm2 of it.
+
+Compacting the floorplan. The first drawing measured 57,910 um2 (167.5 um by 345.7 um, LVS run of
+``signoff/lna.toml``, 2026-12-21). The arrays stood above y = 136 um because the damping rsil sat
+under them, and the vdd riser ran 2 um outside the right-hand arrays. The rsil now stands over the
+cascode row, above the ib line on Metal5, so the arrays start at 121 um, 2.6 um above the divider's
+upper heads, and vdd rises over the arrays' own gate columns. The devices, rows, ties and gate
+feed are as before. The gate net's wiring is unchanged in the extraction (84.1 fF to vss and
+8.5 fF to the pad), and lna_s11 still reads -9.16 dB.
+
+Moving the two 15-unit arrays into the space over the input and cascode rows does not pay. That
+space is about 43 um wide between the rows' gate columns and 70 um high under the arrays, and each
+array is 55 um by 106 um. With both arrays out of the top band, the damped array's two rows would
+still set the height. The cell height is the two 105 um array rows over the tallest part of the
+lower band, which is the 110 um divider segments, with the 103 um DC block next. Reaching 0.05 mm2
+needs that band lower, for example the two MIM units side by side and the divider laid across the
+cell. That moves the gate line, so the match must then be checked again. It has not been tried.
+
+The receiver with every block extracted gives the same figures before and after the change
+(``signoff sim`` of tones at tt, no mismatch samples, one thread, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 57,910 um2 LNA
+     - 54,504 um2 LNA
+   * - gain_l1_db, gain_l2_db
+     - 17.76, 18.25
+     - 17.76, 18.25
+   * - irr_l1_db, irr_l2_db
+     - 38.34, 39.74
+     - 38.34, 39.74
+   * - idd_ma
+     - 10.56
+     - 10.56
 
 Under F5 (``tests/faults/f5_lna_decoupling_left_out.patch``), which leaves the three arrays and the
 damping resistor out of both ``circuits/lna.sp`` and ``layout/lna.py``, the patched copy draws
-cleanly, LVS matches at 16,936 um2, and lna_stability's ``mu_min`` falls to 0.594 at tt and 0.700 at
-slow_cold on the schematic LNA, and to 0.622 and 0.723 on the drawn LNA (``signoff sim``,
-2026-12-21).
+cleanly, LVS matches at 16,936 um2 (the same outline with either floorplan), and lna_stability's
+``mu_min`` falls to 0.594 at tt and 0.700 at slow_cold on the schematic LNA, and to 0.622 and 0.723
+on the drawn LNA (``signoff sim``, 2026-12-21).
 
 LO buffer drawn
 ---------------

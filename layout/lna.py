@@ -20,7 +20,7 @@ SHUNT_SEGMENTS = [f"xrshunt_bot{i}" for i in range(1, 7)]
 BAR = 1.2          # Metal1 over each gate bar, wide because it carries the gate along the row
 STACK = 2.0        # via stack at each end of a bar
 BASE = 8.0         # lower end of every resistor body
-TOP = 136.0        # the decoupling arrays stand above this
+TOP = 121.0        # the decoupling arrays stand above this, clear of the divider's upper heads
 RESISTOR_PITCH = 2.5
 
 
@@ -312,9 +312,10 @@ def draw_lna(library):
     rect(cell, METAL4, riser_x, top_pad[1], top_pad[2], top_pad[3])
 
     # DAMPING RESISTOR
+    # It stands over the cascode row, above the ib line on Metal5, so that the arrays clear the divider.
     damp_part = parts["xrdamp"]
-    damp_x = divider_x - 6.0
-    damp_y = TOP - 14.0
+    damp_x = cascode_x + (cascode_row.width - microns(damp_part.params["w"])) / 2
+    damp_y = feed_high[3] + 6.0
     damp_low, damp_high = resistor_at(cell, library, "rsil", damp_part, damp_x, damp_y)
     supply_box = pad(cell, damp_low, -1, 4)
     damp_box = pad(cell, (damp_high[0], damp_high[1], damp_high[0] + 3.0, damp_high[3]), 1, 4)
@@ -352,8 +353,9 @@ def draw_lna(library):
     rect(cell, METAL4, riser_x, TOP + 5.0, casc_column + 0.8, TOP + 6.0)
     cuts(cell, VIA3, casc_column, TOP + 5.0, casc_column + 0.8, TOP + 6.0)
 
+    # vdd rises on Metal5 over the arrays' gate columns rather than beside them
     supply_column = casc_column
-    vdd_x = supply_column + 2.0
+    vdd_x = supply_column - 0.7
     supply_y = TOP + casc_rails[-1] + 10.0
     rect(cell, METAL3, supply_column, supply_y, vdd_x + 1.5, supply_y + 1.0)
     stack(cell, 2, 4, vdd_x, supply_y, vdd_x + 1.5, supply_y + 1.0)
