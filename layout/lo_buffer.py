@@ -16,8 +16,8 @@ from kit import (
 NETLIST = ROOT / "circuits" / "lo_buffer.sp"
 SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge
 DECAP_ROWS = 2
-TAIL_LEFT = 36.0          # tail row, with the pairs and loads over its right end
-CAP_LEFT = 4.0            # input coupling column
+TAIL_LEFT = 4.0           # tail row, with the pairs and loads over its right end
+CAP_LEFT = 4.0            # input coupling caps, over the decoupling
 OUT_WIDTH = 1.0           # output lines, between shields at OUT_PITCH
 OUT_PITCH = 1.3
 
@@ -254,63 +254,51 @@ def draw_lo_buffer(library):
     rect(cell, METAL2, feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
     right = max(right, x + 3.5)
 
-    # INPUT COLUMN
-    # The n coupling cap at the bottom, the terminations between, the p cap above. Each bottom
-    # plate reaches its gate line on Metal5, each termination's lower-left head takes vss from the
-    # spine on Metal4, and the other head rises to its cap's top plate on TopMetal1.
-    side = microns(parts["xccouple_n"].params["w"])
-    low_cap = mim(cell, library, parts["xccouple_n"], CAP_LEFT, RAIL + 1.2)
-    term_y = low_cap[3] + 4.6
+    # INPUT CAPACITORS
+    # Both coupling caps stand over the decoupling at its left end, n then p, with the terminations
+    # under them in the band over the tail lines. Each bottom plate drops on Metal5 to its gate line
+    # at the inner edge, so the two gate lines stay close in length. Each termination's lower head
+    # takes vss from the spine on Metal4, and the upper one rises to its cap's top plate on TopMetal1.
+    decap_y = rail_y + RAIL + 1.2
+    low_cap = mim(cell, library, parts["xccouple_n"], CAP_LEFT, decap_y + 2.0)
+    high_cap = mim(cell, library, parts["xccouple_p"], low_cap[2] + 3.0, decap_y + 2.0)
+    term_y = lines.top("tail2_up") + 1.5
     terms = {}
-    for name, x in (("xrterm_n", CAP_LEFT + 0.6), ("xrterm_p", CAP_LEFT + side / 2 + 1.0)):
-        terms[name] = place_resistor(cell, library, parts[name], x, term_y)
-    high_cap = mim(cell, library, parts["xccouple_p"], CAP_LEFT, term_y + 6.5)
+    for name, cap in (("xrterm_n", low_cap), ("xrterm_p", high_cap)):
+        terms[name] = place_resistor(cell, library, parts[name], middle(cap)[0] - 5.0, term_y)
 
-    # terminations: rterm_n's vss at its top head, rterm_p's at its bottom head
-    for name, vss_head, signal_head, step in (("xrterm_n", 1, 0, -1), ("xrterm_p", 0, 1, 1)):
-        heads = terms[name]
-        box = heads[vss_head]
-        via(cell, 0, 3, *box)
-        y = middle(box)[1]
-        rect(cell, METAL4, SPINE[0], box[1], box[2], box[3])
-        box = heads[signal_head]
-        x, y = middle(box)[0], middle(box)[1] + step * 2.0
-        rect(cell, METAL1, box[0], min(box[1], y - ISLAND), box[2], max(box[3], y + ISLAND))
+    for name, cap in (("xrterm_n", low_cap), ("xrterm_p", high_cap)):
+        low, high = terms[name]
+        via(cell, 0, 3, *low)
+        rect(cell, METAL4, SPINE[0], low[1], low[2], low[3])
+        x, y = middle(high)[0], middle(high)[1] + 2.0
+        rect(cell, METAL1, high[0], high[1], high[2], y + ISLAND)
         via(cell, 0, 3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
         landing(cell, x, y)
-        cap = high_cap if step > 0 else low_cap
-        rect(cell, TOPMETAL1, x - ISLAND, min(y, middle(cap)[1]), x + ISLAND, max(y, middle(cap)[1]))
+        rect(cell, TOPMETAL1, x - ISLAND, y, x + ISLAND, middle(cap)[1])
 
     # bottom plates onto the gate lines
-    strip = (low_cap[2] + 1.0, low_cap[2] + 2.0)
-    rect(cell, METAL5, high_cap[2] - 1.0, high_cap[1] + 1.0, strip[1], high_cap[1] + 3.0)
-    rect(cell, METAL5, strip[0], lines.bottom(gate_p), strip[1], high_cap[1] + 3.0)
-    pad = (strip[0], lines.bottom(gate_p), strip[1], lines.top(gate_p))
-    rect(cell, METAL4, *pad)
-    for layer in (VIA3, VIA4):
-        cuts(cell, layer, *pad)
-    lines.reach(gate_p, strip[0])
-    pad = (strip[1] + 0.3, lines.bottom(gate_n), strip[1] + 1.3, lines.top(gate_n))
-    rect(cell, METAL5, low_cap[2] - 1.0, pad[1], pad[2], pad[3])
-    rect(cell, METAL4, *pad)
-    for layer in (VIA3, VIA4):
-        cuts(cell, layer, *pad)
-    lines.reach(gate_n, pad[0])
+    for net, strap in ((gate_n, (low_cap[2] - 2.0, low_cap[2] - 1.0)), (gate_p, (high_cap[0] + 1.0, high_cap[0] + 2.0))):
+        rect(cell, METAL5, strap[0], lines.bottom(net), strap[1], low_cap[1] + 1.0)
+        pad = (strap[0], lines.bottom(net), strap[1], lines.top(net))
+        rect(cell, METAL4, *pad)
+        for layer in (VIA3, VIA4):
+            cuts(cell, layer, *pad)
+        lines.reach(net, strap[0])
     for net, cap in ((in_p, high_cap), (in_n, low_cap)):
         pins[net] = (TOPMETAL1, cap[0] + 2.0, cap[1] + 2.0, cap[2] - 2.0, cap[3] - 2.0)
 
     # RAILS
     decap = library.new_cell("lo_buffer_decoupling")
     decap_right, rails, bars = decap_rows(decap, library, parts["xcdecouple"], DECAP_ROWS, 3.0)
-    decap_x = strip[1] + 1.8
+    decap_x = SPINE[0] - 0.5
     right = max(right, decap_x + decap_right + 2.5) + 3.0
-    rail(cell, TAIL_LEFT - 1.0, rail_y, right, rail_y + RAIL)
+    rail(cell, 0.0, rail_y, right, rail_y + RAIL)
     rail(cell, 0.0, 0.0, right, RAIL)
 
     # DECOUPLING
-    # Its own cell over the rail strip, right of the input column, its gate column dropped into
-    # the strip and its vss on its own Metal4 column down to the lower rail.
-    decap_y = rail_y + RAIL + 1.2
+    # Its own cell over the rail strip, its gate column dropped into the strip and its vss on its
+    # own Metal4 column down to the lower rail, which is also the left spine.
     cell.add(gdstk.Reference(decap, (decap_x, decap_y)))
     column = decap_x + decap_right
     rect(cell, METAL3, column + 1.0, rail_y + 0.3, column + 1.8, decap_y + bars[0][1])
@@ -318,9 +306,7 @@ def draw_lo_buffer(library):
     cuts(cell, VIA3, decap_x + 0.5, RAIL / 2 - 0.45, decap_x + 2.5, RAIL / 2 + 0.45)
 
     # VSS SPINES AND SHIELDS
-    # The left spine holds the terminations, the right one the output shields.
-    rect(cell, METAL4, SPINE[0], 0.0, SPINE[1], high_cap[3])
-    cuts(cell, VIA3, SPINE[0], RAIL / 2 - 0.45, SPINE[1], RAIL / 2 + 0.45)
+    # The decoupling's column holds the terminations, the right spine the output shields.
     spine = (right - 2.5, right - 0.5)
     rect(cell, METAL4, spine[0], 0.0, spine[1], lines.top(output_keys[-1]))
     cuts(cell, VIA3, spine[0], RAIL / 2 - 0.45, spine[1], RAIL / 2 + 0.45)
