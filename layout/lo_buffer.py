@@ -3,6 +3,7 @@
 python3 layout/lo_buffer.py [--out build/gds/lo_buffer.gds]
 """
 
+import math
 import sys
 
 import gdstk
@@ -56,6 +57,16 @@ def place_resistor(cell, library, instance, x, y):
     origin = (x - body[0], y - body[1])
     cell.add(gdstk.Reference(part, origin))
     return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in (low, high)]
+
+
+def lying_resistor(cell, library, instance, x, y):
+    """An rppd turned to lie along x with its body's lower left corner at (x, y); returns its left and
+    right head boxes."""
+    part, body, low, high = resistor(library, instance)
+    turned = [(-box[3], box[0], -box[1], box[2]) for box in (body, high, low)]
+    origin = (x - turned[0][0], y - turned[0][1])
+    cell.add(gdstk.Reference(part, origin, rotation=math.pi / 2))
+    return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in turned[1:]]
 
 
 def middle(box):
@@ -236,23 +247,36 @@ def draw_lo_buffer(library):
         rect(cell, METAL1, box[0], box[1], box[2], rail_y + 0.1)
 
     # CM AND BIAS RESISTORS
-    # Upright beside the tail row, the mid_cm heads joined at the bottom, the others rising on
-    # Metal4 to their lines.
-    column_left = row.x1 + 2.0
-    x = column_left
-    length = max(microns(parts[name].params["l"]) for name in ("xrcm_p", "xrcm_n"))
-    base = max(RAIL + 1.2 + 0.43, upper_y + 0.5 - 0.13 - length)   # upper heads clear the top shield
-    feet = []
-    for name in ("xrcm_p", "xrbias_p", "xrbias_n", "xrcm_n"):
-        low, high = place_resistor(cell, library, parts[name], x, base)
-        via(cell, 0, 1, *low)
-        feet.append(low)
+    # Lying in two rows in the band left of the first-stage caps, rbias then rcm in each, the n row
+    # set 1.5 um left so that each row's mid head drops on Metal4 to its upper mid line past the
+    # other. The mid_cm heads are joined on Metal1 between the rows, and the gate heads drop on
+    # Metal2, clear of the terminations' vss straps on Metal4.
+    start = TAIL_LEFT + 4.0
+    row_y = lines.top("mid_n_up") + 0.8
+    heads = {}
+    for offset, bias, common in ((0.0, "xrbias_p", "xrcm_p"), (-1.5, "xrbias_n", "xrcm_n")):
+        x = start + offset
+        low = lying_resistor(cell, library, parts[bias], x, row_y)
+        x = low[1][2] + 1.9
+        high = lying_resistor(cell, library, parts[common], x, row_y)
+        heads[bias], heads[common] = low, high
+        rect(cell, METAL1, low[1][0], row_y, high[0][2], row_y + 1.0)
+        row_y += 2.6
+    joint = (max(heads[name][1][0] for name in ("xrbias_p", "xrbias_n")),
+             min(heads[name][0][2] for name in ("xrcm_p", "xrcm_n")))
+    if joint[1] - joint[0] < 0.2:
+        sys.exit("layout: the cm resistors' mid_cm heads do not line up")
+    rect(cell, METAL1, joint[0], heads["xrbias_p"][1][1], joint[1], heads["xrcm_n"][0][3])
+    for name in ("xrcm_p", "xrcm_n"):
+        head = heads[name][1]
         net = next(net for net in parts[name].nodes[:2] if net != mid_cm)
-        via(cell, 0, 3, *high)
-        lines.land(cell, net, middle(high)[0], high[3] if lines.y(net) > high[3] else high[1], METAL4)
-        x = high[2] + 1.6
-    rect(cell, METAL2, feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
-    right = max(right, x + 3.5)
+        via(cell, 0, 3, *head)
+        lines.land(cell, net + "_up", middle(head)[0], head[1], METAL4)
+    for name in ("xrbias_p", "xrbias_n"):
+        head = heads[name][0]
+        net = next(net for net in parts[name].nodes[:2] if net != mid_cm)
+        via(cell, 0, 1, *head)
+        lines.land(cell, net, middle(head)[0], head[1])
 
     # INPUT CAPACITORS
     # Both coupling caps stand over the decoupling at its left end, n then p, with the terminations
