@@ -1696,11 +1696,11 @@ LO buffer drawn
 ---------------
 
 The buffer is one cell, ``layout/lo_buffer.py``, placed twice in the top level. Every size comes
-from ``circuits/lo_buffer.sp``. The cell measures 20,104 um2, 179 um by 112 um (LVS run of
-``signoff/lo_buffer.toml``, 2026-12-21), against an aim of 0.012 mm2. Most of it is the decoupling
-(two rows of 27 thick-oxide fingers, 123 um by 50 um), the tail row (124 um by 16 um) and the input
-column with its two 1 pF coupling caps, and the band between the tail row and the decoupling is
-only partly filled.
+from ``circuits/lo_buffer.sp``. The cell measures 14,842 um2, 132 um by 112 um (LVS run of
+``signoff/lo_buffer.toml``, 2026-12-21), against an aim of 0.012 mm2. The decoupling (two rows of
+27 thick-oxide fingers, 123 um by 50 um) and the tail row (124 um by 16 um) set its width, and they
+with the pairs, loads and rail strip between them set its height. The floorplan below replaced a
+first one of 20,104 um2 (see "Compacting the buffer").
 
 Floorplan and matching, from the bottom up:
 
@@ -1718,20 +1718,22 @@ Floorplan and matching, from the bottom up:
   two devices in one common-centroid row need an even count each. The gates are fed from bars under
   the rows, the tails reach the pairs' sources on their own lines, and substrate ties under each
   pair hold LU.b.
-- Each pair's two loads stand over it between two dummies tied to the rail. The cm and bias
-  resistors stand in one column right of the tail row, in the order rcm_p, rbias_p, rbias_n,
-  rcm_n, with the mid_cm heads joined at the bottom.
-- The pairs, loads and cm resistors sit at the right end, beside the out_p and out_n pins. The
-  outputs leave on 1 um Metal3 lines between vss shields, 0.55 um away, and carry 14 to 15 fF of
-  drawn wiring a side.
-- The input column on the left holds the n coupling cap, the two terminations and the p cap. The
-  in_p and in_n pins are the caps' TopMetal1 plates, and the bottom plates reach the gate lines on
-  Metal5, so the inputs stay on the far side of the cell from the outputs.
+- Each pair's two loads stand over it between two dummies tied to the rail. The pairs and loads
+  sit at the right end, beside the out_p and out_n pins. The outputs leave on 1 um Metal3 lines
+  between vss shields, 0.55 um away, and carry 11 to 12 fF of drawn wiring a side.
+- The cm and bias resistors lie along x in two rows in the band over the tail lines, left of the
+  first-stage caps, each row rbias then rcm (p row below, n row above and 1.5 um to the left). The
+  mid_cm heads are joined on Metal1 between the rows, each rcm's far head drops on Metal4 to its
+  upper mid line, and each rbias's far head drops on Metal2 to its gate line.
+- The two 1 pF coupling caps stand side by side over the left end of the decoupling, n then p. The
+  in_p and in_n pins are their TopMetal1 plates, and each bottom plate drops on Metal5 at its inner
+  edge to its gate line, so the inputs stay on the far side of the cell from the outputs. The
+  terminations lie under their caps in the band, their vss heads strapped on Metal4 to the left
+  spine and their other heads rising to the top plates on TopMetal1.
 - The header stands left of the first-stage caps in its own well. The rail strip runs over all of
-  them, and the decoupling cell sits over it, right of the input column, with its gates on a Metal3
-  column dropped into the strip and its vss on a Metal4 column down to the lower rail. It first sat
-  over the input column as well, which made the cell 21,238 um2 against 19,747 um2 beside it, before
-  the output lines were widened.
+  them, and the decoupling cell sits over it across the full width, with its gates on a Metal3
+  column dropped into the strip and its vss on a Metal4 column at the left edge down to the lower
+  rail, which is also the spine for the terminations.
 
 Layout failures met:
 
@@ -1794,8 +1796,9 @@ core, the buffer as a schematic, 2026-12-21), the gain follows the gate fundamen
 gain_l1 reaches 14 dB at 221 mV, interpolated in dB between the last two points (slope 0.68 dB
 of gain per dB of amplitude there, against 0.47 between the first two). The drawn buffer's
 amplitude at slow_cold is 0.995 times its tt figure in the receiver, so the row's limit is 202 mV
-in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ends SIGNOFF PASS in 64 s with the
-row at 457.3 mV (518.7 mV on the buffer's schematic).
+in the bench at tt. ``signoff run signoff/lo_buffer.toml -j 2`` ended SIGNOFF PASS in 64 s with the
+row at 457.3 mV (518.7 mV on the buffer's schematic) on the first floorplan, and at 463.7 mV on the
+present one, in 60 s.
 
 The buffer's figures in the receiver (``lo_buffer_gates`` and ``tones``, 2026-12-21) follow. The
 schematic receiver ran ``lo_buffer_gates`` from a scratch copy with the gates' hierarchical names,
@@ -1841,3 +1844,87 @@ folded extraction to a scratch copy of ``signoff/duoband.toml``.
 With the core extracted and the buffer as a schematic, ``tones`` gives 18.60 and 18.99 dB of gain
 and 40.16 and 40.40 dB of image rejection at tt, and 17.99 and 18.54 dB and 41.96 and 42.28 dB at
 slow_cold. Every row of the tones bench is met in all four runs.
+
+Compacting the buffer
+~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan measured 20,104 um2, 179 um by 112 um. The input column stood at the left edge
+with the n cap, the terminations and the p cap stacked 67 um high, the cm and bias resistors stood
+upright in a column right of the tail row, and the decoupling sat right of the input column. Over
+most of its length the band between the tail lines and the rail strip held only the header and the
+first-stage caps. Two moves in ``layout/lo_buffer.py`` alone brought the cell down, with the same
+devices, rows, dummies and shields:
+
+- The coupling caps moved over the left end of the decoupling and the terminations under them,
+  which brought the tail row and the decoupling to the left edge (16,508 um2, 147 um by 112 um).
+- The cm and bias resistors were laid along x in the band, which took their column off the right
+  end (14,842 um2, 132 um by 112 um).
+
+Both steps passed ``signoff run signoff/lo_buffer.toml`` at the first attempt (DRC clean, LVS
+match). The MIM caps sit over the decoupling's Metal1 and Metal2 only, clear of its Metal5 via
+stacks at the left edge. The moves shortened the gate, mid and output lines, and the folded
+extraction shows less wiring on every signal net of the buffer except the inputs, which the caps'
+new surroundings load with about 3 fF more against their 50 ohm terminations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First floorplan (fF)
+     - Present floorplan (fF)
+   * - gate_p / gate_n
+     - 47.5 / 56.7
+     - 43.0 / 50.8
+   * - mid_p / mid_n
+     - 32.2 / 30.7
+     - 27.9 / 29.3
+   * - out_p / out_n
+     - 14.0 / 14.9
+     - 11.2 / 12.1
+   * - in_p / in_n
+     - 9.5 / 9.8
+     - 12.5 / 12.4
+
+The receiver's figures at tt with every block extracted (``signoff sim signoff/duoband.toml``, one
+thread, no mismatch samples, 2026-12-21) follow, with the buffer's own row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First floorplan
+     - Present floorplan
+   * - Area (um2), LVS run
+     - 20,104
+     - 14,842
+   * - lo_drive (mV), ``lo_buffer_drive``
+     - 457.4
+     - 463.7
+   * - Gate fundamental I / Q (V), ``lo_buffer_gates``
+     - 0.4550 / 0.4548
+     - 0.4615 / 0.4612
+   * - Q/I amplitude ratio, ``lo_buffer_gates``
+     - 0.99951
+     - 0.99952
+   * - HD3 at the gates, I pair (dB), ``lo_buffer_gates``
+     - -26.30
+     - -26.19
+   * - Conversion gain L1 / L2 (dB), ``tones``
+     - 17.76 / 18.25
+     - 17.80 / 18.29
+   * - Image rejection L1 / L2 (dB), ``tones``
+     - 38.34 / 39.74
+     - 38.43 / 39.84
+   * - Supply current (mA), ``tones``
+     - 10.56
+     - 10.56
+
+Every row of the tones bench is met in both runs.
+
+The mid nodes lost 1 to 4 fF of wiring, so the first stage's pole moved up a little, which
+accounts for the slightly larger and slightly less filtered gate swing. xcmid was left at 60 fF.
+
+The cell is still 24 % over its aim. Its width is now the decoupling's and the tail row's, and its
+height is the stack of tail row, lines, pairs, loads, rail strip and decoupling. Reaching the aim
+would take a decoupling row off the full width into the band, which needs the header, the
+first-stage caps and the loads moved, and was not tried.

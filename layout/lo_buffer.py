@@ -252,16 +252,15 @@ def draw_lo_buffer(library):
     # other. The mid_cm heads are joined on Metal1 between the rows, and the gate heads drop on
     # Metal2, clear of the terminations' vss straps on Metal4.
     start = TAIL_LEFT + 4.0
-    row_y = lines.top("mid_n_up") + 0.8
+    lying_y = lines.top("mid_n_up") + 0.8
     heads = {}
     for offset, bias, common in ((0.0, "xrbias_p", "xrcm_p"), (-1.5, "xrbias_n", "xrcm_n")):
         x = start + offset
-        low = lying_resistor(cell, library, parts[bias], x, row_y)
-        x = low[1][2] + 1.9
-        high = lying_resistor(cell, library, parts[common], x, row_y)
-        heads[bias], heads[common] = low, high
-        rect(cell, METAL1, low[1][0], row_y, high[0][2], row_y + 1.0)
-        row_y += 2.6
+        heads[bias] = lying_resistor(cell, library, parts[bias], x, lying_y)
+        x = heads[bias][1][2] + 1.9
+        heads[common] = lying_resistor(cell, library, parts[common], x, lying_y)
+        rect(cell, METAL1, heads[bias][1][0], lying_y, heads[common][0][2], lying_y + 1.0)
+        lying_y += 2.6
     joint = (max(heads[name][1][0] for name in ("xrbias_p", "xrbias_n")),
              min(heads[name][0][2] for name in ("xrcm_p", "xrcm_n")))
     if joint[1] - joint[0] < 0.2:
