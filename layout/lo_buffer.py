@@ -3,6 +3,7 @@
 python3 layout/lo_buffer.py [--out build/gds/lo_buffer.gds]
 """
 
+import math
 import sys
 
 import gdstk
@@ -16,8 +17,8 @@ from kit import (
 NETLIST = ROOT / "circuits" / "lo_buffer.sp"
 SPINE = (0.5, 2.5)        # vss on Metal4 up the left edge
 DECAP_ROWS = 2
-TAIL_LEFT = 36.0          # tail row, with the pairs and loads over its right end
-CAP_LEFT = 4.0            # input coupling column
+TAIL_LEFT = 4.0           # tail row, with the pairs and loads over its right end
+CAP_LEFT = 4.0            # input coupling caps, over the decoupling
 OUT_WIDTH = 1.0           # output lines, between shields at OUT_PITCH
 OUT_PITCH = 1.3
 
@@ -56,6 +57,16 @@ def place_resistor(cell, library, instance, x, y):
     origin = (x - body[0], y - body[1])
     cell.add(gdstk.Reference(part, origin))
     return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in (low, high)]
+
+
+def lying_resistor(cell, library, instance, x, y):
+    """An rppd turned to lie along x with its body's lower left corner at (x, y); returns its left and
+    right head boxes."""
+    part, body, low, high = resistor(library, instance)
+    turned = [(-box[3], box[0], -box[1], box[2]) for box in (body, high, low)]
+    origin = (x - turned[0][0], y - turned[0][1])
+    cell.add(gdstk.Reference(part, origin, rotation=math.pi / 2))
+    return [(origin[0] + b[0], origin[1] + b[1], origin[0] + b[2], origin[1] + b[3]) for b in turned[1:]]
 
 
 def middle(box):
@@ -236,81 +247,81 @@ def draw_lo_buffer(library):
         rect(cell, METAL1, box[0], box[1], box[2], rail_y + 0.1)
 
     # CM AND BIAS RESISTORS
-    # Upright beside the tail row, the mid_cm heads joined at the bottom, the others rising on
-    # Metal4 to their lines.
-    column_left = row.x1 + 2.0
-    x = column_left
-    length = max(microns(parts[name].params["l"]) for name in ("xrcm_p", "xrcm_n"))
-    base = max(RAIL + 1.2 + 0.43, upper_y + 0.5 - 0.13 - length)   # upper heads clear the top shield
-    feet = []
-    for name in ("xrcm_p", "xrbias_p", "xrbias_n", "xrcm_n"):
-        low, high = place_resistor(cell, library, parts[name], x, base)
-        via(cell, 0, 1, *low)
-        feet.append(low)
+    # Lying in two rows in the band left of the first-stage caps, rbias then rcm in each, the n row
+    # set 1.5 um left so that each row's mid head drops on Metal4 to its upper mid line past the
+    # other. The mid_cm heads are joined on Metal1 between the rows, and the gate heads drop on
+    # Metal2, clear of the terminations' vss straps on Metal4.
+    start = TAIL_LEFT + 4.0
+    lying_y = lines.top("mid_n_up") + 0.8
+    heads = {}
+    for offset, bias, common in ((0.0, "xrbias_p", "xrcm_p"), (-1.5, "xrbias_n", "xrcm_n")):
+        x = start + offset
+        heads[bias] = lying_resistor(cell, library, parts[bias], x, lying_y)
+        x = heads[bias][1][2] + 1.9
+        heads[common] = lying_resistor(cell, library, parts[common], x, lying_y)
+        rect(cell, METAL1, heads[bias][1][0], lying_y, heads[common][0][2], lying_y + 1.0)
+        lying_y += 2.6
+    joint = (max(heads[name][1][0] for name in ("xrbias_p", "xrbias_n")),
+             min(heads[name][0][2] for name in ("xrcm_p", "xrcm_n")))
+    if joint[1] - joint[0] < 0.2:
+        sys.exit("layout: the cm resistors' mid_cm heads do not line up")
+    rect(cell, METAL1, joint[0], heads["xrbias_p"][1][1], joint[1], heads["xrcm_n"][0][3])
+    for name in ("xrcm_p", "xrcm_n"):
+        head = heads[name][1]
         net = next(net for net in parts[name].nodes[:2] if net != mid_cm)
-        via(cell, 0, 3, *high)
-        lines.land(cell, net, middle(high)[0], high[3] if lines.y(net) > high[3] else high[1], METAL4)
-        x = high[2] + 1.6
-    rect(cell, METAL2, feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
-    right = max(right, x + 3.5)
+        via(cell, 0, 3, *head)
+        lines.land(cell, net + "_up", middle(head)[0], head[1], METAL4)
+    for name in ("xrbias_p", "xrbias_n"):
+        head = heads[name][0]
+        net = next(net for net in parts[name].nodes[:2] if net != mid_cm)
+        via(cell, 0, 1, *head)
+        lines.land(cell, net, middle(head)[0], head[1])
 
-    # INPUT COLUMN
-    # The n coupling cap at the bottom, the terminations between, the p cap above. Each bottom
-    # plate reaches its gate line on Metal5, each termination's lower-left head takes vss from the
-    # spine on Metal4, and the other head rises to its cap's top plate on TopMetal1.
-    side = microns(parts["xccouple_n"].params["w"])
-    low_cap = mim(cell, library, parts["xccouple_n"], CAP_LEFT, RAIL + 1.2)
-    term_y = low_cap[3] + 4.6
+    # INPUT CAPACITORS
+    # Both coupling caps stand over the decoupling at its left end, n then p, with the terminations
+    # under them in the band over the tail lines. Each bottom plate drops on Metal5 to its gate line
+    # at the inner edge, so the two gate lines stay close in length. Each termination's lower head
+    # takes vss from the spine on Metal4, and the upper one rises to its cap's top plate on TopMetal1.
+    decap_y = rail_y + RAIL + 1.2
+    low_cap = mim(cell, library, parts["xccouple_n"], CAP_LEFT, decap_y + 2.0)
+    high_cap = mim(cell, library, parts["xccouple_p"], low_cap[2] + 3.0, decap_y + 2.0)
+    term_y = lines.top("tail2_up") + 1.5
     terms = {}
-    for name, x in (("xrterm_n", CAP_LEFT + 0.6), ("xrterm_p", CAP_LEFT + side / 2 + 1.0)):
-        terms[name] = place_resistor(cell, library, parts[name], x, term_y)
-    high_cap = mim(cell, library, parts["xccouple_p"], CAP_LEFT, term_y + 6.5)
+    for name, cap in (("xrterm_n", low_cap), ("xrterm_p", high_cap)):
+        terms[name] = place_resistor(cell, library, parts[name], middle(cap)[0] - 5.0, term_y)
 
-    # terminations: rterm_n's vss at its top head, rterm_p's at its bottom head
-    for name, vss_head, signal_head, step in (("xrterm_n", 1, 0, -1), ("xrterm_p", 0, 1, 1)):
-        heads = terms[name]
-        box = heads[vss_head]
-        via(cell, 0, 3, *box)
-        y = middle(box)[1]
-        rect(cell, METAL4, SPINE[0], box[1], box[2], box[3])
-        box = heads[signal_head]
-        x, y = middle(box)[0], middle(box)[1] + step * 2.0
-        rect(cell, METAL1, box[0], min(box[1], y - ISLAND), box[2], max(box[3], y + ISLAND))
+    for name, cap in (("xrterm_n", low_cap), ("xrterm_p", high_cap)):
+        low, high = terms[name]
+        via(cell, 0, 3, *low)
+        rect(cell, METAL4, SPINE[0], low[1], low[2], low[3])
+        x, y = middle(high)[0], middle(high)[1] + 2.0
+        rect(cell, METAL1, high[0], high[1], high[2], y + ISLAND)
         via(cell, 0, 3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
         landing(cell, x, y)
-        cap = high_cap if step > 0 else low_cap
-        rect(cell, TOPMETAL1, x - ISLAND, min(y, middle(cap)[1]), x + ISLAND, max(y, middle(cap)[1]))
+        rect(cell, TOPMETAL1, x - ISLAND, y, x + ISLAND, middle(cap)[1])
 
     # bottom plates onto the gate lines
-    strip = (low_cap[2] + 1.0, low_cap[2] + 2.0)
-    rect(cell, METAL5, high_cap[2] - 1.0, high_cap[1] + 1.0, strip[1], high_cap[1] + 3.0)
-    rect(cell, METAL5, strip[0], lines.bottom(gate_p), strip[1], high_cap[1] + 3.0)
-    pad = (strip[0], lines.bottom(gate_p), strip[1], lines.top(gate_p))
-    rect(cell, METAL4, *pad)
-    for layer in (VIA3, VIA4):
-        cuts(cell, layer, *pad)
-    lines.reach(gate_p, strip[0])
-    pad = (strip[1] + 0.3, lines.bottom(gate_n), strip[1] + 1.3, lines.top(gate_n))
-    rect(cell, METAL5, low_cap[2] - 1.0, pad[1], pad[2], pad[3])
-    rect(cell, METAL4, *pad)
-    for layer in (VIA3, VIA4):
-        cuts(cell, layer, *pad)
-    lines.reach(gate_n, pad[0])
+    for net, strap in ((gate_n, (low_cap[2] - 2.0, low_cap[2] - 1.0)), (gate_p, (high_cap[0] + 1.0, high_cap[0] + 2.0))):
+        rect(cell, METAL5, strap[0], lines.bottom(net), strap[1], low_cap[1] + 1.0)
+        pad = (strap[0], lines.bottom(net), strap[1], lines.top(net))
+        rect(cell, METAL4, *pad)
+        for layer in (VIA3, VIA4):
+            cuts(cell, layer, *pad)
+        lines.reach(net, strap[0])
     for net, cap in ((in_p, high_cap), (in_n, low_cap)):
         pins[net] = (TOPMETAL1, cap[0] + 2.0, cap[1] + 2.0, cap[2] - 2.0, cap[3] - 2.0)
 
     # RAILS
     decap = library.new_cell("lo_buffer_decoupling")
     decap_right, rails, bars = decap_rows(decap, library, parts["xcdecouple"], DECAP_ROWS, 3.0)
-    decap_x = strip[1] + 1.8
+    decap_x = SPINE[0] - 0.5
     right = max(right, decap_x + decap_right + 2.5) + 3.0
-    rail(cell, TAIL_LEFT - 1.0, rail_y, right, rail_y + RAIL)
+    rail(cell, 0.0, rail_y, right, rail_y + RAIL)
     rail(cell, 0.0, 0.0, right, RAIL)
 
     # DECOUPLING
-    # Its own cell over the rail strip, right of the input column, its gate column dropped into
-    # the strip and its vss on its own Metal4 column down to the lower rail.
-    decap_y = rail_y + RAIL + 1.2
+    # Its own cell over the rail strip, its gate column dropped into the strip and its vss on its
+    # own Metal4 column down to the lower rail, which is also the left spine.
     cell.add(gdstk.Reference(decap, (decap_x, decap_y)))
     column = decap_x + decap_right
     rect(cell, METAL3, column + 1.0, rail_y + 0.3, column + 1.8, decap_y + bars[0][1])
@@ -318,9 +329,7 @@ def draw_lo_buffer(library):
     cuts(cell, VIA3, decap_x + 0.5, RAIL / 2 - 0.45, decap_x + 2.5, RAIL / 2 + 0.45)
 
     # VSS SPINES AND SHIELDS
-    # The left spine holds the terminations, the right one the output shields.
-    rect(cell, METAL4, SPINE[0], 0.0, SPINE[1], high_cap[3])
-    cuts(cell, VIA3, SPINE[0], RAIL / 2 - 0.45, SPINE[1], RAIL / 2 + 0.45)
+    # The decoupling's column holds the terminations, the right spine the output shields.
     spine = (right - 2.5, right - 0.5)
     rect(cell, METAL4, spine[0], 0.0, spine[1], lines.top(output_keys[-1]))
     cuts(cell, VIA3, spine[0], RAIL / 2 - 0.45, spine[1], RAIL / 2 + 0.45)
