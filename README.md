@@ -8,12 +8,16 @@ mixer's I and Q switching quads share one transconductor, which keeps the I and 
 phases 90 degrees apart to first order when the LO has a quadrature error.
 
 ```
-rf_in --Lg (off chip)--pad/ESD--DC block--+--[lna]--Lload--+
-                                          Ls               |
+rf_in --Lg (off chip)--pad/ESD--+--[lna: DC block, cascode]--Lload--+
+                                Ls                                  |
 lo_ip/lo_in --[lo_buffer I]--+        +--[core: mixer]--+--[polyphase, L1 sequence]--if1_p/if1_n
 lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequence]--if2_p/if2_n
 [bias] --> reference currents to lna, mixer and both lo_buffers
 ```
+
+Every block in brackets is drawn (`layout/`), and the receiver is signed off on their extractions.
+The top level, with Ls, Lload, the pads and the ESD pairs, stays a schematic with its own wire
+loads; Lg is on the board.
 
 ## Results
 
