@@ -124,40 +124,40 @@ input driven through the kit's sg13g2_buf_2. The package is bench material, not 
 
 ## Layout
 
-The core (the mixer, both polyphase filters and the two dummy IF loads) is drawn by
-`layout/core.py`, a gdstk script that places the kit's PCells, generated one at a time through
-KLayout's Python, and wires them by hand-placed rectangles. `make layout` writes
-`build/gds/core.gds`; the GDS is never committed. The script reads every device size of the mixer
-and every unit count of the filters from `circuits/mixer.sp` and `circuits/polyphase.sp`, so a change
-there reaches the drawing.
+Every block is drawn by a short gdstk script of its own (`layout/core.py`, `layout/lna.py`,
+`layout/lo_buffer.py`, `layout/bias.py`) over `layout/kit.py`, which holds what more than one block
+needs: the kit's PCells generated one at a time through KLayout's Python, cuts and via stacks,
+labels, multi-finger rows with their gate bars, Metal3 lines with shields and the thick-oxide
+decoupling rows. Each script reads every device size from its circuit file, so a change there
+reaches the drawing. `make layout` writes `build/gds/*.gds`; the GDS is never committed.
 
-- The transconductor pair is one A B B A row with end dummies, the bleed pair sits in its n-well
-  beside the switches, and the eight switches form one interleaved row in mirror order with a dummy
-  at each end.
-- The load resistors are interdigitated with dummies and the load capacitors form a 2 x 2
-  common-centroid quad.
-- Each filter stage's rsil segments interleave the four phases with a dummy segment at each end, and
-  its cmim units are placed A B C D over D C B A. Every phase wire runs between vss shields.
-- The two filters are mirrored about the mixer outputs and fed over wires of equal length; the L2
-  filter's reordering is made where each feed drops onto its output line, so every phase crosses
-  every other phase twice.
-- The four LO coupling capacitors form a 2 x 2 group over the mixer, I on one diagonal and Q on the
-  other, with the four gate resistors in one row between dummies and the gate-bias source beside
-  them. Each switch-gate riser climbs between grounded risers.
-- The supply decoupling sits beside the mixer: 90 thick-oxide units in two rows under a grid of
-  cmim, with the rsil damping resistor beside them.
+| Block | Matching | Area (LVS) | Aim |
+|---|---|---|---|
+| core | transconductor A B B A with end dummies, eight switches interleaved in mirror order, loads interdigitated, load caps in a 2 x 2 quad, filter segments interleaved by phase with dummies, cmim units A B C D over D C B A, LO coupling caps in a 2 x 2 group with I and Q on the diagonals | 119,640 um2 | 0.13 mm2 |
+| lna | input device and cascode as multi-finger rows with their gates contacted at both ends, the bias diode in the input device's row and orientation, 90 thick-oxide decoupling units of 300 um2 | 54,504 um2 | 0.05 mm2 |
+| lo_buffer | each pair in one A B B A row with end dummies, loads between dummies, both tails in one row of the reference's 16 um by 2 um unit with end dummies | 14,842 um2 | 0.012 mm2 |
+| bias | beta multiplier's diode centred among its units with end dummies, the six PMOS copies interleaved in two rows with dummies, the reference resistor's segments with dummy segments, bleed sink and replica A B B A | 14,776 um2 | 0.015 mm2 |
 
-`signoff/core.toml` checks the core alone: DRC with the kit's KLayout deck, LVS by Magic and netgen
-against `circuits/core.sp`, the capacitance-only extraction, and the row core_irr on Magic's
-extracted core. `make phase-caps` prints the extracted capacitance of the four phase nets at the
-mixer outputs, at each filter node and at the switch gates, with the I-to-Q difference
+The LNA and the LO buffer are over their aims, and `doc/design_notes.rst` gives what sets each
+block's outline. Each block has a configuration of kind analog (`signoff/core.toml`,
+`signoff/lna.toml`, `signoff/lo_buffer.toml`, `signoff/bias.toml`): DRC with the kit's KLayout deck,
+LVS by Magic and netgen against its circuit file, the capacitance-only extraction, and one row on
+that block alone in a deck with ideal sources around it.
+
+| Configuration | Row | Limit |
+|---|---|---|
+| core | core_irr: image rejection of the whole receiver with the core extracted | at least 30 dB |
+| lna | lna_s11: worst S11 over L2 to L1, the LNA with its inductors, pad and ESD pair | at most -9 dB |
+| lo_buffer | lo_drive: LO fundamental at the switch gates, one buffer into the core's gate load | at least 202 mV |
+| bias | bias_settle: worst output current error 5 us after a 1 us supply ramp | at most 5% |
+
+The receiver configurations simulate each block's extraction with the fingers of each device
+folded into one instance of summed width and finger count, and identical decoupling units into one
+instance with m (`make extracted`, `layout/merge_fingers.py`, given to signoff through each cell's
+`extracted` key). Benches that probe a device inside a block find it by its nets
+(`duoband/probes.py`). `make phase-caps` prints the extracted capacitance of the core's four phase
+nets at the mixer outputs, at each filter node and at the switch gates, with the I-to-Q difference
 (a + c) - (b + d).
-
-The receiver configurations simulate the core's extraction with the fingers of each device folded
-into one instance of summed width and finger count, and the identical decoupling units into one
-instance with m (`make extracted`, `layout/merge_fingers.py`, given to signoff through the core's
-`extracted` key). Magic writes one device a finger, and the folded netlist ran a plan 1 tones
-transient in 143 s against 310 s for Magic's (tt, one thread, 2026-12-21).
 
 ## Model
 
@@ -224,7 +224,7 @@ the number, and `python3 -m duoband.plots draw` redraws from the runs already th
 | compression.png: gain at each port against tone level, one tone at a time | benches/compression_sweep.sp | tt | schematic |
 | quadrature.png: image rejection at LO quadrature angles of 86 to 98 degrees | tones through `signoff sim --at lo_q_deg=...` | tt | extracted core |
 | yield.png: image rejection percentiles and yield against mismatch sigma | `build/yield/mismatch.csv` from `make yield` | tt | model |
-| layout.png: the drawn core | `build/gds/core.gds` from `make layout` | | |
+| layout.png, layout_lna.png, layout_lo_buffer.png, layout_bias.png: the drawn blocks | `build/gds/*.gds` from `make layout` (`python3 -m duoband.plots layouts` redraws them alone) | | |
 
 The quadrature plot draws the model's curve from `build/yield/lo_error.csv` over the transistor
 points when `make yield` has written it, and the yield plot is skipped without its table. The
