@@ -81,3 +81,15 @@ def test_garbled_netlists_fail():
 def test_missing_file_fails(tmp_path, capsys):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert "merge_fingers:" in capsys.readouterr().err
+
+
+def test_folded_fingers_take_the_model_default_pre_layout():
+    folded = next(line for line in merged_lines() if "sg13_lv_nmos" in line and "i_p" in line.split()[1:4])
+    assert "ng=2" in folded.split()
+    assert "pre_layout" not in folded
+
+
+def test_a_single_finger_keeps_magics_pre_layout():
+    single = next(line for line in merged_lines() if "sg13_lv_nmos" in line and "xmix_drain_b" in line.split())
+    assert "ng=1" in single.split()
+    assert "pre_layout=0" in single.split()
