@@ -1997,3 +1997,81 @@ The cell is still 24 % over its aim. Its width is now the decoupling's and the t
 height is the stack of tail row, lines, pairs, loads, rail strip and decoupling. Reaching the aim
 would take a decoupling row off the full width into the band, which needs the header, the
 first-stage caps and the loads moved, and was not tried.
+
+Receiver with every block drawn
+-------------------------------
+
+Every receiver configuration now simulates the folded extraction of all four drawn blocks. We ran
+the locked rows' benches once on that netlist and once on a scratch copy of
+``signoff/duoband.toml`` that keeps the core extracted and the LNA, LO buffers and bias as their
+circuit files (``signoff sim``, no mismatch samples, 2026-12-21, both on the same circuit files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic blocks
+     - Every block extracted
+   * - gain_l1 / gain_l2 (dB)
+     - tt
+     - 18.42 / 18.71
+     - 17.80 / 18.29
+   * - gain_l1 / gain_l2 (dB)
+     - slow_hot (least)
+     - 16.66 / 17.21
+     - 15.86 / 16.64
+   * - irr_l1 / irr_l2 (dB)
+     - tt
+     - 39.50 / 40.46
+     - 38.43 / 39.84
+   * - irr, least over four corners (dB)
+     - 
+     - 38.52 (fast_cold)
+     - 37.67 (slow_hot)
+   * - s11, worst over four corners (dB)
+     - 
+     - -11.06 (tt)
+     - -10.64 (slow_hot)
+   * - s11_wide at tt (dB)
+     - tt
+     - -9.27
+     - -10.14
+   * - nf_l1 / nf_l2, worst (dB)
+     - slow_hot
+     - 1.50 / 1.32
+     - 1.62 / 1.33
+   * - supply current (mA)
+     - tt
+     - 10.60
+     - 10.56
+   * - irr_mismatch_worst, ten samples (dB)
+     - slow_cold
+     - 32.97 (sample 3)
+     - 32.97 (sample 6)
+   * - tones transient (s)
+     - tt
+     - 243
+     - 347
+
+The gain falls by 0.4 to 0.8 dB, most of it from the LO buffers: with every block extracted the
+gates see 0.46 V of fundamental (``lo_buffer_gates`` at tt), against 0.62 V on the all-schematic
+receiver. Image rejection falls about 1 dB with the lower LO
+amplitude. The drawn LNA's input wiring moves the match down in frequency, which helps the widened
+band and costs the upper band a little. The two transient times were taken with other runs on the
+machine and are a ratio, not a budget. On one thread, with seven other runs on eight cores, the
+tones transient with every block extracted took 306 s at plan 1 and 436 s at plan 3 (tt,
+2026-12-21).
+
+The ten mismatch samples give a different worst sample on each netlist. A seed draws one value a
+device in netlist order, so folding the blocks' extractions reorders the draws. The spread is the
+same, and its worst lands 0.03 dB under the 33 dB row in both netlists (``signoff/pending``).
+
+Folding the fingers of a multi-finger device with ``pre_layout=0`` cut the LNA input device's gate
+capacitance by a third (0.73 pF folded against 1.12 pF as Magic's 80 single fingers, hand-run ac at
+tt, V_GS 0.45 V). The model's gate capacitance depends on ng at a fixed width, and with its
+default ``pre_layout`` the folded device reads 1.06 pF, as the schematic does, so
+``layout/merge_fingers.py`` gives every folded device the model's default. This changed the core's
+folded netlist too. With schematic blocks the receiver's image rejection at tt reads 39.50 dB,
+against 40.00 dB in the CI run of commit f8352c1, which also predates the drawn circuit files of
+the LNA and the LO buffer.
