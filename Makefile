@@ -32,12 +32,14 @@ $(SPICEINIT): Makefile
 	for file in $(OSDI); do echo "osdi $$file" >> $@; done
 
 # the drawn blocks, and the IF load that the benches put on the core's ports, under build/gds
-layout:
-	$(PYTHON) layout/core.py
+# one target a block, so that make -j draws them side by side; no file of those names is made
+layout: $(addprefix layout-,$(DRAWN) if_load)
+
+layout-if_load:
 	$(PYTHON) layout/core.py --cell if_load
-	$(PYTHON) layout/lna.py
-	$(PYTHON) layout/lo_buffer.py
-	$(PYTHON) layout/bias.py
+
+layout-%:
+	$(PYTHON) layout/$*.py
 
 # each drawn block's extraction with the fingers of each device folded into one instance, which the
 # receiver configurations simulate; signoff extract prints FAIL on a mismatch but exits 0

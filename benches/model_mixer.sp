@@ -10,14 +10,15 @@ vrf rf_emf 0 0
 
 * LO QUADRATURE
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=2e-4 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_in) v(xdut.xcore.xmix_sw_qp) v(xdut.xcore.xmix_sw_qn)
-* 30 ns of settling, then one period of f0. reltol 1e-3 and a 20 ps limit keep the model bench
-* within its budget, and moved the rejection found from this run by under 0.2 dB against 1e-4 and 10 ps.
+* 30 ns of settling, then one period of f0. A 20 ps limit keeps the model bench within its budget.
+* With every block extracted, reltol 1e-3 stopped on 'timestep too small' at vss_die at slow_cold with
+* the 92 degree LO, and 2e-4 runs it in about the same time.
 tran 20p 127.76n 0 20p
 wrdata mixer.txt v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n) v(xdut.xcore.xmix_gate_p) v(xdut.xcore.xmix_sw_ip) v(xdut.xcore.xmix_sw_in) v(xdut.xcore.xmix_sw_qp) v(xdut.xcore.xmix_sw_qn)
 rusage time

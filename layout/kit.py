@@ -71,14 +71,18 @@ def device(library, name, **params):
         return _devices[tag]
     path = PCELLS / f"{tag}.gds"
     if not path.exists():
+        # Blocks are drawn side by side (make -j layout) and may want the same PCell, so each
+        # process generates into its own file and scratch folder and moves the result into place.
         PCELLS.mkdir(parents=True, exist_ok=True)
         python = os.environ.get("PYTHON_EXE", "python3")
-        scratch = PCELLS / "tmp"
+        scratch = PCELLS / f"tmp{os.getpid()}"
         scratch.mkdir(exist_ok=True)
-        done = subprocess.run([python, "-c", GENERATOR, name, str(path), *(f"{k}={v}" for k, v in params.items())],
+        own = PCELLS / f"{tag}.{os.getpid()}.gds"
+        done = subprocess.run([python, "-c", GENERATOR, name, str(own), *(f"{k}={v}" for k, v in params.items())],
                               capture_output=True, text=True, env=os.environ | {"TMPDIR": str(scratch)})
-        if done.returncode or not path.exists():
+        if done.returncode or not own.exists():
             sys.exit(f"layout: PCell {name} {params} failed: {done.stderr.strip()[-400:]}")
+        os.replace(own, path)
     source = gdstk.read_gds(str(path))
     cell = next(cell for cell in source.cells if not cell.name.startswith("$$$"))
     cell.name = tag
