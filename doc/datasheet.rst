@@ -773,15 +773,41 @@ IP has.
 Area and layout
 ---------------
 
-The core measures 119,640 um2 (0.12 mm2, ``core.area_um2`` from the LVS run of ``signoff/core.toml``,
-2026-12-21). It is drawn by ``layout/core.py`` from the kit's PCells: the transconductor pair in one
-common-centroid row, the eight switches interleaved in mirror order with end dummies, the load
-resistors interdigitated and the load capacitors in a 2 x 2 quad, the four LO coupling capacitors
-in a 2 x 2 group (I on one diagonal, Q on the other) with shields that balance every I-to-Q
-coupling of the LO path, the gate resistors in one row with dummies, the supply decoupling beside
-the mixer, and each filter stage's rsil segments and cmim units interleaved by phase with dummies,
-every phase wire between vss shields. DRC finds no error and LVS matches. The LNA, LO buffers and
-bias are schematics, and Lg, Ls and Lload are lumped.
+Every block is drawn from the kit's PCells by its own script under ``layout/`` and checked alone
+by its configuration of kind analog (DRC with the kit's KLayout deck, LVS by Magic and netgen,
+capacitance-only extraction). The areas come from those LVS runs (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+   * - core
+     - 119,640 um2
+     - transconductor pair in one common-centroid row, eight switches interleaved in mirror order
+       with end dummies, load resistors interdigitated, load capacitors in a 2 x 2 quad, the four LO
+       coupling capacitors in a 2 x 2 group (I on one diagonal, Q on the other) with shields that
+       balance every I-to-Q coupling of the LO path, gate resistors in one row with dummies, each
+       filter stage's rsil segments and cmim units interleaved by phase with dummies and every phase
+       wire between vss shields
+   * - lna
+     - 54,504 um2
+     - input device and cascode as multi-finger rows with their gates contacted at both ends, the
+       bias diode in the input device's row and orientation, 90 thick-oxide decoupling units
+   * - lo_buffer (placed twice)
+     - 14,842 um2
+     - each pair in one A B B A row with end dummies, loads between dummies, both tails in one row
+       of the bias block's 16 um by 2 um reference unit
+   * - bias
+     - 14,776 um2
+     - the beta multiplier's diode centred among its four units, the six PMOS copies interleaved in
+       two rows with dummies, the reference resistor in segments with dummy segments
+
+The die area of the blocks is 0.22 mm2 with both LO buffers. The LNA and the LO buffer are over the
+plan's aims of 0.05 and 0.012 mm2: the LNA's height is set by its 100 pF of decoupling and its
+7.5 pF DC block, and the LO buffer's by the stack from its tail row to its 19 pF of decoupling.
+The top level (pads, ESD pairs, Ls and Lload) is a schematic, and Lg is on the board.
 
 Changes made to fit the shared-transconductor mixer to 1.2 V
 ------------------------------------------------------------
@@ -857,8 +883,9 @@ The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept
    * - ``plots/yield.png``, image rejection against element mismatch
      - ``make yield`` at tt (2000 draws a scale, seed 1, 20:13 UTC)
      - model
-   * - ``plots/layout.png``, the drawn core
-     - ``build/gds/core.gds`` from ``make layout`` (19:43 UTC)
+   * - ``plots/layout.png``, ``plots/layout_lna.png``, ``plots/layout_lo_buffer.png``,
+       ``plots/layout_bias.png``, the drawn blocks
+     - ``build/gds/*.gds`` from ``make layout`` (2026-12-21, 05:20 UTC)
      - layout
 
 The model follows the transistors across the LO angle to within 0.3 dB away from 90 degrees:

@@ -2075,3 +2075,10 @@ default ``pre_layout`` the folded device reads 1.06 pF, as the schematic does, s
 folded netlist too. With schematic blocks the receiver's image rejection at tt reads 39.50 dB,
 against 40.00 dB in the CI run of commit f8352c1, which also predates the drawn circuit files of
 the LNA and the LO buffer.
+
+The model bench's transients stopped on "timestep too small" at the die's vss node at slow_cold once
+every block was extracted (the mixer run with the 92 degree LO at 94 ns, and the tones run at 19 ns,
+both with reltol 1e-3; CI run of commit 1cb821c, then ``signoff sim``). We ran the failing mixer
+deck by hand with five changes: reltol 1e-4 passed in 192 s, reltol 2e-4 in 164 s, a 10 ps step
+limit in 167 s and looser abstol and vntol in 159 s, while gmin 1e-11 failed as before. Both model
+decks now run at reltol 2e-4, which costs about what reltol 1e-3 did when it converged.
