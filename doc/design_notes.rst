@@ -2081,4 +2081,5 @@ every block was extracted (the mixer run with the 92 degree LO at 94 ns, and the
 both with reltol 1e-3; CI run of commit 1cb821c, then ``signoff sim``). We ran the failing mixer
 deck by hand with five changes: reltol 1e-4 passed in 192 s, reltol 2e-4 in 164 s, a 10 ps step
 limit in 167 s and looser abstol and vntol in 159 s, while gmin 1e-11 failed as before. Both model
-decks now run at reltol 2e-4, which costs about what reltol 1e-3 did when it converged.
+decks now run at reltol 2e-4. Its 164 s compare with 132 s that reltol 1e-3 took to reach 94 ns of
+the 128 ns run.
