@@ -11,13 +11,14 @@ moving the LO, the same chain serves Galileo E1/E5b and GPS L1/L5 (see Frequency
 The mixer's I and Q switching quads share one transconductor, the technique of "CMOS Front-End
 Circuits of Dual-Band GPS Receiver" (Utsurogi et al., section 2.2). Each transconductor drain
 current goes to whichever of its four switches has the highest gate, so a quadrature error of the
-LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.12
-degrees of I/Q phase error at the mixer for the L1 tone and 1.12 degrees for the L2 tone (model
-bench, the CI run of 2026-12-21 on commit f8352c1).
+LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.31
+degrees of I/Q phase error at the mixer for the L1 tone and 1.30 degrees for the L2 tone (model
+bench, every block extracted, the CI run of 2026-12-21 on commit 43b8d3a).
 
-Every figure below names its run and its netlist. "Extracted" means that the core (mixer, both
-filters and their dummy loads) is the capacitance extraction of its layout and the other blocks are
-schematics; "model" means the numpy model of ``duoband/model.py`` with its parameters from block
+Every figure below names its run and its netlist. "Extracted" means, for runs of commit 43b8d3a,
+that every drawn block (LNA, both LO buffers, core and bias) is the capacitance extraction of its
+layout, and, for the earlier runs that some sections still quote, that only the core (mixer, both
+filters and their dummy loads) is, with the other blocks as schematics; "model" means the numpy model of ``duoband/model.py`` with its parameters from block
 simulations at the same corner.
 
 Block diagram
@@ -127,8 +128,8 @@ and the ESD rating rests on the kit's cells alone.
 Supplies and current
 --------------------
 
-Mean current of each supply over the tone window of the tones bench (extracted core, the CI run of
-2026-12-21 on commit f8352c1). The LO buffers' shared tail reference draws about 0.11 mA of the
+Mean current of each supply over the tone window of the tones bench (every block extracted, the CI
+run of 2026-12-21 on commit 43b8d3a). The LO buffers' shared tail reference draws about 0.11 mA of the
 bias block's current at tt.
 
 .. list-table::
@@ -140,30 +141,30 @@ bias block's current at tt.
      - slow_hot (mA)
      - fast_cold (mA)
    * - LNA (vdd_lna)
-     - 4.54
-     - 3.93
-     - 4.10
-     - 3.49
+     - 4.53
+     - 3.96
+     - 4.13
+     - 3.38
    * - Mixer, bleed included (vdd_mix)
-     - 3.02
-     - 2.20
-     - 2.39
-     - 3.89
+     - 3.00
+     - 2.19
+     - 2.38
+     - 3.84
    * - Both LO buffers (vdd_lo)
      - 2.64
      - 2.39
-     - 2.50
-     - 2.80
+     - 2.51
+     - 2.79
    * - Bias, with the LO tail reference (vdd_bias)
      - 0.40
      - 0.31
      - 0.34
      - 0.48
    * - Total
-     - 10.60
-     - 8.82
-     - 9.33
-     - 10.66
+     - 10.56
+     - 8.84
+     - 9.36
+     - 10.49
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them. The
@@ -174,11 +175,12 @@ Results
 -------
 
 All figures are from the CI run of 2026-12-21 (``.ci/run`` on a clean clone with an empty HOME,
-commit f8352c1), which ended SIGNOFF PASS for the drawn core, the modes and the crossed corners, and
-SIGNOFF OPEN for the whole receiver, whose one unmet row (irr_mismatch_worst) is listed in
-``signoff/pending``. The run took 26.5 minutes on 8 cores. Every bench places the die in its
-package. "Extracted" rows simulate the extracted core with the other blocks as schematics;
-"schematic" rows have no drawn block in their path.
+commit 43b8d3a), which ended SIGNOFF PASS for every drawn block's configuration, the modes and the
+crossed corners, and SIGNOFF OPEN for the whole receiver, whose one unmet row (irr_mismatch_worst)
+is listed in ``signoff/pending``. The run took 26.0 minutes on 8 cores. Every bench places the die in
+its package. "Extracted" rows simulate every drawn block (LNA, both LO buffers, core and bias) as
+its extraction with the fingers folded; the top level, the IF loads and the power-down buffer are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -193,126 +195,126 @@ package. "Extracted" rows simulate the extracted core with the other blocks as s
      - Netlist
    * - gain_l1: conversion gain to the L1 port (dB)
      - at least 14
-     - 18.40
-     - 17.79
-     - 16.46
-     - 19.16
+     - 17.80
+     - 17.28
+     - 15.86
+     - 18.54
      - extracted
    * - gain_l2: conversion gain to the L2 port (dB)
      - at least 14
-     - 18.77
-     - 18.33
-     - 17.10
-     - 19.36
+     - 18.29
+     - 17.95
+     - 16.64
+     - 18.80
      - extracted
    * - irr_l1: image rejection at the L1 port (dB)
      - at least 30 at tt
-     - 40.00
-     - 41.74
-     - 39.28
-     - 39.04
+     - 38.43
+     -
+     -
+     -
      - extracted
    * - irr_l2: image rejection at the L2 port (dB)
      - at least 30 at tt
-     - 40.32
-     - 42.08
-     - 39.71
-     - 38.98
+     - 39.84
+     -
+     -
+     -
      - extracted
    * - core_irr: worse channel, core configuration (dB)
      - at least 30 at tt
-     - 39.32
+     - 39.68
      -
      -
      -
-     - extracted (Magic's netlist)
+     - core as Magic's netlist, other blocks schematic
    * - irr_mismatch: share of 10 runs at 26 dB or more
      - at least 0.9 at slow_cold
      -
-     - 1.0 (worst 32.14 dB)
+     - 1.0 (worst 32.97 dB)
      -
      -
      - extracted
    * - irr_mismatch_worst: worse channel in every run (dB)
      - at least 33 at slow_cold
      -
-     - 32.14 (unmet, pending)
+     - 32.97 (unmet, pending)
      -
      -
      - extracted
    * - s11: worst over 1227.6 to 1575.42 MHz (dB)
      - at most -9
-     - -11.94
-     - -12.66
-     - -12.28
-     - -12.31
-     - schematic LNA
+     - -11.39
+     - -11.16
+     - -10.64
+     - -10.99
+     - extracted
    * - nf_l1: LNA noise figure at L1 (dB)
      - at most 5
-     - 1.22
-     - 1.12
-     - 1.50
-     - 1.14
-     - schematic
+     - 1.31
+     - 1.20
+     - 1.62
+     - 1.23
+     - extracted
    * - nf_l2: LNA noise figure at L2 (dB)
      - at most 5
-     - 1.06
-     - 0.93
-     - 1.31
-     - 0.99
-     - schematic
+     - 1.08
+     - 0.94
+     - 1.33
+     - 1.02
+     - extracted
    * - bias_settle: worst current or gate error after start-up (%)
      - at most 5
-     - 0.0105
-     - 0.0997
-     - 0.0832
-     - 0.0008
+     - 0.0007
+     - 0.0112
+     - 0.0079
+     - 0.0001
      - extracted
    * - supply_current (mA)
      - at most 16 at tt
-     - 10.60
-     - 8.82
-     - 9.33
-     - 10.66
+     - 10.56
+     -
+     -
+     -
      - extracted
    * - supply_current_all (mA)
      - at most 16
-     - 10.60
-     - 8.82
-     - 9.33
-     - 10.66
+     - 10.56
+     - 8.84
+     - 9.36
+     - 10.49
      - extracted
    * - supply_current_goal (mA)
      - at most 11 at tt
-     - 10.60
+     - 10.56
      -
      -
      -
      - extracted
    * - lna_stability: least mu, 0.1 to 20 GHz
      - at least 1
+     - 1.043
+     - 1.032
      - 1.046
-     - 1.038
-     - 1.045
-     - 1.044
-     - schematic LNA
+     - 1.040
+     - extracted
    * - lna_kick: ring, tenth cycle over first
      - at most 0.1
-     - 0.000057
-     - 0.000039
-     - 0.000004
-     - 0.000116
-     - schematic LNA
+     - 0.000006
+     - 0.000009
+     - 0.000007
+     - 0.000025
+     - extracted
    * - model_agreement (dB)
      - at most 2
-     - 0.18
-     - 0.41
-     - 0.23
-     - 0.12
+     - 0.34
+     - 0.82
+     - 0.48
+     - 0.29
      - model
    * - irr_stretch: worse channel (dB), stretch
      - at least 33 at tt
-     - 40.00
+     - 38.43
      -
      -
      -
@@ -325,11 +327,39 @@ package. "Extracted" rows simulate the extracted core with the other blocks as s
      -
      - extracted
 
+Each drawn block's own configuration holds one row on that block alone, in a deck with ideal
+sources around it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 12 10 20
+
+   * - Configuration
+     - Row
+     - Limit
+     - tt
+     - Netlist
+   * - lna
+     - lna_s11: worst S11 over L2 to L1, the LNA with its inductors, pad and ESD pair (dB)
+     - at most -9
+     - -9.16
+     - Magic's netlist
+   * - lo_buffer
+     - lo_drive: LO fundamental at the switch gates, one buffer into the core's gate load (mV)
+     - at least 202
+     - 463.7
+     - Magic's netlist
+   * - bias
+     - bias_settle: worst output current error 5 us after a 1 us supply ramp (%)
+     - at most 5
+     - 0.00015
+     - Magic's netlist
+
 The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives) as a fifth corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 8 8 8 8 8 16
+   :widths: 30 14 8 9 9 9 9 12
 
    * - Row
      - Limit
@@ -341,7 +371,7 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - Netlist
    * - pd_current_tt: current in power-down (uA)
      - at most 1 at tt
-     - 0.244
+     - 0.240
      -
      -
      -
@@ -349,31 +379,31 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - extracted
    * - pd_current: current in power-down (uA)
      - at most 10
-     - 0.244
+     - 0.240
      - 0.009
-     - 0.501
-     - 0.191
+     - 0.500
+     - 0.186
      - 5.315
      - extracted
    * - wake_settle: worst block or gate error 5 us after pd falls (%)
      - at most 5
-     - 0.025
-     - 0.167
-     - 0.157
-     - 0.003
-     - 0.095
+     - 0.002
+     - 0.023
+     - 0.024
+     - 0.0002
+     - 0.011
      - extracted
    * - restart_settle: the same after a 200 ns pd pulse (%)
      - at most 5
-     - 0.012
-     - 0.076
-     - 0.078
      - 0.002
-     - 0.040
+     - 0.015
+     - 0.017
+     - 0.0001
+     - 0.009
      - extracted
    * - pd_lo_current: power-down with the LO running (uA)
      - at most 10 at tt
-     - 0.169
+     - 0.168
      -
      -
      -
@@ -381,31 +411,31 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - extracted
    * - s11_wide: worst over 1176.45 to 1575.42 MHz (dB)
      - at most -9
-     - -9.98
-     - -10.55
-     - -10.17
-     - -10.23
-     - -11.02
-     - schematic LNA
+     - -10.14
+     - -10.69
+     - -10.27
+     - -10.16
+     - -10.71
+     - extracted
    * - gain_plan2: plan 2, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 18.22
+     - 17.62
      -
-     - 16.30
+     - 15.71
      -
      -
      - extracted
    * - gain_plan3: plan 3, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 18.05
+     - 17.47
      -
-     - 16.18
+     - 15.59
      -
      -
      - extracted
    * - irr_plan2: plan 2, worse port image rejection (dB)
      - at least 30 at tt
-     - 39.93
+     - 38.41
      -
      -
      -
@@ -413,23 +443,21 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - extracted
    * - irr_plan3: plan 3, worse port image rejection (dB)
      - at least 30 at tt
-     - 39.79
+     - 38.43
      -
      -
      -
      -
      - extracted
 
-The ten mismatch runs at slow_cold gave 42.61, 42.57, 39.51, 41.98, 41.91, 40.16, 41.59, 38.74,
-41.84 and 32.14 dB in the worse channel. The tenth misses the project's 33 dB row
-(irr_mismatch_worst): its Q/I gain ratio at the mixer outputs is 0.963, set by the switches'
-threshold mismatch, while the LO amplitude ratio at the gates stays within 1% in every sample. The
-locked row (nine of ten at 26 dB) holds. Image rejection and the current outside tt are printed but
-are not rows of the specification. The faults planted in the same run were caught: F1 (start-up
-held on) fails bias_settle, F2 (a stage-1 resistor with the third stage's segment count) fails
-irr_l1, F3 (a capacitor unit wired to its neighbouring phase) fails LVS, F4 (the start-up's
-power-down gating left out) fails pd_current, and F5 (the LNA's decoupling left out) fails
-lna_stability.
+The ten mismatch runs at slow_cold gave 39.51, 37.97, 33.25, 39.97, 42.36, 32.97, 39.75, 39.37,
+38.33 and 39.26 dB in the worse channel. The sixth misses the project's 33 dB row
+(irr_mismatch_worst) by 0.03 dB: its Q/I gain ratio at the mixer outputs is 0.975, set by the
+switches' threshold mismatch. The locked row (nine of ten at 26 dB) holds. The faults planted in the
+same run were caught on the extracted blocks: F1 (start-up held on) fails bias_settle, F2 (a
+stage-1 resistor with the third stage's segment count) fails irr_l1, F3 (a capacitor unit wired to
+its neighbouring phase) fails LVS, F4 (the start-up's power-down gating left out) fails pd_current,
+and F5 (the LNA's decoupling left out) fails lna_stability.
 
 Power-down
 ----------
@@ -444,8 +472,8 @@ loads. When pd falls, the start-up restarts the loop from zero as at power-up. T
 running at its pins in power-down.
 
 Current of each supply in power-down, averaged over the last 1 us of 10 us with pd held high since
-the supply ramp (``power_down`` bench, CI run of 2026-12-20 on commit 44ffc10, before the LO coupling, extracted core). The ff_hot corner is ff,
-1.32 V, 85 C with wcs passives, where the devices leak most.
+the supply ramp (``power_down`` bench, CI run of 2026-12-21 on commit 43b8d3a, every block extracted).
+The ff_hot corner is ff, 1.32 V, 85 C with wcs passives, where the devices leak most.
 
 .. list-table::
    :header-rows: 1
@@ -457,40 +485,40 @@ the supply ramp (``power_down`` bench, CI run of 2026-12-20 on commit 44ffc10, b
      - fast_cold (uA)
      - ff_hot (uA)
    * - vdd_lna
-     - 0.015
+     - 0.014
      - 0.000
      - 0.021
-     - 0.012
+     - 0.010
      - 0.907
    * - vdd_mix
-     - 0.007
-     - 0.001
-     - 0.004
-     - 0.031
-     - 0.147
+     - 0.086
+     - 0.006
+     - 0.053
+     - 0.112
+     - 0.329
    * - vdd_lo
-     - 0.008
+     - 0.007
      - 0.000
-     - 0.012
-     - 0.009
-     - 0.724
+     - 0.011
+     - 0.007
+     - 0.723
    * - vdd_bias, pd driver included
-     - 0.106
-     - 0.002
-     - 0.340
-     - 0.047
-     - 2.758
-   * - Total
-     - 0.136
+     - 0.133
      - 0.003
-     - 0.377
-     - 0.098
-     - 4.537
+     - 0.415
+     - 0.057
+     - 3.356
+   * - Total
+     - 0.240
+     - 0.009
+     - 0.500
+     - 0.186
+     - 5.315
 
 Every block is back within 0.2% of its settled current 5 us after pd falls, both from power-up
 with pd held high and after a 200 ns pd pulse in the running receiver (rows wake_settle and
 restart_settle in the results). With the LO running at its pins, the receiver in power-down draws
-0.13 uA at tt (``pd_lo``). A 1 us pd pulse with the LO and both tones running (``make
+0.17 uA at tt (``pd_lo``, same run). A 1 us pd pulse with the LO and both tones running (``make
 pd-toggle`` at tt on the schematic core, commit 59e2b45, before the LNA's bias shunt was added)
 took the four supplies from 10.47 mA to about 0.1 uA in all and back to within 0.01% of their
 first values 6 us after pd fell. vdd_lo took 51 nA back from the running LO through the pads'
@@ -530,7 +558,8 @@ about its LO. The polyphase filters' poles at 0.66, 1 and 1.5 times 173.91 MHz s
 
 The upper band leaves at the if1 port and the lower band at the if2 port in every plan. The tones
 bench takes the plan as a parameter and puts each test tone one step above its band centre (f0 for
-plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-20 on commit 44ffc10, before the LO coupling (extracted core):
+plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-21 on commit 43b8d3a, every
+block extracted:
 
 .. list-table::
    :header-rows: 1
@@ -541,20 +570,20 @@ plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-20 on commit
      - Gain upper / lower, slow_hot (dB)
      - Image rejection upper / lower, slow_hot (dB)
    * - 1, GPS L1/L2
-     - 18.41 / 18.83
-     - 39.84 / 40.68
-     - 16.29 / 16.97
-     - 39.57 / 40.82
+     - 17.80 / 18.29
+     - 38.43 / 39.84
+     - 15.86 / 16.64
+     - 37.67 / 39.40
    * - 2, Galileo E1/E5b
-     - 18.23 / 18.58
-     - 39.75 / 40.54
-     - 16.13 / 16.77
-     - 40.42 / 39.64
+     - 17.62 / 18.05
+     - 38.41 / 39.77
+     - 15.71 / 16.44
+     - 38.32 / 38.52
    * - 3, GPS L1/L5, Galileo E1/E5a
-     - 18.07 / 18.11
-     - 39.60 / 40.15
-     - 16.01 / 16.38
-     - 40.75 / 37.60
+     - 17.47 / 17.59
+     - 38.43 / 39.50
+     - 15.59 / 16.05
+     - 38.89 / 36.86
 
 IF ports and the next stage
 ---------------------------
@@ -775,7 +804,8 @@ Area and layout
 
 Every block is drawn from the kit's PCells by its own script under ``layout/`` and checked alone
 by its configuration of kind analog (DRC with the kit's KLayout deck, LVS by Magic and netgen,
-capacitance-only extraction). The areas come from those LVS runs (2026-12-21).
+capacitance-only extraction). The areas come from those LVS runs in the CI run of commit 43b8d3a
+(2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +814,7 @@ capacitance-only extraction). The areas come from those LVS runs (2026-12-21).
      - Area
      - Matching
    * - core
-     - 119,640 um2
+     - 119,638 um2
      - transconductor pair in one common-centroid row, eight switches interleaved in mirror order
        with end dummies, load resistors interdigitated, load capacitors in a 2 x 2 quad, the four LO
        coupling capacitors in a 2 x 2 group (I on one diagonal, Q on the other) with shields that

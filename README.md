@@ -22,85 +22,104 @@ loads; Lg is on the board.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-21, commit f8352c1), which ended SIGNOFF PASS for `signoff/core.toml`, `signoff/modes.toml`
-and `signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/duoband.toml`, whose one unmet row,
-irr_mismatch_worst, stands in `signoff/pending`. It took 26.5 minutes on 8 cores. After about
-3.5 minutes of set-up, build and tests, the four configurations ran side by side, and signoff
-reported these check times (a configuration's checks overlap): the receiver's rows 1182 s and its
-faults 284 s, the modes' rows 1219 s and faults 47 s, the core's DRC 662 s, LVS 54 s, extraction
-56 s and core_irr 1266 s, and the crossings' rows 329 s. Every bench places the die in
-its package (`benches/package.sp`). The core (mixer with its LO coupling, both filters, their dummy
-loads and the mixer's decoupling) is drawn and extracted in every run, with each device's fingers
-folded into one instance (`make extracted`); the LNA, bias and LO buffers are schematics. signoff's
-own table labels the whole-receiver rows "met on the schematic", because the decks hold schematic
-blocks beside the extracted core; the column Netlist below says which netlist each figure comes
-from, and "model" marks the model's figure.
+2026-12-21, commit 43b8d3a), which ended SIGNOFF PASS for `signoff/core.toml`, `signoff/lna.toml`,
+`signoff/lo_buffer.toml`, `signoff/bias.toml`, `signoff/modes.toml` and `signoff/crossings.toml`, and
+SIGNOFF OPEN for `signoff/duoband.toml`, whose one unmet row, irr_mismatch_worst, stands in
+`signoff/pending`. It took 26.0 minutes on 8 cores: 67 s of set-up, build and tests, then the seven
+configurations side by side. signoff reported these check times (a configuration's checks overlap):
+
+| Configuration | Check times |
+|---|---|
+| duoband | rows 1145 s, faults 302 s |
+| modes | rows 1393 s, faults 96 s |
+| crossings | rows 869 s |
+| core | DRC 796 s, LVS 133 s, extraction 135 s, core_irr 1381 s, fault 13 s |
+| lna | DRC 757 s, LVS 63 s, extraction 21 s, lna_s11 45 s |
+| lo_buffer | DRC 673 s, LVS 8 s, extraction 7 s, lo_drive 937 s |
+| bias | DRC 595 s, LVS 8 s, extraction 7 s, bias_settle 245 s |
+
+Every bench places the die in its package (`benches/package.sp`). Every block (the LNA, both LO
+buffers, the core and the bias) is drawn and simulated as its extraction, with each device's fingers
+folded into one instance (`make extracted`); only the top level, the IF load and the power-down
+buffer are schematics. signoff's own table labels the whole-receiver rows "met on the schematic"
+although the decks hold the extracted blocks; the column Netlist below says which netlist each
+figure comes from, and "model" marks the model's figure.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
 fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 18.40 | 17.79 | 16.46 | 19.16 | extracted |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.77 | 18.33 | 17.10 | 19.36 | extracted |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 40.00 | 41.74 | 39.28 | 39.04 | extracted |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 40.32 | 42.08 | 39.71 | 38.98 | extracted |
-| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.32 |  |  |  | extracted (Magic's netlist) |
-| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 32.14 dB) |  |  | extracted |
-| irr_mismatch_worst: worse channel in every run (dB) | at least 33 at slow_cold |  | **32.14** (unmet, pending) |  |  | extracted |
-| s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -11.94 | -12.66 | -12.28 | -12.31 | schematic LNA |
-| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.22 | 1.12 | 1.50 | 1.14 | schematic |
-| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.06 | 0.93 | 1.31 | 0.99 | schematic |
-| bias_settle: worst current or gate error after start-up (%) | at most 5 | 0.0105 | 0.0997 | 0.0832 | 0.0008 | extracted |
-| supply_current (mA) | at most 16 at tt | 10.60 | 8.82 | 9.33 | 10.66 | extracted |
-| supply_current_all (mA) | at most 16 | 10.60 | 8.82 | 9.33 | 10.66 | extracted |
-| supply_current_goal (mA) | at most 11 at tt | 10.60 |  |  |  | extracted |
-| lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.046 | 1.038 | 1.045 | 1.044 | schematic LNA |
-| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000057 | 0.000039 | 0.000004 | 0.000116 | schematic LNA |
-| model_agreement (dB) | at most 2 | 0.18 | 0.41 | 0.23 | 0.12 | model |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 40.00 |  |  |  | extracted |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 38.43 |  |  |  | extracted |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 39.84 |  |  |  | extracted |
+| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.68 |  |  |  | core as Magic's netlist, other blocks schematic |
+| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 32.97 dB) |  |  | extracted |
+| irr_mismatch_worst: worse channel in every run (dB) | at least 33 at slow_cold |  | **32.97** (unmet, pending) |  |  | extracted |
+| s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -11.39 | -11.16 | -10.64 | -10.99 | extracted |
+| nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.31 | 1.20 | 1.62 | 1.23 | extracted |
+| nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.08 | 0.94 | 1.33 | 1.02 | extracted |
+| bias_settle: worst current or gate error after start-up (%) | at most 5 | 0.0007 | 0.0112 | 0.0079 | 0.0001 | extracted |
+| supply_current (mA) | at most 16 at tt | 10.56 |  |  |  | extracted |
+| supply_current_all (mA) | at most 16 | 10.56 | 8.84 | 9.36 | 10.49 | extracted |
+| supply_current_goal (mA) | at most 11 at tt | 10.56 |  |  |  | extracted |
+| lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.043 | 1.032 | 1.046 | 1.040 | extracted |
+| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000006 | 0.000009 | 0.000007 | 0.000025 | extracted |
+| model_agreement (dB) | at most 2 | 0.34 | 0.82 | 0.48 | 0.29 | model |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 38.43 |  |  |  | extracted |
 | p1db: input 1 dB compression, one tone (dBm), stretch | at least -28 at tt | -26 (not reached) |  |  |  | extracted |
 
-The compression staircase stops at -26 dBm, where the gain had fallen by just under 1 dB, so p1db
-reads -26 dBm with ip1db_reached = 0: the point lies at or above -26 dBm.
+The LNA's noise figure comes from .noise on the extracted LNA, whose extraction holds capacitance
+only; the fingers' gate resistance adds about 0.05 dB by hand (`doc/design_notes.rst`, Layout of the
+LNA). The compression staircase stops at -26 dBm, where the gain had fallen by just under 1 dB, so
+p1db reads -26 dBm with ip1db_reached = 0: the point lies at or above -26 dBm.
+
+Each drawn block's own configuration holds one row on that block alone:
+
+| Configuration | Row | Limit | tt | Netlist |
+|---|---|---|---|---|
+| lna | lna_s11: worst S11 over L2 to L1, the LNA with its inductors, pad and ESD pair (dB) | at most -9 | -9.16 | Magic's netlist |
+| lo_buffer | lo_drive: LO fundamental at the switch gates, one buffer into the core's gate load (mV) | at least 202 | 463.7 | Magic's netlist |
+| bias | bias_settle: worst output current error 5 us after a 1 us supply ramp (%) | at most 5 | 0.00015 | Magic's netlist |
 
 The rows of `signoff/modes.toml` (power-down, the widened match and the other two frequency plans)
 add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| pd_current_tt: current in power-down (uA) | at most 1 at tt | 0.244 |  |  |  |  | extracted |
-| pd_current: current in power-down (uA) | at most 10 | 0.244 | 0.009 | 0.501 | 0.191 | 5.315 | extracted |
-| wake_settle: worst block or gate error 5 us after pd falls (%) | at most 5 | 0.025 | 0.167 | 0.157 | 0.003 | 0.095 | extracted |
-| restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.012 | 0.076 | 0.078 | 0.002 | 0.040 | extracted |
-| pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.169 |  |  |  |  | extracted |
-| s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -9.98 | -10.55 | -10.17 | -10.23 | -11.02 | schematic LNA |
-| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.22 |  | 16.30 |  |  | extracted |
-| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 18.05 |  | 16.18 |  |  | extracted |
-| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 39.93 |  |  |  |  | extracted |
-| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 39.79 |  |  |  |  | extracted |
+| pd_current_tt: current in power-down (uA) | at most 1 at tt | 0.240 |  |  |  |  | extracted |
+| pd_current: current in power-down (uA) | at most 10 | 0.240 | 0.009 | 0.500 | 0.186 | 5.315 | extracted |
+| wake_settle: worst block or gate error 5 us after pd falls (%) | at most 5 | 0.002 | 0.023 | 0.024 | 0.0002 | 0.011 | extracted |
+| restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.002 | 0.015 | 0.017 | 0.0001 | 0.009 | extracted |
+| pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.168 |  |  |  |  | extracted |
+| s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.14 | -10.69 | -10.27 | -10.16 | -10.71 | extracted |
+| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
+| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 38.41 |  |  |  |  | extracted |
+| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 38.43 |  |  |  |  | extracted |
 
-The ten mismatch runs at slow_cold gave 42.61, 42.57, 39.51, 41.98, 41.91, 40.16, 41.59, 38.74,
-41.84 and 32.14 dB in the worse channel. In the tenth the Q/I gain ratio at the mixer outputs is
-0.963, which the switches' threshold mismatch sets (`doc/design_notes.rst`, Image rejection over
-mismatch, with three recorded attempts). The Q/I amplitude ratio of the LO at the switch gates stays
-within 1% in every sample (1.0096 in the worst, `lo_buffer_gates` on the schematic core), and
-0.9996 at tt on the extracted core. At tt the model bench gives 1.12 degrees of residual I/Q phase
-error for the L1 tone from the 2 degree LO error, and 0.248 V of LO amplitude at the gates.
+The ten mismatch runs at slow_cold gave 39.51, 37.97, 33.25, 39.97, 42.36, 32.97, 39.75, 39.37, 38.33
+and 39.26 dB in the worse channel. In the sixth the Q/I gain ratio at the mixer outputs is 0.975,
+which the switches' threshold mismatch sets (`doc/design_notes.rst`, Image rejection over mismatch,
+with three recorded attempts). At tt the model bench gives 1.31 degrees of residual I/Q phase error
+for the L1 tone from the 2 degree LO error, and 0.230 V of LO amplitude at the gates.
 
-Faults F1 to F5 fail their rows in the same run: F1 (start-up held on) bias_settle, F2 (a stage-1
-resistor with the third stage's segment count) irr_l1, F3 (a capacitor unit wired to its
-neighbouring phase) LVS in `signoff/core.toml`, F4 (the start-up's power-down gating left out)
-pd_current, and F5 (the LNA's decoupling left out) lna_stability.
+Faults F1 to F5 fail their rows in the same run, on the extracted blocks: F1 (start-up held on)
+bias_settle at 16.5 to 27.1%, F2 (a stage-1 resistor with the third stage's segment count) irr_l1 at
+24.27 dB, F3 (a capacitor unit wired to its neighbouring phase) LVS in `signoff/core.toml`, F4 (the
+start-up's power-down gating left out) pd_current at 12.3 to 36.0 uA, and F5 (the LNA's decoupling
+left out) lna_stability at 0.54 to 0.82. F1, F4 and F5 change a drawn block, and reach the
+simulation through its drawing and folded extraction (build = "make extracted").
 
 The crossed corners of `signoff/crossings.toml` hold every row, the widened match at ss, 1.08 V,
-85 C with bcs passives at -9.11 dB. The datasheet (`doc/datasheet.rst`) gives the current of each
+85 C with bcs passives at -9.05 dB. The datasheet (`doc/datasheet.rst`) gives the current of each
 block, the power-down current of each supply, the three frequency plans and the IF port's output
 impedance.
 
-The core measures 119640 um2 (core.area_um2 from the LVS run of `signoff/core.toml` in the same
-run), against an aim of 130000 um2 with its decoupling and LO coupling. DRC finds no error and LVS
-matches.
+The blocks measure 119,638 um2 (core), 54,504 um2 (LNA), 14,842 um2 (each LO buffer) and
+14,776 um2 (bias), each from the LVS run of its configuration in the same run. DRC finds no error and
+LVS matches in every one.
 
 `signoff/pending` lists what is not met or not built yet.
 
@@ -133,7 +152,7 @@ reaches the drawing. `make layout` writes `build/gds/*.gds`; the GDS is never co
 
 | Block | Matching | Area (LVS) | Aim |
 |---|---|---|---|
-| core | transconductor A B B A with end dummies, eight switches interleaved in mirror order, loads interdigitated, load caps in a 2 x 2 quad, filter segments interleaved by phase with dummies, cmim units A B C D over D C B A, LO coupling caps in a 2 x 2 group with I and Q on the diagonals | 119,640 um2 | 0.13 mm2 |
+| core | transconductor A B B A with end dummies, eight switches interleaved in mirror order, loads interdigitated, load caps in a 2 x 2 quad, filter segments interleaved by phase with dummies, cmim units A B C D over D C B A, LO coupling caps in a 2 x 2 group with I and Q on the diagonals | 119,638 um2 | 0.13 mm2 |
 | lna | input device and cascode as multi-finger rows with their gates contacted at both ends, the bias diode in the input device's row and orientation, 90 thick-oxide decoupling units of 300 um2 | 54,504 um2 | 0.05 mm2 |
 | lo_buffer | each pair in one A B B A row with end dummies, loads between dummies, both tails in one row of the reference's 16 um by 2 um unit with end dummies | 14,842 um2 | 0.012 mm2 |
 | bias | beta multiplier's diode centred among its units with end dummies, the six PMOS copies interleaved in two rows with dummies, the reference resistor's segments with dummy segments, bleed sink and replica A B B A | 14,776 um2 | 0.015 mm2 |
