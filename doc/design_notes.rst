@@ -2063,6 +2063,12 @@ machine and are a ratio, not a budget. On one thread, with seven other runs on e
 tones transient with every block extracted took 306 s at plan 1 and 436 s at plan 3 (tt,
 2026-12-21).
 
+Every bench of the receiver configurations ran once on the all-extracted netlist at tt before CI
+(``signoff sim``, 2026-12-21): tones at plans 1 and 3, lna_ac, lna_noise, lna_stability, startup,
+lo_buffer_gates, compression and model from ``signoff/duoband.toml``, and power_down and pd_lo from
+``signoff/modes.toml``. The benches that probe devices inside the bias and the LNA found them by
+their nets (``duoband/probes.py``), and every figure came out within the rows.
+
 The ten mismatch samples give a different worst sample on each netlist. A seed draws one value a
 device in netlist order, so folding the blocks' extractions reorders the draws. The spread is the
 same, and its worst lands 0.03 dB under the 33 dB row in both netlists (``signoff/pending``).
