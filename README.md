@@ -198,7 +198,9 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner and judges each figure
   against the locked limits (`signoff/duoband.limits.toml` for the whole receiver,
-  `signoff/core.limits.toml` for the drawn core) and the rows of `signoff/crossings.toml`. Its last
+  `signoff/core.limits.toml` for the drawn core) and the project's own rows (`signoff/modes.toml`,
+  `signoff/crossings.toml`, and `signoff/lna.toml`, `signoff/lo_buffer.toml` and `signoff/bias.toml`
+  for the other drawn blocks). Its last
   line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -208,7 +210,8 @@ The project needs these on the machine:
 ## Running
 
 Set up a fresh machine (the Python packages of `requirements.txt`, the ngspice start-up file, the
-gm/ID tables and the drawn core) and run the main job, the tones bench at tt on the extracted core:
+gm/ID tables and the drawn blocks with their folded extractions) and run the main job, the tones
+bench at tt on the extracted blocks:
 
 ```
 make
