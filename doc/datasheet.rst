@@ -884,7 +884,7 @@ Plots
 
 The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept under
 ``build/plots``; each PNG names its runs in its own text chunks. The runs below were made on
-2026-12-20 with the present circuits, in the package.
+2026-12-21 with the circuits of commit 43b8d3a, in the package.
 
 .. list-table::
    :header-rows: 1
@@ -894,31 +894,33 @@ The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept
      - Run
      - Netlist
    * - ``plots/s11.png``, S11 from 1.0 to 1.8 GHz
-     - ``benches/lna_sweep.sp`` at the four corners (20:09 UTC)
+     - ``benches/lna_sweep.sp`` at the four corners (07:38 UTC)
      - schematic
    * - ``plots/noise_figure.png``, LNA noise figure over the same span
-     - ``benches/lna_sweep.sp`` at the four corners (20:09 UTC)
+     - ``benches/lna_sweep.sp`` at the four corners (07:38 UTC)
      - schematic
-   * - ``plots/lo_gates.png``, the LO at the switch gates over two periods
-     - ``benches/lo_gates.sp`` at tt (20:09 UTC): 0.563 V differential fundamental on each pair,
+   * - ``plots/lo_gates.png``, the LO buffers' outputs over two periods, ahead of the coupling
+       capacitors
+     - ``benches/lo_gates.sp`` at tt (07:38 UTC): 0.639 V differential fundamental on each pair,
        Q 92.05 degrees behind I for a 92 degree source
      - schematic
    * - ``plots/compression.png``, gain against tone level, one tone at a time
-     - ``benches/compression_sweep.sp`` at tt (20:44 UTC): -26.73 dBm at L1 and -26.55 dBm at L2
+     - ``benches/compression_sweep.sp`` at tt (07:33 UTC): -27.17 dBm at L1 and -26.73 dBm at L2
      - schematic
    * - ``plots/quadrature.png``, image rejection against LO quadrature angle
-     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (20:03 to 20:31 UTC),
-       with the model's curve from ``make yield`` (20:06 UTC)
-     - extracted core; model
+     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (07:21 to 07:26 UTC),
+       with the model's curve from ``make yield`` (07:49 UTC)
+     - every block extracted; model
    * - ``plots/yield.png``, image rejection against element mismatch
-     - ``make yield`` at tt (2000 draws a scale, seed 1, 20:13 UTC)
+     - ``make yield`` at tt (2000 draws a scale, seed 1, 07:56 UTC)
      - model
    * - ``plots/layout.png``, ``plots/layout_lna.png``, ``plots/layout_lo_buffer.png``,
        ``plots/layout_bias.png``, the drawn blocks
      - ``build/gds/*.gds`` from ``make layout`` (2026-12-21, 05:20 UTC)
      - layout
 
-The model follows the transistors across the LO angle to within 0.3 dB away from 90 degrees:
+The model follows the transistors across the LO angle to within 0.25 dB away from 90 degrees
+(every block extracted, the runs of the quadrature plot above):
 
 .. list-table::
    :header-rows: 1
@@ -932,41 +934,41 @@ The model follows the transistors across the LO angle to within 0.3 dB away from
      - 96
      - 98
    * - L1 port, transistors (dB)
-     - 33.78
-     - 39.80
-     - 70.85
-     - 39.84
-     - 33.80
-     - 30.26
-     - 27.73
+     - 32.59
+     - 38.69
+     - 71.88
+     - 38.43
+     - 32.47
+     - 28.94
+     - 26.43
    * - L1 port, model (dB)
-     - 33.81
-     - 39.79
-     - 67.70
-     - 40.02
-     - 33.97
-     - 30.45
-     - 27.95
+     - 32.50
+     - 38.64
+     - 71.07
+     - 38.27
+     - 32.36
+     - 28.89
+     - 26.42
    * - L2 port, transistors (dB)
-     - 34.03
-     - 39.80
-     - 56.90
-     - 40.68
-     - 34.48
-     - 30.88
-     - 28.32
+     - 33.11
+     - 38.84
+     - 56.05
+     - 39.84
+     - 33.61
+     - 29.99
+     - 27.43
    * - L2 port, model (dB)
-     - 34.12
+     - 32.95
+     - 38.63
+     - 57.31
      - 39.83
-     - 57.23
-     - 40.80
-     - 34.56
-     - 30.95
-     - 28.39
+     - 33.50
+     - 29.87
+     - 27.30
 
 At 90 degrees both figures sit on the residual of a few hundredths of a degree, where the
-difference says little. The specification's 2 degree error leaves about 10 dB of margin either way;
-image rejection reaches 30 dB at about 96 and 84 degrees.
+difference says little. The specification's 2 degree error leaves about 8 dB of margin either way;
+image rejection reaches 30 dB at about 95 and 85 degrees.
 
 Limits
 ------

@@ -397,9 +397,9 @@ def draw_lo_gates():
     i_phasor = phasors["lo_i_p"] - phasors["lo_i_n"]
     q_phasor = phasors["lo_q_p"] - phasors["lo_q_n"]
     lag = math.degrees(np.angle(i_phasor / q_phasor)) % 360
-    print(f"lo_gate_fundamental_i_v = {abs(i_phasor):.3f}")
-    print(f"lo_gate_fundamental_q_v = {abs(q_phasor):.3f}")
-    print(f"lo_gate_q_lag_deg = {lag:.2f}")
+    print(f"lo_line_fundamental_i_v = {abs(i_phasor):.3f}")
+    print(f"lo_line_fundamental_q_v = {abs(q_phasor):.3f}")
+    print(f"lo_line_q_lag_deg = {lag:.2f}")
 
     figure, axes = new_figure()
     keep = time_s >= time_s[-1] - 2 * period
@@ -410,8 +410,8 @@ def draw_lo_gates():
     low, high = axes.get_ylim()
     axes.set_ylim(low, high + 0.15 * (high - low))
     axes.set_xlabel("Time (ps)")
-    axes.set_ylabel("Gate voltage (V)")
-    axes.set_title(f"LO at the switch gates, tt, Q {stimulus_angle():g} deg behind I at the source, schematic netlist",
+    axes.set_ylabel("Voltage (V)")
+    axes.set_title(f"LO buffer outputs, tt, Q {stimulus_angle():g} deg behind I at the source, schematic netlist",
                    fontsize=10)
     axes.legend(fontsize=8, loc="upper center", ncols=4)
     save(figure, "lo_gates", [record], [shown(folder)])

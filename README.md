@@ -242,9 +242,9 @@ the number, and `python3 -m duoband.plots draw` redraws from the runs already th
 |---|---|---|---|
 | s11.png: S11 from 1.0 to 1.8 GHz | benches/lna_sweep.sp | all four | schematic |
 | noise_figure.png: LNA noise figure, same span | benches/lna_sweep.sp | all four | schematic |
-| lo_gates.png: the four switch-gate LO waveforms, two periods | benches/lo_gates.sp | tt | schematic |
+| lo_gates.png: the four LO buffer outputs (the LO lines ahead of the coupling capacitors), two periods | benches/lo_gates.sp | tt | schematic |
 | compression.png: gain at each port against tone level, one tone at a time | benches/compression_sweep.sp | tt | schematic |
-| quadrature.png: image rejection at LO quadrature angles of 86 to 98 degrees | tones through `signoff sim --at lo_q_deg=...` | tt | extracted core |
+| quadrature.png: image rejection at LO quadrature angles of 86 to 98 degrees | tones through `signoff sim --at lo_q_deg=...` | tt | every block extracted |
 | yield.png: image rejection percentiles and yield against mismatch sigma | `build/yield/mismatch.csv` from `make yield` | tt | model |
 | layout.png, layout_lna.png, layout_lo_buffer.png, layout_bias.png: the drawn blocks | `build/gds/*.gds` from `make layout` (`python3 -m duoband.plots layouts` redraws them alone) | | |
 
