@@ -73,24 +73,20 @@ class Probe:
 
 def expand(text, library, source="bench"):
     """The bench without its title, model and circuit lines, with every probe marker replaced."""
-    lines = text.splitlines()[1:]
-    probes = []
-    for number, line in enumerate(lines, start=2):
+    lines = [line for line in text.splitlines()[1:] if not DROPPED.match(line)]
+    probes = {}
+    for number, line in enumerate(lines):
         match = MARKER.match(line.strip())
         if match:
-            probes.append(Probe(match[1], f"{source}:{number}").find(library))
+            probes[number] = Probe(match[1], f"{source}: probe {len(probes) + 1}").find(library)
     if not probes:
         raise bench.BenchError(f"{source}: no probe marker")
     out = []
-    for line in lines:
-        stripped = line.strip()
-        if DROPPED.match(line):
-            continue
-        if stripped == SAVE:
-            out.append("save " + " ".join(vector for probe in probes for vector in probe.saved()))
-        elif MARKER.match(stripped):
-            probe = next(probe for probe in probes if probe.name == MARKER.match(stripped)[1].split()[0].lower())
-            out += probe.lines()
+    for number, line in enumerate(lines):
+        if number in probes:
+            out += probes[number].lines()
+        elif line.strip() == SAVE:
+            out.append("save " + " ".join(vector for probe in probes.values() for vector in probe.saved()))
         else:
             out.append(line)
     return "\n".join(out)

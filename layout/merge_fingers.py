@@ -58,9 +58,9 @@ def fold_transistors(devices):
                 target = key if nodes[0] == drain else SWAPPED[key]
                 totals[target] += network.value(params.get(key, "0"), where)
         # A folded instance of several fingers takes the model's own pre_layout, as the schematic does.
-        # With pre_layout=0 and ng set, the model drops gate fringe that Magic gives only through its
-        # single-finger devices: the LNA's 80-finger input device fell from 1.13 pF of gate capacitance
-        # as Magic's fingers to 0.74 pF folded (1.07 pF folded with the default, as in the schematic).
+        # The model's gate capacitance depends on ng at a fixed width: the LNA's 80-finger input device
+        # reads 1.12 pF as Magic's fingers, 0.73 pF folded with pre_layout=0 and 1.06 pF folded with the
+        # default (ac at tt, V_GS 0.45 V).
         dropped = ("w", "l", "ng", "m") + AREAS + (("pre_layout",) if len(fingers) > 1 else ())
         extra = {key: text for key, text in fingers[0][2].items() if key not in dropped}
         words = [f"w={number(width)}", f"l={number(length)}", f"ng={len(fingers)}"]
