@@ -2089,3 +2089,11 @@ deck by hand with five changes: reltol 1e-4 passed in 192 s, reltol 2e-4 in 164 
 limit in 167 s and looser abstol and vntol in 159 s, while gmin 1e-11 failed as before. Both model
 decks now run at reltol 2e-4. Its 164 s compare with 132 s that reltol 1e-3 took to reach 94 ns of
 the 128 ns run.
+
+The first CI run with every block drawn (commit 1cb821c) took 32.6 minutes on 8 cores, over the
+30-minute budget. The three new configurations add about 2,000 s of single-thread DRC and a
+buffer transient, and the receiver's compression and model benches waited for the fourteen tones
+runs before they started, so the machine idled through the last minutes while one fault's tones run
+finished. The build now draws the blocks side by side beside the tests (67 s of set-up against
+about 3.7 minutes), and the receiver's configuration may start three runs a core, so those benches
+start with the tones runs. The CI run of commit 43b8d3a took 26.0 minutes.
