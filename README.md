@@ -26,7 +26,10 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone with an emp
 `signoff/lo_buffer.toml`, `signoff/bias.toml`, `signoff/modes.toml` and `signoff/crossings.toml`, and
 SIGNOFF OPEN for `signoff/duoband.toml`, whose one unmet row, irr_mismatch_worst, stands in
 `signoff/pending`. It took 26.0 minutes on 8 cores: 67 s of set-up, build and tests, then the seven
-configurations side by side. signoff reported these check times (a configuration's checks overlap):
+configurations side by side. A later CI run on commit dc82b1a, whose only code change is how the
+probe markers are read, ended with the same verdicts and the same irr_mismatch_worst figure and took
+29.0 minutes, so the run time varies by about 3 minutes from run to run. For the run of 43b8d3a,
+signoff reported these check times (a configuration's checks overlap):
 
 | Configuration | Check times |
 |---|---|
