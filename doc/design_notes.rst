@@ -1654,7 +1654,7 @@ centre of the LNA alone moved from 1.44 to 1.31 GHz.
 - Turning the DC block round, with its top plates on the gate, moved the bottom plates' 50 fF to the
   pad and gave -8.23 dB. Dropped.
 - The DC block is now 7.5 pF (two 50 um units). The block's row reads -9.16 dB, and in the package
-  the receiver's s11 and s11_wide rows hold on both netlists:
+  the receiver's s11 and s11_wide rows hold on the schematic and on the folded netlist:
 
 .. list-table::
    :header-rows: 1
@@ -1662,7 +1662,7 @@ centre of the LNA alone moved from 1.44 to 1.31 GHz.
    * - Row (four corners)
      - Schematic LNA, 10 pF
      - Schematic LNA, 7.5 pF
-     - Drawn LNA, 7.5 pF
+     - Drawn LNA, 7.5 pF, folded
    * - s11 (at most -9 dB)
      - -12.09 to -12.68 dB
      - -11.01 to -11.63 dB

@@ -15,7 +15,8 @@ lo_qp/lo_qn --[lo_buffer Q]--+--------+                 +--[polyphase, L2 sequen
 [bias] --> reference currents to lna, mixer and both lo_buffers
 ```
 
-Every block in brackets is drawn (`layout/`), and the receiver is signed off on their extractions.
+Every block in brackets is drawn (`layout/`), and the receiver is signed off on their extractions
+with each device's fingers folded.
 The top level, with Ls, Lload, the pads and the ESD pairs, stays a schematic with its own wire
 loads; Lg is on the board.
 
@@ -43,18 +44,22 @@ signoff reported these check times (a configuration's checks overlap):
 
 Every bench places the die in its package (`benches/package.sp`). Every block (the LNA, both LO
 buffers, the core and the bias) is drawn and simulated as its extraction, with each device's fingers
-folded into one instance (`make extracted`); only the top level, the IF load and the power-down
-buffer are schematics. signoff's own table labels the whole-receiver rows "met on the schematic"
-although the decks hold the extracted blocks; the column Netlist below says which netlist each
-figure comes from, and "model" marks the model's figure.
+folded into one instance (`make extracted`), and "extracted" below means that folded netlist. Only
+the top level, the IF load and the power-down buffer are schematics. The folded netlist reads the
+drawn LNA's match better than Magic's own netlist, on which the LNA's own row lna_s11 reads
+-9.16 dB at tt (see the note under the s11 row). signoff's own table labels the whole-receiver rows
+"met on the schematic" although the decks hold the extracted blocks; the column Netlist below says
+which netlist each figure comes from, and "model" marks the model's figure.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
-fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them.
+fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that go with them. Every
+conversion gain is the IF port's differential voltage over V_emf/2, the voltage that the 50 ohm
+source gives a matched load. Referred to the source's EMF, each gain reads 6.02 dB lower.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
+| gain_l1: conversion gain to the L1 port, from V_emf/2 (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
+| gain_l2: conversion gain to the L2 port, from V_emf/2 (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
 | irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 38.43 |  |  |  | extracted |
 | irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 39.84 |  |  |  | extracted |
 | core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.68 |  |  |  | core as Magic's netlist, other blocks schematic |
@@ -78,6 +83,19 @@ only; the fingers' gate resistance adds about 0.05 dB by hand (`doc/design_notes
 LNA). The compression staircase stops at -26 dBm, where the gain had fallen by just under 1 dB, so
 p1db reads -26 dBm with ip1db_reached = 0: the point lies at or above -26 dBm.
 
+The s11 figures above are the folded netlist's, not the drawn LNA's match. The locked s11 row is
+specified on the schematic LNA and is met there at every corner, at -11.06 dB in the worst (tt,
+`signoff sim` of lna_ac with the LNA, LO buffers and bias as schematics, 2026-12-21,
+`doc/design_notes.rst`, Receiver with every block drawn). With the LNA as Magic's netlist and the
+other blocks folded, the drawn LNA misses -9 dB at slow_hot and ff_hot, over 1227.6 to 1575.42 MHz
+and over the widened span alike, with its worst point at 1575.42 MHz (`signoff sim` of lna_ac
+through a scratch copy of `signoff/modes.toml`, 2026-12-21, circuits of commit d747fa8, and the
+same decks run by hand at slow_hot and ff_hot for the worst point):
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | ff_hot |
+|---|---|---|---|---|---|
+| S11, worst over either span, Magic's netlist (dB) | -9.29 | -9.24 | -8.64 | -9.03 | -8.72 |
+
 Each drawn block's own configuration holds one row on that block alone:
 
 | Configuration | Row | Limit | tt | Netlist |
@@ -97,10 +115,13 @@ add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most
 | restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.002 | 0.015 | 0.017 | 0.0001 | 0.009 | extracted |
 | pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.168 |  |  |  |  | extracted |
 | s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.14 | -10.69 | -10.27 | -10.16 | -10.71 | extracted |
-| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
-| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
+| gain_plan2: plan 2, gain of the weaker port, from V_emf/2 (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port, from V_emf/2 (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
 | irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 38.41 |  |  |  |  | extracted |
 | irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 38.43 |  |  |  |  | extracted |
+
+The s11_wide figures are the folded netlist's. The drawn LNA's match on Magic's netlist is given
+under the s11 row above.
 
 The ten mismatch runs at slow_cold gave 39.51, 37.97, 33.25, 39.97, 42.36, 32.97, 39.75, 39.37, 38.33
 and 39.26 dB in the worse channel. In the sixth the Q/I gain ratio at the mixer outputs is 0.975,
@@ -116,9 +137,9 @@ left out) lna_stability at 0.54 to 0.82. F1, F4 and F5 change a drawn block, and
 simulation through its drawing and folded extraction (build = "make extracted").
 
 The crossed corners of `signoff/crossings.toml` hold every row, the widened match at ss, 1.08 V,
-85 C with bcs passives at -9.05 dB. The datasheet (`doc/datasheet.rst`) gives the current of each
-block, the power-down current of each supply, the three frequency plans and the IF port's output
-impedance.
+85 C with bcs passives at -9.05 dB on the folded netlist. The datasheet (`doc/datasheet.rst`) gives
+the current of each block, the power-down current of each supply, the three frequency plans and the
+IF port's output impedance.
 
 The blocks measure 119,638 um2 (core), 54,504 um2 (LNA), 14,842 um2 (each LO buffer) and
 14,776 um2 (bias), each from the LVS run of its configuration in the same run. DRC finds no error and
