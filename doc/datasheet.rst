@@ -198,14 +198,14 @@ lower.
      - slow_hot
      - fast_cold
      - Netlist
-   * - gain_l1: conversion gain to the L1 port, from V_emf/2 (dB)
+   * - gain_l1: conversion gain to the L1 port (dB)
      - at least 14
      - 17.80
      - 17.28
      - 15.86
      - 18.54
      - extracted
-   * - gain_l2: conversion gain to the L2 port, from V_emf/2 (dB)
+   * - gain_l2: conversion gain to the L2 port (dB)
      - at least 14
      - 18.29
      - 17.95
@@ -447,7 +447,7 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - -10.16
      - -10.71
      - extracted
-   * - gain_plan2: plan 2, gain of the weaker port, from V_emf/2 (dB)
+   * - gain_plan2: plan 2, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
      - 17.62
      -
@@ -455,7 +455,7 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      -
      -
      - extracted
-   * - gain_plan3: plan 3, gain of the weaker port, from V_emf/2 (dB)
+   * - gain_plan3: plan 3, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
      - 17.47
      -

@@ -58,8 +58,8 @@ source gives a matched load. Referred to the source's EMF, each gain reads 6.02 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port, from V_emf/2 (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
-| gain_l2: conversion gain to the L2 port, from V_emf/2 (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
 | irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 38.43 |  |  |  | extracted |
 | irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 39.84 |  |  |  | extracted |
 | core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.68 |  |  |  | core as Magic's netlist, other blocks schematic |
@@ -115,8 +115,8 @@ add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most
 | restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.002 | 0.015 | 0.017 | 0.0001 | 0.009 | extracted |
 | pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.168 |  |  |  |  | extracted |
 | s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.14 | -10.69 | -10.27 | -10.16 | -10.71 | extracted |
-| gain_plan2: plan 2, gain of the weaker port, from V_emf/2 (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
-| gain_plan3: plan 3, gain of the weaker port, from V_emf/2 (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
+| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
 | irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 38.41 |  |  |  |  | extracted |
 | irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 38.43 |  |  |  |  | extracted |
 
