@@ -421,6 +421,10 @@ def moved(to, box):
 
 
 THICK_OXIDE = (44, 0)
+TIE_REACH = 20.0   # LU.b: no part of an N+ active more than 20 um from a substrate tie
+TIE_MARGIN = 1.0   # kept below that reach, for the deck's stepwise sizing of the ties
+TIE_COLUMN = 0.5   # ptap1 column at each end of the row and between groups of fingers, one contact wide
+TIE_GAP = 0.3      # active to active, over Act.b's 0.21 um; the column's pSD then clears the N+ by pSD.d's 0.18
 
 
 # THICK-OXIDE DECOUPLING
@@ -429,22 +433,55 @@ def decap_rows(cell, library, unit, rows, left):
     multi-finger PCells from x = left over substrate-tie rails at y = 0, pitch, ... Gates are on the
     instance's gate net through a Metal1 bar at both ends of every finger, joined on a Metal3 column
     at x = right + 1.0 .. right + 1.8; the strips and the rails are vss, reached on Metal4 at x = 0.5 .. 2.5.
-    Returns (right, rails, bars): the active's right edge, each rail's lower y, and each bar's y span.
+    Fingers too long for the rails to tie their middles are split into groups along the row, with a
+    substrate-tie column at each end of the row and between the groups.
+    Returns (right, rails, bars): the right edge of the row's active, each rail's lower y, and each bar's y span.
     """
     count = int(unit.params["m"])
     if int(unit.params.get("ng", "1")) != 1 or count % rows:
         sys.exit("layout: the decoupling units must be one-finger and split evenly over the rows")
     finger, length = microns(unit.params["w"]), microns(unit.params["l"])
     per_row = count // rows
-    part = device(library, "nmosHV", w=size(finger * per_row), l=size(length), ng=str(per_row))
-    active = biggest(part, ACTIV)
-    polys = sorted({(box[0] - active[0], box[2] - active[0]) for box in boxes(part, GATPOLY)})
-    strips = sorted({round((box[0] + box[2]) / 2 - active[0], 4) for box in boxes(part, METAL1)})
-    width = active[2] - active[0]
+
+    def part(fingers):
+        return device(library, "nmosHV", w=size(finger * fingers), l=size(length), ng=str(fingers))
+
+    def span(piece):
+        active = biggest(piece, ACTIV)
+        return active[2] - active[0]
+
+    # The rails' ties stand 1.8 um off each end of the fingers, so they alone reach 1.8 + finger / 2.
+    # Past that, the row takes as many groups as keep a group's middle within reach of a column.
+    groups = [per_row]
+    if 1.8 + finger / 2 > TIE_REACH - TIE_MARGIN:
+        widest = 2 * (TIE_REACH - TIE_MARGIN - TIE_GAP)
+        count_groups = math.ceil(span(part(per_row)) / widest)
+        groups = [per_row // count_groups + (i < per_row % count_groups) for i in range(count_groups)]
+    columns = len(groups) > 1
+    tie = device(library, "ptap1", w=size(TIE_COLUMN), l=size(finger)) if columns else None
+
+    # Along the row: a tie column, a group, a tie column, ... Positions are from x = left.
+    pieces, ties, x = [], [], left
+    for fingers in groups:
+        if columns:
+            ties.append(x)
+            x += TIE_COLUMN + TIE_GAP
+        piece = part(fingers)
+        pieces.append((piece, x))
+        x += span(piece) + (TIE_GAP if columns else 0.0)
+    if columns:
+        ties.append(x)
+        x += TIE_COLUMN
+    right = x
+    polys, strips = [], [x0 + TIE_COLUMN / 2 for x0 in ties]
+    for piece, x0 in pieces:
+        active = biggest(piece, ACTIV)
+        polys += [(x0 + box[0] - active[0], x0 + box[2] - active[0]) for box in boxes(piece, GATPOLY)]
+        strips += [x0 + (box[0] + box[2]) / 2 - active[0] for box in boxes(piece, METAL1)]
+    polys, strips = sorted(set(polys)), sorted({round(x, 4) for x in strips})
 
     # Every row has a gate bar at both ends, so that each finger's poly is fed from both sides. The
     # strips carry vss on Metal2 across the bars into the substrate-tie rails between the rows.
-    right = left + width
     pitch = finger + 4.6
     rails = [i * pitch for i in range(rows + 1)]
     bars = []
@@ -455,19 +492,23 @@ def decap_rows(cell, library, unit, rows, left):
         via(cell, 1, 4, 0.5, y_rail, 2.5, y_rail + 1.0)
     for y_rail in rails[:-1]:
         y = y_rail + 2.8
-        cell.add(gdstk.Reference(part, (left - active[0], y - active[1])))
+        for piece, x0 in pieces:
+            active = biggest(piece, ACTIV)
+            cell.add(gdstk.Reference(piece, (x0 - active[0], y - active[1])))
+        for x0 in ties:
+            active = biggest(tie, ACTIV)
+            cell.add(gdstk.Reference(tie, (x0 - active[0], y - active[1])))
         rect(cell, THICK_OXIDE, left - 0.27, y - 0.8, right + 0.27, y + finger + 0.8)
         for edge, side in ((y, -1), (y + finger, 1)):
-            rect(cell, GATPOLY, left + polys[0][0], edge + side * 0.14, left + polys[-1][1], edge + side * 0.53)
+            rect(cell, GATPOLY, polys[0][0], edge + side * 0.14, polys[-1][1], edge + side * 0.53)
             for x0, x1 in polys:
                 for middle in ((x0 + x1) / 2 - 0.6, (x0 + x1) / 2, (x0 + x1) / 2 + 0.6):
-                    rect(cell, CONT, left + middle - 0.08, edge + side * 0.295, left + middle + 0.08, edge + side * 0.455)
+                    rect(cell, CONT, middle - 0.08, edge + side * 0.295, middle + 0.08, edge + side * 0.455)
             bar = sorted((edge + side * 0.22, edge + side * 0.53))
-            rect(cell, METAL1, left + polys[0][0], bar[0], right + 1.8, bar[1])
+            rect(cell, METAL1, polys[0][0], bar[0], right + 1.8, bar[1])
             via(cell, 0, 2, right + 1.0, bar[0], right + 1.8, bar[1])
             bars.append(bar)
         for x in strips:
-            x += left
             rect(cell, METAL1, x - 0.15, y + 0.2, x + 0.15, y + finger - 0.2)
             rect(cell, METAL2, x - 0.15, y_rail, x + 0.15, y_rail + pitch + 1.0)
             for step in range(int((finger - 1.0) // 2.0) + 1):
