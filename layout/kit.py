@@ -527,6 +527,9 @@ def write(cells, prog, default, argv=None):
     library = gdstk.Library(args.cell, unit=1e-6, precision=1e-9)
     cell, pins = cells[args.cell](library)
     label_pins(cell, pins)
+    # The block and what it places, without a PCell that was generated only to be measured.
+    placed = {cell.name} | {child.name for child in cell.dependencies(True)}
+    library.remove(*[other for other in library.cells if other.name not in placed])
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     return 0
