@@ -13,9 +13,9 @@ Circuits of Dual-Band GPS Receiver" (Utsurogi et al., section 2.2). Each transco
 current goes to whichever of its four switches has the highest gate, so a quadrature error of the
 LO moves both edges of a conduction quarter alike. At tt the LO's 2 degree error leaves 1.31
 degrees of I/Q phase error at the mixer for the L1 tone and 1.30 degrees for the L2 tone (model
-bench, every block extracted, the CI run of 2026-12-21 on commit 43b8d3a).
+bench, every block extracted, the CI run of 2026-12-24 on commit eaffd3f).
 
-Every figure below names its run and its netlist. "Extracted" means, for runs of commit 43b8d3a,
+Every figure below names its run and its netlist. "Extracted" means, for runs of commit eaffd3f,
 that every drawn block (LNA, both LO buffers, core and bias) is the capacitance extraction of its
 layout with each device's fingers folded into one instance (``make extracted``), and, for the
 earlier runs that some sections still quote, that only the core (mixer, both filters and their
@@ -132,7 +132,7 @@ Supplies and current
 --------------------
 
 Mean current of each supply over the tone window of the tones bench (every block extracted, the CI
-run of 2026-12-21 on commit 43b8d3a). The LO buffers' shared tail reference draws about 0.11 mA of the
+run of 2026-12-24 on commit eaffd3f). The LO buffers' shared tail reference draws about 0.11 mA of the
 bias block's current at tt.
 
 .. list-table::
@@ -177,10 +177,10 @@ and 16 mA at every corner.
 Results
 -------
 
-All figures are from the CI run of 2026-12-21 (``.ci/run`` on a clean clone with an empty HOME,
-commit 43b8d3a), which ended SIGNOFF PASS for every drawn block's configuration, the modes and the
+All figures are from the CI run of 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
+commit eaffd3f), which ended SIGNOFF PASS for every drawn block's configuration, the modes and the
 crossed corners, and SIGNOFF OPEN for the whole receiver, whose one unmet row (irr_mismatch_worst)
-is listed in ``signoff/pending``. The run took 26.0 minutes on 8 cores. Every bench places the die in
+is listed in ``signoff/pending``. The run took 22.4 minutes on 8 cores. Every bench places the die in
 its package. "Extracted" rows simulate every drawn block (LNA, both LO buffers, core and bias) as
 its extraction with the fingers folded; the top level, the IF loads and the power-down buffer are
 schematics. Every conversion gain is the IF port's differential voltage over V_emf/2, the voltage
@@ -200,35 +200,35 @@ lower.
      - Netlist
    * - gain_l1: conversion gain to the L1 port (dB)
      - at least 14
-     - 17.80
-     - 17.28
-     - 15.86
-     - 18.54
+     - 17.81
+     - 17.30
+     - 15.88
+     - 18.55
      - extracted
    * - gain_l2: conversion gain to the L2 port (dB)
      - at least 14
-     - 18.29
-     - 17.95
-     - 16.64
-     - 18.80
+     - 18.31
+     - 17.97
+     - 16.66
+     - 18.82
      - extracted
    * - irr_l1: image rejection at the L1 port (dB)
      - at least 30 at tt
-     - 38.43
+     - 38.45
      -
      -
      -
      - extracted
    * - irr_l2: image rejection at the L2 port (dB)
      - at least 30 at tt
-     - 39.84
+     - 39.82
      -
      -
      -
      - extracted
    * - core_irr: worse channel, core configuration (dB)
      - at least 30 at tt
-     - 39.68
+     - 39.70
      -
      -
      -
@@ -236,14 +236,14 @@ lower.
    * - irr_mismatch: share of 10 runs at 26 dB or more
      - at least 0.9 at slow_cold
      -
-     - 1.0 (worst 32.97 dB)
+     - 1.0 (worst 31.68 dB)
      -
      -
      - extracted
    * - irr_mismatch_worst: worse channel in every run (dB)
      - at least 33 at slow_cold
      -
-     - 32.97 (unmet, pending)
+     - 31.68 (unmet, pending)
      -
      -
      - extracted
@@ -308,7 +308,7 @@ lower.
      - 0.000006
      - 0.000009
      - 0.000007
-     - 0.000025
+     - 0.000024
      - extracted
    * - model_agreement (dB)
      - at most 2
@@ -319,7 +319,7 @@ lower.
      - model
    * - irr_stretch: worse channel (dB), stretch
      - at least 33 at tt
-     - 38.43
+     - 38.45
      -
      -
      -
@@ -449,23 +449,23 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - extracted
    * - gain_plan2: plan 2, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 17.62
+     - 17.64
      -
-     - 15.71
+     - 15.73
      -
      -
      - extracted
    * - gain_plan3: plan 3, gain of the weaker port (dB)
      - at least 14 at tt and slow_hot
-     - 17.47
+     - 17.49
      -
-     - 15.59
+     - 15.62
      -
      -
      - extracted
    * - irr_plan2: plan 2, worse port image rejection (dB)
      - at least 30 at tt
-     - 38.41
+     - 38.42
      -
      -
      -
@@ -473,7 +473,7 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
      - extracted
    * - irr_plan3: plan 3, worse port image rejection (dB)
      - at least 30 at tt
-     - 38.43
+     - 38.42
      -
      -
      -
@@ -483,10 +483,13 @@ The rows of ``signoff/modes.toml``, with ff_hot (ff, 1.32 V, 85 C, wcs passives)
 The s11_wide figures are the folded netlist's. The drawn LNA's match on Magic's netlist is given
 under the s11 row above.
 
-The ten mismatch runs at slow_cold gave 39.51, 37.97, 33.25, 39.97, 42.36, 32.97, 39.75, 39.37,
-38.33 and 39.26 dB in the worse channel. The sixth misses the project's 33 dB row
-(irr_mismatch_worst) by 0.03 dB: its Q/I gain ratio at the mixer outputs is 0.975, set by the
-switches' threshold mismatch. The locked row (nine of ten at 26 dB) holds. The faults planted in the
+The ten mismatch runs at slow_cold gave 41.82, 35.39, 33.20, 40.33, 36.62, 31.68, 37.18, 34.81,
+39.40 and 38.64 dB in the worse channel. The sixth misses the project's 33 dB row
+(irr_mismatch_worst) by 1.32 dB: its Q/I gain ratio at the mixer outputs is 0.960, and the
+switches' threshold mismatch sets the spread of that ratio. The seeds are fixed, but they fall on
+the devices in the order of the folded extraction, so a drawing that renumbers the devices gives
+each run other draws. The same seeds gave 32.97 dB at worst on the drawing before the substrate-tie
+columns. The locked row (nine of ten at 26 dB) holds. The faults planted in the
 same run were caught on the extracted blocks: F1 (start-up held on) fails bias_settle, F2 (a
 stage-1 resistor with the third stage's segment count) fails irr_l1, F3 (a capacitor unit wired to
 its neighbouring phase) fails LVS, F4 (the start-up's power-down gating left out) fails pd_current,
@@ -505,7 +508,7 @@ loads. When pd falls, the start-up restarts the loop from zero as at power-up. T
 running at its pins in power-down.
 
 Current of each supply in power-down, averaged over the last 1 us of 10 us with pd held high since
-the supply ramp (``power_down`` bench, CI run of 2026-12-21 on commit 43b8d3a, every block extracted).
+the supply ramp (``power_down`` bench, CI run of 2026-12-24 on commit eaffd3f, every block extracted).
 The ff_hot corner is ff, 1.32 V, 85 C with wcs passives, where the devices leak most.
 
 .. list-table::
@@ -524,7 +527,7 @@ The ff_hot corner is ff, 1.32 V, 85 C with wcs passives, where the devices leak 
      - 0.010
      - 0.907
    * - vdd_mix
-     - 0.086
+     - 0.085
      - 0.006
      - 0.053
      - 0.112
@@ -591,7 +594,7 @@ about its LO. The polyphase filters' poles at 0.66, 1 and 1.5 times 173.91 MHz s
 
 The upper band leaves at the if1 port and the lower band at the if2 port in every plan. The tones
 bench takes the plan as a parameter and puts each test tone one step above its band centre (f0 for
-plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-21 on commit 43b8d3a, every
+plans 1 and 2, f0/2 for plan 3). Figures from the CI run of 2026-12-24 on commit eaffd3f, every
 block extracted:
 
 .. list-table::
@@ -603,20 +606,20 @@ block extracted:
      - Gain upper / lower, slow_hot (dB)
      - Image rejection upper / lower, slow_hot (dB)
    * - 1, GPS L1/L2
-     - 17.80 / 18.29
-     - 38.43 / 39.84
-     - 15.86 / 16.64
-     - 37.67 / 39.40
+     - 17.81 / 18.31
+     - 38.45 / 39.82
+     - 15.88 / 16.66
+     - 37.64 / 39.43
    * - 2, Galileo E1/E5b
-     - 17.62 / 18.05
-     - 38.41 / 39.77
-     - 15.71 / 16.44
-     - 38.32 / 38.52
+     - 17.64 / 18.07
+     - 38.42 / 39.75
+     - 15.73 / 16.46
+     - 38.29 / 38.56
    * - 3, GPS L1/L5, Galileo E1/E5a
-     - 17.47 / 17.59
-     - 38.43 / 39.50
-     - 15.59 / 16.05
-     - 38.89 / 36.86
+     - 17.49 / 17.61
+     - 38.42 / 39.48
+     - 15.62 / 16.07
+     - 38.85 / 36.89
 
 IF ports and the next stage
 ---------------------------
@@ -837,8 +840,13 @@ Area and layout
 
 Every block is drawn from the kit's PCells by its own script under ``layout/`` and checked alone
 by its configuration of kind analog (DRC with the kit's KLayout deck, LVS by Magic and netgen,
-capacitance-only extraction). The areas come from those LVS runs in the CI run of commit 43b8d3a
-(2026-12-21).
+capacitance-only extraction). The areas come from those LVS runs in the CI run of commit eaffd3f
+(2026-12-24). The kit's deck, as signoff runs it, does not report two rules as the kit's design
+rules word them: LU.b (every part of an N+ active outside NWell within 20 um of a substrate tie) and
+Mn.f (0.6 um beside a line wider than 10 um over a run of more than 10 um). The blocks are drawn to
+both: the decoupling rows stand in groups between substrate-tie columns, and the filters' cmim
+plates 0.63 um apart. ``layout/rules.py`` checks the two rules on every drawn block in the tests
+(``tests/test_rules.py``) and finds no place.
 
 .. list-table::
    :header-rows: 1
@@ -847,7 +855,7 @@ capacitance-only extraction). The areas come from those LVS runs in the CI run o
      - Area
      - Matching
    * - core
-     - 119,638 um2
+     - 121,119 um2
      - transconductor pair in one common-centroid row, eight switches interleaved in mirror order
        with end dummies, load resistors interdigitated, load capacitors in a 2 x 2 quad, the four LO
        coupling capacitors in a 2 x 2 group (I on one diagonal, Q on the other) with shields that
@@ -855,9 +863,10 @@ capacitance-only extraction). The areas come from those LVS runs in the CI run o
        filter stage's rsil segments and cmim units interleaved by phase with dummies and every phase
        wire between vss shields
    * - lna
-     - 54,504 um2
+     - 56,952 um2
      - input device and cascode as multi-finger rows with their gates contacted at both ends, the
-       bias diode in the input device's row and orientation, 90 thick-oxide decoupling units
+       bias diode in the input device's row and orientation, 90 thick-oxide decoupling units, each
+       row in groups between substrate-tie columns
    * - lo_buffer (placed twice)
      - 14,842 um2
      - each pair in one A B B A row with end dummies, loads between dummies, both tails in one row
@@ -916,8 +925,9 @@ Plots
 -----
 
 The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept under
-``build/plots``; each PNG names its runs in its own text chunks. The runs below were made on
-2026-12-21 with the circuits of commit 43b8d3a, in the package.
+``build/plots``; each PNG names its runs in its own text chunks. The runs below were made in the
+package, on 2026-12-21 with the circuits of commit 43b8d3a for the schematic plots, and on
+2026-12-24 with the drawing of commit eaffd3f for the quadrature, yield, core and LNA plots.
 
 .. list-table::
    :header-rows: 1
@@ -941,15 +951,16 @@ The plots are made by ``make plots`` (``duoband/plots.py``) from bench runs kept
      - ``benches/compression_sweep.sp`` at tt (07:33 UTC): -27.17 dBm at L1 and -26.73 dBm at L2
      - schematic
    * - ``plots/quadrature.png``, image rejection against LO quadrature angle
-     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (07:21 to 07:26 UTC),
-       with the model's curve from ``make yield`` (07:49 UTC)
+     - tones at tt, 86 to 98 degrees, through ``signoff sim --at lo_q_deg`` (04:54 to 04:56 UTC),
+       with the model's curve from ``make yield`` (04:55 UTC)
      - every block extracted; model
    * - ``plots/yield.png``, image rejection against element mismatch
-     - ``make yield`` at tt (2000 draws a scale, seed 1, 07:56 UTC)
+     - ``make yield`` at tt (2000 draws a scale, seed 1, 04:58 UTC)
      - model
    * - ``plots/layout.png``, ``plots/layout_lna.png``, ``plots/layout_lo_buffer.png``,
        ``plots/layout_bias.png``, the drawn blocks
-     - ``build/gds/*.gds`` from ``make layout`` (2026-12-21, 05:20 UTC)
+     - ``build/gds/*.gds`` from ``make layout`` (core and LNA 2026-12-24, 04:56 UTC; LO buffer and
+       bias 2026-12-21, 05:20 UTC)
      - layout
 
 The model follows the transistors across the LO angle to within 0.25 dB away from 90 degrees
@@ -967,37 +978,37 @@ The model follows the transistors across the LO angle to within 0.25 dB away fro
      - 96
      - 98
    * - L1 port, transistors (dB)
-     - 32.59
-     - 38.69
-     - 71.88
-     - 38.43
+     - 32.58
+     - 38.67
+     - 74.87
+     - 38.45
      - 32.47
-     - 28.94
+     - 28.95
      - 26.43
    * - L1 port, model (dB)
-     - 32.50
-     - 38.64
-     - 71.07
-     - 38.27
-     - 32.36
+     - 32.49
+     - 38.62
+     - 71.81
+     - 38.29
+     - 32.37
      - 28.89
      - 26.42
    * - L2 port, transistors (dB)
-     - 33.11
+     - 33.10
      - 38.84
-     - 56.05
-     - 39.84
-     - 33.61
-     - 29.99
-     - 27.43
+     - 55.77
+     - 39.82
+     - 33.60
+     - 29.98
+     - 27.42
    * - L2 port, model (dB)
-     - 32.95
+     - 32.94
      - 38.63
-     - 57.31
-     - 39.83
-     - 33.50
-     - 29.87
-     - 27.30
+     - 57.01
+     - 39.81
+     - 33.49
+     - 29.86
+     - 27.29
 
 At 90 degrees both figures sit on the residual of a few hundredths of a degree, where the
 difference says little. The specification's 2 degree error leaves about 8 dB of margin either way;
@@ -1008,5 +1019,5 @@ Limits
 
 - The widened match keeps 0.05 dB of margin at the crossed corner ss, 1.08 V, 85 C with bcs passives
   (-9.05 dB, row s11_wide_crossed of ``signoff/crossings.toml``, folded netlist, CI run of commit
-  43b8d3a).
+  eaffd3f).
 - The receiver noise figure is an estimate (see Noise), and only the LNA's noise figure is a row.

@@ -1277,6 +1277,13 @@ Layout of the filters and the core
   difference of -5.7 fF. The port lines run 9 um past the spine, which brings it to -0.06 fF.
 - The core came out at 0.079 mm2 against the plan's 0.04 mm2. It is set by the 175 um wide mixer,
   the two filters stacked 86 um tall each with their shields, and the IF load's 77.6 um rppd.
+- The cmim units first stood on a 14 um pitch, so the 13.57 um Metal5 plates of neighbouring units
+  faced each other 0.43 um apart along their whole side. M5.f asks 0.6 um beside a line wider than
+  10 um over a run of more than 10 um. The units stand on a 14.2 um pitch, 0.63 um between the
+  largest plates. signoff's drc, which runs the kit's KLayout deck, does not report this rule here:
+  the deck passed the 0.43 um gaps in deep and in flat mode. ``layout/rules.py`` checks Mn.f and
+  LU.b as the design rules word them on every drawn block (``tests/test_rules.py``). It reports
+  each of the 36 gaps of the 14 um drawing, once from each plate, and nothing in the drawing now.
 
 Extracted core
 --------------
@@ -1313,8 +1320,13 @@ The coupling capacitors sit in a 2 x 2 group over the mixer's upper rail, I on o
 on the other, each switch-gate riser climbing between grounded risers to its capacitor over a Metal5
 stub of the same length. The gate resistors form one row with a dummy at each end, and the
 gate-bias source sits beside them. The decoupling cell sits left of the mixer, two rows of 45
-thick-oxide fingers with gate bars at both ends under a grid of cmim. The core measures 119,640 um2
-(LVS run of ``signoff/core.toml``, 2026-12-21), against an aim of 0.13 mm2.
+thick-oxide fingers with gate bars at both ends under a grid of cmim. Each row stands in three
+groups of 15 fingers between 0.5 um ptap columns, so that no part of the 100 um fingers lies more
+than 20 um from a substrate tie (LU.b); the tie rails above and below each row reach only the
+fingers' ends. signoff's drc does not report that rule for these rows (see Layout of the filters
+and the core). The core measures 121,119 um2
+(LVS run of ``signoff/core.toml`` in the CI run of 2026-12-24, commit eaffd3f), against an aim of
+0.13 mm2.
 
 - A fifth of the decoupling was first kept as MOS units on the supply. The model puts about 35 ohm
   in series with every MOS instance, so with about 18 units that branch would have kept 2 to 6 ohm
@@ -1571,9 +1583,11 @@ Lload, the pad and the ESD pair stay in the top level.
   below, the pull-down beside it, and both share the ``pd`` bar.
 - The DC block is two 50 um cmim units one over the other, because the kit allows 5625 um2 a MIM.
   Their bottom plates are the gate and their top plates the pad.
-- The decoupling is three arrays of 300 um2 one-finger sg13_hv_nmos units (100 um by 3 um) over a
-  ptap rail each, gate bars at both ends: the damped 60 units in two rows on the left, the cascode
-  gate's 15 and the supply's 15 one over the other on the right. The damping rsil stands over the
+- The decoupling is three arrays of 300 um2 one-finger sg13_hv_nmos units (100 um by 3 um) between
+  ptap rails, gate bars at both ends: the damped 60 units in two rows on the left, the cascode
+  gate's 15 and the supply's 15 one over the other on the right. Each row stands in groups of at
+  most 10 fingers between 0.5 um ptap columns, so that every part of the active lies within 20 um
+  of a substrate tie (LU.b). The damping rsil stands over the
   cascode row, above the ib line, and vdd rises on Metal5 over the right-hand arrays' gate columns.
 
 Gate resistance of the fingers. The extraction holds capacitance only, so it is estimated by hand.
@@ -1643,6 +1657,11 @@ Layout failures met:
   tie. A ptap strip now runs under the mid strap and another beside the pull-down.
 - V1.c1: the outer source columns of the pull-up put Via1 at the end of the well tie's Metal1, which
   is now widened over the tie.
+- LU.b, not reported by signoff's drc: with ties only on the rails above and below each decoupling
+  row, the middle 60 um of every 100 um finger lay more than 20 um from a tie. ``decap_rows`` in
+  ``layout/kit.py`` splits such rows into groups between ptap columns, for the core's decoupling
+  too. ``layout/rules.py`` finds 4 places in the LNA and 2 in the core on the earlier drawing, and
+  none now.
 
 Match on the drawn LNA. With the 10 pF DC block of the schematic, the block's own row read
 -8.40 dB at tt (lna_match, Magic's netlist, 2026-12-21), against -10.97 dB on the schematic. The
@@ -1717,8 +1736,10 @@ The block's own configuration, ``signoff/lna.toml``, ends SIGNOFF PASS: DRC clea
 and lna_s11 (the worst S11 from 1227.6 to 1575.42 MHz of the drawn LNA alone, with Lg and its bond
 wire, Ls, Lload, the pad and the ESD pair, ideal supplies and 57.1 uA into ``ib``, the bias block's
 output at tt in a schematic run of the receiver) at -9.16 dB against -9 dB (tt, Magic's netlist,
-2026-12-21). The run takes 42 s with -j 2. The LNA measures 54,504 um2 in the LVS run (164.8 um by
-330.7 um), 9% over the 0.05 mm2 aim. The three decoupling arrays take about 0.034 mm2 of it.
+2026-12-21). The run takes 42 s with -j 2. The LNA measures 56,952 um2 in the LVS run (172.2 um by
+330.7 um; CI run of 2026-12-24, commit eaffd3f), 14% over the 0.05 mm2 aim. The three decoupling
+arrays take about 0.036 mm2 of it, of which the substrate-tie columns and their gaps take about
+0.0016 mm2.
 
 Compacting the floorplan. The first drawing measured 57,910 um2 (167.5 um by 345.7 um, LVS run of
 ``signoff/lna.toml``, 2026-12-21). The arrays stood above y = 136 um because the damping rsil sat
@@ -1730,7 +1751,7 @@ feed are as before. The gate net's wiring is unchanged in the extraction (84.1 f
 
 Moving the two 15-unit arrays into the space over the input and cascode rows does not pay. That
 space is about 43 um wide between the rows' gate columns and 70 um high under the arrays, and each
-array is 55 um by 106 um. With both arrays out of the top band, the damped array's two rows would
+array is 58 um by 106 um. With both arrays out of the top band, the damped array's two rows would
 still set the height. The cell height is the two 105 um array rows over the tallest part of the
 lower band, which is the 110 um divider segments, with the 103 um DC block next. Reaching 0.05 mm2
 needs that band lower, for example the two MIM units side by side and the divider laid across the
@@ -2072,6 +2093,12 @@ their nets (``duoband/probes.py``), and every figure came out within the rows.
 The ten mismatch samples give a different worst sample on each netlist. A seed draws one value a
 device in netlist order, so folding the blocks' extractions reorders the draws. The spread is the
 same, and its worst lands 0.03 dB under the 33 dB row in both netlists (``signoff/pending``).
+
+The substrate-tie columns of the decoupling rows (see Layout of the LNA) changed no device but
+renumbered the core's devices in its folded extraction once more. With the same seeds the worst
+sample now reads 31.68 dB (sample 6, Q/I gain ratio 0.960 and 1.28 degrees of phase error for the
+L1 port), and the other nine 33.20 to 41.82 dB (CI run of 2026-12-24, commit eaffd3f). Ten samples
+fix the worst of ten only loosely; the row stays unmet in ``signoff/pending``.
 
 Folding the fingers of a multi-finger device with ``pre_layout=0`` cut the LNA input device's gate
 capacitance by a third (0.73 pF folded against 1.12 pF as Magic's 80 single fingers, hand-run ac at

@@ -23,24 +23,23 @@ loads; Lg is on the board.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone with an empty HOME, on
-2026-12-21, commit 43b8d3a), which ended SIGNOFF PASS for `signoff/core.toml`, `signoff/lna.toml`,
+2026-12-24, commit eaffd3f), which ended SIGNOFF PASS for `signoff/core.toml`, `signoff/lna.toml`,
 `signoff/lo_buffer.toml`, `signoff/bias.toml`, `signoff/modes.toml` and `signoff/crossings.toml`, and
 SIGNOFF OPEN for `signoff/duoband.toml`, whose one unmet row, irr_mismatch_worst, stands in
-`signoff/pending`. It took 26.0 minutes on 8 cores: 67 s of set-up, build and tests, then the seven
-configurations side by side. A later CI run on commit dc82b1a, whose only code change is how the
-probe markers are read, ended with the same verdicts and the same irr_mismatch_worst figure and took
-29.0 minutes, so the run time varies by about 3 minutes from run to run. For the run of 43b8d3a,
-signoff reported these check times (a configuration's checks overlap):
+`signoff/pending`. It took 22.4 minutes on 8 cores: 38 s of set-up, build and tests, then the seven
+configurations side by side. Earlier CI runs of the same benches took 26.0 and 29.0 minutes (commits
+43b8d3a and dc82b1a), so the run time varies by several minutes from run to run. For the run of
+eaffd3f, signoff reported these check times (a configuration's checks overlap):
 
 | Configuration | Check times |
 |---|---|
-| duoband | rows 1145 s, faults 302 s |
-| modes | rows 1393 s, faults 96 s |
-| crossings | rows 869 s |
-| core | DRC 796 s, LVS 133 s, extraction 135 s, core_irr 1381 s, fault 13 s |
-| lna | DRC 757 s, LVS 63 s, extraction 21 s, lna_s11 45 s |
-| lo_buffer | DRC 673 s, LVS 8 s, extraction 7 s, lo_drive 937 s |
-| bias | DRC 595 s, LVS 8 s, extraction 7 s, bias_settle 245 s |
+| duoband | rows 1135 s, faults 173 s |
+| modes | rows 610 s, faults 61 s |
+| crossings | rows 400 s |
+| core | DRC 305 s, LVS 102 s, extraction 102 s, core_irr 621 s, fault 10 s |
+| lna | DRC 309 s, LVS 88 s, extraction 40 s, lna_s11 76 s |
+| lo_buffer | DRC 146 s, LVS 4 s, extraction 4 s, lo_drive 403 s |
+| bias | DRC 184 s, LVS 5 s, extraction 4 s, bias_settle 97 s |
 
 Every bench places the die in its package (`benches/package.sp`). Every block (the LNA, both LO
 buffers, the core and the bias) is drawn and simulated as its extraction, with each device's fingers
@@ -58,13 +57,13 @@ source gives a matched load. Referred to the source's EMF, each gain reads 6.02 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 17.80 | 17.28 | 15.86 | 18.54 | extracted |
-| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.29 | 17.95 | 16.64 | 18.80 | extracted |
-| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 38.43 |  |  |  | extracted |
-| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 39.84 |  |  |  | extracted |
-| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.68 |  |  |  | core as Magic's netlist, other blocks schematic |
-| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 32.97 dB) |  |  | extracted |
-| irr_mismatch_worst: worse channel in every run (dB) | at least 33 at slow_cold |  | **32.97** (unmet, pending) |  |  | extracted |
+| gain_l1: conversion gain to the L1 port (dB) | at least 14 | 17.81 | 17.30 | 15.88 | 18.55 | extracted |
+| gain_l2: conversion gain to the L2 port (dB) | at least 14 | 18.31 | 17.97 | 16.66 | 18.82 | extracted |
+| irr_l1: image rejection at the L1 port (dB) | at least 30 at tt | 38.45 |  |  |  | extracted |
+| irr_l2: image rejection at the L2 port (dB) | at least 30 at tt | 39.82 |  |  |  | extracted |
+| core_irr: worse channel, core configuration (dB) | at least 30 at tt | 39.70 |  |  |  | core as Magic's netlist, other blocks schematic |
+| irr_mismatch: share of 10 runs at 26 dB or more | at least 0.9 at slow_cold |  | 1.0 (worst 31.68 dB) |  |  | extracted |
+| irr_mismatch_worst: worse channel in every run (dB) | at least 33 at slow_cold |  | **31.68** (unmet, pending) |  |  | extracted |
 | s11: worst over 1227.6 to 1575.42 MHz (dB) | at most -9 | -11.39 | -11.16 | -10.64 | -10.99 | extracted |
 | nf_l1: LNA noise figure at L1 (dB) | at most 5 | 1.31 | 1.20 | 1.62 | 1.23 | extracted |
 | nf_l2: LNA noise figure at L2 (dB) | at most 5 | 1.08 | 0.94 | 1.33 | 1.02 | extracted |
@@ -73,9 +72,9 @@ source gives a matched load. Referred to the source's EMF, each gain reads 6.02 
 | supply_current_all (mA) | at most 16 | 10.56 | 8.84 | 9.36 | 10.49 | extracted |
 | supply_current_goal (mA) | at most 11 at tt | 10.56 |  |  |  | extracted |
 | lna_stability: least mu, 0.1 to 20 GHz | at least 1 | 1.043 | 1.032 | 1.046 | 1.040 | extracted |
-| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000006 | 0.000009 | 0.000007 | 0.000025 | extracted |
+| lna_kick: ring, tenth cycle over first | at most 0.1 | 0.000006 | 0.000009 | 0.000007 | 0.000024 | extracted |
 | model_agreement (dB) | at most 2 | 0.34 | 0.82 | 0.48 | 0.29 | model |
-| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 38.43 |  |  |  | extracted |
+| irr_stretch: worse channel (dB), stretch | at least 33 at tt | 38.45 |  |  |  | extracted |
 | p1db: input 1 dB compression, one tone (dBm), stretch | at least -28 at tt | -26 (not reached) |  |  |  | extracted |
 
 The LNA's noise figure comes from .noise on the extracted LNA, whose extraction holds capacitance
@@ -115,23 +114,26 @@ add ff_hot, ff at 1.32 V and 85 C with wcs passives, where the devices leak most
 | restart_settle: the same after a 200 ns pd pulse (%) | at most 5 | 0.002 | 0.015 | 0.017 | 0.0001 | 0.009 | extracted |
 | pd_lo_current: power-down with the LO running (uA) | at most 10 at tt | 0.168 |  |  |  |  | extracted |
 | s11_wide: worst over 1176.45 to 1575.42 MHz (dB) | at most -9 | -10.14 | -10.69 | -10.27 | -10.16 | -10.71 | extracted |
-| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.62 |  | 15.71 |  |  | extracted |
-| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.47 |  | 15.59 |  |  | extracted |
-| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 38.41 |  |  |  |  | extracted |
-| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 38.43 |  |  |  |  | extracted |
+| gain_plan2: plan 2, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.64 |  | 15.73 |  |  | extracted |
+| gain_plan3: plan 3, gain of the weaker port (dB) | at least 14 at tt and slow_hot | 17.49 |  | 15.62 |  |  | extracted |
+| irr_plan2: plan 2, worse port image rejection (dB) | at least 30 at tt | 38.42 |  |  |  |  | extracted |
+| irr_plan3: plan 3, worse port image rejection (dB) | at least 30 at tt | 38.42 |  |  |  |  | extracted |
 
 The s11_wide figures are the folded netlist's. The drawn LNA's match on Magic's netlist is given
 under the s11 row above.
 
-The ten mismatch runs at slow_cold gave 39.51, 37.97, 33.25, 39.97, 42.36, 32.97, 39.75, 39.37, 38.33
-and 39.26 dB in the worse channel. In the sixth the Q/I gain ratio at the mixer outputs is 0.975,
-which the switches' threshold mismatch sets (`doc/design_notes.rst`, Image rejection over mismatch,
-with three recorded attempts). At tt the model bench gives 1.31 degrees of residual I/Q phase error
-for the L1 tone from the 2 degree LO error, and 0.230 V of LO amplitude at the gates.
+The ten mismatch runs at slow_cold gave 41.82, 35.39, 33.20, 40.33, 36.62, 31.68, 37.18, 34.81, 39.40
+and 38.64 dB in the worse channel. In the sixth the Q/I gain ratio at the mixer outputs is 0.960.
+The switches' threshold mismatch sets the spread of that ratio (`doc/design_notes.rst`, Image
+rejection over mismatch, with three recorded attempts). The fixed seeds fall on the devices in the
+order of the folded extraction, so a drawing that renumbers the devices gives each run other draws
+(the same seeds gave 32.97 dB at worst on the drawing before the substrate-tie columns). At tt the
+model bench gives 1.31 degrees of residual I/Q phase error for the L1 tone from the 2 degree LO
+error, and 0.230 V of LO amplitude at the gates.
 
 Faults F1 to F5 fail their rows in the same run, on the extracted blocks: F1 (start-up held on)
 bias_settle at 16.5 to 27.1%, F2 (a stage-1 resistor with the third stage's segment count) irr_l1 at
-24.27 dB, F3 (a capacitor unit wired to its neighbouring phase) LVS in `signoff/core.toml`, F4 (the
+24.28 dB, F3 (a capacitor unit wired to its neighbouring phase) LVS in `signoff/core.toml`, F4 (the
 start-up's power-down gating left out) pd_current at 12.3 to 36.0 uA, and F5 (the LNA's decoupling
 left out) lna_stability at 0.54 to 0.82. F1, F4 and F5 change a drawn block, and reach the
 simulation through its drawing and folded extraction (build = "make extracted").
@@ -141,9 +143,11 @@ The crossed corners of `signoff/crossings.toml` hold every row, the widened matc
 the current of each block, the power-down current of each supply, the three frequency plans and the
 IF port's output impedance.
 
-The blocks measure 119,638 um2 (core), 54,504 um2 (LNA), 14,842 um2 (each LO buffer) and
+The blocks measure 121,119 um2 (core), 56,952 um2 (LNA), 14,842 um2 (each LO buffer) and
 14,776 um2 (bias), each from the LVS run of its configuration in the same run. DRC finds no error and
-LVS matches in every one.
+LVS matches in every one. Two of the kit's rules that signoff's DRC does not report as the design
+rules word them are checked by `layout/rules.py` in the tests, which find no place in any block (see
+Known issues).
 
 `signoff/pending` lists what is not met or not built yet.
 
@@ -176,8 +180,8 @@ reaches the drawing. `make layout` writes `build/gds/*.gds`; the GDS is never co
 
 | Block | Matching | Area (LVS) | Aim |
 |---|---|---|---|
-| core | transconductor A B B A with end dummies, eight switches interleaved in mirror order, loads interdigitated, load caps in a 2 x 2 quad, filter segments interleaved by phase with dummies, cmim units A B C D over D C B A, LO coupling caps in a 2 x 2 group with I and Q on the diagonals | 119,638 um2 | 0.13 mm2 |
-| lna | input device and cascode as multi-finger rows with their gates contacted at both ends, the bias diode in the input device's row and orientation, 90 thick-oxide decoupling units of 300 um2 | 54,504 um2 | 0.05 mm2 |
+| core | transconductor A B B A with end dummies, eight switches interleaved in mirror order, loads interdigitated, load caps in a 2 x 2 quad, filter segments interleaved by phase with dummies, cmim units A B C D over D C B A, LO coupling caps in a 2 x 2 group with I and Q on the diagonals | 121,119 um2 | 0.13 mm2 |
+| lna | input device and cascode as multi-finger rows with their gates contacted at both ends, the bias diode in the input device's row and orientation, 90 thick-oxide decoupling units of 300 um2, each row in groups between substrate-tie columns | 56,952 um2 | 0.05 mm2 |
 | lo_buffer | each pair in one A B B A row with end dummies, loads between dummies, both tails in one row of the reference's 16 um by 2 um unit with end dummies | 14,842 um2 | 0.012 mm2 |
 | bias | beta multiplier's diode centred among its units with end dummies, the six PMOS copies interleaved in two rows with dummies, the reference resistor's segments with dummy segments, bleed sink and replica A B B A | 14,776 um2 | 0.015 mm2 |
 
@@ -276,6 +280,14 @@ The quadrature plot draws the model's curve from `build/yield/lo_error.csv` over
 points when `make yield` has written it, and the yield plot is skipped without its table. The
 generator says so in both cases. The plain decks run on the schematic core, because extracting
 the core is only practical through signoff, which runs the benches of `signoff/duoband.toml` alone.
+
+## Known issues
+
+- signoff's DRC, the kit's KLayout deck, does not report two of the kit's rules as the kit's design
+  rules word them: LU.b (every part of an N+ active outside NWell within 20 um of a substrate tie)
+  and Mn.f (on Metal2 to Metal5, 0.6 um beside a line wider than 10 um where the two run side by
+  side for more than 10 um). `layout/rules.py` checks both rules on every drawn block in
+  `tests/test_rules.py`, with planted cases of each, and finds no place in any block.
 
 ## Documents
 
