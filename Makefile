@@ -6,7 +6,7 @@ SPICEINIT := build/spice/.spiceinit
 DRAWN := core lna lo_buffer bias
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 
-.PHONY: main install tables bench test signoff spiceinit layout extracted phase-caps two-tone port-load pd-toggle yield plots clean
+.PHONY: main install tables bench test signoff spiceinit layout rules extracted phase-caps two-tone port-load pd-toggle yield plots clean
 
 # set-up on a fresh machine, then the main job: the tones bench at tt
 main: install spiceinit tables extracted
@@ -40,6 +40,10 @@ layout-if_load:
 
 layout-%:
 	$(PYTHON) layout/$*.py
+
+# LU.b and Mn.f as the kit's design rules word them, which signoff's drc does not report
+rules: layout
+	$(PYTHON) layout/rules.py $(foreach cell,$(DRAWN) if_load,build/gds/$(cell).gds)
 
 # each drawn block's extraction with the fingers of each device folded into one instance, which the
 # receiver configurations simulate; signoff extract prints FAIL on a mismatch but exits 0

@@ -845,8 +845,8 @@ capacitance-only extraction). The areas come from those LVS runs in the CI run o
 rules word them: LU.b (every part of an N+ active outside NWell within 20 um of a substrate tie) and
 Mn.f (0.6 um beside a line wider than 10 um over a run of more than 10 um). The blocks are drawn to
 both: the decoupling rows stand in groups between substrate-tie columns, and the filters' cmim
-plates 0.63 um apart. ``layout/rules.py`` checks the two rules on every drawn block in the tests
-(``tests/test_rules.py``) and finds no place.
+plates 0.63 um apart. ``make rules`` (``layout/rules.py``) checks the two rules on every drawn
+block in CI's build and finds no place.
 
 .. list-table::
    :header-rows: 1

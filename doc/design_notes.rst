@@ -1281,8 +1281,8 @@ Layout of the filters and the core
   faced each other 0.43 um apart along their whole side. M5.f asks 0.6 um beside a line wider than
   10 um over a run of more than 10 um. The units stand on a 14.2 um pitch, 0.63 um between the
   largest plates. signoff's drc, which runs the kit's KLayout deck, does not report this rule here:
-  the deck passed the 0.43 um gaps in deep and in flat mode. ``layout/rules.py`` checks Mn.f and
-  LU.b as the design rules word them on every drawn block (``tests/test_rules.py``). It reports
+  the deck passed the 0.43 um gaps in deep and in flat mode. ``make rules`` checks Mn.f and LU.b
+  as the design rules word them on every drawn block with ``layout/rules.py``. It reports
   each of the 36 gaps of the 14 um drawing, once from each plate, and nothing in the drawing now.
 
 Extracted core
@@ -1662,6 +1662,10 @@ Layout failures met:
   ``layout/kit.py`` splits such rows into groups between ptap columns, for the core's decoupling
   too. ``layout/rules.py`` finds 4 places in the LNA and 2 in the core on the earlier drawing, and
   none now.
+- LVS shorted casc to vss with the first, 1 um wide tie columns. The wider damped array pushed the
+  right-hand arrays 6.4 um right, and the cascode array's first rail put its vss via stack (Metal2
+  to Metal5) on the casc riser at x = 117.8 um. The columns are 0.5 um wide, which leaves the stack
+  1.4 um clear of the riser.
 
 Match on the drawn LNA. With the 10 pF DC block of the schematic, the block's own row read
 -8.40 dB at tt (lna_match, Magic's netlist, 2026-12-21), against -10.97 dB on the schematic. The

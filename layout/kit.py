@@ -450,6 +450,11 @@ def decap_rows(cell, library, unit, rows, left):
         active = biggest(piece, ACTIV)
         return active[2] - active[0]
 
+    def placed(piece, x0, y0):
+        """The origin that puts the lower left corner of piece's active at (x0, y0)."""
+        active = biggest(piece, ACTIV)
+        return x0 - active[0], y0 - active[1]
+
     # The rails' ties stand 1.8 um off each end of the fingers, so they alone reach 1.8 + finger / 2.
     # Past that, the row takes as many groups as keep a group's middle within reach of a column.
     groups = [per_row]
@@ -475,9 +480,9 @@ def decap_rows(cell, library, unit, rows, left):
     right = x
     polys, strips = [], [x0 + TIE_COLUMN / 2 for x0 in ties]
     for piece, x0 in pieces:
-        active = biggest(piece, ACTIV)
-        polys += [(x0 + box[0] - active[0], x0 + box[2] - active[0]) for box in boxes(piece, GATPOLY)]
-        strips += [x0 + (box[0] + box[2]) / 2 - active[0] for box in boxes(piece, METAL1)]
+        dx, _ = placed(piece, x0, 0.0)
+        polys += [(dx + box[0], dx + box[2]) for box in boxes(piece, GATPOLY)]
+        strips += [dx + (box[0] + box[2]) / 2 for box in boxes(piece, METAL1)]
     polys, strips = sorted(set(polys)), sorted({round(x, 4) for x in strips})
 
     # Every row has a gate bar at both ends, so that each finger's poly is fed from both sides. The
@@ -492,12 +497,8 @@ def decap_rows(cell, library, unit, rows, left):
         via(cell, 1, 4, 0.5, y_rail, 2.5, y_rail + 1.0)
     for y_rail in rails[:-1]:
         y = y_rail + 2.8
-        for piece, x0 in pieces:
-            active = biggest(piece, ACTIV)
-            cell.add(gdstk.Reference(piece, (x0 - active[0], y - active[1])))
-        for x0 in ties:
-            active = biggest(tie, ACTIV)
-            cell.add(gdstk.Reference(tie, (x0 - active[0], y - active[1])))
+        for piece, x0 in pieces + [(tie, x0) for x0 in ties]:
+            cell.add(gdstk.Reference(piece, placed(piece, x0, y)))
         rect(cell, THICK_OXIDE, left - 0.27, y - 0.8, right + 0.27, y + finger + 0.8)
         for edge, side in ((y, -1), (y + finger, 1)):
             rect(cell, GATPOLY, polys[0][0], edge + side * 0.14, polys[-1][1], edge + side * 0.53)

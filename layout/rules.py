@@ -2,9 +2,11 @@ import sys
 
 import gdstk
 
+from kit import ACTIV, METAL2, METAL3, METAL4, METAL5, NWELL
+
 # KIT LAYERS
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
-METALS = {"M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
+PSD, NSD_BLOCK, PWELL_BLOCK = (14, 0), (7, 21), (46, 21)
+METALS = {"M2": METAL2, "M3": METAL3, "M4": METAL4, "M5": METAL5}
 
 # RULES
 # Two of the kit's rules as its design rules word them, which signoff's drc (the kit's KLayout deck)

@@ -146,8 +146,8 @@ IF port's output impedance.
 The blocks measure 121,119 um2 (core), 56,952 um2 (LNA), 14,842 um2 (each LO buffer) and
 14,776 um2 (bias), each from the LVS run of its configuration in the same run. DRC finds no error and
 LVS matches in every one. Two of the kit's rules that signoff's DRC does not report as the design
-rules word them are checked by `layout/rules.py` in the tests, which find no place in any block (see
-Known issues).
+rules word them are checked by `make rules` (`layout/rules.py`), which finds no place in any block
+(see Known issues).
 
 `signoff/pending` lists what is not met or not built yet.
 
@@ -252,7 +252,7 @@ python3 -m pytest -q tests
 ```
 
 `make bench BENCH=lna_ac CORNER=slow_cold` runs another bench at another corner, `make signoff`
-runs the whole sign-off, `make two-tone` runs the two-tone compression sweep, `make port-load` each
+runs the whole sign-off, `make rules` checks LU.b and Mn.f on the drawn blocks, `make two-tone` runs the two-tone compression sweep, `make port-load` each
 IF port's gain against the next stage's load and its output impedance, `make pd-toggle` a
 power-down pulse with the LO running, `make yield` the model's yield curves, `make plots` the
 datasheet's plots, and `.ci/run` does what CI does. A deck can also be run by hand from its own folder with
@@ -286,8 +286,9 @@ the core is only practical through signoff, which runs the benches of `signoff/d
 - signoff's DRC, the kit's KLayout deck, does not report two of the kit's rules as the kit's design
   rules word them: LU.b (every part of an N+ active outside NWell within 20 um of a substrate tie)
   and Mn.f (on Metal2 to Metal5, 0.6 um beside a line wider than 10 um where the two run side by
-  side for more than 10 um). `layout/rules.py` checks both rules on every drawn block in
-  `tests/test_rules.py`, with planted cases of each, and finds no place in any block.
+  side for more than 10 um). `make rules` checks both on every drawn block with `layout/rules.py`
+  in CI's build, and finds no place in any block. `tests/test_rules.py` holds planted cases of each
+  rule.
 
 ## Documents
 
